@@ -1,0 +1,52 @@
+* CML to CMOS converter
+
+.subckt cml2cmos in_p in_n out dvdd vss
+
+* input coupling
+xcp in_p gate_p cap_cmim w=8u l=8u
+xcn in_n gate_n cap_cmim w=8u l=8u
+
+* self-biased first stage
+xrfp gate_p first_p vss rppd w=0.5u l=38u
+xrfn gate_n first_n vss rppd w=0.5u l=38u
+xn1p first_p gate_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp1p first_p gate_p dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
+xn1n first_n gate_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp1n first_n gate_n dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
+
+* gain stage
+xn2p second_p first_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp2p second_p first_p dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xn2n second_n first_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp2n second_n first_n dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* third stage with cross-coupled restore
+* The restore pair is a third of the stage drive, so it squares the edges and pulls the two
+* phases into antiphase without holding a state of its own.
+xn3p third_p second_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp3p third_p second_p dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xn3n third_n second_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp3n third_n second_n dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnrp third_n third_p vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+xprp third_n third_p dvdd dvdd sg13_lv_pmos w=0.7u l=0.13u ng=1
+xnrn third_p third_n vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+xprn third_p third_n dvdd dvdd sg13_lv_pmos w=0.7u l=0.13u ng=1
+
+* output driver and its matching dummy
+xnout out third_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xpout out third_p dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xndummy dummy third_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xpdummy dummy third_n dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* estimated route, 10 um of Metal1 per stage node
+cwgp gate_p vss 2f
+cwgn gate_n vss 2f
+cwfp first_p vss 2f
+cwfn first_n vss 2f
+cwsp second_p vss 2f
+cwsn second_n vss 2f
+cwtp third_p vss 3f
+cwtn third_n vss 3f
+cwd dummy vss 2f
+
+.ends

@@ -55,6 +55,11 @@ vforce vforce 0 1.25
 * 100 pF on vctrl
 xcload vctrl 0 cap_cmim w=258u l=258u
 
+* start-up guesses
+* Plain Newton fails from zero when an ideal source drives ibias, so ibias is guessed at 0.76 V and vctrl and the dummy at the middle of the range.
+* The forcing switch still needs gmin stepping at vctrl 0.4 V.
+.nodeset v(ibias)=0.76 v(vctrl)=1.25 v(xdut.dummy)=1.25
+
 * device under test
 
 xdut up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ibias vmid avdd dvdd 0 charge_pump

@@ -136,8 +136,11 @@ aspare [band2_d band1_d band0_d] [spare2 spare1 spare0] bridge_out
 * preset lock voltage and oscillator start
 .ic v(xts.vcp)={control} v(xts.xlf.zero)={control} v(xts.vctrl)={control}
 .ic v(xts.tank_p)={{avdd+0.02}} v(xts.tank_n)={{avdd-0.02}}
+.nodeset v(xts.ib_cp)=0.76 v(xts.xcp.dummy)={control}
 
-.options method=trap
+* The dynamic nodes of the divider and detector have no DC path while their clocks are parked,
+* so 100 Gohm from every node to ground lets the operating point converge; it leaks 12 pA at 1.2 V.
+.options method=trap rshunt=1e10
 .control
 save {probes}
 tran {STEP} {stop} 0 {STEP}
@@ -190,12 +193,12 @@ def counted_moduli(wave, divided, threshold):
     return np.array([np.count_nonzero((clock > start) & (clock <= end)) for start, end in zip(divided[:-1], divided[1:])])
 
 
-def settling(context):
+def settling(context, length=SETTLE_TIME):
     """Whole settling run: preset lock voltage, divider late by the phase error, N = 27.86."""
     first = first_divider_edge(context)
     start = first - PHASE_ERROR - RECEIVER_DELAY
     print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
-    wave, _, seconds = edge_times(context, SETTLE_TIME, start, "settle")
+    wave, _, seconds = edge_times(context, length, start, "settle")
     threshold = context.vdd / 2
     reference = edges.rising_edges(wave["time"], wave["v(xts.xpfd.clkr)"], threshold)
     divided = edges.rising_edges(wave["time"], wave["v(xts.xpfd.clkd)"], threshold)
@@ -206,7 +209,7 @@ def settling(context):
     late = (wave["time"] >= reference[-LAST_CYCLES]) & (wave["time"] <= reference[-1])
     supply = -(context.avdd * wave["i(vavdd)"] + context.vdd * wave["i(vdvdd)"])
     power = np.trapezoid(supply[late], wave["time"][late]) / (wave["time"][late][-1] - wave["time"][late][0])
-    steps = int(round(SETTLE_TIME / STEP))
+    steps = int(round(length / STEP))
     return {
         "initial_phase_error_ps": (divided[0] - reference[0]) * 1e12,
         "lock_phase_error_ps": abs(mean) * 1e12,
@@ -232,6 +235,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--cycles", type=int, help="only time a run of this many reference cycles")
+    parser.add_argument("--settle", type=float, default=SETTLE_TIME, help="length of the settling run in seconds")
     args = parser.parse_args()
     began = time.time()
     context = ngspice.Context(args.corner)
@@ -248,7 +252,7 @@ def main():
     if args.cycles:
         figures |= timing(context, args.cycles)
     elif context.corner == "tt":
-        figures |= settling(context)
+        figures |= settling(context, args.settle)
     else:
         print(f"loop: the ten-cycle runs at corner {context.corner} are not built yet")
     figures["cpu_s"] = context.cpu_seconds

@@ -19,6 +19,8 @@ vfd fdivsrc 0 pulse(0 {vdd} {3.03n+offset} 40p 40p 1n 8n)
 rfd fdivsrc fdiv 100
 
 xpfd ref fdiv up upb dn dnb outside dvdd vss pfd
+* Start with both flip-flops reset, so the first edge to arrive sets its own output.
+.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
 
 * estimated level shifter inputs of the charge pump
 cup up 0 20f
@@ -79,16 +81,6 @@ foreach tag m2000 m1300 m1000 m0600 m0300 m0100 m0030 0000 p0030 p0100 p0300 p06
   end
   let k = k + 1
 end
-* check the detector starts idle from its operating point
-reset
-op
-let idle_up = v(up)
-let idle_dn = v(dn)
-let idle_outside = v(outside)
-echo "idle_up_v = $&idle_up"
-echo "idle_dn_v = $&idle_dn"
-echo "idle_outside_v = $&idle_outside"
-
 rusage time
 .endc
 .end

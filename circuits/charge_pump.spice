@@ -65,18 +65,21 @@ xamp_out dummy amp_mirror avdd avdd sg13_hv_pmos w=16u l=2u ng=4
 * dummy node reservoir, 2 pF
 xcdummy dummy vss cap_cmim w=36u l=36u
 
-* calibration level, avdd when idle
-xcal_pull cal_hvb cal vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* calibration levels, cal_hvb at avdd when idle
 * Use rppd here, because rhigh returned NaN in the first Newton step of a cold start and forced gmin stepping.
+xcal_pull cal_hvb cal vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xcal_load avdd cal_hvb vss rppd w=0.5u l=160u
+xcal_hvn cal_hv cal_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xcal_hvp cal_hv cal_hvb avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * follower input, vctrl or vmid
 * The vmid switch overrides the 42 kohm from vctrl, and the loop through the preset switch still settles exactly at vmid.
+* Both calibration switches are nmos with 2.5 V on the gate, because a pmos with its well on avdd barely conducts at 1.25 V.
 xamp_rin vctrl amp_in vss rppd w=0.5u l=80u
-xsel_mid amp_in cal_hvb vmid avdd sg13_hv_pmos w=2u l=0.4u ng=1
+xsel_mid amp_in cal_hv vmid vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * preset switch, follower output onto vctrl
-xpreset vctrl cal_hvb dummy avdd sg13_hv_pmos w=16u l=0.4u ng=4
+xpreset vctrl cal_hv dummy vss sg13_hv_nmos w=8u l=0.45u ng=2
 
 * strobe inverter and matching pass gate
 xsb_n strobe_b strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -85,7 +88,7 @@ xgt_n strobe_pass dvdd strobe vss sg13_lv_nmos w=4u l=0.13u ng=2
 xgt_p strobe_pass vss strobe dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * code latches, open while strobe is low
-* A single pmos passes a cleared bit only down to about 0.5 V, which still leaves the hv bit switches off.
+* A single pmos first passes a cleared bit only down to about 0.5 V, which still leaves the hv bit switches off.
 xl0 bit0 strobe dac0 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xl1 bit1 strobe dac1 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xl2 bit2 strobe dac2 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -128,9 +131,9 @@ xs3 dac_cells bit3 cell3 vss sg13_hv_nmos w=12u l=0.45u ng=4
 xs4 dac_cells bit4 cell4 vss sg13_hv_nmos w=24u l=0.45u ng=8
 
 * DAC sink pair, the off side feeds the source mirror
-* The cells sit directly under this pair, so it is twice as wide as the down pair to leave them 0.2 V at 484 uA.
-xdn_dac_on vctrl strobe_sink dac_cells vss sg13_hv_nmos w=80u l=0.45u ng=20
-xdn_dac_off dac_mirror sink_n dac_cells vss sg13_hv_nmos w=80u l=0.45u ng=20
+* The cells sit directly under this pair, and 40 um trades their headroom at full code against the charge the common node dumps into vctrl at 0.4 V.
+xdn_dac_on vctrl strobe_sink dac_cells vss sg13_hv_nmos w=40u l=0.45u ng=10
+xdn_dac_off dac_mirror sink_n dac_cells vss sg13_hv_nmos w=40u l=0.45u ng=10
 
 * DAC source mirror, sized for 500 uA in 0.3 V
 * One LSB always flows in the diode so it never slews up from zero, and exactly that LSB is taken out again below the copy.
@@ -140,7 +143,7 @@ xckeep dac_mirror pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10
 xkeep_n dac_source pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10
 
 * cell trickle, 0.1 LSB
-* The cell node carries no current at code 0 and then has no DC level, which stalled Newton at start-up, so 0.1 LSB always flows.
+* The cell node would float at code 0, so 0.1 LSB always flows and shows as a 0.1 LSB excess on either sign.
 xtrickle dac_cells pump_gate vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * DAC source level shifter

@@ -23,9 +23,9 @@ xucn armu rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xuep qbu armu dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
 xufn qbu clkr stack_u vss sg13_lv_nmos w=4u l=0.13u ng=1
 xugn stack_u armu vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* Hold qbu from the up output with a weak keeper, because it floats for up to a reference period.
-xukn qbu up vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
-xukp qbu up dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+* Hold qbu with a weak keeper, because it floats for up to a reference period.
+xukn qbu upi vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+xukp qbu upi dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
 * down flip-flop
 xdap armtop_d rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -34,8 +34,8 @@ xdcn armd rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdep qbd armd dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
 xdfn qbd clkd stack_d vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdgn stack_d armd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdkn qbd dn vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
-xdkp qbd dn dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+xdkn qbd dni vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+xdkp qbd dni dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
 * reset, 175 ps minimum pulse
 xrsap rsta qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
@@ -44,33 +44,68 @@ xrscn rst qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrsdn rst qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * up outputs, 20 fF each
-xuon up qbu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xuop up qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-xubn upb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xubp2 upb up dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+* The always-on pass gate matches the delay of the inverter on the other side.
+xutn upa dvdd qbu vss sg13_lv_nmos w=1u l=0.13u ng=1
+xutp upa vss qbu dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xuin upi qbu vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xuip upi qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
+xuon up upa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xuop up upa dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xubn upb upi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xubp2 upb upi dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * down outputs, 20 fF each
-xdon dn qbd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdop dn qbd dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-xdbn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdbp2 dnb dn dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdtn dna dvdd qbd vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdtp dna vss qbd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdin dni qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdip dni qbd dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdon dn dna vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdop dn dna dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdbn dnb dni vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdbp2 dnb dni dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* window, 26 kohm into 62 fF, discharged while up or dn
-* Size the window for 1.0 ns at the fast corner, because the rppd and cap_cmim corners shorten the RC by 19 percent there.
-xwpu window_top up dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xwpd window dn window_top dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xwnu window_low up vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xwnd window_low dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xwr window window_low vss rppd w=0.5u l=50u
+* pulse detect, high while up or dn
+xpsap pulse qbu dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpsbp pulse qbd dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpscn pulse qbu stack_p vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpsdn stack_p qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpbn pulseb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpbp pulseb pulse dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* window delay, 26 kohm into 62 fF
+* Size the window for 1.0 ns at the fast corner, so it reads near 1.3 ns at tt, because the RC alone falls 19 percent there.
+xwdn drive pulseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xwdp drive pulseb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xwr drive window vss rppd w=0.5u l=50u
 xwc window vss cap_cmim w=6.4u l=6.4u
+* threshold, long channel against crowbar
+xwtn lateb window vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xwtp lateb window dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* window flag, sampled during the reset pulse
-* The reset pulse falls before up and dn do, so the sample is taken before the window recharges.
-xsp sample rst window vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xson outside sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsop outside sample dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xskn sample outside vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
-xskp sample outside dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+* window flag, sampled as the pulse ends
+xs1a s1top lateb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xs1b s1a pulseb s1top dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xs1c s1a lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xs1d s1b pulseb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xs1e s1b s1a s1bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1f s1bot pulseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1g late s1b dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xs1h late pulseb s1low vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1i s1low s1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* flag retimed on the falling reference edge
+* Change the flag half a cycle away from the rising edge, so logic clocked on the reference never samples it moving.
+xs2a s2bot late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xs2b s2a clkr s2bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xs2c s2a late dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xs2d s2b clkr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xs2e s2b s2a s2top dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2f s2top clkr dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2g insideb s2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xs2h insideb clkr s2high dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2i s2high s2b dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2n outside insideb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2p outside insideb dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * estimated routes, 10 to 30 um of Metal1 and Metal2
 cw1 refb vss 1f
@@ -82,7 +117,15 @@ cw6 armd vss 1f
 cw7 qbu vss 3f
 cw8 qbd vss 3f
 cw10 rst vss 3f
-cw11 window_low vss 1f
-cw12 sample vss 1f
+cw11 upa vss 1f
+cw12 upi vss 1f
+cw13 dna vss 1f
+cw14 dni vss 1f
+cw15 pulse vss 2f
+cw16 pulseb vss 2f
+cw20 drive vss 1f
+cw17 lateb vss 1f
+cw18 late vss 1f
+cw19 insideb vss 1f
 
 .ends

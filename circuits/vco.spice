@@ -33,26 +33,28 @@ xretail tail_emitter vss vss rppd w=10u l=3.12u
 * varactor slices, gates AC-coupled, channels on vctrl
 * Thick-oxide devices are used because a 1.2 V gate cannot take the 1.7 V control range plus swing.
 * The two halves of each slice sit on adjacent taps, so six transitions spread Kvco over the range.
+* The plain model (rfmode=0) is used because the rf form doubles the VCO's simulation time and moves
+* no band by more than 0.14%.
 xcv1p tank_p gate1_p cap_cmim w=29u l=29u
 xcv1n tank_n gate1_n cap_cmim w=29u l=29u
 xrv1p bias_1 gate1_p vss rppd w=0.5u l=38u
 xrv1n bias_2 gate1_n vss rppd w=0.5u l=38u
-xmv1p vctrl gate1_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
-xmv1n vctrl gate1_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
+xmv1p vctrl gate1_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
+xmv1n vctrl gate1_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
 
 xcv2p tank_p gate2_p cap_cmim w=29u l=29u
 xcv2n tank_n gate2_n cap_cmim w=29u l=29u
 xrv2p bias_3 gate2_p vss rppd w=0.5u l=38u
 xrv2n bias_4 gate2_n vss rppd w=0.5u l=38u
-xmv2p vctrl gate2_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
-xmv2n vctrl gate2_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
+xmv2p vctrl gate2_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
+xmv2n vctrl gate2_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
 
 xcv3p tank_p gate3_p cap_cmim w=29u l=29u
 xcv3n tank_n gate3_n cap_cmim w=29u l=29u
 xrv3p bias_5 gate3_p vss rppd w=0.5u l=38u
 xrv3n avdd gate3_n vss rppd w=0.5u l=38u
-xmv3p vctrl gate3_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
-xmv3n vctrl gate3_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25 rfmode=1
+xmv3p vctrl gate3_p vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
+xmv3n vctrl gate3_n vctrl vss sg13_hv_nmos w=118u l=0.45u ng=25
 
 * top slice, thick-oxide pmos with its well on the coupled node
 * A pmos with the control on its gate switches about 0.25 V higher than the nmos slices,

@@ -236,9 +236,10 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--cycles", type=int, help="only time a run of this many reference cycles")
     parser.add_argument("--settle", type=float, default=SETTLE_TIME, help="length of the settling run in seconds")
+    parser.add_argument("--folder", help="run folder for a hand run")
     args = parser.parse_args()
     began = time.time()
-    context = ngspice.Context(args.corner)
+    context = ngspice.Context(args.corner, args.folder)
     cosim = LOGIC / "loop_logic.so"
     if not cosim.is_file():
         raise SystemExit(f"loop: no {cosim}; run 'make all' first")

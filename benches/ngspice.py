@@ -20,7 +20,7 @@ class SimulationError(Exception):
 class Context:
     """Corner, models, cells and run folder, from signoff's variables or, by hand, from the corner name."""
 
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, folder=None):
         self.corner = os.environ.get("SIGNOFF_CORNER") or corner or "tt"
         self.signed = "SIGNOFF_HEADER" in os.environ
         if self.signed:
@@ -29,7 +29,7 @@ class Context:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
         else:
             self.header = ROOT / "benches" / "corners" / f"{self.corner}.spice"
-            self.folder = ROOT / "build" / "runs" / f"loop-{self.corner}"
+            self.folder = Path(folder or ROOT / "build" / "runs" / f"loop-{self.corner}").resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))

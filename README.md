@@ -31,7 +31,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for d_cosim, and runs the closed loop on transistors at the typical corner (about 45 minutes) |
+| `make loop` | installs the Python packages, builds the logic for d_cosim, and runs the closed loop on transistors at the typical corner (about 80 minutes on one core) |
 | `make test` | installs the Python packages and runs the measurement tests and the logic testbench |
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run signoff/tonal_sweep.toml`.

@@ -14,14 +14,23 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-This table holds the figures met so far; every other row of the specification is listed as open in `signoff/pending`, which CI prints.
+The table holds the figures met so far. Every other row of the specification stands open in `signoff/pending`, which CI prints. The loop figures come from one run of `.ci/run` on a clean clone at 2026-12-20 18:00, whose `signoff run` ended SIGNOFF OPEN with `lock_transistor_typical` and `power_analog` met; they are schematic figures (no block is drawn yet), with every block on transistors and the logic in d_cosim.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Lock phase error, mean of the last 32 cycles, MASH phase removed | see below | `signoff run`, bench `loop`, tt | schematic |
-| Analog power, both supplies, in lock | see below | `signoff run`, bench `loop`, tt | schematic |
-| CPU time of the settling run (1.3 us, 226,000 steps) | see below | `signoff run`, bench `loop`, tt | schematic |
-| CI wall time | see below | `.ci/run` on a clean clone | — |
+| Lock phase error, mean of the last 32 cycles, MASH phase removed | 14.6 ps (limit 100 ps) | `signoff run`, bench `loop`, tt, settling run | schematic |
+| Residual phase error, rms over the same cycles | 5.9 ps (a noiseless run, so no random jitter) | same run | schematic |
+| Initial phase error, divider late | 931 ps | same run | schematic |
+| Analog power, both supplies, last 32 cycles | 18.2 mW (limit 90 mW with the logic) | same run | schematic |
+| Divide counts that differ from the command, whole run | 0 | same run | schematic |
+| CPU time of the settling run, 1.3 us at 5.74 ps steps | 3,989 s, 17.6 ms a step | same run | schematic |
+| CPU cost of a step, ten-cycle run | 19.3 ms | `python3 benches/loop.py --cycles 10`, tt, by hand | schematic |
+| Lock point of the calibrated band | band 4 at 1.262 V | same `signoff run` | schematic |
+| CI wall time | 4,260 s | `.ci/run` on a clean clone, 8 cores | — |
+
+![Lock transient](doc/plots/lock_transient_tt.png)
+
+The plot is drawn by `benches/plot_settle.py` from the settling run above. The grey points are the phase error at the detector, which the MASH moves by up to one divider input period, and the line is that error less the phase the MASH commands. The settling run took about 66 minutes of CPU, against the 40 minutes planned for it.
 
 ## Getting started
 

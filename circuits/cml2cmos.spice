@@ -2,19 +2,21 @@
 
 .subckt cml2cmos in_p in_n out dvdd vss
 
-* input coupling
+* input coupling, 8u x 8u cmim (about 95 fF), large against the first gates
 xcp in_p gate_p cap_cmim w=8u l=8u
 xcn in_n gate_n cap_cmim w=8u l=8u
 
 * self-biased first stage
+* 38 um rppd feedback, about 20 kohm, puts the coupling corner near 80 MHz, far below 1.75 GHz
 xrfp gate_p first_p vss rppd w=0.5u l=38u
 xrfn gate_n first_n vss rppd w=0.5u l=38u
+* 1.5u/3u inverters biased at their own trip point, the widest stage, for gain on a small swing
 xn1p first_p gate_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xp1p first_p gate_p dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
 xn1n first_n gate_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xp1n first_n gate_n dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
 
-* gain stage
+* gain stage, 1u/2u drives the next stage and restore pair at 1.75 GHz
 xn2p second_p first_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp2p second_p first_p dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xn2n second_n first_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -33,6 +35,8 @@ xnrn third_p third_n vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
 xprn third_p third_n dvdd dvdd sg13_lv_pmos w=0.7u l=0.13u ng=1
 
 * output driver and its matching dummy
+* 2u/4u in two fingers drives the mmd's first cell and the output buffer's input;
+* the dummy loads third_n the same so both phases keep equal delay
 xnout out third_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xpout out third_p dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 xndummy dummy third_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2

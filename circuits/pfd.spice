@@ -2,7 +2,7 @@
 
 .subckt pfd ref fdiv up upb dn dnb outside dvdd vss
 
-* reference receiver
+* reference receiver, 1u/2u after the pad's 300 fF and 50 ohm, two stages to keep polarity
 xrx1n refb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrx1p refb ref dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrx2n clkr refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -12,22 +12,26 @@ xrx2p clkr refb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Keep the first fdiv inverter small, so its delay matches the receiver, which sees slow edges behind the pad.
 xdv1n fdivb fdiv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdv1p fdivb fdiv dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* second fdiv stage sized as the receiver's second stage
 xdv2n clkd fdivb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdv2p clkd fdivb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * up flip-flop, wide stack for sharp qbu edges
 * Node armu is dynamic while clkr is high and holds the reset until clkr falls.
+* 1u arm stack and 2u pull-down, enough to clear armu inside the reset pulse
 xuap armtop_u rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xubp armu clkr armtop_u dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xucn armu rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 4u evaluate stack, the widest devices, for a sharp qbu edge
 xuep qbu armu dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
 xufn qbu clkr stack_u vss sg13_lv_nmos w=4u l=0.13u ng=1
 xugn stack_u armu vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* 0.15u/0.4u keeper, far weaker than the 4u stack, so it never fights a transition
 * Hold qbu with a weak keeper, because it floats for up to a reference period.
 xukn qbu upi vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
 xukp qbu upi dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
-* down flip-flop
+* down flip-flop, a copy of the up side so both edges see the same delay
 xdap armtop_d rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdbp armd clkd armtop_d dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdcn armd rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -38,12 +42,14 @@ xdkn qbd dni vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
 xdkp qbd dni dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
 * reset, 175 ps minimum pulse
+* 3u series pull-ups, so the two-high stack does not slow the rising edge of rst
 xrsap rsta qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xrsbp rst qbd rsta dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xrscn rst qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrsdn rst qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * up outputs, 20 fF each
+* 1u/2u and 1u/3u stages drive the pump's lv level shifters and 20 fF of route
 * The always-on pass gate matches the delay of the inverter on the other side.
 xutn upa dvdd qbu vss sg13_lv_nmos w=1u l=0.13u ng=1
 xutp upa vss qbu dvdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -54,7 +60,7 @@ xuop up upa dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xubn upb upi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xubp2 upb upi dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* down outputs, 20 fF each
+* down outputs, 20 fF each, sized as the up side
 xdtn dna dvdd qbd vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdtp dna vss qbd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdin dni qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -64,7 +70,7 @@ xdop dn dna dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdbn dnb dni vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdbp2 dnb dni dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* pulse detect, high while up or dn
+* pulse detect, high while up or dn, 1u devices as it drives one inverter
 xpsap pulse qbu dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpsbp pulse qbd dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpscn pulse qbu stack_p vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -74,6 +80,7 @@ xpbp pulseb pulse dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * window delay, 26 kohm into 62 fF
 * Size the window for 1.0 ns at the fast corner, so it reads near 1.3 ns at tt, because the RC alone falls 19 percent there.
+* 0.5u/2u driver, its resistance small against the 26 kohm window resistor
 xwdn drive pulseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwdp drive pulseb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xwr drive window vss rppd w=0.5u l=50u
@@ -82,7 +89,7 @@ xwc window vss cap_cmim w=6.4u l=6.4u
 xwtn lateb window vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xwtp lateb window dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* window flag, sampled as the pulse ends
+* window flag, sampled as the pulse ends, minimum 0.3u to 0.5u devices since it runs at 125 MHz
 xs1a s1top lateb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs1b s1a pulseb s1top dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs1c s1a lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -93,7 +100,7 @@ xs1g late s1b dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs1h late pulseb s1low vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs1i s1low s1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* flag retimed on the falling reference edge
+* flag retimed on the falling reference edge, small devices for a 125 MHz flag
 * Change the flag half a cycle away from the rising edge, so logic clocked on the reference never samples it moving.
 xs2a s2bot late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs2b s2a clkr s2bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -1,14 +1,17 @@
 # Loop logic builds
 
 LOGIC_BUILD   := build/logic
-LOGIC_SOURCES := rtl/mash.sv rtl/loop_logic.sv
+LOGIC_RTL     := rtl/crossing.sv rtl/mash.sv rtl/reg_block.sv rtl/band_search.sv rtl/lock_detect.sv \
+                 rtl/ssc_profile.sv rtl/sequencer.sv rtl/tonal_sweep_logic.sv
+LOGIC_SOURCES := $(LOGIC_RTL) model/loop_logic.sv
 LOGIC_BENCH   := tests/logic/logic_tb.sv
+LOGIC_RESET   := tests/logic/reset_tb.sv
 VLNGGEN       ?= /usr/local/share/ngspice/scripts/vlnggen
 
-# Verilator options for the cosimulation object, such as -GFRACTION=1.0
+# Verilator options for the cosimulation object, such as -GMMD_LATENCY=2
 LOGIC_VERILATOR_FLAGS ?=
 
-.PHONY: logic-cosim logic-bench logic-bench-verilator model-cosim
+.PHONY: logic-cosim logic-bench logic-bench-verilator logic-reset logic-synth model-cosim
 
 logic-cosim: $(LOGIC_BUILD)/loop_logic.so
 
@@ -21,6 +24,7 @@ $(LOGIC_BUILD)/loop_logic.so: $(LOGIC_SOURCES) rtl/logic.mk
 	mkdir -p $(LOGIC_BUILD)/loop_logic.work
 	cd $(LOGIC_BUILD)/loop_logic.work && ngspice -b $(VLNGGEN) -- --top-module loop_logic \
 	  $(LOGIC_VERILATOR_FLAGS) $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	test -f $(LOGIC_BUILD)/loop_logic.work/.so || { tail -n 20 $(LOGIC_BUILD)/loop_logic.work/vlnggen.log; exit 1; }
 	mv $(LOGIC_BUILD)/loop_logic.work/.so $@
 
 # Every vlnggen object names its model Vlng and d_cosim loads it RTLD_GLOBAL,
@@ -30,22 +34,30 @@ $(LOGIC_BUILD)/mmd_model.vvp: model/mmd_model.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $@ model/mmd_model.sv
 
-# self-checking modulator bench
-logic-bench: $(LOGIC_SOURCES) $(LOGIC_BENCH)
-	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -o $(LOGIC_BUILD)/logic_tb.vvp $(LOGIC_SOURCES) $(LOGIC_BENCH)
-	vvp -n $(LOGIC_BUILD)/logic_tb.vvp | tee $(LOGIC_BUILD)/logic_tb.log
-	tail -n 1 $(LOGIC_BUILD)/logic_tb.log | grep -q ', 0 failed'
-
-# same bench in Verilator, much faster than Icarus
-logic-bench-verilator: $(LOGIC_SOURCES) $(LOGIC_BENCH)
+# self-checking bench in Verilator, and the reset test in Icarus
+logic-bench-verilator: $(LOGIC_RTL) $(LOGIC_BENCH) logic-reset
 	rm -rf $(LOGIC_BUILD)/logic_tb.verilator
+	mkdir -p $(LOGIC_BUILD)
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module logic_tb \
-	  --Mdir $(LOGIC_BUILD)/logic_tb.verilator $(LOGIC_SOURCES) $(LOGIC_BENCH) > $(LOGIC_BUILD)/logic_tb.verilator.log 2>&1
+	  --Mdir $(LOGIC_BUILD)/logic_tb.verilator $(LOGIC_RTL) $(LOGIC_BENCH) > $(LOGIC_BUILD)/logic_tb.verilator.log 2>&1
 	$(LOGIC_BUILD)/logic_tb.verilator/Vlogic_tb +verilator+quiet | tee $(LOGIC_BUILD)/logic_tb.verilator.out
 	tail -n 1 $(LOGIC_BUILD)/logic_tb.verilator.out | grep -q ', 0 failed'
 
-# behavioural loop around the cosimulated logic
-.PHONY: model-loop
-model-loop: model-cosim
-	benches/run_deck.sh tt model/behavioural_loop.sp build/runs/model
+# same bench in Icarus, much slower
+logic-bench: $(LOGIC_RTL) $(LOGIC_BENCH)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/logic_tb.vvp $(LOGIC_RTL) $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BUILD)/logic_tb.vvp | tee $(LOGIC_BUILD)/logic_tb.log
+	tail -n 1 $(LOGIC_BUILD)/logic_tb.log | grep -q ', 0 failed'
+
+logic-reset: $(LOGIC_RTL) $(LOGIC_RESET)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp $(LOGIC_RTL) $(LOGIC_RESET)
+	vvp -n $(LOGIC_BUILD)/reset_tb.vvp | tee $(LOGIC_BUILD)/reset_tb.log
+	grep -q '^reset_unknown_outputs = 0$$' $(LOGIC_BUILD)/reset_tb.log
+
+# synthesis check of the top with the built-in slang front end
+logic-synth: $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL) --top tonal_sweep_logic; \
+	  synth -top tonal_sweep_logic; stat" > /dev/null

@@ -7,6 +7,9 @@ module mash #(
   input  logic        clk,
   input  logic        reset,
   input  logic [24:0] fraction,
+  input  logic [24:0] reset_fraction,
+  input  logic [4:0]  trim,
+  input  logic        cancel,
   output logic [4:0]  m,
   output logic [4:0]  dac,
   output logic        dac_sign
@@ -17,26 +20,33 @@ module mash #(
   localparam logic [24:0] FRACTION_MAX = 25'h1000000;
   localparam logic [22:0] SEED = 23'h5a3c71;
 
-  logic [24:0] fraction_limited;
+  logic [24:0] fraction_limited, reset_limited, fraction_held;
   logic [22:0] lfsr;
   logic        dither1, dither2;
   logic [23:0] residue1, residue2;
   logic [24:0] sum1, sum2;
-  logic        carry1, carry2, carry2_last;
+  logic        carry1, carry2, carry1_last, carry2_last;
   logic signed [2:0] step;
-  logic signed [5:0] code;
+  logic [7:0]  gain;
+  logic [31:0] scaled;
+  logic [4:0]  coarse, coarse_held, coarse_last;
+  logic [4:0]  m_early;
+  logic signed [6:0] code;
   logic [4:0]  code_magnitude;
-  logic [5:0]  code_pipe [MMD_LATENCY+1];
+  logic [5:0]  code_pipe [MMD_LATENCY];
 
-  // saturate the fraction
-  always_comb begin
-    if (fraction < FRACTION_MIN)
-      fraction_limited = FRACTION_MIN;
-    else if (fraction > FRACTION_MAX)
-      fraction_limited = FRACTION_MAX;
+  function automatic logic [24:0] saturate(input logic [24:0] value);
+    if (value < FRACTION_MIN)
+      saturate = FRACTION_MIN;
+    else if (value > FRACTION_MAX)
+      saturate = FRACTION_MAX;
     else
-      fraction_limited = fraction;
-  end
+      saturate = value;
+  endfunction
+
+  // saturate the fraction, registered
+  assign fraction_limited = saturate(fraction);
+  assign reset_limited = saturate(reset_fraction);
 
   // dither bits from x^23 + x^18 + 1
   assign dither1 = DITHER & lfsr[0];
@@ -44,49 +54,70 @@ module mash #(
 
   // Subtract the first dither bit so that F = 1.0 cannot carry twice. It biases
   // the mean modulus by half an LSB (3e-8), far below any loop figure.
-  assign sum1 = {1'b0, residue1} + fraction_limited - {24'd0, dither1};
+  assign sum1 = {1'b0, residue1} + fraction_held - {24'd0, dither1};
   assign carry1 = sum1[24];
-  assign sum2 = {1'b0, residue2} + {1'b0, sum1[23:0]} + {24'd0, dither2};
+
+  // The second stage takes the first stage's registered residue and the first
+  // carry waits a cycle to match, so the two adders work side by side. The
+  // output is still z^-1 F - (1 - z^-1)^2 e2.
+  assign sum2 = {1'b0, residue2} + {1'b0, residue1} + {24'd0, dither2};
   assign carry2 = sum2[24];
 
   // modulus offset y in -1..2
-  assign step = $signed({2'b00, carry1}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_last});
+  assign step = $signed({2'b00, carry1_last}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_last});
 
-  // code = floor(16 e2[n-1]) - floor(16 e2[n])
-  assign code = $signed({2'b00, residue2[23:20]}) - $signed({2'b00, sum2[23:20]});
-  assign code_magnitude = code[5] ? 5'(-code) : 5'(code);
+  // floor(16 g e2) with g = (112 + trim) / 128, up to 17. The multiplier has
+  // a cycle of its own, and the modulus waits a cycle to stay in step.
+  assign gain = 8'd112 + {3'd0, trim};
+  assign scaled = residue2 * gain;
+  assign coarse = scaled[31:27];
+
+  // code = floor(16 g e2[n-1]) - floor(16 g e2[n])
+  assign code = $signed({2'b00, coarse_last}) - $signed({2'b00, coarse_held});
+  assign code_magnitude = code[6] ? 5'(-code) : 5'(code);
 
   // advance the modulator
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
-      lfsr        <= SEED;
-      residue1    <= '0;
-      residue2    <= '0;
-      carry2_last <= 1'b0;
+      fraction_held <= reset_limited;
+      lfsr          <= SEED;
+      residue1      <= '0;
+      residue2      <= '0;
+      carry1_last   <= 1'b0;
+      carry2_last   <= 1'b0;
+      coarse_held   <= '0;
+      coarse_last   <= '0;
     end else begin
-      lfsr        <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-      residue1    <= sum1[23:0];
-      residue2    <= sum2[23:0];
-      carry2_last <= carry2;
+      fraction_held <= fraction_limited;
+      lfsr          <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+      residue1      <= sum1[23:0];
+      residue2      <= sum2[23:0];
+      carry1_last   <= carry1;
+      carry2_last   <= carry2;
+      coarse_held   <= coarse;
+      coarse_last   <= coarse_held;
     end
   end
 
   // register modulus and code together
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
-      m <= 5'd14;
-      for (int i = 0; i <= MMD_LATENCY; i++) code_pipe[i] <= '0;
+      m_early <= 5'd14;
+      m       <= 5'd14;
+      for (int i = 0; i < MMD_LATENCY; i++) code_pipe[i] <= '0;
     end else begin
-      m            <= 5'(5'sd13 + step);
-      code_pipe[0] <= {code[5], code_magnitude};
-      for (int i = 1; i <= MMD_LATENCY; i++) code_pipe[i] <= code_pipe[i-1];
+      m_early      <= 5'(5'sd13 + step);
+      m            <= m_early;
+      code_pipe[0] <= cancel ? {code[6], code_magnitude} : 6'd0;
+      for (int i = 1; i < MMD_LATENCY; i++) code_pipe[i] <= code_pipe[i-1];
     end
   end
 
   // MMD_LATENCY counts the divider edges between writing a modulus and the
-  // start of the interval it sets. The code waits as long, so that the strobe
-  // before that interval's closing edge latches the code for the same modulus.
-  assign dac_sign = code_pipe[MMD_LATENCY][5];
-  assign dac      = code_pipe[MMD_LATENCY][4:0];
+  // start of the interval it sets, at least 1. The code waits as long, so that
+  // the strobe before that interval's closing edge latches the code for the
+  // same modulus. The code's first stage is written one edge after its modulus.
+  assign dac_sign = code_pipe[MMD_LATENCY-1][5];
+  assign dac      = code_pipe[MMD_LATENCY-1][4:0];
 
 endmodule

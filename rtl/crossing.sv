@@ -1,0 +1,96 @@
+// Clock domain crossings
+
+// asynchronous assertion, release on the second edge
+module reset_sync (
+  input  logic clk,
+  input  logic reset_in,
+  output logic reset_out
+);
+
+  logic [1:0] stages;
+
+  always_ff @(posedge clk or posedge reset_in) begin
+    if (reset_in) stages <= '0;
+    else          stages <= {stages[0], 1'b1};
+  end
+
+  assign reset_out = ~stages[1];
+
+endmodule
+
+// two-flop synchroniser for a level
+module bit_sync (
+  input  logic clk,
+  input  logic reset,
+  input  logic reset_value,
+  input  logic in,
+  output logic out
+);
+
+  logic first;
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      first <= reset_value;
+      out   <= reset_value;
+    end else begin
+      first <= in;
+      out   <= first;
+    end
+  end
+
+endmodule
+
+// Multi-bit setting behind a toggle handshake. The source holds the word
+// until the destination has taken it and its acknowledge has come back,
+// so a word is never sampled while it changes. Both sides reset to
+// reset_value, which makes a strap setting valid from reset in both domains.
+module setting_crossing #(
+  parameter int WIDTH = 8
+) (
+  input  logic             source_clk,
+  input  logic             source_reset,
+  input  logic [WIDTH-1:0] source_data,
+  input  logic             destination_clk,
+  input  logic             destination_reset,
+  input  logic [WIDTH-1:0] reset_value,
+  output logic [WIDTH-1:0] destination_data
+);
+
+  logic [WIDTH-1:0] held;
+  logic request, acknowledge_synced;
+  logic request_synced, taken;
+
+  // source side
+  always_ff @(posedge source_clk or posedge source_reset) begin
+    if (source_reset) begin
+      held    <= reset_value;
+      request <= 1'b0;
+    end else if (request == acknowledge_synced && source_data != held) begin
+      held    <= source_data;
+      request <= ~request;
+    end
+  end
+
+  bit_sync acknowledge_sync (
+    .clk(source_clk), .reset(source_reset), .reset_value(1'b0),
+    .in(taken), .out(acknowledge_synced)
+  );
+
+  // destination side
+  bit_sync request_sync (
+    .clk(destination_clk), .reset(destination_reset), .reset_value(1'b0),
+    .in(request), .out(request_synced)
+  );
+
+  always_ff @(posedge destination_clk or posedge destination_reset) begin
+    if (destination_reset) begin
+      taken            <= 1'b0;
+      destination_data <= reset_value;
+    end else if (request_synced != taken) begin
+      taken            <= request_synced;
+      destination_data <= held;
+    end
+  end
+
+endmodule

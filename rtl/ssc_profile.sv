@@ -1,0 +1,69 @@
+// Spreading triangle
+
+module ssc_profile (
+  input  logic        clk,
+  input  logic        reset,
+  input  logic        ssc_en,
+  input  logic        calibrating,
+  input  logic [24:0] fraction_static,
+  input  logic [24:0] fraction_cal,
+  input  logic [24:0] reset_fraction,
+  input  logic [19:0] ssc_step,
+  input  logic [11:0] ssc_half,
+  output logic [24:0] fraction,
+  output logic        running
+);
+
+  logic [31:0] offset;
+  logic [19:0] step;
+  logic [11:0] half, count;
+  logic        rising;
+  logic        spread_wanted;
+
+  assign spread_wanted = ssc_en && !calibrating && ssc_half != 12'd0;
+
+  // The triangle starts and ends at its top, zero offset, and takes a new
+  // step and half period only there, so it always returns exactly to zero.
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      running <= 1'b0;
+      rising  <= 1'b0;
+      offset  <= '0;
+      step    <= '0;
+      half    <= '0;
+      count   <= '0;
+    end else if (!running) begin
+      offset <= '0;
+      count  <= '0;
+      rising <= 1'b0;
+      if (spread_wanted) begin
+        running <= 1'b1;
+        step    <= ssc_step;
+        half    <= ssc_half;
+      end
+    end else begin
+      offset <= rising ? offset - {12'd0, step} : offset + {12'd0, step};
+      count  <= count + 1'b1;
+      if (count == half - 1'b1) begin
+        count  <= '0;
+        rising <= !rising;
+        if (rising) begin
+          running <= spread_wanted;
+          step    <= ssc_step;
+          half    <= ssc_half;
+        end
+      end
+    end
+  end
+
+  // fraction one cycle ahead of the modulator
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset)
+      fraction <= reset_fraction;
+    else if (calibrating)
+      fraction <= fraction_cal;
+    else
+      fraction <= fraction_static - offset[24:0];
+  end
+
+endmodule

@@ -1,0 +1,88 @@
+# Loop logic
+
+The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. Every domain releases its reset on its own second clock edge.
+
+| File | Modules |
+|---|---|
+| `tonal_sweep_logic.sv` | `tonal_sweep_logic` (synthesis top, reset values tied to the defaults), `tonal_sweep_core` (the same logic with strap inputs for the reset values) |
+| `sequencer.sv` | `sequencer` |
+| `band_search.sv` | `band_search`, `gray_counter`, `gray_sample` |
+| `lock_detect.sv` | `lock_detect` with the `fdiv` watchdog, `ref_watchdog` |
+| `ssc_profile.sv` | `ssc_profile` |
+| `mash.sv` | `mash` |
+| `reg_block.sv` | `reg_block` |
+| `crossing.sv` | `reset_sync`, `bit_sync`, `setting_crossing` |
+
+## Ports of `tonal_sweep_logic`
+
+The reference input is named `ref_clk`, because `ref` is a SystemVerilog keyword.
+
+| Port | Direction | Width | Domain | Function |
+|---|---|---|---|---|
+| `ref_clk` | in | 1 | | 125 MHz reference |
+| `fdiv` | in | 1 | | divider output |
+| `outside` | in | 1 | ref | detector flag, phase error beyond the lock window |
+| `reset` | in | 1 | | asynchronous reset, high active |
+| `bus_clk` | in | 1 | | register bus clock, up to 50 MHz |
+| `bus_write` | in | 1 | bus | write strobe, one `bus_clk` cycle |
+| `bus_address` | in | 8 | bus | byte address |
+| `bus_write_data` | in | 32 | bus | write data |
+| `bus_read_data` | out | 32 | bus | read data of `bus_address`, combinational |
+| `band` | out | 3 | ref | VCO band |
+| `clk_en` | out | 1 | ref, fdiv | output gate, high only in lock |
+| `cal` | out | 1 | ref, fdiv | holds vctrl at vmid |
+| `dac_sign`, `dac` | out | 1, 5 | fdiv | cancellation DAC code, sign and magnitude |
+| `m` | out | 5 | fdiv | divider modulus, 12 to 15 |
+| `lock`, `cal_done`, `cal_fail`, `ref_lost` | out | 1 each | ref, fdiv | status |
+
+## Registers
+
+Writes take effect on the `bus_clk` edge that sees `bus_write`. Reads need no strobe. The limit check below multiplies the step by the half period within the write's bus cycle, which is why `bus_clk` is held to 50 MHz.
+
+| Address | Register | Fields | Default |
+|---|---|---|---|
+| 0x00 | CTRL | bit 0 enable, bit 1 ssc_en, bit 2 band_override, bit 3 recal_on_loss, bit 4 preset | 0 |
+| 0x04 | BAND | bits 2:0 override band | 4 |
+| 0x08 | NFRAC | bits 23:0 offset below M = 14 in units of 2^-24 | 0 |
+| 0x0C | SSC | bits 19:0 depth step per `fdiv` cycle, bits 31:20 half period in cycles | 587, 2000 |
+| 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128; bit 8 cancellation enable | 16, 1 |
+| 0x14 | STATUS | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bits 6:4 band, bit 8 ref_lost, bit 9 lost_lock (sticky, write 1 to clear) | |
+
+The register block refuses a write to NFRAC or SSC that would put NFRAC plus the depth (step times half period) past 1174405, where F would leave 0.93 to 1.0; the register keeps its old value. The MASH also saturates F to 0.93 to 1.0. A new step and half period take effect only at the top of the triangle, so the triangle always returns exactly to zero.
+
+## Modulator
+
+The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged.
+
+## Sequence
+
+After enable the sequencer holds `cal` high for 125 reference cycles of bias settling, then searches the bands with vctrl at vmid while the MASH runs at the middle of the configured spread (NFRAC plus half the depth), whether spreading is on or not. Each search window counts `fdiv` for 256 reference cycles by sampling a free-running Gray counter at its start and end. The search is binary over three windows, and a fourth window measures band 0 when needed, so that the two bands on either side of the target are both counted; the nearer one wins. A chosen band more than 5 counts (about 2%) from the target, or a window that is not complete within 512 reference cycles, sets `cal_fail` and leaves the pump held. Acquisition then releases `cal`. Lock is declared after 64 consecutive reference cycles with `outside` low and lost after 4 consecutive cycles with it high. `clk_en` is high only in lock. With `recal_on_loss` a loss of lock starts a new search, and otherwise the loop acquires again in the same band.
+
+With `band_override` set, the sequencer goes from bias settling straight to acquisition in the BAND register's band. With `enable` and `preset` both set it starts in acquisition in that band at once, with no bias wait, no search and `cal` low, and when CTRL's reset value carries both bits this holds from reset. That is the mode for a loop deck that starts from preset voltages.
+
+The `fdiv` watchdog counts reference cycles without a change of the sampled Gray count, and after 16 it clears lock, closes `clk_en` and holds the pump. The reference watchdog runs on `fdiv`, which keeps running from the VCO while the pump is held, and after 16 `fdiv` cycles without a reference edge it sets `ref_lost`, which closes `clk_en` and raises `cal` directly at the outputs, since the reference domain is frozen. It arms on the first reference edge and clears after four returning edges. A reference lost during a search sets `cal_fail`. A lock lost to either watchdog sets the sticky `lost_lock`.
+
+## Cosimulation object
+
+`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac_sign, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make logic-cosim` | builds `build/logic/loop_logic.so` with vlnggen |
+| `make logic-bench-verilator` | builds and runs the self-checking bench in Verilator, then the reset test in Icarus |
+| `make logic-bench` | the same bench in Icarus, much slower |
+| `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
+| `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
+
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, preset start, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
+
+| Figure | Value | Run |
+|---|---|---|
+| Failed checks | 0 of 182, in 13 cases | `python3 benches/logic.py`, Verilator 5.046 |
+| Outputs unknown after reset | 0 of 11 | same run, Icarus 13.0 |
+| Lock time from enable, cold start | 7.95 us | same run, behavioural loop |
+| CPU time of the bench | 37 s, of which about 31 s is the Verilator build | same run |
+| Same bench in Icarus | 0 of 182 failed, 65 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
+| Cells after `synth -top tonal_sweep_logic` | 6771 generic cells, 715 of them flip-flops | `make logic-synth`, yosys 0.69 |

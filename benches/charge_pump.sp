@@ -1,49 +1,95 @@
 * Charge pump bench
+.include circuits/bias.spice
+.include circuits/pfd.spice
 .include circuits/charge_pump.spice
 .options method=trap
 
-* supplies
-vdvdd dvdd 0 {vdd}
+* supplies, the pump's own apart from the rest
 vavdd avdd 0 {avdd}
+vdvdd dvdd 0 {vdd}
+vabias avdd_bias 0 {avdd}
+vdig dig 0 {vdd}
 
-* pump bias from the bias block
-iibias avdd ibias 25u
+* bias block, enabled through 1 kohm
+venable enable_source 0 {vdd}
+renable enable_source enable 1k
+xbias enable ibias ibias_vco ibias_div vmid avdd_bias 0 bias
+* VCO and divider bias inputs, estimated npn diodes
+xvco_load ibias_vco ibias_vco 0 0 npn13G2 Nx=1
+xdiv_load ibias_div ibias_div 0 0 npn13G2 Nx=1
 
-* vmid through 10 kohm, the bias block's estimated output resistance
-vmid_source vmid_ideal 0 1.25
-rmid vmid_ideal vmid 10k
+* strobe from the divider's flop, one 571.43 ps input period before each fdiv edge, 40 ps edges
+* It passes through a copy of the divider's two-inverter strobe buffer, so the pump sees the divider's real
+* output stage; the divider itself is left out to keep the bench short, and its bench checks the flop timing.
+vstrobe strobe_source 0 pwl( 0.0000n 0 10.3150n 0 10.3550n {vdd} 10.8864n {vdd} 10.9264n 0 14.8865n 0 14.9265n
++ {vdd} 15.4579n {vdd} 15.4979n 0 19.4579n 0 19.4979n {vdd} 20.0293n {vdd} 20.0693n 0 24.0293n 0 24.0693n {vdd}
++ 24.6007n {vdd} 24.6407n 0 28.6007n 0 28.6407n {vdd} 29.1721n {vdd} 29.2121n 0 33.1722n 0 33.2122n {vdd}
++ 33.7436n {vdd} 33.7836n 0 37.7436n 0 37.7836n {vdd} 38.3150n {vdd} 38.3550n 0 42.3150n 0 42.3550n {vdd}
++ 42.8864n {vdd} 42.9264n 0 46.8865n 0 46.9265n {vdd} 47.4579n {vdd} 47.4979n 0 51.4579n 0 51.4979n {vdd}
++ 52.0293n {vdd} 52.0693n 0 56.0293n 0 56.0693n {vdd} 56.6007n {vdd} 56.6407n 0 60.6007n 0 60.6407n {vdd}
++ 61.1721n {vdd} 61.2121n 0 65.1722n 0 65.2122n {vdd} 65.7436n {vdd} 65.7836n 0 69.7436n 0 69.7836n {vdd}
++ 70.3150n {vdd} 70.3550n 0 74.3150n 0 74.3550n {vdd} 74.8864n {vdd} 74.9264n 0 78.8865n 0 78.9265n {vdd}
++ 79.4579n {vdd} 79.4979n 0 83.4579n 0 83.4979n {vdd} 84.0293n {vdd} 84.0693n 0 88.0293n 0 88.0693n {vdd}
++ 88.6007n {vdd} 88.6407n 0)
+xsb1p strobe_qb strobe_source dig dig sg13_lv_pmos w=2u l=0.13u ng=1
+xsb1n strobe_qb strobe_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsb2p strobe strobe_qb dig dig sg13_lv_pmos w=8u l=0.13u ng=4
+xsb2n strobe strobe_qb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+* estimated route to the pump
+cstrobe strobe 0 10f
+cstrobe_qb strobe_qb 0 1f
 
-* detector outputs, 1 kohm drivers with 30 ps edges
-vup up_ideal 0 pwl(0n 0 15n 0 15.03n {vdd} 18n {vdd} 18.03n 0 40n 0 40.03n {vdd} 41n {vdd} 41.03n 0 60n 0 60.03n {vdd} 60.15n {vdd} 60.18n 0)
-vupb upb_ideal 0 pwl(0n {vdd} 15n {vdd} 15.03n 0 18n 0 18.03n {vdd} 40n {vdd} 40.03n 0 41n 0 41.03n {vdd} 60n {vdd} 60.03n 0 60.15n 0 60.18n {vdd})
-vdn dn_ideal 0 pwl(0n 0 25n 0 25.03n {vdd} 28n {vdd} 28.03n 0 50n 0 50.03n {vdd} 51n {vdd} 51.03n 0 60n 0 60.03n {vdd} 60.15n {vdd} 60.18n 0)
-vdnb dnb_ideal 0 pwl(0n {vdd} 25n {vdd} 25.03n 0 28n 0 28.03n {vdd} 50n {vdd} 50.03n 0 51n 0 51.03n {vdd} 60n {vdd} 60.03n 0 60.15n 0 60.18n {vdd})
-rup up_ideal up 1k
-rupb upb_ideal upb 1k
-rdn dn_ideal dn 1k
-rdnb dnb_ideal dnb 1k
+* divider edge times for the measurement windows, at M = 8
+vfdiv fdiv 0 pwl( 0.0000n 0 6.3250n 0 6.3450n {vdd} 7.4650n {vdd} 7.4850n 0 10.8964n 0 10.9164n {vdd} 12.0364n
++ {vdd} 12.0564n 0 15.4679n 0 15.4879n {vdd} 16.6079n {vdd} 16.6279n 0 20.0393n 0 20.0593n {vdd} 21.1793n {vdd}
++ 21.1993n 0 24.6107n 0 24.6307n {vdd} 25.7507n {vdd} 25.7707n 0 29.1821n 0 29.2021n {vdd} 30.3221n {vdd}
++ 30.3421n 0 33.7536n 0 33.7736n {vdd} 34.8936n {vdd} 34.9136n 0 38.3250n 0 38.3450n {vdd} 39.4650n {vdd}
++ 39.4850n 0 42.8964n 0 42.9164n {vdd} 44.0364n {vdd} 44.0564n 0 47.4679n 0 47.4879n {vdd} 48.6079n {vdd}
++ 48.6279n 0 52.0393n 0 52.0593n {vdd} 53.1793n {vdd} 53.1993n 0 56.6107n 0 56.6307n {vdd} 57.7507n {vdd}
++ 57.7707n 0 61.1821n 0 61.2021n {vdd} 62.3221n {vdd} 62.3421n 0 65.7536n 0 65.7736n {vdd} 66.8936n {vdd}
++ 66.9136n 0 70.3250n 0 70.3450n {vdd} 71.4650n {vdd} 71.4850n 0 74.8964n 0 74.9164n {vdd} 76.0364n {vdd}
++ 76.0564n 0 79.4679n 0 79.4879n {vdd} 80.6079n {vdd} 80.6279n 0 84.0393n 0 84.0593n {vdd} 85.1793n {vdd}
++ 85.1993n 0 88.6107n 0 88.6307n {vdd} 89.7507n {vdd} 89.7707n 0)
 
-* strobe from the divider, one 571 ps period
-vstrobe strobe_ideal 0 pwl(0n 0 80n 0 80.03n {vdd} 80.571n {vdd} 80.601n 0 88n 0 88.03n {vdd} 88.571n {vdd} 88.601n 0 96n 0 96.03n {vdd} 96.571n {vdd} 96.601n 0 104n 0 104.03n {vdd} 104.571n {vdd} 104.601n 0)
-rstrobe strobe_ideal strobe 1k
+* detector, reference pin behind 50 ohm and its pad, divider edge behind 100 ohm
+* Cycle 2 clears the detector, cycle 4 gives a 3 ns up pulse, cycle 5 a 3 ns down pulse and cycle 6 the reset pulse alone.
+vref ref_source 0 pwl( 0.000n 0 11.906n 0 12.006n {vdd} 12.906n {vdd} 13.006n 0 20.849n 0 20.949n {vdd} 21.849n
++ {vdd} 21.949n 0 28.421n 0 28.521n {vdd} 29.421n {vdd} 29.521n 0 30.192n 0 30.292n {vdd} 31.192n {vdd} 31.292n
++ 0)
+rref ref_source ref 50
+cpad ref 0 300f
+vfd fdiv_source 0 pwl( 0.000n 0 11.906n 0 12.006n {vdd} 12.906n {vdd} 13.006n 0 23.849n 0 23.949n {vdd} 24.849n
++ {vdd} 24.949n 0 25.421n 0 25.521n {vdd} 26.421n {vdd} 26.521n 0 30.192n 0 30.292n {vdd} 31.192n {vdd} 31.292n
++ 0)
+rfd fdiv_source fdiv_pfd 100
+xpfd ref fdiv_pfd up upb dn dnb outside dig 0 pfd
+cout outside 0 5f
 
-* DAC code from the logic, codes +1, +16, -16 and +31 in turn
-vdac0 dac0_ideal 0 pwl(0n 0 74n 0 74.03n {vdd} 82.3n {vdd} 82.33n 0 98.3n 0 98.33n {vdd})
-vdac123 dac123_ideal 0 pwl(0n 0 98.3n 0 98.33n {vdd})
-vdac4 dac4_ideal 0 pwl(0n 0 82.3n 0 82.33n {vdd})
-vsign sign_ideal 0 pwl(0n 0 90.3n 0 90.33n {vdd} 98.3n {vdd} 98.33n 0)
-rdac0 dac0_ideal dac0 1k
-rdac1 dac123_ideal dac1 1k
-rdac2 dac123_ideal dac2 1k
-rdac3 dac123_ideal dac3 1k
-rdac4 dac4_ideal dac4 1k
-rsign sign_ideal dac_sign 1k
+* DAC code from the logic, 40 ps edges through 500 ohm, 1.5 ns after each fdiv edge
+* Codes 0, -0, then 1, -1, 2, -2, 4, -4, 16, -16, 31 and -31.
+vdac0 dac0_source 0 pwl( 0.000n 0 44.406n 0 44.446n {vdd} 53.549n {vdd} 53.589n 0 80.978n 0 81.018n {vdd}
++ 90.121n {vdd} 90.161n 0)
+vdac1 dac1_source 0 pwl( 0.000n 0 53.549n 0 53.589n {vdd} 62.692n {vdd} 62.732n 0 80.978n 0 81.018n {vdd}
++ 90.121n {vdd} 90.161n 0)
+vdac2 dac2_source 0 pwl( 0.000n 0 62.692n 0 62.732n {vdd} 71.835n {vdd} 71.875n 0 80.978n 0 81.018n {vdd}
++ 90.121n {vdd} 90.161n 0)
+vdac3 dac3_source 0 pwl( 0.000n 0 80.978n 0 81.018n {vdd} 90.121n {vdd} 90.161n 0)
+vdac4 dac4_source 0 pwl( 0.000n 0 71.835n 0 71.875n {vdd} 90.121n {vdd} 90.161n 0)
+vsign sign_source 0 pwl( 0.000n 0 39.835n 0 39.875n {vdd} 44.406n {vdd} 44.446n 0 48.978n 0 49.018n {vdd}
++ 53.549n {vdd} 53.589n 0 58.121n 0 58.161n {vdd} 62.692n {vdd} 62.732n 0 67.264n 0 67.304n {vdd} 71.835n {vdd}
++ 71.875n 0 76.406n 0 76.446n {vdd} 80.978n {vdd} 81.018n 0 85.549n 0 85.589n {vdd} 90.121n {vdd} 90.161n 0)
+rdac0 dac0_source dac0 500
+rdac1 dac1_source dac1 500
+rdac2 dac2_source dac2 500
+rdac3 dac3_source dac3 500
+rdac4 dac4_source dac4 500
+rsign sign_source dac_sign 500
 
 * calibration request, gain 0 or 1 times dvdd
-ecal cal_ideal 0 dvdd 0 0
-rcal cal_ideal cal 1k
+ecal cal_source 0 dig 0 0
+rcal cal_source cal 1k
 
-* vctrl forced through a switch, released for the preset run
+* vctrl forced through a switch, released for the calibration run
 * The control is 1 + gain * release, so a gain of -1 opens the switch at 5 ns.
 vone one 0 1
 vrelease release 0 pwl(0 0 5n 0 5.1n 1)
@@ -52,102 +98,264 @@ sforce vctrl vforce hold 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 vforce vforce 0 1.25
 
-* 100 pF on vctrl
+* estimated loop filter input, 100 pF
 xcload vctrl 0 cap_cmim w=258u l=258u
 
-* start-up guesses
-* Plain Newton fails from zero when an ideal source drives ibias, so ibias is guessed at 0.76 V and vctrl and the dummy at the middle of the range.
-* The forcing switch still needs gmin stepping at vctrl 0.4 V.
-.nodeset v(ibias)=0.76 v(vctrl)=1.25 v(xdut.dummy)=1.25
+* start-up guess for the balanced gate near its tt level, detector reset
+.nodeset v(xdut.pgate)=1.72
+.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
 
 * device under test
-
 xdut up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ibias vmid avdd dvdd 0 charge_pump
 
 .control
 set noaskquit
-let lsb_charge = 15.625e-6 * 571e-12
-let worst_mismatch = 0
+* Figures over the window are kept in variables, because each run's vectors go with its plot.
+set gain_min = 1e9
+set gain_max = -1e9
+set wrong = 0
+set mismatch_worst = 0
+set reset_worst = 0
+set split_sign_worst = 0
+set split_size_worst = 0
+set failed_levels = 0
 
-* measure at each vctrl level
-foreach tag 040 125 210
+foreach tag 125 040 210
+  let period = 571.43e-12
+  let cycle = 8 * period
+  let first_edge = 6.335e-9
+  let dac_first = 8
+  * The first two codes are 0 without and with the sign set, and together they are the baseline.
+  let codes = vector(12)
+  let n = 0
+  foreach code 0 0 1 -1 2 -2 4 -4 16 -16 31 -31
+    let codes[n] = $code
+    let n = n + 1
+  end
+  let count = n
   let level = $tag / 100
   alter vforce dc = $&level
-  echo "charge_pump bench: vctrl $&level V"
-  tran 1p 111n 0 5.74p
-  rusage trantime
+  if count > 0
+    let stop = first_edge + (dac_first + count - 2) * cycle + 2.5e-9
+  else
+    let stop = first_edge + 6 * cycle
+  end
+  echo "charge_pump bench: vctrl $&level V, $&count DAC codes"
+  tran 1p $&stop 0 10p
 
-  * idle offset and held currents
-  meas tran idle avg i(vforce) from=10n to=14.5n
-  meas tran iup avg i(vforce) from=16.5n to=18n
-  meas tran idn avg i(vforce) from=26.5n to=28n
-  let up_ua = (iup - idle) * 1e6
-  let down_ua = (idle - idn) * 1e6
-  let mismatch = 200 * (up_ua - down_ua) / (up_ua + down_ua)
-  if abs(mismatch) > abs(worst_mismatch)
-    let worst_mismatch = mismatch
+  * plan again in the new plot
+  let period = 571.43e-12
+  let cycle = 8 * period
+  let first_edge = 6.335e-9
+  let dac_first = 8
+  let codes = vector(12)
+  let n = 0
+  foreach code 0 0 1 -1 2 -2 4 -4 16 -16 31 -31
+    let codes[n] = $code
+    let n = n + 1
+  end
+  let count = n
+  let th = v(dig)[0] / 2
+
+  * fdiv edges of the cycles used
+  let edges = vector(100)
+  let j = 1
+  let last_cycle = 7
+  if count > 0
+    let last_cycle = dac_first + count - 1
+  end
+  while j <= last_cycle
+    let look = first_edge + (j - 1) * cycle - 1.5e-9
+    meas tran edge_at when v(fdiv)=$&th rise=1 from=$&look
+    let edges[j] = edge_at
+    let j = j + 1
   end
 
-  * pulse charges, idle current removed
-  meas tran qup integ i(vforce) from=39.5n to=47n
-  meas tran qdn integ i(vforce) from=49.5n to=57n
-  meas tran qboth integ i(vforce) from=59.5n to=67n
-  let up_fc = (qup - idle * 7.5e-9) * 1e15
-  let down_fc = (qdn - idle * 7.5e-9) * 1e15
-  let both_fc = (qboth - idle * 7.5e-9) * 1e15
+  * a run without an operating point leaves the edge list unfilled
+  if edges[3] < 1
+    let failed_now = $failed_levels + 1
+    set failed_levels = "$&failed_now"
+    echo "charge_pump bench: no transient at vctrl $&level V, its figures are missing"
+  end
 
-  * DAC charges in LSB, sink counted positive
-  meas tran qc1 integ i(vforce) from=79.5n to=86.5n
-  meas tran qc2 integ i(vforce) from=87.5n to=94.5n
-  meas tran qc3 integ i(vforce) from=95.5n to=102.5n
-  meas tran qc4 integ i(vforce) from=103.5n to=110.5n
-  let code1 = -(qc1 - idle * 7e-9) / lsb_charge
-  let code2 = -(qc2 - idle * 7e-9) / lsb_charge
-  let code3 = -(qc3 - idle * 7e-9) / lsb_charge
-  let code4 = -(qc4 - idle * 7e-9) / lsb_charge
-
-  * supply power, idle and over the run
-  meas tran ia_idle avg i(vavdd) from=10n to=14.5n
-  meas tran id_idle avg i(vdvdd) from=10n to=14.5n
-  meas tran ia_run avg i(vavdd) from=0n to=111n
-  meas tran id_run avg i(vdvdd) from=0n to=111n
-  let avdd_idle_mw = -ia_idle * v(avdd)[0] * 1e3
-  let dvdd_idle_mw = -id_idle * v(dvdd)[0] * 1e3
-  let avdd_run_mw = -ia_run * v(avdd)[0] * 1e3
-  let dvdd_run_mw = -id_run * v(dvdd)[0] * 1e3
-
+  * idle current, held up and down currents, reset pulse charge
+  let a = edges[3] + 0.5e-9
+  let b = edges[3] + 3.5e-9
+  meas tran idle avg i(vforce) from=$&a to=$&b
+  let a = edges[4] + 2.8e-9
+  let b = edges[4] + 3.7e-9
+  meas tran iup avg i(vforce) from=$&a to=$&b
+  let a = edges[5] + 2.8e-9
+  let b = edges[5] + 3.7e-9
+  meas tran idn avg i(vforce) from=$&a to=$&b
+  let a = edges[6] + 0.3e-9
+  let b = edges[6] + 3.8e-9
+  meas tran qboth integ i(vforce) from=$&a to=$&b
+  let up_ua = (iup - idle) * 1e6
+  let down_ua = (idle - idn) * 1e6
+  let icp = (up_ua + down_ua) / 2 * 1e-6
+  let mismatch = 100 * (up_ua - down_ua) / ((up_ua + down_ua) / 2)
+  let reset_fc = (qboth - idle * 3.5e-9) * 1e15
   echo "up_vc{$tag}_ua = $&up_ua"
   echo "down_vc{$tag}_ua = $&down_ua"
   echo "mismatch_vc{$tag}_pct = $&mismatch"
-  echo "up_1ns_vc{$tag}_fc = $&up_fc"
-  echo "down_1ns_vc{$tag}_fc = $&down_fc"
-  echo "both_150ps_vc{$tag}_fc = $&both_fc"
-  echo "dac_p1_vc{$tag}_lsb = $&code1"
-  echo "dac_p16_vc{$tag}_lsb = $&code2"
-  echo "dac_m16_vc{$tag}_lsb = $&code3"
-  echo "dac_p31_vc{$tag}_lsb = $&code4"
-  echo "avdd_idle_vc{$tag}_mw = $&avdd_idle_mw"
-  echo "dvdd_idle_vc{$tag}_mw = $&dvdd_idle_mw"
-  echo "avdd_run_vc{$tag}_mw = $&avdd_run_mw"
-  echo "dvdd_run_vc{$tag}_mw = $&dvdd_run_mw"
+  echo "reset_charge_vc{$tag}_fc = $&reset_fc"
+  if abs(mismatch) > abs($mismatch_worst)
+    set mismatch_worst = "$&mismatch"
+  end
+  if abs(reset_fc) > abs($reset_worst)
+    set reset_worst = "$&reset_fc"
+  end
+
+  * DAC charge of each code, against the mean of the two code 0 cycles
+  if count > 0
+    let lsb = icp * period / 16
+    let charge = vector(count)
+    let n = 0
+    while n < count
+      let j = dac_first + n
+      let a = edges[j] - 1.5e-9
+      let b = edges[j] + 2.0e-9
+      meas tran q_code integ i(vforce) from=$&a to=$&b
+      let charge[n] = q_code
+      let n = n + 1
+    end
+    let baseline = (charge[0] + charge[1]) / 2
+    let offset_lsb = (charge[1] - charge[0]) / lsb
+    echo "dac_zero_sign_vc{$tag}_lsb = $&offset_lsb"
+    let sum_pos = 0
+    let sum_neg = 0
+    let sum_small = 0
+    let sum_large = 0
+    let n_pos = 0
+    let n_neg = 0
+    let n_small = 0
+    let n_large = 0
+    let n = 2
+    while n < count
+      let code = codes[n]
+      * charge in LSB, sink counted positive
+      let value = (baseline - charge[n]) / lsb
+      let gain = value / code
+      if value * code <= 0
+        let wrong_now = $wrong + 1
+        set wrong = "$&wrong_now"
+        echo "charge_pump bench: code $&code has the wrong sign at vctrl $&level V"
+      end
+      if gain < $gain_min
+        set gain_min = "$&gain"
+      end
+      if gain > $gain_max
+        set gain_max = "$&gain"
+      end
+      if code > 0
+        let sum_pos = sum_pos + gain
+        let n_pos = n_pos + 1
+      else
+        let sum_neg = sum_neg + gain
+        let n_neg = n_neg + 1
+      end
+      if abs(code) <= 4
+        let sum_small = sum_small + gain
+        let n_small = n_small + 1
+      end
+      if abs(code) >= 16
+        let sum_large = sum_large + gain
+        let n_large = n_large + 1
+      end
+      if $tag = 125
+        if code < 0
+          let name = -code
+          echo "dac_code_m{$&name}_lsb = $&value"
+        else
+          echo "dac_code_p{$&code}_lsb = $&value"
+        end
+      end
+      let n = n + 1
+    end
+    let gain_pos = sum_pos / n_pos
+    let gain_neg = sum_neg / n_neg
+    let gain_small = sum_small / n_small
+    let gain_large = sum_large / n_large
+    let split_sign = 200 * (gain_pos - gain_neg) / (gain_pos + gain_neg)
+    let split_size = 200 * (gain_small - gain_large) / (gain_small + gain_large)
+    echo "dac_gain_pos_vc{$tag} = $&gain_pos"
+    echo "dac_gain_neg_vc{$tag} = $&gain_neg"
+    echo "dac_gain_small_vc{$tag} = $&gain_small"
+    echo "dac_gain_large_vc{$tag} = $&gain_large"
+    echo "dac_split_sign_vc{$tag}_pct = $&split_sign"
+    echo "dac_split_size_vc{$tag}_pct = $&split_size"
+    if abs(split_sign) > abs($split_sign_worst)
+      set split_sign_worst = "$&split_sign"
+    end
+    if abs(split_size) > abs($split_size_worst)
+      set split_size_worst = "$&split_size"
+    end
+  end
+
+  * strobe width at the pump pin, and at the sink switch gates in a positive code cycle
+  if $tag = 125
+    let a = edges[dac_first + 8] - 1.5e-9
+    meas tran strobe_rise when v(strobe)=$&th rise=1 from=$&a
+    meas tran strobe_fall when v(strobe)=$&th fall=1 from=strobe_rise
+    meas tran sink_rise when v(xdut.strobe_sink)=$&th rise=1 from=$&a
+    meas tran sink_fall when v(xdut.strobe_sink)=$&th fall=1 from=sink_rise
+    let interval_ps = (strobe_fall - strobe_rise) * 1e12
+    let sink_interval_ps = (sink_fall - sink_rise) * 1e12
+    let fdiv_lead_ps = (strobe_fall - edges[dac_first + 8]) * 1e12
+    echo "dac_interval_ps = $&interval_ps"
+    echo "dac_sink_interval_ps = $&sink_interval_ps"
+    echo "strobe_fall_after_fdiv_ps = $&fdiv_lead_ps"
+    meas tran ia_run avg i(vavdd) from=0 to=$&stop
+    meas tran id_run avg i(vdvdd) from=0 to=$&stop
+    let avdd_mw = -ia_run * v(avdd)[0] * 1e3
+    let dvdd_mw = -id_run * v(dvdd)[0] * 1e3
+    echo "avdd_power_mw = $&avdd_mw"
+    echo "dvdd_power_mw = $&dvdd_mw"
+  end
+  rusage time
   destroy all
 end
-echo "mismatch_pct = $&worst_mismatch"
 
-* preset from 0.4 V with the pump held off
+* figures over the window
+let gain_min = $gain_min
+let gain_max = $gain_max
+let gain_mid = (gain_min + gain_max) / 2
+let trim = floor(128 / gain_mid - 112 + 0.5)
+if trim < 0
+  let trim = 0
+end
+if trim > 31
+  let trim = 31
+end
+let mismatch_max = abs($mismatch_worst)
+let reset_max = abs($reset_worst)
+let split_sign_max = abs($split_sign_worst)
+let split_size_max = abs($split_size_worst)
+let wrong = $wrong
+echo "mismatch_max_pct = $&mismatch_max"
+echo "reset_charge_max_fc = $&reset_max"
+echo "dac_gain_min = $&gain_min"
+echo "dac_gain_max = $&gain_max"
+echo "dac_split_sign_pct = $&split_sign_max"
+echo "dac_split_size_pct = $&split_size_max"
+echo "dac_wrong_sign = $&wrong"
+echo "dac_trim_default = $&trim"
+let failed = $failed_levels
+echo "failed_levels = $&failed"
+
+* calibration preset from 0.4 V, with the pump and DAC held off by cal
 echo "charge_pump bench: calibration preset"
 alter vforce dc = 0.4
 alter @ecal[gain] = 1
 alter @erelease[gain] = -1
-tran 1n 3u 0 1n
+tran 2n 3u 0 2n
 meas tran cal_end avg v(vctrl) from=2.9u to=3u
 meas tran cal_vmid avg v(vmid) from=2.9u to=3u
 let cal_error_mv = (cal_end - cal_vmid) * 1e3
-meas tran cal_settle when v(vctrl)=1.24 rise=1
-let cal_settle_us = cal_settle * 1e6
 echo "cal_vctrl_v = $&cal_end"
 echo "cal_error_mv = $&cal_error_mv"
-echo "cal_settle_us = $&cal_settle_us"
+rusage time
 .endc
 
 .end

@@ -1,0 +1,225 @@
+"""Known answers for the noise budget."""
+
+import numpy as np
+import pytest
+
+from model import noise_budget as budget
+
+CARRIER = 3.4825e9
+ICP = 250e-6
+
+
+def test_white_phase_noise_jitter():
+    print("noise: -140 dBc/Hz flat, 10 kHz to 20 MHz")
+    frequency = budget.integration_grid()
+    density = np.full(len(frequency), 2e-14)
+    expected = np.sqrt(2e-14 * (2e7 - 1e4)) / (2 * np.pi * CARRIER)
+    assert budget.jitter_s(frequency, density, CARRIER) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(28.9e-15, rel=0.01)
+
+
+def test_jitter_refuses_bad_density():
+    frequency = budget.integration_grid()
+    with pytest.raises(budget.BudgetError):
+        budget.jitter_s(frequency, -np.ones(len(frequency)), CARRIER)
+    with pytest.raises(budget.BudgetError):
+        budget.jitter_s(frequency[::-1], np.ones(len(frequency)), CARRIER)
+
+
+def test_sine_isf_rms():
+    print("noise: a pure sine ISF has Gamma_rms of 1/sqrt(2)")
+    phase = np.arange(64) / 64
+    assert budget.gamma_rms(np.cos(2 * np.pi * phase)) == pytest.approx(1 / np.sqrt(2), rel=1e-9)
+    assert budget.gamma_rms(0.5 + 0 * phase) == pytest.approx(0.5)
+    with pytest.raises(budget.BudgetError):
+        budget.gamma_rms([np.nan, 1.0])
+
+
+def test_fourier_fit_of_uneven_samples():
+    rng = np.random.default_rng(3)
+    phase = np.sort(rng.random(16))
+    values = 0.2 + np.cos(2 * np.pi * phase) - 0.3 * np.sin(4 * np.pi * phase)
+    coefficients = budget.fourier_fit(phase, values)
+    assert budget.fourier_eval(coefficients, [0.0, 0.25, 0.5]) == pytest.approx([1.2, 0.2, -0.8], abs=1e-9)
+
+
+def test_lc_tank_phase_noise_by_isf():
+    print("noise: ideal LC tank with its parallel loss, against the closed form")
+    capacitance, resistance, amplitude, temperature = 2e-12, 500.0, 0.4, 300.0
+    phase = np.arange(32) / 32
+    sensitivity = np.cos(2 * np.pi * phase) / (capacitance * amplitude)
+    white = np.mean(sensitivity ** 2) * 4 * budget.BOLTZMANN * temperature / resistance
+    noise = {"white_rad2_per_s2_hz": white, "frequency": np.array([1e3, 1e9]), "excess_rad2_per_s2_hz": np.zeros(2)}
+    offset = 1e6
+    single_sideband = budget.oscillator_phase_density(noise, np.array([offset]))[0] / 2
+    closed_form = budget.BOLTZMANN * temperature / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offset) ** 2)
+    assert single_sideband == pytest.approx(closed_form, rel=1e-9)
+
+
+def test_crossings_of_a_sampled_sine():
+    period = 1 / CARRIER
+    time = np.arange(0, 20 * period, period / 200)
+    signal = np.sin(2 * np.pi * (time / period - 0.1))
+    edges = budget.crossings(time, signal)
+    assert edges[:5] == pytest.approx(period * (0.1 + np.arange(5)), abs=1e-16)
+
+
+def test_phase_steps_recovered():
+    print("noise: kick shifts of known size, in both signs")
+    period = 1 / CARRIER
+    count = np.arange(200)
+    kicks = period * (20.3 + 40 * np.arange(4))
+    shifts = np.array([0.3e-12, -0.2e-12, 0.1e-12, -0.4e-12])
+    edges = count * period + 1e-12
+    for start, shift in zip(kicks, shifts):
+        edges = np.where(edges > start, edges + shift, edges)
+    found, found_period = budget.phase_steps(edges, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert found_period == pytest.approx(period, rel=1e-9)
+
+
+def test_n_side_is_half_a_cycle_on():
+    tank = budget.fourier_fit(np.arange(16) / 16, np.cos(2 * np.pi * np.arange(16) / 16))
+    zero = np.zeros(len(tank))
+    weights = budget.node_weights({"nodes": {"tank_p": {"fourier": tank}, "xvco.base_p": {"fourier": zero},
+                                             "xvco.emitter": {"fourier": zero}}}, 0.0)
+    assert weights[:2] == pytest.approx([1.0, -1.0], abs=1e-9)
+
+
+def test_white_charge_sequence_density():
+    print("noise: white charge per cycle, flat density 2 sigma^2 f_ref")
+    rng = np.random.default_rng(1)
+    sigma = 1e-15
+    frequency = np.logspace(5, 7, 20)
+    density = budget.sequence_density(rng.normal(0, sigma, 1 << 17), frequency)
+    assert np.mean(density) == pytest.approx(2 * sigma ** 2 * budget.REFERENCE_HZ, rel=0.05)
+    with pytest.raises(budget.BudgetError):
+        budget.sequence_density(np.zeros(100), frequency)
+
+
+def test_mash_phase_is_first_order_shaped():
+    print("noise: MASH 1-1 phase, uncancelled, rms 1/sqrt(6) of an input period")
+    fraction = budget.fraction_code()
+    steps, codes = budget.mash_sequence(fraction, cycles=1 << 16)
+    assert set(np.unique(steps).tolist()) <= {-1, 0, 1, 2}
+    phase = budget.mash_phase(steps, fraction)
+    assert np.std(phase) == pytest.approx(1 / np.sqrt(6), rel=0.03)
+
+    # density of the uncancelled charge at a quarter of the reference rate
+    charge = ICP * budget.MMD_PERIOD_S * phase
+    band = np.linspace(0.2, 0.3, 50) * budget.REFERENCE_HZ
+    measured = np.mean(budget.sequence_density(charge, band))
+    expected = np.mean(2 * budget.REFERENCE_HZ * (ICP * budget.MMD_PERIOD_S) ** 2 / 12
+                       * 4 * np.sin(np.pi * band / budget.REFERENCE_HZ) ** 2)
+    assert measured == pytest.approx(expected, rel=0.1)
+
+
+def test_code_follows_the_phase():
+    fraction = budget.fraction_code()
+    steps, codes = budget.mash_sequence(fraction, cycles=1 << 14)
+    phase = budget.mash_phase(steps, fraction)
+    aligned = np.std(16 * phase - codes)
+    assert aligned == pytest.approx(1 / np.sqrt(6), rel=0.05)
+    assert np.std(16 * phase - np.roll(codes, 1)) > 10 * aligned
+
+
+def test_trim_scales_the_code():
+    fraction = budget.fraction_code()
+    _, plain = budget.mash_sequence(fraction, cycles=1 << 14, trim=16)
+    _, low = budget.mash_sequence(fraction, cycles=1 << 14, trim=0)
+    assert np.std(low) / np.std(plain) == pytest.approx(112 / 128, rel=0.03)
+    with pytest.raises(budget.BudgetError):
+        budget.mash_sequence(fraction, cycles=16, trim=40)
+
+
+def test_dither_changes_the_sequence():
+    fraction = budget.fraction_code()
+    dithered, _ = budget.mash_sequence(fraction, cycles=4096)
+    plain, _ = budget.mash_sequence(fraction, cycles=4096, dither=False)
+    assert np.count_nonzero(dithered != plain) > 0
+    assert np.sum(dithered) == pytest.approx(np.sum(plain), abs=2)
+
+
+def test_cancellation_leaves_the_truncation():
+    print("noise: ideal DAC leaves rms 1/sqrt(6) of an LSB; a swapped sign doubles the phase charge")
+    fraction = budget.fraction_code()
+    steps, codes = budget.mash_sequence(fraction, cycles=1 << 15)
+    timing = budget.mash_phase(steps, fraction) * budget.MMD_PERIOD_S
+    table = np.arange(-31, 32)
+    lsb = ICP / 16 * budget.MMD_PERIOD_S
+    residue, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb)
+    assert np.std(residue) == pytest.approx(lsb / np.sqrt(6), rel=0.05)
+    bare, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb, cancel=False)
+    swapped, _ = budget.residue_charge(timing, codes, ICP, ICP, table, -table * lsb)
+    assert np.std(swapped) == pytest.approx(2 * np.std(bare), rel=0.05)
+    with pytest.raises(budget.BudgetError):
+        budget.residue_charge(timing, codes, ICP, ICP, table[:40], table[:40] * lsb)
+
+
+def test_balance_offset_in_both_orders():
+    print("noise: static offset that balances unequal up and down currents")
+    timing = np.array([100e-12, -100e-12] * 50)
+    offset = budget.balance_offset(timing, 2.0, 1.0, np.zeros(len(timing)))
+    assert offset == pytest.approx(-100e-12 / 3, rel=1e-6)
+    offset = budget.balance_offset(timing, 1.0, 2.0, np.zeros(len(timing)))
+    assert offset == pytest.approx(100e-12 / 3, rel=1e-6)
+
+
+def test_mismatch_folds_noise_down():
+    fraction = budget.fraction_code()
+    steps, codes = budget.mash_sequence(fraction, cycles=1 << 16)
+    timing = budget.mash_phase(steps, fraction) * budget.MMD_PERIOD_S
+    table = np.arange(-31, 32)
+    lsb = ICP / 16 * budget.MMD_PERIOD_S
+    frequency = np.logspace(4.5, 6, 10)
+    matched, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb)
+    folded, _ = budget.residue_charge(timing, codes, 1.05 * ICP, 0.95 * ICP, table, table * lsb)
+    assert np.mean(budget.sequence_density(folded, frequency)) > 10 * np.mean(budget.sequence_density(matched, frequency))
+
+
+def test_pump_duties():
+    timing = np.array([200e-12, -100e-12])
+    codes = np.array([8, -8])
+    duties = budget.pump_duties(timing, codes)
+    assert duties["up"] == pytest.approx(100e-12 / 8e-9)
+    assert duties["down"] == pytest.approx(50e-12 / 8e-9)
+    assert duties["dac"] == pytest.approx(budget.MMD_PERIOD_S / 8e-9)
+    assert sum(duties[s] for s in ("up", "down", "both", "off")) == pytest.approx(1.0)
+
+
+def test_transfers_at_the_extremes():
+    frequency = np.array([1e3, 1e9])
+    impedance = np.array([1e6 + 0j, 1e3 + 0j])
+    gain = np.array([1e6 + 0j, 1e-6 + 0j])
+    transfer = budget.transfers(frequency, impedance, 145e6, gain)
+    assert abs(transfer["oscillator"][0]) == pytest.approx(1e-6, rel=1e-3)
+    assert abs(transfer["oscillator"][1]) == pytest.approx(1.0, rel=1e-3)
+    assert abs(transfer["voltage"][1]) == pytest.approx(145e6 / 1e9, rel=1e-3)
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.read_fit({"vmid_v": 1.25})
+    with pytest.raises(budget.BudgetError):
+        budget.read_fit({"vco": {}, "vmid_v": "x", "icp_up_ua": 250, "icp_down_ua": 250})
+    path = tmp_path / "noise.txt"
+    path.write_text("1e3 nan\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_spectrum(path)
+    with pytest.raises(budget.BudgetError):
+        budget.read_spectrum(tmp_path / "missing.txt")
+    path = tmp_path / "kicks.txt"
+    path.write_text("time v(tank_p)\n0 1\n1 2\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_columns(path, ["time", "v(tank_n)"])
+    with pytest.raises(budget.BudgetError):
+        budget.phase_steps(np.arange(5.0), np.array([1.5]), 1.0)
+
+
+def test_dac_gain_by_sign_in_both_orders():
+    codes = np.arange(-31, 32)
+    lsb = ICP / 16 * budget.MMD_PERIOD_S
+    for positive, negative in ((0.9, 1.1), (1.1, 0.9)):
+        charges = np.where(codes > 0, positive, negative) * codes * lsb
+        assert budget.dac_gain((codes, charges), ICP, 1) == pytest.approx(positive)
+        assert budget.dac_gain((codes, charges), ICP, -1) == pytest.approx(negative)

@@ -1,0 +1,119 @@
+"""Known answers for the model bench's case measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import bench, loop_model, measure  # noqa: E402
+
+TOP = measure.commanded_top_hz()
+DEPTH = measure.commanded_depth()
+PERIOD = bench.TRIANGLE_PERIOD
+
+
+def probes_from(frequency, stop, step=1e-9):
+    """Tank phase probes of a run whose frequency follows frequency(t)."""
+    time = np.arange(0, stop, step)
+    rate = frequency(time)
+    cycles = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * step)])
+    return {"time": time, "v(xosc.phase)": cycles - bench.NOMINAL_HZ * time}
+
+
+def bump(time, at, ppm, width=0.2e-6):
+    return 1 + ppm * 1e-6 * np.exp(-((time - at) / width)**2)
+
+
+def test_triangle_tracking_of_a_known_bump():
+    print("bench: triangle from 2.4 us with a -70 ppm bump at 30 us")
+    top_time = 2.4e-6
+    probes = probes_from(lambda t: TOP * (1 - DEPTH * measure.triangle(t, top_time, PERIOD)) * bump(t, 30e-6, -70), 46e-6)
+    found = bench.triangle_tracking(probes, 10e-6, 46e-6)
+    assert found["track_ppm"] == pytest.approx(70, rel=0.1)
+    assert found["worst_at_us"] == pytest.approx(30, abs=0.2)
+    assert found["depth_pct"] == pytest.approx(DEPTH * 100, rel=1e-3)
+    assert found["top_time_us"] == pytest.approx(top_time * 1e6, abs=0.02)
+
+
+def test_triangle_tracking_of_a_shallow_spread():
+    probes = probes_from(lambda t: TOP * (1 - 0.9 * DEPTH * measure.triangle(t, 0.0, PERIOD)), 46e-6)
+    found = bench.triangle_tracking(probes, 10e-6, 46e-6)
+    assert found["depth_pct"] == pytest.approx(0.9 * DEPTH * 100, rel=5e-3)
+    assert found["track_ppm"] > 200
+
+
+def spread_switched(t, top_time, held_from, restart):
+    shape = np.where(t < held_from, measure.triangle(t, top_time, PERIOD), 0.0)
+    shape = np.where(t >= restart, measure.triangle(t, restart, PERIOD), shape)
+    return TOP * (1 - DEPTH * shape)
+
+
+def test_spread_off_and_on_tracked_across_both_switches():
+    print("bench: spreading held at the top from 32.4 us, restarted at 35 us, bump after the restart")
+    top_time, off_time, on_time = 0.4e-6, 30e-6, 35e-6
+    held_from = top_time + PERIOD
+    clean = probes_from(lambda t: spread_switched(t, top_time, held_from, on_time), 44e-6)
+    found = bench.spread_switch_tracking(clean, 3e-6, 44e-6, off_time, on_time)
+    assert found["track_ppm"] < 5
+    assert found["held_from_us"] == pytest.approx(held_from * 1e6, abs=0.02)
+    assert found["restart_us"] == pytest.approx(on_time * 1e6, abs=0.02)
+    bumped = probes_from(lambda t: spread_switched(t, top_time, held_from, on_time) * bump(t, 38e-6, 60), 44e-6)
+    found = bench.spread_switch_tracking(bumped, 3e-6, 44e-6, off_time, on_time)
+    assert found["track_ppm"] == pytest.approx(60, rel=0.1)
+
+
+def test_spread_that_never_stops_is_caught():
+    never_held = probes_from(lambda t: TOP * (1 - DEPTH * measure.triangle(t, 0.4e-6, PERIOD)), 44e-6)
+    found = bench.spread_switch_tracking(never_held, 3e-6, 44e-6, 30e-6, 35e-6)
+    assert found["track_ppm"] > 500
+
+
+def fit_with_bands(low_ghz):
+    return {"vco": {str(band): {"vctrl_v": [0.4, 2.1], "ghz": [low, low + 0.2]} for band, low in enumerate(low_ghz)}}
+
+
+def test_edge_band_is_the_highest_low_end_that_holds_the_triangle():
+    lows = [3.70, 3.60, 3.51, 3.45, 3.37, 3.30, 3.24, 3.18]
+    assert bench.edge_band(fit_with_bands(lows)) == 3
+    lows[3], lows[4] = 3.37, 3.45
+    assert bench.edge_band(fit_with_bands(lows)) == 4
+    with pytest.raises(measure.MeasureError):
+        bench.edge_band(fit_with_bands([3.9] * 8))
+
+
+def test_lock_voltage_of_a_fitted_band():
+    record = {"vco": {"4": {"vctrl_v": [0.4, 1.25, 2.1], "ghz": [3.40, 3.48, 3.56]}}}
+    assert bench.lock_voltage(record, 4, 3.4825e9) == pytest.approx(1.2766, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        bench.lock_voltage(record, 4, 3.7e9)
+
+
+def test_reference_events_are_in_time_order_with_the_reset():
+    print("bench: reference from 0.5 ns, reset until 12 ns")
+    lines = loop_model.reference_events(0.5e-9, 30e-9, 12e-9).splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    assert times == sorted(times)
+    assert lines[0] == "0 0s 1s 1s"
+    assert "1.200000000000e-08 1s 0s 0s" in lines
+    rising = [float(line.split()[0]) for line in lines if line.split()[1] == "1s"]
+    assert rising[:2] == pytest.approx([0.5e-9, 8.5e-9])
+    with pytest.raises(loop_model.ModelError):
+        loop_model.reference_events(0.5e-9, 30e-9, 0.0)
+
+
+def test_raw_file_read_and_refused(tmp_path):
+    header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+              "Variables:\n\t0\ttime\ttime\n\t1\tv(vctrl)\tvoltage\nBinary:\n")
+    body = np.array([[0.0, 1.2], [1e-9, 1.21], [2e-9, 1.22]], dtype="<f8").tobytes()
+    raw = tmp_path / "run.raw"
+    raw.write_bytes(header.encode() + body)
+    found = loop_model.read_raw(raw, ["v(vctrl)"])
+    assert found["v(vctrl)"] == pytest.approx([1.2, 1.21, 1.22])
+    raw.write_bytes(header.encode() + body[:20])
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_raw(raw, ["v(vctrl)"])
+    raw.write_bytes(header.encode() + body)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_raw(raw, ["v(in)"])

@@ -53,7 +53,7 @@ class Loop:
                                reference_start=reference_start, name=name, reset_end=reset, events=events,
                                divider_reset_end=divider_reset, divider=divider)
         print(f"model: {name}, {stop * 1e6:.1f} us")
-        _, seconds = child.run(name, f"Model loop, {name}", body)
+        _, seconds = child.run(name, f"Model loop, {name}", body, minutes=20)
         self.context.cpu_seconds += seconds
         self.cpu[name] = seconds
         probes = loop_model.read_raw(child.folder / f"{name}.raw", loop_model.PROBES)

@@ -110,7 +110,7 @@ def _printed(text, name):
 
 def oscillator_points(context, points, name="oscillator", temperature=None):
     """Frequency (GHz), vmid (V) and control load (pF) at each (band, control) point."""
-    text, _ = context.run(name, "VCO tuning points", oscillator_deck(points, temperature))
+    text, _ = context.run(name, "VCO tuning points", oscillator_deck(points, temperature), minutes=30)
     rows = []
     for index in range(len(points)):
         ghz = _printed(text, f"point{index}_ghz")
@@ -408,11 +408,11 @@ def measure(context):
     for band, curve in curves.items():
         print(f"fit: band {band} runs {curve['ghz'][0]:.4f} to {curve['ghz'][-1]:.4f} GHz")
     print("fit: detector run")
-    context.run("detector", "Detector loaded as by the pump", detector_deck())
+    context.run("detector", "Detector loaded as by the pump", detector_deck(), minutes=6)
     wave = read_table(context.folder / "detector.txt", ["v(ref_source)", "v(fdiv_source)", "v(up)", "v(dn)", "v(outside)"])
     detector = detector_fit(wave, context.vdd)
     print("fit: pump run")
-    context.run("pump", "Pump with the bias block on a held control voltage", pump_deck(detector["pfd_reset_ps"] * 1e-12))
+    context.run("pump", "Pump with the bias block on a held control voltage", pump_deck(detector["pfd_reset_ps"] * 1e-12), minutes=10)
     wave = read_table(context.folder / "pump.txt", ["i(econtrol)", "v(vmid)"])
     detector |= pump_fit(wave)
     record = {

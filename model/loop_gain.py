@@ -1,5 +1,7 @@
 """Open-loop gain, bandwidth and margin."""
 
+import re
+
 import numpy as np
 
 from benches.ngspice import values
@@ -16,6 +18,9 @@ POINTS_PER_DECADE = 100
 GRID_STEP = 0.05
 HOLD_OHM = 1e8
 BOLTZMANN = 1.380649e-23
+FILTER_MINUTES = 10
+POINT_MINUTES = 6
+HELD_NODES = ("hold", "in", "vctrl", "xvco.shifted")
 
 
 class LoopError(Exception):
@@ -116,21 +121,25 @@ def pump_current(fit):
     return (up + down) / 2 * 1e-6
 
 
-def filter_deck(voltages, noise=False):
+def filter_deck(voltages, noise=False, nodeset=None, bias_file=None):
     """Loop filter into the VCO's control input, one AC run for each control voltage.
 
     With noise set, each point also gets the open-circuit noise density at vctrl, the pump output
-    seen as the test current source.
+    seen as the test current source. A nodeset {node: V} starts every operating point there, and a
+    bias file name makes the first point write its node voltages to that file.
     """
     runs = []
     for index, control in enumerate(voltages):
-        runs.append(f"alter vhold dc = {control:.6f}\nop\necho \"point{index}_vctrl_v = $&v(vctrl)\"\n"
-                    f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}\nwrdata impedance_{index}.txt v(vctrl)")
+        runs.append(f"alter vhold dc = {control:.6f}\nop\necho \"point{index}_vctrl_v = $&v(vctrl)\"")
+        if bias_file and index == 0:
+            runs.append(f"wrnodev {bias_file}")
+        runs.append(f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}\nwrdata impedance_{index}.txt v(vctrl)")
         if noise:
             runs.append(f"noise v(vctrl) iin dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}\nsetplot noise{2 * index + 1}\n"
                         f"wrdata vctrl_noise_{index}.txt onoise_spectrum")
         runs.append(f"echo \"filter: point {index + 1} of {len(voltages)}\"")
     body = "\n".join(runs)
+    presets = "\n".join(f".nodeset v({node})={level:.6g}" for node, level in sorted((nodeset or {}).items()))
     return f"""
 * supplies, band 0
 * The band bank sits on the tank side of its coupling capacitors, so the band does not change the load on vctrl.
@@ -159,13 +168,53 @@ iin 0 in dc 0 ac 1
 vhold hold 0 dc 1.25
 rhold hold in {HOLD_OHM:.0e}
 
+* bias nodes preset from one point's operating point
+{presets}
+
 .options method=trap
 .control
 set wr_singlescale
+* The transient fallback for the operating point is off. With the VCO in the deck it would
+* integrate 10 us of a 3.5 GHz oscillation for tens of CPU minutes, so a point that does
+* not converge fails at once instead.
+optran 1 1 1 0 1u 0
 {body}
 quit
 .endc
 """
+
+
+def read_nodeset(path):
+    """{node: V} of the block-level nodes in a wrnodev file, the held control path left out."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopError(f"cannot read the bias file {path}: {error}") from None
+    levels = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([\w.]+)\) = ([-+]?[\d.]+(?:e[-+]?\d+)?)", line.strip(), re.I)
+        if not found:
+            raise LoopError(f"{path}: unparsed line {line!r}")
+        node, level = found.group(1).lower(), float(found.group(2))
+        # Device-internal nodes are not nodeset targets, and the control path moves with each point.
+        if node.count(".") > 1 or node in HELD_NODES or node.startswith("xlf."):
+            continue
+        levels[node] = level
+    if not any(node.startswith("xvco.") for node in levels) or "tank_p" not in levels:
+        raise LoopError(f"{path} holds no VCO node voltages")
+    return levels
+
+
+def bias_nodeset(context, control, name="filter-bias"):
+    """Node voltages at one control voltage, for presetting the other points' operating points."""
+    (context.folder / "bias.ic").unlink(missing_ok=True)
+    text, seconds = context.run(name, "loop filter bias point", filter_deck([control], bias_file="bias.ic"),
+                                minutes=POINT_MINUTES)
+    check_levels(text, [control])
+    print(f"loop gain: bias point at {control:.3f} V took {seconds:.1f} s of CPU")
+    return read_nodeset(context.folder / "bias.ic")
 
 
 def read_impedance(path):
@@ -181,7 +230,9 @@ def read_impedance(path):
 
 def filter_impedance(context, voltages, name="filter"):
     """Transimpedance from pump output to vctrl at each control voltage."""
-    text, seconds = context.run(name, "loop filter transimpedance", filter_deck(voltages))
+    nodeset = bias_nodeset(context, float(voltages[len(voltages) // 2]))
+    text, seconds = context.run(name, "loop filter transimpedance", filter_deck(voltages, nodeset=nodeset),
+                                minutes=FILTER_MINUTES)
     print(f"loop gain: filter runs took {seconds:.1f} s of CPU")
     check_levels(text, voltages)
     found = [read_impedance(context.folder / f"impedance_{index}.txt") for index in range(len(voltages))]
@@ -272,7 +323,9 @@ def summarise(per_band):
 
 def filter_at(context, control, temperature_c, name="filter-lock"):
     """Transimpedance and vctrl noise density (V^2/Hz) at one control voltage, the hold resistor's own noise removed."""
-    text, _ = context.run(name, "loop filter at the lock point", filter_deck([control], noise=True))
+    nodeset = bias_nodeset(context, control)
+    text, _ = context.run(name, "loop filter at the lock point", filter_deck([control], noise=True, nodeset=nodeset),
+                          minutes=POINT_MINUTES)
     check_levels(text, [control])
     frequency, impedance = read_impedance(context.folder / "impedance_0.txt")
     try:

@@ -48,7 +48,7 @@ def prepare(folder, start=None):
         if shutil.which("iverilog") is None:
             raise ModelError("iverilog is not on the PATH")
         options = [] if start is None else [f"-Pdivider_model.START={start}"]
-        done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(target), str(DIVIDER_SOURCE)],
+        done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(target), str(DIVIDER_SOURCE)], timeout=300,
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise ModelError(f"iverilog failed on {DIVIDER_SOURCE}: {done.stderr.strip()[-400:]}")

@@ -108,6 +108,8 @@ def kick_deck(band, control, period_s):
 .options method=trap
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
 .control
+* no transient fallback for the operating point, a failed one fails the run
+optran 1 1 1 0 1u 0
 run
 set wr_singlescale
 set wr_vecnames
@@ -196,7 +198,7 @@ def gamma_rms(values):
 def oscillator_sensitivity(context, band, control, period_s):
     """Phase change per injected charge (rad/C) at each kicked node, as Fourier coefficients."""
     body, plan = kick_deck(band, control, period_s)
-    _, seconds = context.run("oscillator-kicks", "oscillator charge kicks", body, minutes=20)
+    _, seconds = context.run("oscillator-kicks", "oscillator charge kicks", body, minutes=15)
     wave = read_columns(context.folder / "kicks.txt", ["time"] + [f"v({node})" for node in FORCED_NODES])
     time = wave["time"]
     edges = crossings(time, wave["v(tank_p)"] - wave["v(tank_n)"])
@@ -277,6 +279,8 @@ rdummy dummy 0 1k
 
 .options method=trap
 .control
+* no transient fallback for the operating point, a failed one fails the run
+optran 1 1 1 0 1u 0
 set wr_singlescale
 {chr(10).join(lines)}
 quit
@@ -306,7 +310,7 @@ def oscillator_noise(context, band, control, sensitivity):
         sets += [(f"node{i}", np.eye(len(FORCED_NODES))[i]) for i in range(len(FORCED_NODES))]
         settings.append((level, sets))
     _, seconds = context.run("oscillator-noise", "oscillator device noise at its bias points",
-                             device_noise_deck(band, control, settings, 1 / period))
+                             device_noise_deck(band, control, settings, 1 / period), minutes=10)
     folder = context.folder
     spectra = {}
     for k in range(len(phases)):
@@ -449,6 +453,8 @@ sbalance xcp.pgate balance_level balance_on 0 balance_switch
 * so 100 Gohm from every node to ground lets the operating point converge.
 .options rshunt=1e11
 .control
+* no transient fallback for the operating point, a failed one fails the run
+optran 1 1 1 0 1u 0
 set wr_singlescale
 {chr(10).join(lines)}
 quit
@@ -461,7 +467,8 @@ def pump_noise(context, control):
     sensed = context.child("pump-noise")
     sensed.netlist = sensed.folder / "cells-sensed.spice"
     sensed.netlist.write_text(sensed_netlist(context.netlist.read_text()))
-    text, seconds = sensed.run("pump-noise", "pump and bias noise", pump_noise_deck(control, context.vdd))
+    text, seconds = sensed.run("pump-noise", "pump and bias noise", pump_noise_deck(control, context.vdd),
+                                 minutes=6)
     context.cpu_seconds += seconds
     folder = sensed.folder
     found = values(text)
@@ -543,6 +550,8 @@ vforce vctrl 0 dc {control:.6f}
 .options method=trap
 .tran 1p {stop:.6e} 0 {PUMP_STEP_S:.6e}
 .control
+* no transient fallback for the operating point, a failed one fails the run
+optran 1 1 1 0 1u 0
 run
 set wr_singlescale
 set wr_vecnames
@@ -560,7 +569,7 @@ def window_charge(time, current, start, stop):
 def pump_charges(context, control):
     """Up and down currents and the charge of every code, sink counted positive, code 0 as zero."""
     _, seconds = context.run("pump-charges", "pump currents and DAC charges", pump_charge_deck(control, context.vdd),
-                             minutes=20)
+                             minutes=10)
     wave = read_columns(context.folder / "pump_charges.txt", ["time", "i(vforce)"])
     time, current = wave["time"], wave["i(vforce)"]
 

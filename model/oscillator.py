@@ -27,7 +27,7 @@ def compile_model(folder):
         return target
     if shutil.which("openvaf") is None:
         raise OscillatorError("openvaf is not on the PATH")
-    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True, timeout=300)
     if done.returncode != 0 or not target.is_file():
         raise OscillatorError(f"openvaf failed on {SOURCE}: {done.stderr.strip()[-400:]}")
     return target

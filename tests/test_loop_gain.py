@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from benches.ngspice import SimulationError
 from model import loop_gain
 
 FREQUENCY = np.logspace(4, 9, 2001)
@@ -147,3 +148,69 @@ def test_filter_points_must_sit_where_asked():
         loop_gain.check_levels("point0_vctrl_v = 0.6250\npoint1_vctrl_v = 0.9000\n", [1.25, 0.9])
     with pytest.raises(loop_gain.LoopError):
         loop_gain.check_levels("point0_vctrl_v = 1.2500\n", [1.25, 0.9])
+
+
+BIAS_FILE = """* Intermediate Transient Solution
+* Circuit: * loop filter bias point
+.ic v(avdd) = 2.625
+.ic v(tank_p) = 2.62261
+.ic v(xvco.base_p) = 2.1342
+.ic v(xvco.xqp.s1) = 3.2e-10
+.ic v(xvco.shifted) = 0.4123
+.ic v(vctrl) = 1.3
+.ic v(in) = 1.3
+.ic v(xlf.zero) = 1.3
+.ic v(hold) = 1.3
+.ic v(xdiv2.master_p) = 2.45824
+"""
+
+
+def test_nodeset_keeps_block_nodes_only(tmp_path):
+    path = tmp_path / "bias.ic"
+    path.write_text(BIAS_FILE)
+    assert loop_gain.read_nodeset(path) == {"avdd": 2.625, "tank_p": 2.62261, "xvco.base_p": 2.1342,
+                                             "xdiv2.master_p": 2.45824}
+
+
+def test_missing_or_garbled_bias_file_fails(tmp_path):
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.read_nodeset(tmp_path / "missing.ic")
+    path = tmp_path / "bias.ic"
+    path.write_text(BIAS_FILE.replace(".ic v(tank_p) = 2.62261", ".ic v(tank_p) = high"))
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.read_nodeset(path)
+    path.write_text(".ic v(avdd) = 2.625\n.ic v(vctrl) = 1.3\n")
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.read_nodeset(path)
+
+
+def test_deck_presets_nodes_and_has_no_transient_fallback():
+    deck = loop_gain.filter_deck([1.2, 1.3], nodeset={"tank_p": 2.5, "xvco.base_p": 2.0})
+    assert ".nodeset v(tank_p)=2.5\n.nodeset v(xvco.base_p)=2\n" in deck
+    assert "\noptran 1 1 1 0 1u 0\n" in deck
+    assert deck.count("\nop\n") == 2
+    assert "wrnodev" not in deck
+    assert "wrnodev bias.ic" in loop_gain.filter_deck([1.2], bias_file="bias.ic")
+
+
+class StuckContext:
+    """Stands in for benches.ngspice.Context: writes the bias file, then its filter run times out."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.minutes = []
+
+    def run(self, name, title, body, minutes=90):
+        self.minutes.append(minutes)
+        if "wrnodev" in body:
+            (self.folder / "bias.ic").write_text(BIAS_FILE)
+            return "point0_vctrl_v = 1.25\n", 0.7
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
+
+
+def test_filter_run_times_out_within_minutes(tmp_path):
+    context = StuckContext(tmp_path)
+    with pytest.raises(SimulationError):
+        loop_gain.filter_impedance(context, np.array([1.2, 1.25, 1.3]))
+    assert len(context.minutes) == 2
+    assert all(0 < minutes <= 10 for minutes in context.minutes)

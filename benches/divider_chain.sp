@@ -1,11 +1,12 @@
 * First divider and converter from a tank-like source
 
+.include circuits/bias.spice
 .include circuits/div2_cml.spice
 .include circuits/cml2cmos.spice
 .include circuits/mmd.spice
 .include circuits/out_buffer.spice
 
-.param fin_mhz=3500 drop_mv=0 peak_mv=500
+.param fin_mhz=3500 drop_mv=0 peak_mv=210
 .csparam vdd_level={vdd}
 .csparam avdd_level={avdd}
 
@@ -14,13 +15,23 @@ vavdd avdd 0 {avdd}
 vdvdd dvdd 0 {vdd}
 vconv conv_vdd 0 {vdd}
 
-* divider bias, 100 uA from avdd as the bias block sources it
-ibias avdd ibias 100u
+* bias block, enabled, with the VCO and pump input mirrors on its other outputs
+venable enable_source 0 {vdd}
+renable enable_source enable 1k
+xbias enable pump_bias vco_bias ibias vmid avdd 0 bias
+xpump_input pump_bias pump_bias 0 0 sg13_hv_nmos w=16u l=1u ng=16
+xvco_input vco_bias vco_bias vco_emitter 0 npn13G2 Nx=1 selft=0 dtemp=1
+xvco_emitter vco_emitter 0 0 rppd w=0.5u l=7.5u
+cvmid vmid 0 0.2p
 
-* tank common mode, falling by drop_mv from 20 to 30 ns as vctrl would move it
+* tank common mode, falling by drop_mv from 20 to 30 ns
+* The VCO holds its tank mean within 3 mV of avdd over the control range, so the 400 mV
+* fall is a margin case for the AC coupling, not a level the tank reaches.
 vcm tank_cm 0 pwl(0 {avdd} 20n {avdd} 30n {avdd - drop_mv * 1e-3})
 
 * tank-like source, antiphase sines through 50 ohm each
+* The peaks swept below (110, 220 and 330 mV a side) are the least, a middle and the greatest
+* tank swing that the VCO bench gives over the corners and crossings.
 vsrcp src_p tank_cm dc 0 ac 1 sin(0 {peak_mv * 1e-3} {fin_mhz * 1e6} 0 0 0)
 vsrcn src_n tank_cm dc 0 ac 1 180 sin(0 {peak_mv * 1e-3} {fin_mhz * 1e6} 0 0 180)
 rsrcp src_p in_p 50
@@ -60,7 +71,7 @@ echo "div_rin_side_kohm = $&rin_kohm"
 let errors_total = 0
 foreach fin 3000 3500 4000
   foreach drop 0 400
-    foreach peak 300 500 800
+    foreach peak 110 220 330
       alterparam fin_mhz = $fin
       alterparam drop_mv = $drop
       alterparam peak_mv = $peak

@@ -1,5 +1,6 @@
 * First divider driven by the transistor VCO
 
+.include circuits/bias.spice
 .include circuits/coil_pi.spice
 .include circuits/vco.spice
 .include circuits/div2_cml.spice
@@ -13,12 +14,17 @@
 vavdd avdd 0 {avdd}
 vdvdd dvdd 0 {vdd}
 
-* bias currents, 100 uA each from avdd as the bias block sources them
-ivco avdd vco_bias 100u
-idiv avdd div_bias 100u
+* bias block, enabled, with the pump input mirror on its third output
+venable enable_source 0 {vdd}
+renable enable_source enable 1k
+xbias enable pump_bias vco_bias div_bias vmid avdd 0 bias
+xpump_input pump_bias pump_bias 0 0 sg13_hv_nmos w=16u l=1u ng=16
+cvmid vmid 0 0.2p
 
-* control voltage and band code
-vctrl vctrl 0 {control_mv * 1e-3}
+* control voltage through the filter's R3 and C3, band code
+vctrl control_source 0 {control_mv * 1e-3}
+xr3 control_source vctrl 0 rppd w=1u l=7.73u
+xc3 vctrl 0 cap_cmim w=29.5u l=29.5u
 vband0 band0 0 {vdd * (band - 2 * floor(band / 2))}
 vband1 band1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
 vband2 band2 0 {vdd * floor(band / 4)}
@@ -27,8 +33,8 @@ vband2 band2 0 {vdd * floor(band / 4)}
 xcoil tank_p tank_n avdd coil_pi
 xvco tank_p tank_n vctrl band0 band1 band2 vco_bias avdd dvdd 0 vco
 
-* start the oscillator with a 20 uA kick for 100 ps
-ikick tank_n tank_p pulse(0 20u 0 20p 20p 60p 1)
+* start-up kick, the operating point solved with the tank held 40 mV apart
+.ic v(tank_p)={avdd+0.02} v(tank_n)={avdd-0.02}
 
 * devices under test
 xdiv tank_p tank_n div_p div_n div_bias avdd 0 div2_cml

@@ -8,8 +8,8 @@ iin 0 in dc 0 ac 1
 xfilter in vctrl vss loop_filter
 vss vss 0 0
 
-* load vctrl with the VCO varactor, 1.45 pF from the VCO bench at tt
-cvaractor vctrl 0 1.45p
+* load vctrl with the VCO control input, 0.25 pF from the VCO bench
+cvaractor vctrl 0 0.25p
 
 * short vctrl for the first read-back
 rshort vctrl 0 1m
@@ -47,17 +47,11 @@ let vout = v(vctrl)
 let c3_pf = 1e12*real((vin - vout)/j(w1*$r3_ohm*vout))
 echo c3_pf = $&c3_pf
 
-* measure impedance and loop gain, varactor on
-* Icp stays at 250 uA here, whereas the bias holds Icp times R1 constant, so the crossover at slow and fast moves less in the loop than printed.
+* measure impedance, VCO load on
 ac dec 200 1e4 1e9
 let zin = v(in)
 let zmag = mag(zin)
 let zphase = 180/pi*cph(zin)
-let loop_gain = 250e-6*145e6*v(vctrl)/j(28*2*pi*real(frequency))
-let loop_mag = mag(loop_gain)
-let loop_phase = 180 + 180/pi*cph(loop_gain)
-meas ac crossover_hz when loop_mag=1
-meas ac margin_deg find loop_phase at=crossover_hz
 meas ac z_100khz_ohm find zmag at=1e5
 meas ac z_100khz_deg find zphase at=1e5
 meas ac z_1p5mhz_ohm find zmag at=1.5e6
@@ -65,9 +59,21 @@ meas ac z_1p5mhz_deg find zphase at=1.5e6
 meas ac z_15mhz_ohm find zmag at=1.5e7
 meas ac z_15mhz_deg find zphase at=1.5e7
 
-* subtract the detector's 4 ns delay
-let value = margin_deg - 360*crossover_hz*4e-9
-echo margin_with_delay_deg = $&value
+* loop gain at the least, design and greatest Kvco of the VCO bench's lock windows
+* Icp stays at 250 uA here, whereas the bias holds Icp times R1 constant, so the crossover at
+* slow and fast moves less in the loop than printed. The margin has the detector's 4 ns
+* half-period delay and one 571 ps MMD input period taken off.
+foreach kvco 105 165 192
+  let loop_gain = 250e-6*$kvco*1e6*v(vctrl)/j(28*2*pi*real(frequency))
+  let loop_mag = mag(loop_gain)
+  let loop_phase = 180 + 180/pi*cph(loop_gain)
+  meas ac crossover_hz when loop_mag=1
+  meas ac margin_deg find loop_phase at=crossover_hz
+  let crossover_mhz = crossover_hz/1e6
+  let value = margin_deg - 360*crossover_hz*(4e-9 + 0.571e-9)
+  echo crossover_kvco{$kvco}_mhz = $&crossover_mhz
+  echo margin_kvco{$kvco}_deg = $&value
+end
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 .subckt loop_filter in vctrl vss
 
-* zero resistor, 7.0 kohm for a 1.4 MHz crossover with Icp 250 uA, Kvco 145 MHz/V, N 28
+* zero resistor, 7.0 kohm for a 1.6 MHz crossover with Icp 250 uA, Kvco 165 MHz/V, N 28
 xr1 in zero vss rppd w=1u l=26.98u
 
 * zero capacitor, 85 pF in eleven 7.7 pF units
@@ -20,14 +20,13 @@ xc1j zero vss cap_cmim w=71.6u l=71.6u
 xc1k zero vss cap_cmim w=71.6u l=71.6u
 
 * ripple capacitor, 1.05 pF
-* The varactor load of 1.45 pF sits behind R3 and adds to C2 below the third pole, so C2 is
-* cut from 2.5 pF to keep the sum, and the pole at 9.4 MHz, where they were planned.
 xc2 in vss cap_cmim w=26.4u l=26.4u
 
-* third pole, 2 kohm into the VCO's varactor load
-* C3 is the varactor load alone (1.45 pF at tt, 1.29 to 1.68 pF over the corners), so no capacitor
-* is placed here and R3 drops from 10 to 2 kohm to keep R3 C3 near 3 ns.
+* third pole, 2 kohm into 1.31 pF plus the VCO's 0.25 pF control load
+* The VCO now puts only 0.25 pF on vctrl, so C3 is placed here and sized to keep about the
+* 1.5 pF behind R3 that the loop was designed with (pole near 55 MHz).
 xr3 in vctrl vss rppd w=1u l=7.73u
+xc3 vctrl vss cap_cmim w=29.5u l=29.5u
 
 * estimated route, 60 um of Metal2
 cw1 zero vss 5f

@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 8e-9
 LOGIC = ROOT / "build" / "logic" / "loop_logic.so"
 DIVIDER_SOURCE = ROOT / "model" / "divider_model.sv"
-LOGIC_DELAY = 300e-12
+# Keep the logic's delay above the largest time step, because d_cosim drops an output change
+# that falls due while a nearer event shortens the step.
+LOGIC_DELAY = 1.05e-9
 DIVIDER_DELAY = 20e-12
 GATE_DELAY = 1e-12
 BRIDGE_EDGE = 20e-12

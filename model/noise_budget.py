@@ -599,8 +599,9 @@ def fraction_code(division=DIVISION):
 def mash_sequence(fraction, cycles=CYCLES, trim=DEFAULT_TRIM, dither=True, seed=SEED):
     """Modulus offsets y and signed DAC codes of the logic's MASH 1-1, cycle by cycle.
 
-    The arithmetic follows the logic: LFSR x^23 + x^18 + 1, dither bits 0 and 12, the first
-    dither subtracted, the code the first difference of the trimmed, truncated second residue.
+    The arithmetic has the logic's noise transfer: LFSR x^23 + x^18 + 1, dither bits 0 and 12, the
+    first dither subtracted, the code the first difference of the trimmed, truncated second residue.
+    The logic pipelines its second stage, which delays the sequence but leaves its spectrum alone.
     Each code is listed beside the interval whose phase it cancels, which is where the logic's
     pipeline delivers it to the pump.
     """

@@ -83,7 +83,9 @@ module mash #(
       lfsr          <= SEED;
       residue1      <= '0;
       residue2      <= '0;
-      carry1_last   <= 1'b0;
+      // The held moduli of 14 stand for a first-stage carry, so the first
+      // modulus from the MASH continues their phase without a step.
+      carry1_last   <= 1'b1;
       carry2_last   <= 1'b0;
       coarse_held   <= '0;
       coarse_last   <= '0;

@@ -432,6 +432,34 @@ module logic_tb;
 
   always @(posedge fdiv) if (clk_en && cal) enable_with_cal++;
 
+  // counts of the search windows
+  int window_bands [$];
+  int window_counts [$];
+
+  always @(posedge ref_clk) begin
+    if (int'(dut.search.state) == 3) begin
+      window_bands.push_back(int'(dut.search.band));
+      window_counts.push_back(int'(dut.search.measured));
+    end
+  end
+
+  // moduli and codes from reset
+  bit start_logging = 1'b0;
+  int start_moduli [$];
+  int start_codes [$];
+
+  always @(posedge top_reset) begin
+    start_moduli.delete();
+    start_codes.delete();
+  end
+
+  always @(posedge fdiv) begin
+    if (start_logging && !top_reset) begin
+      start_moduli.push_back(divider_modulus);
+      start_codes.push_back(top_dac_sign ? -int'(top_dac) : int'(top_dac));
+    end
+  end
+
   // fraction log for the spreading case
   bit  spread_logging = 1'b0;
   int  fraction_log [$];
@@ -566,6 +594,54 @@ module logic_tb;
     check("search moves down a band for a slow oscillator", band == 3'd3, $sformatf("band %0d", band));
   endtask
 
+  // Band 2 counts 2 slow and band 1 4 fast, both in reach, as at the slow corner.
+  task automatic case_near_neighbours();
+    int taken;
+    string counts;
+    begin_case("search between two near neighbours, spreading on");
+    window_bands.delete();
+    window_counts.delete();
+    cold_start("near neighbours", -0.0571, 5'h03, taken);
+    counts = "";
+    foreach (window_counts[i]) counts = {counts, $sformatf(" band %0d %0d", window_bands[i], window_counts[i])};
+    check("windows count 242, 254 and 260 within one", window_counts.size() == 3
+          && window_bands[0] == 4 && window_counts[0] >= 241 && window_counts[0] <= 243
+          && window_bands[1] == 2 && window_counts[1] >= 253 && window_counts[1] <= 255
+          && window_bands[2] == 1 && window_counts[2] >= 259 && window_counts[2] <= 261, counts);
+    check("nearer neighbour chosen without cal_fail", band == 3'd2 && cal_done && !cal_fail,
+          $sformatf("band %0d cal_done %b cal_fail %b", band, cal_done, cal_fail));
+  endtask
+
+  // The first modulus after the held 14s continues the held phase.
+  task automatic case_modulator_start();
+    real phase, residual, held, worst;
+    string text;
+    begin_case("modulator start after reset");
+    start_logging = 1'b1;
+    restart(5'h15, 3'd4, NFRAC_2786, {12'd2000, 20'd0}, 0.0);
+    while (start_moduli.size() < 40) @(posedge fdiv);
+    #1;
+    start_logging = 1'b0;
+    text = "";
+    for (int i = 0; i < 12; i++) text = {text, $sformatf(" %0d/%0d", start_moduli[i], start_codes[i])};
+    $display("moduli and codes from reset%s", text);
+    check("held modulus after reset", start_moduli[0] == 14 && start_moduli[1] == 14 && start_moduli[2] == 14,
+          text);
+
+    // residual after the code, which comes one edge after its modulus
+    phase = 0.0;
+    held = 0.0;
+    worst = 0.0;
+    for (int i = 0; i < 39; i++) begin
+      phase += start_moduli[i] - 13.0 - (1.0 - real'(NFRAC_2786) / SCALE);
+      residual = phase - start_codes[i + 1] / 16.0;
+      if (start_moduli[i] == 14 && start_codes[i + 1] == 0 && i < 4) held = residual;
+      else if (residual - held > worst || held - residual > worst)
+        worst = residual > held ? residual - held : held - residual;
+    end
+    check("no phase step at the first modulus", worst < 0.25, $sformatf("largest residual step %.3f input periods", worst));
+  endtask
+
   task automatic case_preset();
     int taken, cal_seen, total;
     real mean_y;
@@ -594,6 +670,30 @@ module logic_tb;
     mean_y = total / 4000.0;
     check("preset modulus mean", mean_y > 0.929 && mean_y < 0.931, $sformatf("mean y %.5f", mean_y));
     common_checks("preset");
+  endtask
+
+  // spreading strapped on with the preset, in force from reset
+  task automatic case_preset_spreading();
+    int taken, cal_seen;
+    begin_case("preset start with spreading strapped on");
+    restart(5'h17, 3'd3, 24'd0, DEFAULT_SSC, -0.025);
+    cal_seen = 0;
+    taken = -1;
+    for (int i = 0; i < 3000; i++) begin
+      @(posedge ref_clk);
+      if (cal) cal_seen++;
+      if (lock && clk_en) begin
+        taken = i;
+        break;
+      end
+    end
+    check("spreading preset keeps cal low", cal_seen == 0, $sformatf("%0d cycles with cal", cal_seen));
+    check("spreading preset locks", taken >= 63 && taken < 400 && search_cycles == 0 && band == 3'd3,
+          $sformatf("lock after %0d cycles, %0d searching, band %0d", taken, search_cycles, band));
+    ref_cycles(200);
+    check("triangle runs from reset", dut.spreading && dut.fraction != 25'h1000000,
+          $sformatf("running %b fraction %h", dut.spreading, dut.fraction));
+    common_checks("spreading preset");
   endtask
 
   task automatic case_override();
@@ -931,7 +1031,10 @@ module logic_tb;
     end
     case_cold_start();
     case_direction();
+    case_near_neighbours();
     case_preset();
+    case_modulator_start();
+    case_preset_spreading();
     case_override();
     case_lock_counts();
     case_spreading();

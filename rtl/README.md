@@ -52,7 +52,7 @@ The register block refuses a write to NFRAC or SSC that would put NFRAC plus the
 
 ## Modulator
 
-The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged.
+The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged. The modulus is held at 14 through reset, and the first carry resets to 1, so the first modulus from the MASH is also 14 and the cancelled phase goes on from the held moduli without a step.
 
 ## Sequence
 
@@ -64,7 +64,7 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 
 ## Cosimulation object
 
-`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac_sign, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
+`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac_sign, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
 
 ## Building and testing
 
@@ -76,13 +76,13 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 | `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
 | `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
 
-The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, preset start, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the first moduli after reset, preset start with spreading strapped on, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks | 0 of 182, in 13 cases | `python3 benches/logic.py`, Verilator 5.046 |
+| Failed checks | 0 of 200, in 16 cases | `python3 benches/logic.py`, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 11 | same run, Icarus 13.0 |
 | Lock time from enable, cold start | 7.95 us | same run, behavioural loop |
-| CPU time of the bench | 37 s, of which about 31 s is the Verilator build | same run |
-| Same bench in Icarus | 0 of 182 failed, 65 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
+| CPU time of the bench | 42 s, most of it the Verilator build | same run |
+| Same bench in Icarus | 0 of 200 failed, 65 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
 | Cells after `synth -top tonal_sweep_logic` | 6771 generic cells, 715 of them flip-flops | `make logic-synth`, yosys 0.69 |

@@ -171,8 +171,8 @@ foreach tag 125 040 210
     let j = j + 1
   end
 
-  * a run without an operating point leaves the edge list unfilled
-  if edges[3] < 1
+  * a run without an operating point leaves the edge list at its index values
+  if edges[3] >= 1
     let failed_now = $failed_levels + 1
     set failed_levels = "$&failed_now"
     echo "charge_pump bench: no transient at vctrl $&level V, its figures are missing"

@@ -5,9 +5,9 @@ CORNER ?= tt
 
 include rtl/logic.mk
 
-.PHONY: all setup test loop model-loop blocks signoff clean
+.PHONY: all setup test loop settle model-loop blocks signoff clean
 
-all: setup logic-cosim model-cosim
+all: setup logic-cosim
 
 # Python packages the measurements import
 setup:
@@ -20,7 +20,18 @@ test: setup
 
 # closed loop on transistors at one corner
 loop: all
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop.py --bench loop --corner $(CORNER)
+
+# model loop and its cases at one corner
+model-loop: all
+	$(PYTHON) benches/loop.py --bench model --corner $(CORNER)
+
+# whole transistor settling run at tt from 1 ns for 1.3 us, about 66 CPU minutes, dated result
+SETTLE_FOLDER := build/runs/loop/settle-tt
+settle: all
+	$(PYTHON) benches/loop.py --bench loop --corner tt --settle-only --plain-start \
+	  --phase-error 1e-9 --settle 1.3e-6 --folder $(SETTLE_FOLDER)
+	cat $(SETTLE_FOLDER)/results.txt
 
 # every block bench at one corner
 BLOCK_BENCHES := vco divider_chain mmd out_buffer pfd charge_pump loop_filter bias

@@ -31,8 +31,10 @@ def read_waveform(path, names):
             row = [float(word) for word in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(columns) or not all(map(math.isfinite, row)):
+        if len(row) != len(columns):
             raise MeasureError(f"{path}:{number}: {len(row)} values for {len(columns)} columns")
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: a value that is not finite")
         rows.append(row)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
@@ -42,8 +44,19 @@ def read_waveform(path, names):
     return {name: table[:, columns.index(name.lower())] for name in ["time", *names]}
 
 
+def _finite(name, *arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(np.asarray(array, dtype=float))):
+            raise MeasureError(f"{name}: a value that is not finite")
+
+
 def rising_edges(time, value, level):
     """Times where value rises through level, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasureError(f"{time.size} times for {value.size} values")
+    _finite("waveform", time, value)
     below = value[:-1] < level
     above = value[1:] >= level
     index = np.nonzero(below & above)[0]
@@ -59,6 +72,9 @@ def pair_edges(reference, divided, period):
     """
     if len(reference) == 0 or len(divided) == 0:
         raise MeasureError("no edges to pair")
+    _finite("edges", reference, divided)
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
     nearest = np.array([np.argmin(np.abs(reference - edge)) for edge in divided])
     far = np.abs(reference[nearest] - divided) >= period / 2
     if np.any(far):
@@ -79,31 +95,184 @@ def moduli(bits, weights=(1, 2, 4, 8, 16)):
     return sum(weight * np.asarray(column) for weight, column in zip(weights, bits))
 
 
+def _checked_moduli(modulus):
+    modulus = np.asarray(modulus, dtype=float)
+    if modulus.size == 0:
+        raise MeasureError("no modulus sequence")
+    _finite("moduli", modulus)
+    if np.any((modulus < 8) | (modulus > 31)):
+        raise MeasureError(f"modulus outside 8 to 31: {sorted(set(modulus[(modulus < 8) | (modulus > 31)]))}")
+    return modulus
+
+
+def mash_phase(modulus, mean_modulus, input_period):
+    """Phase of each divider edge that the modulus sequence commands, from zero before the first interval."""
+    return np.cumsum(_checked_moduli(modulus) - mean_modulus) * input_period
+
+
 def commanded_phase(modulus, mean_modulus, input_period):
     """Phase of each divider edge that the modulus sequence commands, zero mean over the sequence.
 
     The sigma-delta error sum(M - mean) equals a difference of bounded residues, so it has no mean
     of its own; the constant of the sum is taken from the whole sequence.
     """
-    modulus = np.asarray(modulus, dtype=float)
-    if modulus.size == 0:
-        raise MeasureError("no modulus sequence")
-    if np.any((modulus < 8) | (modulus > 31)):
-        raise MeasureError(f"modulus outside 8 to 31: {sorted(set(modulus[(modulus < 8) | (modulus > 31)]))}")
-    phase = np.cumsum(modulus - mean_modulus) * input_period
+    phase = mash_phase(modulus, mean_modulus, input_period)
     return phase - phase.mean()
 
 
-def lock_phase_error(reference, divided, modulus, mean_modulus, period, last=32):
-    """Mean and rms of (divider edge - reference edge - commanded phase) over the last cycles, in seconds.
+def check_mean_modulus(modulus, mean_modulus):
+    """Mean of the moduli, which a MASH 1-1 holds within 2 over the cycle count of its set value."""
+    modulus = _checked_moduli(modulus)
+    mean = float(modulus.mean())
+    if abs(mean - mean_modulus) > 2.0 / modulus.size:
+        raise MeasureError(f"{modulus.size} moduli average {mean:.4f}, not {mean_modulus}")
+    return mean
 
-    modulus[k] is the division that ended at divided[k]. A positive mean means the divider is late.
+
+def phase_residual(reference, divided, modulus, mean_modulus, period):
+    """Divider edge less reference edge less commanded phase, for each divider edge, in seconds.
+
+    modulus[k] is the division that ended at divided[k]. A positive value means the divider is late.
     """
     if len(modulus) != len(divided):
         raise MeasureError(f"{len(modulus)} moduli for {len(divided)} divider edges")
     commanded = commanded_phase(modulus, mean_modulus, period / mean_modulus)
     pairs = pair_edges(reference, divided, period)
-    if len(divided) < last:
-        raise MeasureError(f"{len(divided)} divider edges, fewer than the {last} measured")
-    residual = (pairs[:, 1] - pairs[:, 0] - commanded)[-last:]
-    return float(residual.mean()), float(residual.std())
+    return pairs[:, 1] - pairs[:, 0] - commanded
+
+
+def window_figures(residual, last=32):
+    """Mean, rms and drift of the residual over its last cycles, in its own unit.
+
+    The drift is the mean of the second half of the window less that of the first half.
+    """
+    residual = np.asarray(residual, dtype=float)
+    _finite("residual", residual)
+    if last < 2 or last % 2:
+        raise MeasureError(f"a window of {last} cycles can't be halved")
+    if residual.size < last:
+        raise MeasureError(f"{residual.size} cycles, fewer than the {last} measured")
+    window = residual[-last:]
+    half = last // 2
+    return float(window.mean()), float(window.std()), float(window[half:].mean() - window[:half].mean())
+
+
+def lock_phase_error(reference, divided, modulus, mean_modulus, period, last=32):
+    """Mean and rms of the phase residual over the last cycles, in seconds."""
+    residual = phase_residual(reference, divided, modulus, mean_modulus, period)
+    mean, rms, _ = window_figures(residual, last)
+    return mean, rms
+
+
+def mean_power(time, currents, supplies, start, end):
+    """Mean power drawn from the supplies between two instants.
+
+    ngspice gives a voltage source's current into its positive node, so a supply that delivers
+    power shows a negative current. A mean that comes out negative means a swapped sign.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(currents) != len(supplies):
+        raise MeasureError(f"{len(currents)} currents for {len(supplies)} supplies")
+    _finite("supply currents", time, *currents)
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2 or end <= start:
+        raise MeasureError("fewer than two points in the power window")
+    power = -sum(volts * np.asarray(current, dtype=float)[inside] for volts, current in zip(supplies, currents))
+    span = time[inside][-1] - time[inside][0]
+    mean = float(np.trapezoid(power, time[inside]) / span)
+    if mean <= 0:
+        raise MeasureError(f"the supplies take in {-mean * 1e3:.3f} mW, so a current sign is swapped")
+    return mean
+
+
+def correction_errors(residual, vctrl_start, vctrl_end, gain_sign=1.0):
+    """Reasons why a short run started off lock corrected with the wrong sign; empty if it did not.
+
+    residual holds the phase error less the commanded phase at each divider edge from the first,
+    positive when the divider is late. The correction is right when the last residual lies nearer
+    zero than the first, on the same side or across by less than the start, and vctrl moved in the
+    direction that speeds the oscillator up for a late divider (gain_sign is the sign of the
+    oscillator's gain). A constant in the residual, such as the MASH's offset, shifts both ends
+    alike, so the test uses the change.
+    """
+    residual = np.asarray(residual, dtype=float)
+    _finite("residual", residual, [vctrl_start, vctrl_end, gain_sign])
+    if residual.size < 2:
+        raise MeasureError("fewer than two divider edges in the run")
+    if gain_sign == 0:
+        raise MeasureError("an oscillator gain of no sign")
+    start = residual[0]
+    if start == 0:
+        raise MeasureError("a run started with no phase error")
+    change = residual[-1] - start
+    reasons = []
+    if change * np.sign(start) >= 0:
+        reasons.append(f"the phase error went from {start * 1e12:.1f} ps to {residual[-1] * 1e12:.1f} ps")
+    elif abs(change) >= 2 * abs(start):
+        reasons.append(f"the phase error overshot from {start * 1e12:.1f} ps to {residual[-1] * 1e12:.1f} ps")
+    if (vctrl_end - vctrl_start) * np.sign(start) * np.sign(gain_sign) <= 0:
+        reasons.append(f"vctrl moved {(vctrl_end - vctrl_start) * 1e3:+.2f} mV for a divider {'late' if start > 0 else 'early'}")
+    return reasons
+
+
+def modulator_start(codes):
+    """Index of the first divider edge with a DAC code, where the MASH takes over from the held modulus.
+
+    The logic holds the modulus at 14 with no code while its divider-side reset is released, so
+    those cycles add phase that neither the MASH nor the DAC commands.
+    """
+    codes = np.asarray(codes, dtype=float)
+    _finite("codes", codes, [])
+    spoken = np.flatnonzero(codes != 0)
+    if spoken.size == 0:
+        raise MeasureError("no divider edge carries a DAC code, so the modulator never started")
+    return int(spoken[0])
+
+
+def dac_codes(bits, sign):
+    """Signed DAC codes from sampled magnitude bit columns, least significant first, and the sign column."""
+    magnitude = moduli(bits)
+    return np.where(np.asarray(sign) > 0, -magnitude, magnitude)
+
+
+def code_offset(phase, codes, input_period, gain, spread_lsb=2.5):
+    """Constant to take from the cumulative modulus phase so that it matches the DAC codes.
+
+    Each DAC code is the first difference of the truncated second-stage residue, scaled by 16 and the
+    trim gain, so it gives the MASH's commanded phase to within one LSB (input period / 16 / gain) on
+    each edge. A spread over spread_lsb LSB means that codes and moduli are out of step.
+    """
+    phase = np.asarray(phase, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if phase.shape != codes.shape or phase.size == 0:
+        raise MeasureError(f"{phase.size} phases for {codes.size} codes")
+    _finite("codes", phase, codes)
+    lsb = input_period / 16 / gain
+    difference = phase - codes * lsb
+    if np.ptp(difference) > spread_lsb * lsb:
+        raise MeasureError(f"DAC codes and moduli disagree by {np.ptp(difference) / lsb:.1f} LSB")
+    return float(difference.mean())
+
+
+def commanded_from_codes(modulus, codes, mean_modulus, input_period, gain, latest_start=8):
+    """Commanded phase at each divider edge, from the moduli, anchored by the DAC codes.
+
+    modulus[k] ends at edge k + 1 and codes[k] is latched for the interval that ends at edge k, so
+    there is one more code than moduli. The MASH starts from zero residues after the logic's reset,
+    and the moduli before its first output are held, so they command no phase: the start is the
+    first edge from which the moduli's running phase stays within one LSB of the codes with no
+    constant. A run that starts with the MASH already going takes its constant from the codes.
+    """
+    modulus = _checked_moduli(modulus)
+    codes = np.asarray(codes, dtype=float)
+    if codes.size != modulus.size + 1:
+        raise MeasureError(f"{codes.size} codes for {modulus.size} moduli")
+    _finite("codes", codes)
+    lsb = input_period / 16 / gain
+    steps = (modulus - mean_modulus) * input_period
+    for start in range(min(latest_start, modulus.size)):
+        phase = np.concatenate([np.zeros(start + 1), np.cumsum(steps[start:])])
+        if np.all(codes[:start + 1] == 0) and np.all(np.abs(phase - codes * lsb) < 1.02 * lsb):
+            return phase
+    phase = np.concatenate([[0.0], np.cumsum(steps)])
+    return phase - code_offset(phase, codes, input_period, gain, spread_lsb=2.0)

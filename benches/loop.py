@@ -1,8 +1,12 @@
-"""Closed loop on transistors."""
+"""Closed loop on transistors, and the behavioural model's bench."""
 
 import argparse
+import re
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -12,25 +16,106 @@ from benches import edges, ngspice  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 DIVISION = 27.86
+MEAN_MODULUS = DIVISION / 2
+INPUT_PERIOD = REFERENCE_PERIOD / MEAN_MODULUS
 TARGET_GHZ = DIVISION / REFERENCE_PERIOD / 1e9
 STEP = REFERENCE_PERIOD / DIVISION / 50
-SETTLE_TIME = 1.3e-6
-PHASE_ERROR = 1e-9
-LAST_CYCLES = 32
-PRERUN_TIME = 20e-9
-SETTLE_START = 6e-9
-RECEIVER_DELAY = 80e-12
-LOCK_RUN = 40e-9
 BANDS = 8
+LAST_CYCLES = 32
+PHASE_ERROR = 300e-12
+SHORT_CYCLES = 10
+SETTLE_TIME = 0.5e-6
+PRERUN_TIME = 12e-9
+PRERUN_REFERENCE = 0.6e-9
+SETTLE_START = 6e-9
+STARTUP = 2e-9
+EARLIEST_REFERENCE = 0.1e-9
+LOCK_RUN = 40e-9
+PARALLEL_RUNS = 3
+
+# registers written through the logic's bus master at reset
+CTRL = 0x00
+BAND = 0x04
+NFRAC = 0x08
+QNC = 0x10
+CTRL_ENABLE = 1 << 0
+CTRL_BAND_OVERRIDE = 1 << 2
+CTRL_PRESET = 1 << 4
+NFRAC_CODE = round((28 - DIVISION) / 2 * 2**24)
+QNC_TRIM = 16
+QNC_CANCEL = 1 << 8
+DAC_GAIN = (112 + QNC_TRIM) / 128
+
+# loop filter and pump as designed, for the preset of the filter's capacitors
+PUMP_CURRENT = 250e-6
+FILTER = {"r1": 7.0e3, "c1": 85e-12, "c2": 1.05e-12, "r3": 2.0e3, "c3": 1.56e-12}
+
 LOGIC = ngspice.ROOT / "build" / "logic"
 
+# probe names in the transistor loop, keyed by the names the measurement uses
+PROBES = {
+    "ref": "v(xts.xpfd.clkr)", "div": "v(xts.xpfd.clkd)", "clock": "v(xts.clk_div)", "vctrl": "v(xts.vctrl)",
+    **{f"m{bit}": f"v(m{bit})" for bit in range(5)},
+    **{f"d{bit}": f"v(dac{bit})" for bit in range(5)},
+    "sign": "v(dac_sign)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+}
 
+
+@dataclass
+class Start:
+    """Calibrated operating point of one corner, shared by every loop run there."""
+
+    band: int
+    lock_v: float
+    vmid_v: float
+    kvco_hz_per_v: float
+    first_edge_s: float = 0.0
+    first_code: int = 0
+    receiver_delay_s: float = 150e-12
+    power_up_edge_s: float = 0.0
+    prerun_cpu_s: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+
+# register set-up of the logic
+
+def register_writes(band):
+    """Writes at reset: band held, cancellation on, N = 27.86, loop enabled in its preset state."""
+    return [
+        (0, BAND, band),
+        (0, NFRAC, NFRAC_CODE),
+        (0, QNC, QNC_CANCEL | QNC_TRIM),
+        (0, CTRL, CTRL_ENABLE | CTRL_BAND_OVERRIDE | CTRL_PRESET),
+    ]
+
+
+def write_logic_setup(folder, writes):
+    """logic_setup.mem for the logic's bus master, one 64-bit word a write, ended by all ones."""
+    lines = []
+    for cycle, address, data in writes:
+        if not (0 <= cycle < 1 << 24 and 0 <= address < 1 << 8 and 0 <= data < 1 << 32):
+            raise ValueError(f"register write out of range: cycle {cycle}, address {address:#x}, data {data:#x}")
+        lines.append(f"{cycle:06x}{address:02x}{data:08x}")
+    lines.append("f" * 16)
+    (Path(folder) / "logic_setup.mem").write_text("\n".join(lines) + "\n")
+
+
+def link_logic(folder):
+    cosim = LOGIC / "loop_logic.so"
+    if not cosim.is_file():
+        raise ngspice.SimulationError(f"no {cosim}; run 'make logic-cosim' first")
+    link = Path(folder) / "loop_logic.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(cosim)
+
+
+# calibration
 
 def band_levels(band):
     return [f"{{vdd*{(band >> bit) & 1}}}" for bit in range(3)]
 
 
-def oscillator_deck(band, control, stop):
+def oscillator_deck(band, control, stop, name):
     """Tank, first divider and converter alone, with the loop's time step."""
     levels = band_levels(band)
     return f"""
@@ -48,6 +133,8 @@ xdiv2 tank_p tank_n div_p div_n ib_div avdd 0 div2_cml
 xconv div_p div_n clk_div dvdd 0 cml2cmos
 * pump's bias load
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
+* the output buffer and divider inputs on clk_div, estimated
+cload clk_div 0 15f
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}
 .options method=trap
 .tran {STEP} {stop} 0 {STEP}
@@ -55,7 +142,7 @@ xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
 run
 set wr_singlescale
 set wr_vecnames
-wrdata oscillator.txt v(tank_p) v(tank_n) v(vmid)
+wrdata {name}.txt v(tank_p) v(tank_n) v(vmid)
 quit
 .endc
 """
@@ -63,8 +150,9 @@ quit
 
 def oscillator_ghz(context, band, control, stop=14e-9):
     """VCO frequency and vmid at one band and control voltage, over the run's second half."""
-    context.run(f"oscillator-b{band}-{control:.3f}", f"VCO band {band} at {control:.3f} V", oscillator_deck(band, control, stop))
-    wave = edges.read_waveform(context.folder / "oscillator.txt", ["v(tank_p)", "v(tank_n)", "v(vmid)"])
+    name = f"oscillator-b{band}-{control:.4f}"
+    context.run(name, f"VCO band {band} at {control:.4f} V", oscillator_deck(band, control, stop, name))
+    wave = edges.read_waveform(context.folder / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(vmid)"])
     crossings = edges.rising_edges(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"], 0.0)
     late = crossings[crossings > stop / 2]
     if len(late) < 10:
@@ -72,31 +160,164 @@ def oscillator_ghz(context, band, control, stop=14e-9):
     return (len(late) - 1) / (late[-1] - late[0]) / 1e9, float(wave["v(vmid)"][-1])
 
 
-def calibrate(context):
+def choose_band(at_vmid, target=TARGET_GHZ):
+    """Band whose frequency at vmid lies nearest the target; the lower band on a tie."""
+    if not at_vmid:
+        raise edges.MeasureError("no band measured")
+    for band, ghz in at_vmid.items():
+        if not np.isfinite(ghz) or ghz <= 0:
+            raise edges.MeasureError(f"band {band} has no frequency ({ghz})")
+    return min(sorted(at_vmid), key=lambda band: abs(at_vmid[band] - target))
+
+
+def lock_voltage(points, target=TARGET_GHZ):
+    """Control voltage for the target from the last two (volts, GHz) points, and the gain there in Hz/V."""
+    (v1, f1), (v2, f2) = points[-2], points[-1]
+    if v1 == v2 or f1 == f2:
+        raise edges.MeasureError("two calibration points at the same voltage or frequency")
+    gain = (f2 - f1) / (v2 - v1)
+    return v2 + (target - f2) / gain, gain * 1e9
+
+
+def calibrate(context, pool):
     """Band nearest the target at vmid, then the control voltage that gives the target there."""
     _, vmid = oscillator_ghz(context, 0, context.avdd / 2)
-    at_vmid = {}
-    for band in range(BANDS):
-        at_vmid[band], _ = oscillator_ghz(context, band, vmid)
-        print(f"loop: band {band} runs at {at_vmid[band]:.4f} GHz at vmid")
-    band = min(at_vmid, key=lambda key: abs(at_vmid[key] - TARGET_GHZ))
-    points = [(vmid, oscillator_ghz(context, band, vmid, LOCK_RUN)[0])]
-    control = vmid + 0.2 * np.sign(TARGET_GHZ - at_vmid[band])
-    for _ in range(4):
+    runs = {band: pool.submit(oscillator_ghz, context, band, vmid) for band in range(BANDS)}
+    at_vmid = {band: run.result()[0] for band, run in runs.items()}
+    for band, ghz in at_vmid.items():
+        print(f"loop: band {band} runs at {ghz:.4f} GHz at vmid {vmid:.3f} V")
+    band = choose_band(at_vmid)
+    control = vmid + 0.15 * np.sign(TARGET_GHZ - at_vmid[band])
+    first = pool.submit(oscillator_ghz, context, band, vmid, LOCK_RUN)
+    second = pool.submit(oscillator_ghz, context, band, control, LOCK_RUN)
+    points = [(vmid, first.result()[0]), (control, second.result()[0])]
+    for _ in range(3):
+        control, gain = lock_voltage(points)
+        control = float(np.clip(control, 0.3, context.avdd - 0.3))
         ghz, _ = oscillator_ghz(context, band, control, LOCK_RUN)
         points.append((control, ghz))
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        if abs(ghz - TARGET_GHZ) < 2e-4:
+        print(f"loop: band {band} at {control:.4f} V runs at {ghz:.5f} GHz")
+        if abs(ghz - TARGET_GHZ) < 1e-4:
             break
-        control = float(np.clip(v2 + (TARGET_GHZ - f2) * (v2 - v1) / (f2 - f1), 0.3, context.avdd - 0.3))
-    print(f"loop: band {band}, lock voltage {control:.4f} V, {points[-1][1]:.4f} GHz")
-    return band, control, vmid
+    control, gain = lock_voltage(points)
+    if gain <= 0:
+        raise edges.MeasureError(f"the VCO gain near lock is {gain / 1e6:.1f} MHz/V, not positive")
+    print(f"loop: band {band}, lock voltage {control:.4f} V, gain {gain / 1e6:.1f} MHz/V")
+    return Start(band=band, lock_v=float(control), vmid_v=vmid, kvco_hz_per_v=float(gain))
 
 
-def loop_deck(band, control, reference_start, stop):
-    """The whole loop with the logic in d_cosim, started at the lock voltage."""
-    levels = band_levels(band)
-    probes = " ".join(PROBES)
+# filter preset
+
+def loop_matrix(kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
+    """Averaged loop in the state (phase error in s, C1, C2 and C3 voltages from lock)."""
+    r1, c1, c2, r3, c3 = (filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3"))
+    oscillator = DIVISION / REFERENCE_PERIOD
+    return np.array([
+        [0.0, 0.0, 0.0, -kvco_hz_per_v / oscillator],
+        [0.0, -1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+        [pump_current / REFERENCE_PERIOD / c2, 1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2)],
+        [0.0, 0.0, 1 / (r3 * c3), -1 / (r3 * c3)],
+    ])
+
+
+def filter_preset(lock_v, phase_error, kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
+    """Filter voltage that gives a start with this phase error no part in the loop's slow mode.
+
+    A start with every capacitor at the lock voltage excites the mode near the zero, whose slow
+    tail outlasts the run. C1 is lowered instead by about the charge the correction will bring.
+    C2 and C3 are preset with C1, because they share its voltage through R1 within a few
+    nanoseconds, long before the reference's first edge. A positive phase error means the divider
+    is late.
+    """
+    if kvco_hz_per_v <= 0 or pump_current <= 0:
+        raise edges.MeasureError("the preset needs a positive oscillator gain and pump current")
+    matrix = loop_matrix(kvco_hz_per_v, pump_current, filter_values)
+    rates, vectors = np.linalg.eig(matrix)
+    left = np.linalg.inv(vectors)
+    zero = 1 / (filter_values["r1"] * filter_values["c1"])
+    slow = np.abs(rates) < 3 * zero
+    # slow modes' share of the phase error, from the error and from a common filter offset
+    from_error = left[slow] @ np.array([phase_error, 0, 0, 0]) * vectors[0, slow]
+    from_filter = left[slow] @ np.array([0, 1.0, 1.0, 1.0]) * vectors[0, slow]
+    error_parts = np.concatenate([from_error.real, from_error.imag])
+    filter_parts = np.concatenate([from_filter.real, from_filter.imag])
+    offset = -float(error_parts @ filter_parts / (filter_parts @ filter_parts))
+    return {"zero": lock_v + offset, "in": lock_v + offset, "vctrl": lock_v + offset}
+
+
+# operating point aid
+
+def pump_deck(vctrl):
+    """Bias block and pump alone, idle, with vctrl held: the loop's pump at its operating point."""
+    return f"""
+vavdd avdd 0 {{avdd}}
+vdvdd dvdd 0 {{vdd}}
+xbias dvdd ib_cp ib_vco ib_div vmid avdd 0 bias
+xvcoload ib_vco ib_vco 0 0 npn13G2 Nx=1
+xdivload ib_div ib_div 0 0 npn13G2 Nx=1
+vhold vctrl 0 {vctrl:.6f}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vstrobe strobe 0 0
+vcal cal 0 0
+vsign dac_sign 0 0
+vcode0 dac0 0 0
+vcode1 dac1 0 0
+vcode2 dac2 0 0
+vcode3 dac3 0 0
+vcode4 dac4 0 0
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ib_cp vmid avdd dvdd 0 charge_pump
+.options rshunt=1e10
+.control
+op
+print all
+quit
+.endc
+"""
+
+
+def pump_nodesets(context, vctrl, prefix, name):
+    """.nodeset lines for the pump's and bias block's nodes, from their operating point alone.
+
+    The pump's balance and follower amplifiers close loops at DC, and the whole loop's operating
+    point failed by every method from a cold guess, while the pump alone converges in a second.
+    """
+    text, _ = context.run(name, "pump and bias at the loop's operating point", pump_deck(vctrl))
+    found = dict(re.findall(r"(?m)^(x(?:cp|bias)\.[\w.]+)\s+=\s+([-+\d.eE]+)\s*$", text))
+    if len(found) < 20 or "xcp.pgate" not in found or "xcp.dummy" not in found:
+        raise ngspice.SimulationError(f"{name}: the pump's operating point printed {len(found)} nodes")
+    lines = [f".nodeset v({prefix}{node})={float(value):.6f}" for node, value in found.items()]
+    # The balance and follower outputs are held through the operating point as well, and they
+    # start exactly where the pump alone settles, so the slow balance loop has nothing to correct.
+    lines.append(f".ic v({prefix}xcp.pgate)={float(found['xcp.pgate']):.6f} v({prefix}xcp.dummy)={float(found['xcp.dummy']):.6f}")
+    return "\n".join(lines)
+
+
+# loop deck
+
+def reference_source(clear, begin, stop):
+    """PWL reference: one pulse at clear, where given, then a pulse every period from begin, 100 ps edges."""
+    starts = ([clear] if clear is not None else []) + list(np.arange(begin, stop, REFERENCE_PERIOD))
+    points = [(0.0, "0")]
+    for edge in starts:
+        if edge <= points[-1][0]:
+            raise edges.MeasureError(f"reference pulses overlap at {edge * 1e9:.3f} ns")
+        points += [(edge, "0"), (edge + 100e-12, "{vdd}"), (edge + REFERENCE_PERIOD / 2, "{vdd}"), (edge + REFERENCE_PERIOD / 2 + 100e-12, "0")]
+    text = " ".join(f"{instant:.6e} {level}" for instant, level in points[1:] if instant > 0)
+    return f"vref ref_source 0 pwl(0 0 {text})"
+
+
+def loop_deck(start, reference_start, stop, preset, name, aid=""):
+    """The whole loop with the logic in d_cosim, the band and codes from the logic."""
+    probes = " ".join(PROBES.values())
+    if reference_start < STARTUP:
+        # prerun: the clearing pulse alone
+        reference = reference_source(None, reference_start, reference_start + REFERENCE_PERIOD / 2)
+    else:
+        clear = start.power_up_edge_s - start.receiver_delay_s if start.power_up_edge_s else None
+        reference = reference_source(clear, reference_start, stop)
     return f"""
 .include circuits/tonal_sweep.spice
 
@@ -104,39 +325,38 @@ def loop_deck(band, control, reference_start, stop):
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 
-* reference, 50 ohm source with 100 ps edges, held low until its first edge
-vref ref_source 0 pulse(0 {{vdd}} {reference_start} 100p 100p {{{REFERENCE_PERIOD / 2}-100p}} {REFERENCE_PERIOD})
+* reference, 50 ohm source with 100 ps edges
+* Its first pulse reaches the detector with the divider's power-up edge, so that the detector is
+* cleared with almost no charge before the first measured cycle.
+{reference}
 rref ref_source ref_in 50
 * bond pad and route, estimated
 cpad ref_in 0 300f
-
-* calibrated band, held by the band register
-vb0 band0 0 {levels[0]}
-vb1 band1 0 {levels[1]}
-vb2 band2 0 {levels[2]}
 
 * the IP, bias enabled from the logic supply
 xts ref_in clk_out fdiv strobe outside m0 m1 m2 m3 m4 dac0 dac1 dac2 dac3 dac4 dac_sign cal
 + band0 band1 band2 clk_en dvdd avdd dvdd 0 tonal_sweep
 cload clk_out 0 200f
 
-* logic, reset for its first nanosecond
+* logic, reset for its first nanosecond, registers from logic_setup.mem
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 ain [outside ref_in fdiv reset_source] [outside_d ref_d fdiv_d reset_d] bridge_in
 alogic [outside_d ref_d fdiv_d reset_d]
 + [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d] logic
-aout [clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
-+ [clk_en cal dac_sign dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
-aspare [band2_d band1_d band0_d] [spare2 spare1 spare0] bridge_out
+aout [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
++ [band2 band1 band0 clk_en cal dac_sign dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
 .model logic d_cosim simulation="./loop_logic.so" delay=300p
 * Every XSPICE delay is set, because the defaults are 1 ns.
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
 
-* preset lock voltage and oscillator start
-.ic v(xts.vcp)={control} v(xts.xlf.zero)={control} v(xts.vctrl)={control}
+* preset filter and oscillator start
+.ic v(xts.xlf.zero)={preset['zero']:.6f} v(xts.vcp)={preset['in']:.6f} v(xts.vctrl)={preset['vctrl']:.6f}
 .ic v(xts.tank_p)={{avdd+0.02}} v(xts.tank_n)={{avdd-0.02}}
-.nodeset v(xts.ib_cp)=0.76 v(xts.xcp.dummy)={control}
+{aid}
+
+* detector idle at the start, because the operating point can leave up set
+.ic v(xts.xpfd.qbu)={{vdd}} v(xts.xpfd.qbd)={{vdd}}
 
 * The dynamic nodes of the divider and detector have no DC path while their clocks are parked,
 * so 100 Gohm from every node to ground lets the operating point converge; it leaks 12 pA at 1.2 V.
@@ -147,34 +367,140 @@ tran {STEP} {stop} 0 {STEP}
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {probes}
+wrdata {name}.txt {probes}
 quit
 .endc
 """
 
 
-def edge_times(context, stop, reference_start, name):
-    """Run the loop and return its waveform columns."""
-    body = loop_deck(context.band, context.control, reference_start, stop)
-    text, seconds = context.run(name, f"loop, {name}", body)
-    wave = edges.read_waveform(context.folder / "loop.txt", PROBES)
-    (context.folder / "loop.txt").rename(context.folder / f"{name}.txt")
-    return wave, text, seconds
+def loop_run(context, start, name, reference_start, stop, preset):
+    """Run the transistor loop and return its waveform under the measurement's names."""
+    write_logic_setup(context.folder, register_writes(start.band))
+    link_logic(context.folder)
+    print(f"loop: {name} started, {stop * 1e9:.1f} ns")
+    aid = pump_nodesets(context, preset["vctrl"], "xts.", f"{name}-pump")
+    _, seconds = context.run(name, f"loop, {name}", loop_deck(start, reference_start, stop, preset, name, aid))
+    print(f"loop: {name} done, {seconds:.0f} s of CPU")
+    wave = edges.read_waveform(context.folder / f"{name}.txt", list(PROBES.values()))
+    return {"time": wave["time"], **{key: wave[probe] for key, probe in PROBES.items()}}, seconds
 
 
-PROBES = ["v(xts.xpfd.clkr)", "v(xts.xpfd.clkd)", "v(xts.clk_div)", "v(xts.vctrl)",
-          "v(m0)", "v(m1)", "v(m2)", "v(m3)", "v(m4)", "i(vavdd)", "i(vdvdd)"]
+# behavioural oscillator and dividers
+
+BEHAVIOURAL_PROBES = {
+    "ref": "v(xpfd.clkr)", "div": "v(xpfd.clkd)", "clock": "v(clock)", "vctrl": "v(vctrl)",
+    **{f"m{bit}": f"v(m{bit})" for bit in range(5)},
+    **{f"d{bit}": f"v(dac{bit})" for bit in range(5)},
+    "sign": "v(dac_sign)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+}
 
 
-def first_divider_edge(context):
-    """First divider edge at the detector with the reference held low, from a short run."""
-    wave, _, _ = edge_times(context, PRERUN_TIME, 1.0, "prerun")
-    found = edges.rising_edges(wave["time"], wave["v(xts.xpfd.clkd)"], context.vdd / 2)
-    found = found[found > SETTLE_START]
-    if len(found) == 0:
-        raise ngspice.SimulationError("the divider made no edge in the first run")
-    return float(found[0])
+def behavioural_deck(oscillator_text, reference_start, stop, preset, name, aid=""):
+    """Transistor bias, detector, pump and filter around the fitted oscillator and the divider stand-in."""
+    probes = " ".join(BEHAVIOURAL_PROBES.values())
+    return f"""
+* supplies
+vavdd avdd 0 {{avdd}}
+vdvdd dvdd 0 {{vdd}}
 
+* reference, 50 ohm source with 100 ps edges, from the run's first cycle
+{reference_source(None, reference_start, stop)}
+rref ref_source ref_in 50
+cpad ref_in 0 300f
+
+* bias, its oscillator and divider outputs into those blocks' reference transistors
+xbias dvdd ib_cp ib_vco ib_div vmid avdd 0 bias
+xvcoload ib_vco ib_vco 0 0 npn13G2 Nx=1
+xdivload ib_div ib_div 0 0 npn13G2 Nx=1
+
+* fitted oscillator and first divider
+{oscillator_text}
+xosc vctrl band0 band1 band2 clk_d dvdd 0 oscillator_model
+aclock [clk_d] [clock] bridge_out
+
+* divider stand-in, counting both edges of clk_div / 2
+ahalf clk_d half_d halve
+ammd [reset_d half_d m4_d m3_d m2_d m1_d m0_d] [fdiv_d strobe_d] divider
+.model divider d_cosim simulation="ivlng" sim_args=["divider_model.vvp"] delay=20p irreversible=2
+adivider [fdiv_d strobe_d] [fdiv strobe] bridge_out
+
+* detector, pump and filter on transistors
+xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
+xlf vcp vctrl 0 loop_filter
+
+* logic, reset for its first nanosecond, registers from logic_setup.mem
+vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+ain [outside ref_in reset_source] [outside_d ref_d reset_d] bridge_in
+alogic [outside_d ref_d fdiv_d reset_d]
++ [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d] logic
+aout [band2_d band1_d band0_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
++ [band2 band1 band0 cal dac_sign dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
+.model logic d_cosim simulation="./loop_logic.so" delay=300p
+* Every XSPICE delay is set, because the defaults are 1 ns.
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
+.model halve d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p
+
+* preset filter, detector idle
+.ic v(xlf.zero)={preset['zero']:.6f} v(vcp)={preset['in']:.6f} v(vctrl)={preset['vctrl']:.6f}
+.ic v(xpfd.qbu)={{vdd}} v(xpfd.qbd)={{vdd}}
+{aid}
+.options method=trap rshunt=1e10
+.control
+save {probes}
+tran {STEP} {stop} 0 {STEP}
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {probes}
+quit
+.endc
+"""
+
+
+def behavioural_run(context, start, name, reference_begin, stop, preset):
+    """Run the loop with the fitted oscillator and divider stand-in; returns its waveform."""
+    from model import loop_model
+
+    write_logic_setup(context.folder, register_writes(start.band))
+    loop_model.prepare(context.folder)
+    link_logic(context.folder)
+    print(f"loop: {name} started, {stop * 1e9:.1f} ns, oscillator and dividers behavioural")
+    aid = pump_nodesets(context, preset["vctrl"], "", f"{name}-pump")
+    body = behavioural_deck(start.extra["oscillator"], reference_begin, stop, preset, name, aid)
+    _, seconds = context.run(name, f"loop with behavioural oscillator and dividers, {name}", body)
+    print(f"loop: {name} done, {seconds:.0f} s of CPU")
+    wave = edges.read_waveform(context.folder / f"{name}.txt", list(BEHAVIOURAL_PROBES.values()))
+    return {"time": wave["time"], **{key: wave[probe] for key, probe in BEHAVIOURAL_PROBES.items()}}, seconds
+
+
+def fitted_start(fit):
+    """Band and lock voltage of the fitted oscillator, from the fit record's tuning curves."""
+    from model import oscillator
+
+    curves = oscillator.band_curves(fit)
+    vmid = float(fit["vmid_v"])
+    at_vmid = {band: float(oscillator.hermite(control, hertz, vmid)[0]) / 1e9 for band, (control, hertz) in curves.items()}
+    band = choose_band(at_vmid)
+    control, hertz = curves[band]
+    target = TARGET_GHZ * 1e9
+    if not hertz[0] < target < hertz[-1]:
+        raise edges.MeasureError(f"band {band} does not reach {TARGET_GHZ:.4f} GHz")
+    low, high = float(control[0]), float(control[-1])
+    for _ in range(60):
+        middle = (low + high) / 2
+        if oscillator.hermite(control, hertz, middle)[0] < target:
+            low = middle
+        else:
+            high = middle
+    lock = (low + high) / 2
+    gain = float((oscillator.hermite(control, hertz, lock + 5e-3)[0] - oscillator.hermite(control, hertz, lock - 5e-3)[0]) / 10e-3)
+    print(f"loop: fitted oscillator, band {band}, lock voltage {lock:.4f} V, gain {gain / 1e6:.1f} MHz/V")
+    return Start(band=band, lock_v=lock, vmid_v=vmid, kvco_hz_per_v=gain)
+
+
+# measurement
 
 def cycle_moduli(wave, divided, threshold):
     """Modulus of the interval that ends at each divider edge from the second on.
@@ -182,89 +508,331 @@ def cycle_moduli(wave, divided, threshold):
     The divider takes a modulus written after its edge k for the interval from edge k+1 to k+2,
     so the modulus of the interval ending at edge n is the one in force just before edge n-1.
     """
-    sampled = [edges.levels_at(wave["time"], wave[f"v(m{bit})"], divided - 200e-12, threshold) for bit in range(5)]
-    commanded = edges.moduli(sampled)
-    return commanded[:-1]
+    sampled = [edges.levels_at(wave["time"], wave[f"m{bit}"], divided - 200e-12, threshold) for bit in range(5)]
+    return edges.moduli(sampled)[:-1]
+
+
+def cycle_codes(wave, divided, threshold):
+    """DAC code latched for the interval that ends at each divider edge.
+
+    The strobe latches the code in the input period before the interval's closing edge.
+    """
+    instants = divided - 200e-12
+    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instants, threshold) for bit in range(5)]
+    return edges.dac_codes(bits, edges.levels_at(wave["time"], wave["sign"], instants, threshold))
 
 
 def counted_moduli(wave, divided, threshold):
     """Input clock edges counted between successive divider edges."""
-    clock = edges.rising_edges(wave["time"], wave["v(xts.clk_div)"], threshold)
+    clock = edges.rising_edges(wave["time"], wave["clock"], threshold)
     return np.array([np.count_nonzero((clock > start) & (clock <= end)) for start, end in zip(divided[:-1], divided[1:])])
 
 
-def settling(context, length=SETTLE_TIME):
-    """Whole settling run: preset lock voltage, divider late by the phase error, N = 27.86."""
-    first = first_divider_edge(context)
-    start = first - PHASE_ERROR - RECEIVER_DELAY
-    print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
-    wave, _, seconds = edge_times(context, length, start, "settle")
-    threshold = context.vdd / 2
-    reference = edges.rising_edges(wave["time"], wave["v(xts.xpfd.clkr)"], threshold)
-    divided = edges.rising_edges(wave["time"], wave["v(xts.xpfd.clkd)"], threshold)
+def cycles(wave, threshold, gain=DAC_GAIN, check_mean=True, begin=0.0):
+    """Per reference cycle: edges, moduli, counts and the phase error less the MASH's phase.
+
+    The cumulative modulus phase gives the commanded phase, and the DAC codes, which carry the
+    second-stage residue itself, show where the MASH started or set the constant.
+    """
+    for key in ("time", "ref", "div", "clock", "m0", "d0", "sign"):
+        if key not in wave:
+            raise edges.MeasureError(f"no {key} column")
+    reference = edges.rising_edges(wave["time"], wave["ref"], threshold)
+    reference = reference[reference > begin]
+    if len(reference) < 2:
+        raise edges.MeasureError(f"{len(reference)} reference edges")
+    divided = edges.rising_edges(wave["time"], wave["div"], threshold)
     divided = divided[divided > reference[0] - REFERENCE_PERIOD / 2]
+    if len(divided) < 3:
+        raise edges.MeasureError(f"{len(divided)} divider edges after the reference starts")
     modulus = cycle_moduli(wave, divided, threshold)
     counted = counted_moduli(wave, divided, threshold)
-    mean, rms = edges.lock_phase_error(reference, divided[1:], modulus, DIVISION / 2, REFERENCE_PERIOD, LAST_CYCLES)
-    late = (wave["time"] >= reference[-LAST_CYCLES]) & (wave["time"] <= reference[-1])
-    supply = -(context.avdd * wave["i(vavdd)"] + context.vdd * wave["i(vdvdd)"])
-    power = np.trapezoid(supply[late], wave["time"][late]) / (wave["time"][late][-1] - wave["time"][late][0])
-    steps = int(round(length / STEP))
+    codes = cycle_codes(wave, divided, threshold)
+    if not (len(modulus) == len(counted) == len(codes) - 1 == len(divided) - 1):
+        raise edges.MeasureError(f"{len(modulus)} moduli, {len(counted)} counts and {len(codes)} codes for {len(divided)} edges")
+    commanded = edges.commanded_from_codes(modulus, codes, MEAN_MODULUS, INPUT_PERIOD, gain)
+    pairs = edges.pair_edges(reference, divided, REFERENCE_PERIOD)
+    residual = pairs[:, 1] - pairs[:, 0] - commanded
+    mean = edges.check_mean_modulus(modulus, MEAN_MODULUS) if check_mean else float(np.mean(modulus))
+    return {"reference": pairs[:, 0], "divided": divided, "modulus": modulus, "counted": counted, "codes": codes,
+            "residual": residual, "mean_modulus": mean, "detector": pairs[:, 1] - pairs[:, 0]}
+
+
+def settle_figures(wave, vdd, avdd, gain=DAC_GAIN, last=LAST_CYCLES, begin=0.0):
+    """Figures of a settling run: lock phase error, drift, power and count errors."""
+    found = cycles(wave, vdd / 2, gain, begin=begin)
+    mean, rms, drift = edges.window_figures(found["residual"], last)
+    reference = found["reference"]
+    power = edges.mean_power(wave["time"], [wave["iavdd"], wave["idvdd"]], [avdd, vdd], reference[-last], reference[-1])
     return {
-        "initial_phase_error_ps": (divided[0] - reference[0]) * 1e12,
-        "lock_phase_error_ps": abs(mean) * 1e12,
-        "lock_phase_error_signed_ps": mean * 1e12,
-        "lock_residual_rms_ps": rms * 1e12,
-        "settle_count_errors": int(np.count_nonzero(counted[1:] != modulus[1:])),
+        "initial_phase_error_ps": found["residual"][0] * 1e12,
+        "initial_detector_error_ps": found["detector"][0] * 1e12,
+        "settle_phase_error_ps": abs(mean) * 1e12,
+        "settle_phase_error_signed_ps": mean * 1e12,
+        "settle_drift_ps": abs(drift) * 1e12,
+        "settle_residual_rms_ps": rms * 1e12,
+        "settle_mean_modulus": found["mean_modulus"],
+        "settle_count_errors": int(np.count_nonzero(found["counted"] != found["modulus"])),
         "analog_power_mw": power * 1e3,
-        "settle_cpu_s": seconds,
-        "settle_ms_per_step": seconds / steps * 1e3,
-    }
+        "settle_cycles": len(found["residual"]),
+    }, found
 
 
-def timing(context, cycles):
-    """Short run from the same start, for the cost of a step."""
-    first = first_divider_edge(context)
-    stop = first + cycles * REFERENCE_PERIOD
-    _, _, seconds = edge_times(context, stop, first - PHASE_ERROR - RECEIVER_DELAY, "timing")
-    steps = int(round(stop / STEP))
-    return {"timing_cycles": cycles, "timing_cpu_s": seconds, "timing_ms_per_step": seconds / steps * 1e3}
+def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
+    """Count errors and wrong-sign reasons of a short run started in lock with a phase error."""
+    found = cycles(wave, vdd / 2, gain, check_mean=False, begin=begin)
+    last = (wave["time"] > found["reference"][-1] - REFERENCE_PERIOD) & (wave["time"] <= found["reference"][-1])
+    if np.count_nonzero(last) < 2:
+        raise edges.MeasureError("no points in the last reference cycle")
+    vctrl_end = float(np.trapezoid(wave["vctrl"][last], wave["time"][last]) / np.ptp(wave["time"][last]))
+    # Judge the correction from the modulator's start, because the held cycles before it drift.
+    first = edges.modulator_start(found["codes"])
+    if first >= len(found["residual"]) - 1:
+        raise edges.MeasureError(f"the modulator starts at divider edge {first}, too late to judge the correction")
+    reasons = edges.correction_errors(found["residual"][first:], lock_v, vctrl_end, gain_sign)
+    return {
+        "count_errors": int(np.count_nonzero(found["counted"] != found["modulus"])),
+        "reasons": reasons,
+        "reference_start_ps": found["residual"][0] * 1e12,
+        "modulator_start_edge": first,
+        "start_ps": found["residual"][first] * 1e12,
+        "end_ps": found["residual"][-1] * 1e12,
+        "vctrl_change_mv": (vctrl_end - lock_v) * 1e3,
+        "cycles": len(found["counted"]),
+    }, found
+
+
+# runs
+
+def find_first_edge(context, start, runner=None, name="prerun", preset=None):
+    """First divider edge at the detector after start-up, and its DAC code, from a short run.
+
+    The filter starts at the preset given, that of the settling run where there is one, because
+    the oscillator runs on it until the first edge.
+    """
+    preset = preset or {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
+    behavioural = bool(start.extra.get("oscillator"))
+    reference = PRERUN_TIME if behavioural else PRERUN_REFERENCE
+    wave, seconds = (runner or loop_run)(context, start, name, reference, PRERUN_TIME + (2e-9 if behavioural else 0.0), preset)
+    threshold = context.vdd / 2
+    found = edges.rising_edges(wave["time"], wave["div"], threshold)
+    # The divider's output rises once while the supplies and bias come up, before the logic's reset ends.
+    power_up = found[found <= STARTUP]
+    start.power_up_edge_s = float(power_up[0]) if len(power_up) and not behavioural else 0.0
+    found = found[found > STARTUP]
+    early = found[found <= SETTLE_START]
+    if len(early):
+        raise edges.MeasureError(f"a divider edge at {early[0] * 1e9:.3f} ns, before the reference can start")
+    if len(found) == 0:
+        raise ngspice.SimulationError("the divider made no edge in the prerun")
+    received = edges.rising_edges(wave["time"], wave["ref"], threshold)
+    if len(received) == 0:
+        raise ngspice.SimulationError("the detector saw no reference edge in the prerun")
+    start.receiver_delay_s = float(received[0] - reference)
+    instant = found[:1] - 200e-12
+    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instant, threshold) for bit in range(5)]
+    code = int(edges.dac_codes(bits, edges.levels_at(wave["time"], wave["sign"], instant, threshold))[0])
+    start.first_edge_s = float(found[0])
+    start.first_code = code
+    start.prerun_cpu_s = seconds
+    print(f"loop: divider power-up edge at {start.power_up_edge_s * 1e9:.3f} ns, first edge at {found[0] * 1e9:.3f} ns, DAC code {code}, "
+          f"reference reaches the detector {start.receiver_delay_s * 1e12:.0f} ps after its source")
+    return start
+
+
+def reference_start(start, phase_error):
+    """Reference start that puts the divider's first edge phase_error late, less the MASH's phase there."""
+    commanded = start.first_code * INPUT_PERIOD / 16 / DAC_GAIN
+    begin = start.first_edge_s - phase_error - commanded - start.receiver_delay_s
+    if begin < EARLIEST_REFERENCE:
+        raise edges.MeasureError(f"the reference would start at {begin * 1e9:.3f} ns, before the logic's reset ends")
+    return begin
+
+
+def start_preset(start, phase_error, plain=False):
+    if plain:
+        return {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
+    return filter_preset(start.lock_v, phase_error, start.kvco_hz_per_v)
+
+
+def settling(context, start, length=SETTLE_TIME, phase_error=PHASE_ERROR, plain=False, runner=None, name="settle"):
+    preset = start_preset(start, phase_error, plain)
+    print(f"loop: {name} preset C1 {preset['zero']:.4f} V, C2 {preset['in']:.4f} V, C3 {preset['vctrl']:.4f} V")
+    wave, seconds = (runner or loop_run)(context, start, name, reference_start(start, phase_error), length, preset)
+    figures, found = settle_figures(wave, context.vdd, context.avdd, begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    steps = int(round(length / STEP))
+    figures |= {"settle_cpu_s": seconds, "settle_ms_per_step": seconds / steps * 1e3}
+    print(f"loop: {name}: phase error {figures['initial_phase_error_ps']:.1f} ps at the start, "
+          f"{figures['settle_phase_error_signed_ps']:.2f} ps over the last {LAST_CYCLES} cycles, drift {figures['settle_drift_ps']:.2f} ps")
+    return figures, found
+
+
+def behavioural_settling(context, start, length, phase_error):
+    """Prerun and settling run with the fitted oscillator and the divider stand-in."""
+    start = find_first_edge(context, start, behavioural_run, "behavioural-prerun", start_preset(start, phase_error))
+    figures, _ = settling(context, start, length, phase_error, runner=behavioural_run, name="behavioural-settle")
+    keep = ("initial_phase_error_ps", "settle_phase_error_ps", "settle_phase_error_signed_ps", "settle_drift_ps",
+            "settle_residual_rms_ps", "settle_count_errors", "settle_cpu_s", "settle_ms_per_step", "settle_cycles")
+    return {name: figures[name] for name in keep} | {"behavioural_prerun_cpu_s": start.prerun_cpu_s}
+
+
+def model_step(context, fit_future, start, length, phase_error):
+    """The model's response from the settling run's start, per divider edge."""
+    import model.bench
+
+    fit = fit_future.result() if hasattr(fit_future, "result") else fit_future
+    preset = start_preset(start, phase_error)
+    print("loop: model step response started")
+    _, residual = model.bench.step_response(context.child("model-step"), fit, start.band, start.lock_v, phase_error, length, preset)
+    return np.asarray(residual, dtype=float)
+
+
+def short_run(context, start, phase_error, name):
+    preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
+    begin = reference_start(start, phase_error)
+    stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
+    wave, seconds = loop_run(context, start, name, begin, stop, preset)
+    figures, _ = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
+                                   begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    figures["cpu_s"] = seconds
+    print(f"loop: {name}: phase error {figures['start_ps']:.1f} ps to {figures['end_ps']:.1f} ps, "
+          f"vctrl {figures['vctrl_change_mv']:+.2f} mV, {figures['count_errors']} count errors in {figures['cycles']} cycles")
+    for reason in figures["reasons"]:
+        print(f"loop: {name}: wrong sign, {reason}")
+    return figures
+
+
+def agreement(transistor, model_residual, phase_error):
+    """100 x the largest model-transistor difference over the cycles, over the initial phase error."""
+    transistor = np.asarray(transistor, dtype=float)
+    model_residual = np.asarray(model_residual, dtype=float)
+    cycles_compared = min(len(transistor), len(model_residual))
+    if cycles_compared < LAST_CYCLES:
+        raise edges.MeasureError(f"{cycles_compared} cycles to compare")
+    if not (np.all(np.isfinite(transistor[:cycles_compared])) and np.all(np.isfinite(model_residual[:cycles_compared]))):
+        raise edges.MeasureError("a phase error that is not finite")
+    difference = np.abs(model_residual[:cycles_compared] - transistor[:cycles_compared])
+    return 100 * float(difference.max()) / abs(phase_error)
+
+
+# benches
+
+def model_bench(context):
+    import model.bench
+
+    figures = model.bench.run(context)
+    if not figures:
+        raise ngspice.SimulationError("the model bench returned no figures")
+    return figures
+
+
+def measured_fit(context):
+    import model.fit
+
+    print("loop: block fit for the model started")
+    return model.fit.measure(context.child("fit"))
+
+
+def loop_bench(context, args):
+    """tt: whole transistor settling run, ten-cycle runs and the model's step response side by side.
+
+    slow and fast: ten-cycle runs on transistors and the settling run with the oscillator and
+    dividers behavioural, fitted at the corner.
+    """
+    link_logic(context.folder)
+    figures = {}
+    whole = context.corner == "tt"
+    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        if whole:
+            start = calibrate(context, pool)
+        else:
+            fit = measured_fit(context)
+            start = fitted_start(fit)
+        prerun_preset = start_preset(start, args.phase_error, args.plain_start) if whole and not args.short_only else None
+        start = find_first_edge(context, start, preset=prerun_preset)
+        figures |= {"lock_band": start.band, "lock_vctrl_v": start.lock_v, "vmid_v": start.vmid_v,
+                    "kvco_mhz_per_v": start.kvco_hz_per_v / 1e6}
+
+        settle = step = behavioural = None
+        if whole and not args.short_only:
+            settle = pool.submit(settling, context, start, args.settle, args.phase_error, args.plain_start)
+        if not args.settle_only:
+            short = {name: pool.submit(short_run, context, start, error, name)
+                     for name, error in (("lead", -PHASE_ERROR), ("lag", PHASE_ERROR))}
+        if whole and not args.short_only and not args.plain_start and not args.no_model:
+            fit = pool.submit(measured_fit, context)
+            step = pool.submit(model_step, context, fit, start, args.settle, args.phase_error)
+        if not whole and not args.short_only:
+            from model import oscillator
+
+            behavioural_start = fitted_start(fit)
+            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, digital=True)
+            behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle, args.phase_error)
+
+        if not args.settle_only:
+            results = {name: run.result() for name, run in short.items()}
+            figures |= {
+                "count_errors": sum(result["count_errors"] for result in results.values()),
+                "sign_errors": sum(1 for result in results.values() if result["reasons"]),
+                "count_cycles": sum(result["cycles"] for result in results.values()),
+                **{f"{name}_start_ps": result["start_ps"] for name, result in results.items()},
+                **{f"{name}_end_ps": result["end_ps"] for name, result in results.items()},
+                **{f"{name}_vctrl_change_mv": result["vctrl_change_mv"] for name, result in results.items()},
+                **{f"{name}_cpu_s": result["cpu_s"] for name, result in results.items()},
+            }
+        if settle:
+            found_figures, found = settle.result()
+            figures |= found_figures
+            figures["lock_phase_error_ps"] = figures["settle_phase_error_ps"]
+            figures["settle_run_behavioural"] = 0
+            if step:
+                model_residual = step.result()
+                figures["step_agreement_pct"] = agreement(found["residual"], model_residual, args.phase_error)
+                figures["step_cycles_compared"] = min(len(found["residual"]), len(model_residual))
+        if behavioural:
+            figures |= behavioural.result()
+            figures["settle_run_behavioural"] = 1
+            print("loop: the settling figures at this corner come from the run with the oscillator and dividers behavioural")
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=["loop", "model"], default="loop")
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
-    parser.add_argument("--cycles", type=int, help="only time a run of this many reference cycles")
     parser.add_argument("--settle", type=float, default=SETTLE_TIME, help="length of the settling run in seconds")
+    parser.add_argument("--phase-error", type=float, default=PHASE_ERROR, help="settling run's start, divider late, in seconds")
+    parser.add_argument("--plain-start", action="store_true", help="settling run with every filter node at the lock voltage")
+    parser.add_argument("--short-only", action="store_true", help="only the ten-cycle runs")
+    parser.add_argument("--no-model", action="store_true", help="no model step response at tt")
+    parser.add_argument("--settle-only", action="store_true", help="only the settling run")
     parser.add_argument("--folder", help="run folder for a hand run")
+    parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS, help="ngspice runs at once")
+    parser.add_argument("--circuits", help="folder of the cells' subcircuits for a hand run, circuits/ unless given")
+    parser.add_argument("--logic", help="folder that holds loop_logic.so, build/logic unless given")
     args = parser.parse_args()
     began = time.time()
-    context = ngspice.Context(args.corner, args.folder)
-    cosim = LOGIC / "loop_logic.so"
-    if not cosim.is_file():
-        raise SystemExit(f"loop: no {cosim}; run 'make all' first")
-    link = context.folder / "loop_logic.so"
-    link.unlink(missing_ok=True)
-    link.symlink_to(cosim)
-    print(f"loop: corner {context.corner}, avdd {context.avdd} V, vdd {context.vdd} V")
-
-    context.band, context.control, vmid = calibrate(context)
-    figures = {"lock_band": context.band, "lock_vctrl_v": context.control, "vmid_v": vmid}
-    if args.cycles:
-        figures |= timing(context, args.cycles)
-    elif context.corner == "tt":
-        figures |= settling(context, args.settle)
-    else:
-        print(f"loop: the ten-cycle runs at corner {context.corner} are not built yet")
-    figures["cpu_s"] = context.cpu_seconds
+    global LOGIC
+    LOGIC = Path(args.logic).resolve() if args.logic else LOGIC
+    folder = args.folder or ngspice.ROOT / "build" / "runs" / "loop" / f"{args.bench}-{args.corner}"
+    context = ngspice.Context(args.corner, folder, args.circuits)
+    print(f"loop: bench {args.bench}, corner {context.corner}, avdd {context.avdd} V, vdd {context.vdd} V")
+    figures = model_bench(context) if args.bench == "model" else loop_bench(context, args)
+    for name, seconds in context.runs:
+        print(f"loop: run {name} took {seconds:.1f} s of CPU")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - began
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    (context.folder / "results.txt").write_text(f"# loop.py --bench {args.bench}, corner {context.corner}, ended {stamp}\n" + "\n".join(lines) + "\n")
+    print(f"loop: ended {stamp}, figures in {context.folder / 'results.txt'}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, edges.MeasureError) as error:
+    except (ngspice.SimulationError, edges.MeasureError, ImportError, OSError, ValueError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,11 @@
 """ngspice runs for the project's command benches."""
 
+import copy
 import os
 import re
-import resource
+import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,29 +22,39 @@ class SimulationError(Exception):
 class Context:
     """Corner, models, cells and run folder, from signoff's variables or, by hand, from the corner name."""
 
-    def __init__(self, corner=None, folder=None):
+    def __init__(self, corner=None, folder=None, circuits=None):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH; install ngspice 45 with OSDI and XSPICE")
         self.corner = os.environ.get("SIGNOFF_CORNER") or corner or "tt"
         self.signed = "SIGNOFF_HEADER" in os.environ
         if self.signed:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
             self.header = ROOT / "benches" / "corners" / f"{self.corner}.spice"
-            self.folder = Path(folder or ROOT / "build" / "runs" / f"loop-{self.corner}").resolve()
+            self.folder = Path(folder or ROOT / "build" / "runs" / "loop" / self.corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
             self._startup_file()
+            source = Path(circuits or ROOT / "circuits")
+            self.netlist.write_text("\n".join((source / f"{cell}.spice").read_text() for cell in CELLS))
         if not self.header.is_file():
             raise SimulationError(f"no model header {self.header}")
         text = self.header.read_text()
         self.avdd = float(os.environ.get("SIGNOFF_AVDD") or _parameter(text, "avdd"))
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or _parameter(text, "vdd"))
         self.cpu_seconds = 0.0
+        self.runs = []
+        self._lock = threading.Lock()
 
     def _startup_file(self):
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        kit_root = os.environ.get("PDK_ROOT")
+        if not kit_root:
+            raise SimulationError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+        kit = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        if not kit.is_dir():
+            raise SimulationError(f"PDK_ROOT={kit_root} holds no ihp-sg13g2/libs.tech/ngspice")
         folder = ROOT / "build" / "spice"
         folder.mkdir(parents=True, exist_ok=True)
         lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -52,25 +64,42 @@ class Context:
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
         os.environ["PDK"] = "ihp-sg13g2"
 
+    def child(self, name):
+        """Same corner and cells with a run folder of its own, for runs that go side by side."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        other.cpu_seconds = 0.0
+        other.runs = []
+        other._lock = threading.Lock()
+        return other
+
     def run(self, name, title, body, minutes=90):
-        """Run one deck in the run folder; returns the log's text."""
+        """Run one deck in the run folder; returns the log's text and the run's CPU seconds.
+
+        Several runs may go at once from threads, so each one's CPU time comes from its own wait.
+        """
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
         log = self.folder / f"{name}.log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as out:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
-                                      timeout=minutes * 60)
-            except subprocess.TimeoutExpired:
-                raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        self.cpu_seconds += seconds
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+            timer = threading.Timer(minutes * 60, process.kill)
+            timer.start()
+            _, status, usage = os.wait4(process.pid, 0)
+            expired = not timer.is_alive()
+            timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self._lock:
+            self.cpu_seconds += seconds
+            self.runs.append((name, seconds))
+        if expired:
+            raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
         text = log.read_text(errors="replace")
         found = ERROR.search(text)
-        if done.returncode != 0 or found:
-            line = found.group(0) if found else f"exit code {done.returncode}"
+        if process.returncode != 0 or found:
+            line = found.group(0) if found else f"exit code {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({line.strip()}); see {log}")
         return text, seconds
 

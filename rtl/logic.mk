@@ -11,11 +11,9 @@ VLNGGEN       ?= /usr/local/share/ngspice/scripts/vlnggen
 # Verilator options for the cosimulation object, such as -GMMD_LATENCY=2
 LOGIC_VERILATOR_FLAGS ?=
 
-.PHONY: logic-cosim logic-bench logic-bench-verilator logic-reset logic-synth model-cosim
+.PHONY: logic-cosim logic-bench logic-bench-verilator logic-reset logic-synth
 
 logic-cosim: $(LOGIC_BUILD)/loop_logic.so
-
-model-cosim: $(LOGIC_BUILD)/loop_logic.so $(LOGIC_BUILD)/mmd_model.vvp
 
 # vlnggen names its output after a .v file, and these sources end in .sv,
 # so it writes .so and _obj_dir. Build in a scratch folder and rename.
@@ -26,13 +24,6 @@ $(LOGIC_BUILD)/loop_logic.so: $(LOGIC_SOURCES) rtl/logic.mk
 	  $(LOGIC_VERILATOR_FLAGS) $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1
 	test -f $(LOGIC_BUILD)/loop_logic.work/.so || { tail -n 20 $(LOGIC_BUILD)/loop_logic.work/vlnggen.log; exit 1; }
 	mv $(LOGIC_BUILD)/loop_logic.work/.so $@
-
-# Every vlnggen object names its model Vlng and d_cosim loads it RTLD_GLOBAL,
-# so a second Verilator object in the same run calls the first one's code.
-# The divider stand-in therefore runs in Icarus through ivlng.
-$(LOGIC_BUILD)/mmd_model.vvp: model/mmd_model.sv
-	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -o $@ model/mmd_model.sv
 
 # self-checking bench in Verilator, and the reset test in Icarus
 logic-bench-verilator: $(LOGIC_RTL) $(LOGIC_BENCH) logic-reset

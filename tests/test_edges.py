@@ -1,5 +1,7 @@
 """Known answers for the loop's edge measurement."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -122,6 +124,9 @@ def test_missing_file_fails(tmp_path):
     ("time v(fdiv)\n0 0\n1e-12 zz\n", "not a row of numbers"),
     ("time v(fdiv)\n0 0\n1e-12\n", "values for"),
     ("time v(fdiv)\n0 0\n0 0.1\n", "does not increase"),
+    ("time v(fdiv)\n0 0\n1e-12 nan\n2e-12 0.2\n", "not finite"),
+    ("time v(fdiv)\n0 0\n1e-12 inf\n", "not finite"),
+    ("time v(fdiv)\n0 0\n", "fewer than two rows"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
     print(f"edges: garbled file ({message})")
@@ -137,3 +142,87 @@ def test_waveform_read(tmp_path):
     path.write_text(" time v(fdiv)\n 0 0\n 1e-12 1.2\n")
     columns = edges.read_waveform(path, ["v(fdiv)"])
     assert list(columns["v(fdiv)"]) == [0, 1.2]
+
+
+def test_nan_rows_file_fails():
+    print("edges: the stored case with NaN rows fails")
+    path = Path(__file__).parent / "cases" / "loop_nan_rows.txt"
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        edges.read_waveform(path, ["v(xts.xpfd.clkd)"])
+
+
+def test_short_rows_file_fails():
+    print("edges: the stored case with a short row fails")
+    path = Path(__file__).parent / "cases" / "loop_short_row.txt"
+    with pytest.raises(edges.MeasureError, match="values for"):
+        edges.read_waveform(path, ["v(xts.xpfd.clkd)"])
+
+
+def test_nan_edges_fail():
+    print("edges: NaN in a waveform or an edge list fails")
+    time = np.linspace(0, 1e-9, 11)
+    value = np.linspace(0, 1.2, 11)
+    value[4] = np.nan
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        edges.rising_edges(time, value, 0.6)
+    with pytest.raises(edges.MeasureError):
+        edges.rising_edges(time[:-1], value, 0.6)
+    reference, divided, modulus = edge_train(0.0)
+    divided[7] = np.nan
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        edges.lock_phase_error(reference, divided, modulus, MEAN_MODULUS, PERIOD)
+
+
+@pytest.mark.parametrize("cut", [1, -1])
+def test_inconsistent_counts_fail(cut):
+    print(f"edges: moduli and divider edges of unequal count ({cut:+d})")
+    reference, divided, modulus = edge_train(0.0)
+    modulus = modulus[:-1] if cut < 0 else np.append(modulus, 14)
+    with pytest.raises(edges.MeasureError, match="moduli for"):
+        edges.lock_phase_error(reference, divided, modulus, MEAN_MODULUS, PERIOD)
+
+
+def test_window_last_not_first():
+    print("edges: the window is the last cycles, and drift is second half less first")
+    residual = np.concatenate([np.full(40, 90.0), np.full(16, 10.0), np.full(16, 4.0)])
+    mean, rms, drift = edges.window_figures(residual, 32)
+    assert mean == pytest.approx(7.0)
+    assert drift == pytest.approx(-6.0)
+    assert rms == pytest.approx(3.0)
+    mean, _, drift = edges.window_figures(residual[::-1], 32)
+    assert mean == pytest.approx(90.0)
+    assert drift == pytest.approx(0.0)
+    with pytest.raises(edges.MeasureError):
+        edges.window_figures(residual[:20], 32)
+    with pytest.raises(edges.MeasureError):
+        edges.window_figures(residual, 31)
+
+
+def test_mean_power():
+    print("edges: power from supply currents, sign and window")
+    time = np.linspace(0, 10e-9, 101)
+    avdd = np.where(time < 5e-9, -20e-3, -8e-3)
+    dvdd = np.full_like(time, -2e-3)
+    power = edges.mean_power(time, [avdd, dvdd], [2.5, 1.2], 5e-9, 10e-9)
+    assert power == pytest.approx(2.5 * 8e-3 + 1.2 * 2e-3, rel=1e-9)
+    power = edges.mean_power(time, [avdd, dvdd], [2.5, 1.2], 0, 4.9e-9)
+    assert power == pytest.approx(2.5 * 20e-3 + 1.2 * 2e-3, rel=1e-9)
+    with pytest.raises(edges.MeasureError, match="swapped"):
+        edges.mean_power(time, [-avdd, -dvdd], [2.5, 1.2], 5e-9, 10e-9)
+    with pytest.raises(edges.MeasureError):
+        edges.mean_power(time, [avdd], [2.5, 1.2], 5e-9, 10e-9)
+
+
+def test_dac_codes_and_offset():
+    print("edges: signed codes and the constant they give the modulus phase")
+    assert list(edges.dac_codes([[1, 0, 1], [0, 0, 1], [1, 0, 0], [0, 0, 0], [0, 0, 0]], [0, 0, 1])) == [5, 0, -3]
+    lsb = INPUT_PERIOD / 16
+    codes = np.array([3, -2, 5, 0, -7])
+    phase = codes * lsb + 40e-12
+    assert edges.code_offset(phase, codes, INPUT_PERIOD, 1.0) == pytest.approx(40e-12)
+    assert edges.code_offset(phase, codes, INPUT_PERIOD * 2, 2.0) == pytest.approx(40e-12)
+    phase[2] += 4 * lsb
+    with pytest.raises(edges.MeasureError, match="disagree"):
+        edges.code_offset(phase, codes, INPUT_PERIOD, 1.0)
+    with pytest.raises(edges.MeasureError):
+        edges.code_offset(phase[:-1], codes, INPUT_PERIOD, 1.0)

@@ -1,51 +1,400 @@
-"""Known answers for the loop bench's modulus sampling and counting."""
+"""Known answers for the loop bench's measurement of its runs."""
 
 import numpy as np
 import pytest
 
 from benches import edges, loop
 
-INPUT_PERIOD = 8e-9 / 13.93
+PERIOD = loop.REFERENCE_PERIOD
+INPUT_PERIOD = loop.INPUT_PERIOD
+STEP = 5e-12
+VDD = 1.2
+AVDD = 2.5
 
 
-def divider_run(moduli, step=2e-12):
-    """Input clock, divider edges and modulus bits of a divider that takes each value one edge late."""
-    clock_edges = np.cumsum(np.full(int(sum(moduli)) + 40, INPUT_PERIOD))
-    index = np.cumsum(moduli) + 20
-    divided = clock_edges[index]
-    time = np.arange(0, clock_edges[-1], step)
-    clock = 1.2 * ((((time % INPUT_PERIOD) / INPUT_PERIOD) < 0.5) ^ 1)
-    # the value for interval n is written 0.5 ns after edge n-2
-    written = np.concatenate([[0.0], divided[:-2] + 0.5e-9])
-    bits = {}
+def mash_run(fraction, cycles, gain=loop.DAC_GAIN):
+    """Moduli and DAC codes of a plain MASH 1-1 from reset, as the logic makes them."""
+    first = second = 0.0
+    carry_before = 0
+    coarse_before = 0
+    moduli, codes = [], []
+    for _ in range(cycles):
+        first += fraction
+        carry_one = int(first >= 1)
+        first -= carry_one
+        second += first
+        carry_two = int(second >= 1)
+        second -= carry_two
+        moduli.append(13 + carry_one + carry_two - carry_before)
+        coarse = int(np.floor(16 * gain * second))
+        codes.append(coarse_before - coarse)
+        carry_before, coarse_before = carry_two, coarse
+    return np.array(moduli), np.array(codes)
+
+
+def pulses(rising, high, end):
+    """Breakpoints of a 0 to VDD pulse train with 40 ps ramps, up to end."""
+    times, values = [0.0], [0.0]
+    for edge in rising[rising + 20e-12 < end]:
+        times += [edge - 20e-12, edge + 20e-12, edge + high - 20e-12, edge + high + 20e-12]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(max(end, times[-1] + 1e-12))
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def steps_at(changes, levels, time):
+    """A level held from each change time to the next, 0 before the first."""
+    index = np.searchsorted(changes, time, side="right") - 1
+    return np.where(index >= 0, np.asarray(levels)[np.clip(index, 0, None)], 0)
+
+
+def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2e-3, -1.0e-3), vctrl=None):
+    """Synthetic run: a divider on a steady clock, the reference moved so that each divider edge
+    lies residual[k] late after the MASH's phase, and the logic's modulus and code bits.
+
+    shift moves the modulus bits that many divider edges out of step.
+    """
+    cycles = len(residual)
+    moduli, codes = mash_run(fraction, cycles + 4)
+    begin = 10e-9
+    clock_edges = begin + INPUT_PERIOD * np.arange(int(moduli.sum()) + 40)
+    divided = clock_edges[np.concatenate([[0], np.cumsum(moduli)])][: cycles + 3]
+    commanded = np.concatenate([[0.0], np.cumsum(moduli - loop.MEAN_MODULUS)])[: cycles + 3] * INPUT_PERIOD
+    reference = begin + PERIOD * np.arange(cycles) - residual
+    assert np.allclose(divided[:cycles] - reference - commanded[:cycles], residual)
+    end = divided[cycles - 1] + 0.6 * PERIOD
+    time = np.arange(0, end, STEP)
+    wave = {"time": time}
+    wave["ref"] = np.interp(time, *pulses(reference, PERIOD / 2, end))
+    wave["div"] = np.interp(time, *pulses(divided, 1.1e-9, end))
+    clock = list(clock_edges[clock_edges < end])
+    if extra_clock is not None:
+        clock.append(extra_clock)
+        clock.sort()
+    wave["clock"] = np.interp(time, *pulses(np.array(clock), INPUT_PERIOD / 2 - 60e-12, end))
+    # modulus n (ending at edge n+1) is written 300 ps after edge n-1; code n after edge n
+    written = np.concatenate([[-1.0], divided[: cycles + 2] + 300e-12])
+    modulus_levels = np.concatenate([moduli[:1], moduli[1 + shift: cycles + 3 + shift]])
     for bit in range(5):
-        levels = np.array([(modulus >> bit) & 1 for modulus in moduli[1:]])
-        bits[f"v(m{bit})"] = 1.2 * levels[np.searchsorted(written, time, side="right") - 1]
-    wave = {"time": time, "v(xts.clk_div)": clock, **bits}
-    return wave, divided
+        wave[f"m{bit}"] = VDD * steps_at(written[: len(modulus_levels)], (modulus_levels >> bit) & 1, time)
+    code_written = np.concatenate([[-1.0], divided[: cycles + 2] + 300e-12])
+    code_levels = np.concatenate([[0], codes[: cycles + 2]])
+    for bit in range(5):
+        wave[f"d{bit}"] = VDD * steps_at(code_written, (np.abs(code_levels) >> bit) & 1, time)
+    wave["sign"] = VDD * steps_at(code_written, (code_levels < 0).astype(int), time)
+    wave["vctrl"] = np.full_like(time, 1.26) if vctrl is None else vctrl(time)
+    late = time > reference[max(cycles - 36, 0)]
+    wave["iavdd"] = np.where(late, currents[0], 2 * currents[0])
+    wave["idvdd"] = np.where(late, currents[1], 2 * currents[1])
+    return wave, reference, divided
+
+
+def decaying(cycles=70, start=300e-12, floor=20e-12, tau=12.0):
+    return start * np.exp(-np.arange(cycles) / tau) + floor
+
+
+def test_mash_codes_follow_phase():
+    print("loop: DAC codes carry the MASH's commanded phase to within one LSB")
+    moduli, codes = mash_run(0.93, 300)
+    phase = np.cumsum(moduli - loop.MEAN_MODULUS) * INPUT_PERIOD
+    lsb = INPUT_PERIOD / 16 / loop.DAC_GAIN
+    assert np.all(np.abs(phase - codes * lsb) < lsb)
+
+
+def test_settling_last_cycles():
+    print("loop: lock figure from the last 32 cycles of a residual that decays")
+    residual = decaying() + np.linspace(0, 8e-12, 70)
+    wave, _, _ = loop_wave(residual)
+    figures, found = loop.settle_figures(wave, VDD, AVDD)
+    window = residual[-32:]
+    assert figures["settle_phase_error_ps"] == pytest.approx(window.mean() * 1e12, abs=0.5)
+    assert figures["settle_drift_ps"] == pytest.approx(abs(window[16:].mean() - window[:16].mean()) * 1e12, abs=0.5)
+    assert figures["initial_phase_error_ps"] == pytest.approx(residual[0] * 1e12, abs=0.5)
+    # the first 32 cycles would read over three times as much
+    assert residual[:32].mean() > 3 * window.mean()
+    assert np.allclose(found["residual"][:70], residual, atol=0.5e-12)
+
+
+def test_settling_negative_residual():
+    print("loop: an early divider gives the magnitude, and the signed figure keeps its sign")
+    residual = -decaying(floor=35e-12)
+    wave, _, _ = loop_wave(residual)
+    figures, _ = loop.settle_figures(wave, VDD, AVDD)
+    assert figures["settle_phase_error_ps"] == pytest.approx(-residual[-32:].mean() * 1e12, abs=0.5)
+    assert figures["settle_phase_error_signed_ps"] < 0
+
+
+def test_drift_of_a_ramp():
+    print("loop: drift of a residual rising 1 ps a cycle is 16 ps")
+    residual = 50e-12 + 1e-12 * np.arange(70)
+    wave, _, _ = loop_wave(residual)
+    figures, _ = loop.settle_figures(wave, VDD, AVDD)
+    assert figures["settle_drift_ps"] == pytest.approx(16.0, abs=0.3)
+
+
+def test_power_and_sign():
+    print("loop: power over the last 32 cycles, and a swapped current sign fails")
+    wave, _, _ = loop_wave(decaying())
+    figures, _ = loop.settle_figures(wave, VDD, AVDD)
+    assert figures["analog_power_mw"] == pytest.approx(2.5 * 7.2 + 1.2 * 1.0, rel=1e-3)
+    wave, _, _ = loop_wave(decaying(), currents=(7.2e-3, 1.0e-3))
+    with pytest.raises(edges.MeasureError, match="swapped"):
+        loop.settle_figures(wave, VDD, AVDD)
+
+
+def test_count_errors():
+    print("loop: no count error on a clean run, one on a run with an extra clock edge")
+    wave, _, divided = loop_wave(decaying())
+    figures, _ = loop.settle_figures(wave, VDD, AVDD)
+    assert figures["settle_count_errors"] == 0
+    assert figures["settle_mean_modulus"] == pytest.approx(loop.MEAN_MODULUS, abs=2 / 69)
+    glitch = divided[40] + 3.3 * INPUT_PERIOD
+    wave, _, _ = loop_wave(decaying(), extra_clock=glitch)
+    figures, _ = loop.settle_figures(wave, VDD, AVDD)
+    assert figures["settle_count_errors"] == 1
+
+
+def test_modulus_out_of_step_fails():
+    print("loop: modulus bits one divider edge late disagree with the DAC codes")
+    wave, _, _ = loop_wave(decaying(), shift=1)
+    with pytest.raises(edges.MeasureError, match="disagree"):
+        loop.settle_figures(wave, VDD, AVDD)
+
+
+def test_wrong_mean_modulus_fails():
+    print("loop: moduli that average 13.85 are not N = 27.86")
+    with pytest.raises(edges.MeasureError, match="average"):
+        edges.check_mean_modulus(mash_run(0.85, 68)[0], loop.MEAN_MODULUS)
+    assert edges.check_mean_modulus(mash_run(0.93, 68)[0], loop.MEAN_MODULUS) == pytest.approx(13.93, abs=0.03)
+
+
+def test_missing_column_fails():
+    print("loop: a run without its DAC sign column fails")
+    wave, _, _ = loop_wave(decaying())
+    del wave["sign"]
+    with pytest.raises(edges.MeasureError, match="no sign"):
+        loop.settle_figures(wave, VDD, AVDD)
+
+
+def test_nan_sample_fails():
+    print("loop: a NaN in a probe fails")
+    wave, _, _ = loop_wave(decaying())
+    wave["div"][5000] = np.nan
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        loop.settle_figures(wave, VDD, AVDD)
+
+
+def test_too_short_run_fails():
+    print("loop: a run of fewer than 32 cycles gives no lock figure")
+    wave, _, _ = loop_wave(decaying(cycles=20))
+    with pytest.raises(edges.MeasureError, match="fewer than"):
+        loop.settle_figures(wave, VDD, AVDD)
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_short_run_right_sign(error):
+    print(f"loop: ten cycles from {error * 1e12:.0f} ps that shrink, vctrl moving the right way")
+    residual = error * np.exp(-np.arange(11) / 8)
+    lock = 1.26
+
+    def vctrl(time):
+        return lock + np.sign(error) * 0.05 * (time > 12e-9)
+
+    wave, _, _ = loop_wave(residual, vctrl=vctrl)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert figures["reasons"] == []
+    assert figures["count_errors"] == 0
+    assert figures["reference_start_ps"] == pytest.approx(error * 1e12, abs=3)
+    first = figures["modulator_start_edge"]
+    assert figures["start_ps"] == pytest.approx(residual[first] * 1e12, abs=3)
+    assert figures["vctrl_change_mv"] == pytest.approx(np.sign(error) * 50, abs=0.5)
+    # a negative oscillator gain makes the same vctrl move wrong
+    figures, _ = loop.short_run_figures(wave, VDD, lock, -1.0)
+    assert len(figures["reasons"]) == 1
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_short_run_wrong_sign(error):
+    print(f"loop: ten cycles from {error * 1e12:.0f} ps that grow, vctrl moving the wrong way")
+    residual = error * np.exp(np.arange(11) / 20)
+    lock = 1.26
+
+    def vctrl(time):
+        return lock - np.sign(error) * 0.05 * (time > 12e-9)
+
+    wave, _, _ = loop_wave(residual, vctrl=vctrl)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert len(figures["reasons"]) == 2
+
+
+def test_correction_known_answers():
+    print("loop: sign measure of a correction, each way")
+    assert edges.correction_errors([300e-12, 150e-12], 1.26, 1.30) == []
+    assert edges.correction_errors([-300e-12, -150e-12], 1.26, 1.22) == []
+    assert len(edges.correction_errors([300e-12, 150e-12], 1.26, 1.22)) == 1
+    assert len(edges.correction_errors([-300e-12, -150e-12], 1.26, 1.30)) == 1
+    assert len(edges.correction_errors([300e-12, 450e-12], 1.26, 1.30)) == 1
+    assert len(edges.correction_errors([300e-12, -250e-12], 1.26, 1.30)) == 0
+    assert len(edges.correction_errors([300e-12, -650e-12], 1.26, 1.30)) == 1
+    with pytest.raises(edges.MeasureError):
+        edges.correction_errors([300e-12], 1.26, 1.30)
+    with pytest.raises(edges.MeasureError):
+        edges.correction_errors([300e-12, np.nan], 1.26, 1.30)
+
+
+@pytest.mark.parametrize("at_vmid, band", [
+    ({3: 3.5630, 4: 3.4804, 5: 3.4057}, 4),
+    ({5: 3.4057, 4: 3.4804, 3: 3.5630}, 4),
+    ({3: 3.4900, 4: 3.4100}, 3),
+    ({4: 3.4100, 3: 3.4900}, 3),
+    ({0: 3.5000, 1: 3.4650}, 1),
+    ({1: 3.4650, 0: 3.5000}, 1),
+])
+def test_band_choice(at_vmid, band):
+    print(f"loop: band nearest 3.4825 GHz of {at_vmid}")
+    assert loop.choose_band(at_vmid) == band
+
+
+@pytest.mark.parametrize("at_vmid", [{}, {0: float("nan"), 1: 3.48}, {0: 0.0}])
+def test_band_choice_garbled(at_vmid):
+    print(f"loop: no band from {at_vmid}")
+    with pytest.raises(edges.MeasureError):
+        loop.choose_band(at_vmid)
+
+
+def test_lock_voltage():
+    print("loop: lock voltage and gain from two points")
+    control, gain = loop.lock_voltage([(1.20, 3.470), (1.30, 3.490)])
+    assert control == pytest.approx(1.2625)
+    assert gain == pytest.approx(200e6)
+    control, gain = loop.lock_voltage([(1.30, 3.490), (1.20, 3.470)])
+    assert control == pytest.approx(1.2625)
+    with pytest.raises(edges.MeasureError):
+        loop.lock_voltage([(1.2, 3.47), (1.2, 3.49)])
+
+
+def _response(matrix, state, times):
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, state)
+    return np.array([(vectors @ (weights * np.exp(rates * instant))).real for instant in times])
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_filter_preset(error):
+    print(f"loop: preset from {error * 1e12:.0f} ps leaves the slow mode out")
+    lock, gain = 1.26, 150e6
+    preset = loop.filter_preset(lock, error, gain)
+    assert preset["zero"] == preset["in"] == preset["vctrl"]
+    # about 15 mV below lock for a late divider at 150 MHz/V, the charge of the correction on C1
+    assert preset["zero"] - lock == pytest.approx(-15.15e-3 * error / 300e-12, abs=0.3e-3)
+    matrix = loop.loop_matrix(gain)
+    rates, vectors = np.linalg.eig(matrix)
+    slowest = np.argmin(np.abs(rates))
+    state = np.array([error, preset["zero"] - lock, preset["in"] - lock, preset["vctrl"] - lock])
+    assert abs((np.linalg.inv(vectors)[slowest] @ state) * vectors[0, slowest]) < 1e-4 * abs(error)
+    plain = np.array([error, 0, 0, 0])
+    assert abs((np.linalg.inv(vectors)[slowest] @ plain) * vectors[0, slowest]) > 0.1 * abs(error)
+    # a start with the filter at lock leaves more error late in the run
+    times = np.array([550e-9, 650e-9])
+    assert np.all(np.abs(_response(matrix, state, times)[:, 0]) < np.abs(_response(matrix, plain, times)[:, 0]))
+
+
+def test_agreement():
+    print("loop: agreement is the largest difference over the initial error, either way round")
+    transistor = 300e-12 * np.exp(-np.arange(60) / 10)
+    model = transistor.copy()
+    model[5] += 15e-12
+    model[30] -= 6e-12
+    assert loop.agreement(transistor, model, 300e-12) == pytest.approx(5.0)
+    model = transistor.copy()
+    model[5] -= 6e-12
+    model[30] += 15e-12
+    assert loop.agreement(transistor, model, -300e-12) == pytest.approx(5.0)
+    with pytest.raises(edges.MeasureError):
+        loop.agreement(transistor[:10], model[:10], 300e-12)
+    model[3] = np.nan
+    with pytest.raises(edges.MeasureError):
+        loop.agreement(transistor, model, 300e-12)
+
+
+def test_logic_setup(tmp_path):
+    print("loop: register writes as 64-bit words, ended by all ones")
+    loop.write_logic_setup(tmp_path, [(0, 0x04, 4), (3, 0x00, 0x15)])
+    assert (tmp_path / "logic_setup.mem").read_text().split() == ["0000000400000004", "0000030000000015", "f" * 16]
+    with pytest.raises(ValueError):
+        loop.write_logic_setup(tmp_path, [(0, 0x100, 0)])
 
 
 def test_moduli_follow_latency():
     print("loop: modulus in force one edge before the interval it sets")
-    moduli = [14, 13, 15, 12, 14, 14, 13, 15, 16, 12, 14]
-    wave, divided = divider_run(moduli)
-    commanded = loop.cycle_moduli(wave, divided, 0.6)
-    assert list(commanded[1:]) == moduli[2:]
-
-
-def test_counts_match_moduli():
-    print("loop: counted input edges between divider edges")
-    moduli = [14, 13, 15, 12, 14, 16, 13]
-    wave, divided = divider_run(moduli)
-    counted = loop.counted_moduli(wave, divided, 0.6)
-    assert list(counted) == moduli[1:]
+    wave, _, divided = loop_wave(decaying(cycles=40))
+    moduli, _ = mash_run(0.93, 44)
+    commanded = loop.cycle_moduli(wave, divided[:40], 0.6)
+    assert list(commanded) == list(moduli[:39])
+    assert list(loop.counted_moduli(wave, divided[:40], 0.6)) == list(moduli[:39])
 
 
 def test_count_is_not_half():
     print("loop: counting both clock edges would double the count")
-    moduli = [14, 14, 14, 14]
-    wave, divided = divider_run(moduli)
-    both = edges.rising_edges(wave["time"], wave["v(xts.clk_div)"], 0.6)
-    both = np.sort(np.concatenate([both, edges.rising_edges(wave["time"], 1.2 - wave["v(xts.clk_div)"], 0.6)]))
-    assert np.count_nonzero((both > divided[0]) & (both <= divided[1])) == 28
-    assert list(loop.counted_moduli(wave, divided, 0.6)) == [14, 14, 14]
+    wave, _, divided = loop_wave(decaying(cycles=40))
+    both = edges.rising_edges(wave["time"], wave["clock"], 0.6)
+    both = np.sort(np.concatenate([both, edges.rising_edges(wave["time"], VDD - wave["clock"], 0.6)]))
+    count = np.count_nonzero((both > divided[1]) & (both <= divided[2]))
+    assert count == 2 * loop.counted_moduli(wave, divided[1:3], 0.6)[0]
+
+
+def test_missing_kit_is_one_line(monkeypatch, tmp_path):
+    print("loop: no PDK_ROOT gives a one-line error, not a traceback")
+    from benches import ngspice
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT is not set"):
+        ngspice.Context("tt", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ngspice.SimulationError, match="holds no ihp-sg13g2"):
+        ngspice.Context("tt", tmp_path)
+
+
+def test_missing_simulator(monkeypatch, tmp_path):
+    print("loop: no ngspice on the PATH gives a one-line error")
+    from benches import ngspice
+
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="ngspice is not on PATH"):
+        ngspice.Context("tt", tmp_path)
+
+
+def test_bench_reports_missing_kit(tmp_path):
+    print("loop: the bench exits non-zero with one line on stderr when PDK_ROOT is missing")
+    import os
+    import subprocess
+    import sys
+
+    environment = {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "SIGNOFF_HEADER")}
+    done = subprocess.run([sys.executable, str(loop.ngspice.ROOT / "benches" / "loop.py"), "--folder", str(tmp_path)],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == ["loop: failed: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"]
+
+
+def test_modulator_start_known_answers():
+    print("loop: the modulator's first coded edge, after held cycles")
+    assert edges.modulator_start([0, 0, 0, 0, -14, 2, 3]) == 4
+    assert edges.modulator_start([5, 0, 0]) == 0
+    with pytest.raises(edges.MeasureError, match="never started"):
+        edges.modulator_start([0, 0, 0])
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        edges.modulator_start([0, np.nan, 3])
+
+
+def test_held_drift_is_not_the_correction():
+    print("loop: a lag that grows over held cycles, then shrinks under the loop")
+    held = [300e-12, 340e-12, 380e-12, 420e-12]
+    corrected = list(420e-12 * np.exp(-np.arange(1, 8) / 8))
+    residual = held + corrected
+    codes = [0, 0, 0, 0, -14, 2, 3, 5, -11, 4, 1]
+    first = edges.modulator_start(codes)
+    assert edges.correction_errors(residual[first:], 1.26, 1.30) == []
+    assert len(edges.correction_errors(residual[first - 1:][:2] + [500e-12], 1.26, 1.30)) == 1

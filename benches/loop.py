@@ -23,6 +23,11 @@ STEP = REFERENCE_PERIOD / DIVISION / 50
 BANDS = 8
 LAST_CYCLES = 32
 PHASE_ERROR = 300e-12
+# The logic holds the modulus at 14 with no DAC code for six divider intervals after the first
+# edge, or five when the divider's power-up edge comes after the logic's reset ends.
+HELD_MODULUS = 14
+HELD_INTERVALS = 6
+RESET_END = 1.05e-9
 SHORT_CYCLES = 10
 SETTLE_TIME = 0.5e-6
 PRERUN_TIME = 12e-9
@@ -687,13 +692,28 @@ def model_step(context, fit_future, start, length, phase_error):
     return np.asarray(residual, dtype=float)
 
 
+def held_intervals(start):
+    """Divider intervals after the first edge in which the logic still holds its modulus."""
+    return HELD_INTERVALS - int(start.power_up_edge_s >= RESET_END)
+
+
 def short_run(context, start, phase_error, name):
+    """Ten cycles from lock with the reference placed so the error is phase_error when the MASH starts.
+
+    The held intervals add (14 - 13.93) input periods of lag each, which no code commands, so the
+    reference starts that much earlier in phase.
+    """
     preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
-    begin = reference_start(start, phase_error)
+    held = held_intervals(start)
+    drift = held * (HELD_MODULUS - MEAN_MODULUS) * INPUT_PERIOD
+    begin = reference_start(start, phase_error - drift)
     stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
     wave, seconds = loop_run(context, start, name, begin, stop, preset)
     figures, _ = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
                                    begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    if figures["modulator_start_edge"] != held:
+        raise edges.MeasureError(f"{name}: the modulator started at divider edge {figures['modulator_start_edge']}, "
+                                 f"not after the {held} held intervals the reference was placed for")
     figures["cpu_s"] = seconds
     print(f"loop: {name}: phase error {figures['start_ps']:.1f} ps to {figures['end_ps']:.1f} ps, "
           f"vctrl {figures['vctrl_change_mv']:+.2f} mV, {figures['count_errors']} count errors in {figures['cycles']} cycles")

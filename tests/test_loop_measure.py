@@ -398,3 +398,16 @@ def test_held_drift_is_not_the_correction():
     first = edges.modulator_start(codes)
     assert edges.correction_errors(residual[first:], 1.26, 1.30) == []
     assert len(edges.correction_errors(residual[first - 1:][:2] + [500e-12], 1.26, 1.30)) == 1
+
+
+def test_held_intervals_follow_the_power_up_edge():
+    print("loop: held intervals, power-up edge before and after the logic's reset ends")
+
+    class Start:
+        power_up_edge_s = 0.72e-9
+
+    early = Start()
+    late = Start()
+    late.power_up_edge_s = 1.54e-9
+    assert loop.held_intervals(early) == 6
+    assert loop.held_intervals(late) == 5

@@ -14,36 +14,73 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-The table holds the figures met so far. Every other row of the specification stands open in `signoff/pending`, which CI prints. The loop figures come from one run of `.ci/run` on a clean clone at 2026-12-20 18:00, whose `signoff run` ended SIGNOFF OPEN with `lock_transistor_typical` and `power_analog` met; they are schematic figures (no block is drawn yet), with every block on transistors and the logic in d_cosim.
+Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone at 2026-12-21 01:37 (run CI-1221), unless its row names a hand run. Figures marked model come from the fitted loop model, schematic from the transistor blocks as drawn in `circuits/` (no block is laid out yet), and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
-| Figure | Value | Run | Source |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| VCO coverage, low end (GHz) | at most 3.42 | 3.123 | 3.012 | 3.252 | schematic, bench `vco` |
+| VCO coverage, high end (GHz) | at least 3.58 | 3.917 | 3.770 | 4.077 | schematic, bench `vco` |
+| Least band overlap (%) | at least 20 | 64.3 | 57.6 | 68.9 | schematic, bench `vco` |
+| Kvco over the lock window (MHz/V) | design 165 | 154 to 173 | 149 to 183 | 156 to 182 | schematic, bench `vco` |
+| Lock time from enable (us) | at most 20 | 8.05 | 8.09 | 7.96 | model, cold start with band search |
+| Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
+| Spread tracking (ppm) | at most 100 | **133** | **487** | **248** | model, worst of the cold, band-edge and drift cases |
+| Least bandwidth (MHz) | at least 0.825 | 1.168 | **0.464** | 1.181 | model, every band's lock window |
+| Greatest bandwidth (MHz) | at most 2.175 | 2.089 | 1.799 | **2.277** | model |
+| Least phase margin (deg) | at least 50 | 63.9 | 59.5 | 64.3 | model |
+| Random jitter, N = 27.86, spread off (ps) | at most 1.5 | | **4.09** | | model and noise-budget estimate |
+| Settled phase error, last 32 cycles (ps) | at most 100 | TT_SETTLE | 37.8 | 22.1 | tt schematic (whole transistor loop), slow and fast behavioural |
+| Drift between the halves of those cycles (ps) | at most 20 | TT_DRIFT | 11.2 | 4.4 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | TT_SETTLE | | | schematic |
+| Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, lead and lag runs |
+| Ten-cycle runs with a wrong-signed correction | 0 | 0 | SLOW_SIGN | FAST_SIGN | schematic, hand run after CI-1221 (below) |
+| Model against transistors on the 300 ps step (%) | at most 20 | **TT_AGREE** | | | model and schematic |
+| Analog power, both supplies (mW) | at most 90 with the logic | TT_POWER | | | schematic, last 32 cycles of the settling run |
+| Logic bench failures, cases | 0, at least 6 | 0 of 200 checks, 16 cases | | | logic, Verilator |
+| Unknown outputs after reset | 0 | 0 of 11 | | | logic, Icarus |
+
+Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator. Of the 4.09 ps, 4.00 ps is that residue, because the pump's DAC gives 0.78 LSB a code for positive and 0.43 for negative codes at slow; with a perfect DAC it would be 0.31 ps, so the jitter and tracking rows wait on the DAC (four designs are recorded in `doc/failures/charge_pump-*`).
+
+The ten-cycle runs of CI-1221 judged the correction from the modulator's first coded edge but placed the reference for an error of 300 ps at the first divider edge, so the logic's six held intervals of modulus 14 (about 40 ps of uncommanded lag each) brought the lead runs at tt and fast to within 15 ps of zero before the MASH started, and those two runs counted as overshoots. The bench now places the reference so that the error reaches its value when the modulator starts, and the row above comes from `python3 benches/loop.py --bench loop --short-only` at each corner on that code (hand runs at 02:00).
+
+![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
+
+The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco`, the lock transient by `benches/plot_settle.py` from a hand run of the tt settling run, and the phase noise by `model/plot_noise.py` from a hand run of the noise budget at slow; each script names its run.
+
+### CPU time
+
+The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-1221 on 8 cores.
+
+| Bench | tt | slow | fast |
 |---|---|---|---|
-| Lock phase error, mean of the last 32 cycles, MASH phase removed | 14.6 ps (limit 100 ps) | `signoff run`, bench `loop`, tt, settling run | schematic |
-| Residual phase error, rms over the same cycles | 5.9 ps (a noiseless run, so no random jitter) | same run | schematic |
-| Initial phase error, divider late | 931 ps | same run | schematic |
-| Analog power, both supplies, last 32 cycles | 18.2 mW (limit 90 mW with the logic) | same run | schematic |
-| Divide counts that differ from the command, whole run | 0 | same run | schematic |
-| CPU time of the settling run, 1.3 us at 5.74 ps steps | 3,989 s, 17.6 ms a step | same run | schematic |
-| CPU cost of a step, ten-cycle run | 19.3 ms | `python3 benches/loop.py --cycles 10`, tt, by hand | schematic |
-| Lock point of the calibrated band | band 4 at 1.262 V | same `signoff run` | schematic |
-| CI wall time | 4,260 s | `.ci/run` on a clean clone, 8 cores | — |
-
-![Lock transient](doc/plots/lock_transient_tt.png)
-
-The plot is drawn by `benches/plot_settle.py` from the settling run above. The grey points are the phase error at the detector, which the MASH moves by up to one divider input period, and the line is that error less the phase the MASH commands. The settling run took about 66 minutes of CPU, against the 40 minutes planned for it.
+CPU_ROWS
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, Python 3 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification; only a last line of SIGNOFF PASS means the IP is signed off, and SIGNOFF OPEN means that everything that failed is on the open list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification; only a last line of SIGNOFF PASS means the IP is signed off, and SIGNOFF OPEN means that everything that failed is on the open list.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for d_cosim, and runs the closed loop on transistors at the typical corner (about 80 minutes on one core) |
+| `make loop` | installs the Python packages, builds the logic for d_cosim, and runs the loop bench at the typical corner: the whole transistor settling run, the ten-cycle runs and the model's step response (about 45 CPU minutes, 30 minutes on 3 cores) |
 | `make test` | installs the Python packages and runs the measurement tests and the logic testbench |
 
-`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run signoff/tonal_sweep.toml`.
+`.ci/run` installs what it uses, checks that each design tool is present, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+
+Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
+
+| Command | What it does |
+|---|---|
+| `make model-loop CORNER=slow` | the model bench: block runs, fit, cold start, spreading, band-edge and drift cases, loop gain, and at slow the noise budget |
+| `make settle` | the whole transistor settling run from 1 ns for 1.3 us at tt (about 66 CPU minutes), with its dated figures |
+| `make blocks CORNER=tt` | every block bench at one corner |
+| `make logic-bench-verilator` | the self-checking logic bench and the reset test |
+| `make logic-synth` | synthesis of the logic with yosys, as a check |
 
 ## Repository
 
@@ -51,9 +88,9 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `tonal_sweep.spice`, which connects them |
 | `benches/` | block benches (plain ngspice decks), the loop bench `loop.py`, its measurement code and a deck runner |
-| `rtl/` | the loop logic in SystemVerilog |
-| `model/` | the behavioural loop used to close the loop before the transistor blocks |
-| `tests/` | pytest known-answer tests and the logic testbench; `tests/cases/` holds inputs the project writes itself |
+| `rtl/` | the control logic in SystemVerilog, with its register map in `rtl/README.md` |
+| `model/` | the fitted loop model, the loop gain and the noise budget, described in `model/README.md` |
+| `tests/` | pytest known-answer tests, the logic testbench and reset test, and planted faults in `tests/faults/`; `tests/cases/` holds inputs the project writes itself |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | the design review table and the design failure notes |
 
@@ -73,3 +110,7 @@ Two commands do all the set-up on a fresh machine:
 | `bias` | avdd | `enable ibias_cp ibias_vco ibias_div vmid avdd vss` |
 
 You run a block bench by hand with `benches/run_deck.sh CORNER benches/BLOCK.sp`, where CORNER is `tt`, `slow` or `fast`, or all of them at one corner with `make blocks CORNER=tt`.
+
+## Control logic
+
+The logic in `rtl/` runs the start-up sequence, the band search, lock and loss-of-lock detection with watchdogs on both clocks, the register block on `bus_clk`, the triangle and the MASH with its DAC code. Its ports, registers and the preset mode that the loop decks use are tabled in `rtl/README.md`. The C++ bring-up code is not built yet.

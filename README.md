@@ -29,13 +29,13 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Greatest bandwidth (MHz) | at most 2.175 | 2.089 | 1.799 | **2.277** | model |
 | Least phase margin (deg) | at least 50 | 63.9 | 59.5 | 64.3 | model |
 | Random jitter, N = 27.86, spread off (ps) | at most 1.5 | | **4.09** | | model and noise-budget estimate |
-| Settled phase error, last 32 cycles (ps) | at most 100 | TT_SETTLE | 37.8 | 22.1 | tt schematic (whole transistor loop), slow and fast behavioural |
-| Drift between the halves of those cycles (ps) | at most 20 | TT_DRIFT | 11.2 | 4.4 | as above |
-| Lock phase error, whole transistor run (ps) | at most 100 | TT_SETTLE | | | schematic |
+| Settled phase error, last 32 cycles (ps) | at most 100 | 48.8 | 37.8 | 22.1 | tt schematic (whole transistor loop), slow and fast behavioural |
+| Drift between the halves of those cycles (ps) | at most 20 | **26.1** | 11.2 | 4.4 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | 48.8 | | | schematic |
 | Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, lead and lag runs |
-| Ten-cycle runs with a wrong-signed correction | 0 | 0 | SLOW_SIGN | FAST_SIGN | schematic, hand run after CI-1221 (below) |
-| Model against transistors on the 300 ps step (%) | at most 20 | **TT_AGREE** | | | model and schematic |
-| Analog power, both supplies (mW) | at most 90 with the logic | TT_POWER | | | schematic, last 32 cycles of the settling run |
+| Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | schematic, hand runs after CI-1221 (below) |
+| Model against transistors on the 300 ps step (%) | at most 20 | **33.4** | | | model and schematic |
+| Analog power, both supplies (mW) | at most 90 with the logic | 19.2 | | | schematic, last 32 cycles of the settling run |
 | Logic bench failures, cases | 0, at least 6 | 0 of 200 checks, 16 cases | | | logic, Verilator |
 | Unknown outputs after reset | 0 | 0 of 11 | | | logic, Icarus |
 
@@ -57,7 +57,13 @@ The benches run side by side, one core each, and the tt loop bench runs its sett
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-CPU_ROWS
+| `vco` | about 175 | about 230 | about 245 |
+| `model` | 485 | 747 (noise budget included) | 409 |
+| `loop` | 2,603 (settling run 1,576, 18.1 ms a step) | 1,447 (behavioural settling run 562) | 1,605 (behavioural settling run 549) |
+| `logic` (no corner) | 37 | | |
+| logic fault | 33 | | |
+
+The whole of CI-1221 took 32 minutes of wall time on 8 cores and about 135 CPU minutes, of which `make test` took about 2. The `vco` figures are wall seconds of one single-threaded deck run. On 2 cores the same work takes about 70 minutes, within CI's 120.
 
 ## Getting started
 

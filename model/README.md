@@ -47,23 +47,18 @@ Bandwidth and margin come from `model.loop_gain`, and at the slow corner the ran
 
 ## Results
 
-The figures below are model figures on the frozen schematic blocks, from `signoff sim` of the `model` bench at tt and from `python3 benches/loop.py --bench model --corner slow|fast`, run on 2026-12-21 between 00:24 and 01:00 UTC.
+The figures below are model figures on the schematic blocks, from the `model` bench of the clean-clone CI run of 2026-12-21 01:37 (the README calls it CI-1221).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `lock_time_us` | 8.06 | no lock: the search ends in band 1 with `cal` held | 7.97 |
-| `clk_en_glitches` | 0 | none seen (no lock) | 0 |
-| `spread_depth_pct` | 0.501 | 0.502 (drift case) | 0.501 |
-| `track_error_ppm` (8 cycles) | 133 | 490 | 249 |
-| cold, edge, drift tracking (ppm) | 127, 103, 126 and 133 | none, 490, 411 | 214, 249, 216 |
-| `bw_min_mhz`, `bw_max_mhz` | 1.16, 2.09 | 0.46, 1.80 | not measured (the loop-gain deck's operating point hung) |
-| `pm_min_deg` | 63.3 | 59.5 | not measured |
-| `rj_ps` | | 4.09 | |
-| lock losses | 0 | 0 | 0 |
-| CPU seconds | 522 | 697 (210 of them noise budget) | about 420 before the loop gain |
+| `lock_time_us` | 8.05 (band 3) | 8.09 (band 2) | 7.96 |
+| `clk_en_glitches` | 0 | 0 | 0 |
+| `spread_depth_pct` | 0.501 | 0.502 | 0.501 |
+| `track_error_ppm` (8 cycles) | 133 | 487 | 248 |
+| cold, edge, drift tracking (ppm) | 129, 103, 126 and 133 | 421, 487, 410 | 222, 248, 216 |
+| `bw_min_mhz`, `bw_max_mhz` | 1.17, 2.09 | 0.46, 1.80 | 1.18, 2.28 |
+| `pm_min_deg` | 63.9 | 59.5 | 64.3 |
+| `rj_ps` (estimate) | | 4.09 | |
+| CPU seconds | 485 | 747 | 409 |
 
-The tracking misses come from the pump's DAC. With the DAC gain set to 1.0 on both signs by hand in the tt fit record, the cold case tracks within 72 ppm (93 ppm at the 4-cycle window); the fitted gains are +1.00 and -0.89 at tt, +0.73 and -0.37 at slow, +1.12 and -0.93 at fast, so the MASH residue is left uncancelled in proportion.
-
-## Cost
-
-A model loop run costs about 1.5 CPU seconds a simulated microsecond, most of it in the Verilog-A evaluations (about 10 us each in ngspice's OSDI interface), the XSPICE event handling and the Icarus divider. The fit costs about 2 minutes a corner, nearly all of it in the 64 oscillator points.
+Tracking misses its 100 ppm at every corner because the pump's DAC gains differ by sign and corner (+1.00 and -0.89 at tt, +0.73 and -0.37 at slow, +1.12 and -0.93 at fast, in the fit), so part of the MASH error is never cancelled. With the gain forced to 1.0 on both signs in the tt fit, the cold case tracked within 72 ppm (hand run). Bandwidth leaves its range at slow in band 7, where Kvco falls to 44 MHz/V at the bottom of the lock window, and at fast in band 0 (Kvco 240 MHz/V).

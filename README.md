@@ -41,7 +41,7 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 
 Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator. Of the 4.09 ps, 4.00 ps is that residue, because the pump's DAC gives 0.78 LSB a code for positive and 0.43 for negative codes at slow; with a perfect DAC it would be 0.31 ps, so the jitter and tracking rows wait on the DAC (four designs are recorded in `doc/failures/charge_pump-*`).
 
-The ten-cycle runs of CI-1221 judged the correction from the modulator's first coded edge but placed the reference for an error of 300 ps at the first divider edge, so the logic's six held intervals of modulus 14 (about 40 ps of uncommanded lag each) brought the lead runs at tt and fast to within 15 ps of zero before the MASH started, and those two runs counted as overshoots. The bench now places the reference so that the error reaches its value when the modulator starts, and the row above comes from `python3 benches/loop.py --bench loop --short-only` at each corner on that code (hand runs at 02:00), with the same result in whole hand runs of the loop bench at each corner. The same held lag sets the settling drift at tt, recorded in `doc/failures/loop-held-intervals-drift.md`.
+The ten-cycle runs of CI-1221 judged the correction from the modulator's first coded edge but placed the reference for an error of 300 ps at the first divider edge, so the logic's six held intervals of modulus 14 (about 40 ps of uncommanded lag each) brought the lead runs at tt and fast to within 15 ps of zero before the MASH started, and those two runs counted as overshoots. The bench now places the reference so that the error reaches its value when the modulator starts, and the row above comes from `python3 benches/loop.py --bench loop --short-only` at each corner on that code (hand runs at 02:00), and whole hand runs of the loop bench at each corner, which differed only in a settling preset that was not kept, also gave no wrong sign. The same held lag sets the settling drift at tt, recorded in `doc/failures/loop-held-intervals-drift.md`.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

@@ -701,7 +701,7 @@ def short_run(context, start, phase_error, name):
     """Ten cycles from lock with the reference placed so the error is phase_error when the MASH starts.
 
     The held intervals add (14 - 13.93) input periods of lag each, which no code commands, so the
-    reference starts that much earlier in phase.
+    run starts with that much less lag.
     """
     preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
     held = held_intervals(start)

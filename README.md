@@ -33,7 +33,7 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Drift between the halves of those cycles (ps) | at most 20 | **26.1** | 11.2 | 4.4 | as above |
 | Lock phase error, whole transistor run (ps) | at most 100 | 48.8 | | | schematic |
 | Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, lead and lag runs |
-| Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | schematic, hand runs after CI-1221 (below) |
+| Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | schematic, second clean-clone CI run of 02:35 on the final code (below) |
 | Model against transistors on the 300 ps step (%) | at most 20 | **33.4** | | | model and schematic |
 | Analog power, both supplies (mW) | at most 90 with the logic | 19.2 | | | schematic, last 32 cycles of the settling run |
 | Logic bench failures, cases | 0, at least 6 | 0 of 200 checks, 16 cases | | | logic, Verilator |
@@ -63,7 +63,7 @@ The benches run side by side, one core each, and the tt loop bench runs its sett
 | `logic` (no corner) | 37 | | |
 | logic fault | 33 | | |
 
-The whole of CI-1221 took 32 minutes of wall time on 8 cores and about 135 CPU minutes, of which `make test` took about 2. The `vco` figures are wall seconds of one single-threaded deck run. On 2 cores the same work takes about 70 minutes, within CI's 120.
+The second clean-clone run of `.ci/run`, on the final code, ended SIGNOFF OPEN in 27 minutes of wall time with the same figures and no wrong-signed run. The whole of CI-1221 took 32 minutes of wall time on 8 cores and about 135 CPU minutes, of which `make test` took about 2. The `vco` figures are wall seconds of one single-threaded deck run. On 2 cores the same work takes about 70 minutes, within CI's 120.
 
 ## Getting started
 

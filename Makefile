@@ -5,13 +5,22 @@ CORNER ?= tt
 
 include rtl/logic.mk
 
-.PHONY: all setup test loop settle model-loop blocks signoff clean
+.PHONY: all setup layout test loop settle divider-long model-loop blocks signoff clean
 
-all: setup logic-cosim
+all: setup logic-cosim layout
 
 # Python packages the measurements import
 setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+
+# drawn first divider, from its layout script
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout: build/gds/div2_cml.gds
+
+build/gds/div2_cml.gds: layout/div2_cml.py
+	mkdir -p build/gds
+	klayout -zz -r layout/div2_cml.py
 
 # measurement and logic tests
 test: setup
@@ -32,6 +41,12 @@ settle: all
 	$(PYTHON) benches/loop.py --bench loop --corner tt --settle-only --plain-start \
 	  --phase-error 1e-9 --settle 1.3e-6 --folder $(SETTLE_FOLDER)
 	cat $(SETTLE_FOLDER)/results.txt
+
+# first divider, 200 output cycles in every case, on the extracted netlist, about 30 CPU minutes a corner
+divider-long: all
+	signoff extract signoff/div2_cml.toml div2_cml
+	$(PYTHON) benches/divider.py --corner $(CORNER) --extracted build/extracted/div2_cml.spice \
+	  --cycles 200 --all --folder build/runs/divider-long/$(CORNER)
 
 # every block bench at one corner
 BLOCK_BENCHES := vco divider_chain mmd out_buffer pfd charge_pump loop_filter bias

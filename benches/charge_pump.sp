@@ -2,7 +2,9 @@
 .include circuits/bias.spice
 .include circuits/pfd.spice
 .include circuits/charge_pump.spice
-.options method=trap
+* gmin at 1e-11 S, because with slow models at -40 C the default 1e-12 S left the start with a NaN in the
+* bias block's npn and no operating point at any vctrl; 1e-11 S moves no figure by a visible amount at tt
+.options method=trap gmin=1e-11
 
 * supplies, the pump's own apart from the rest
 vavdd avdd 0 {avdd}

@@ -215,20 +215,6 @@ def correction_errors(residual, vctrl_start, vctrl_end, gain_sign=1.0):
     return reasons
 
 
-def modulator_start(codes):
-    """Index of the first divider edge with a DAC code, where the MASH takes over from the held modulus.
-
-    The logic holds the modulus at 14 with no code while its divider-side reset is released, so
-    those cycles add phase that neither the MASH nor the DAC commands.
-    """
-    codes = np.asarray(codes, dtype=float)
-    _finite("codes", codes, [])
-    spoken = np.flatnonzero(codes != 0)
-    if spoken.size == 0:
-        raise MeasureError("no divider edge carries a DAC code, so the modulator never started")
-    return int(spoken[0])
-
-
 def dac_codes(bits, sign):
     """Signed DAC codes from sampled magnitude bit columns, least significant first, and the sign column."""
     magnitude = moduli(bits)
@@ -254,14 +240,16 @@ def code_offset(phase, codes, input_period, gain, spread_lsb=2.5):
     return float(difference.mean())
 
 
-def commanded_from_codes(modulus, codes, mean_modulus, input_period, gain, latest_start=8):
-    """Commanded phase at each divider edge, from the moduli, anchored by the DAC codes.
+def modulator_phase(modulus, codes, mean_modulus, input_period, gain, latest_start=8):
+    """Commanded phase at each divider edge from the moduli, anchored by the DAC codes, and the
+    edge from which the moduli command it (None when the run starts with the MASH already going).
 
     modulus[k] ends at edge k + 1 and codes[k] is latched for the interval that ends at edge k, so
-    there is one more code than moduli. The MASH starts from zero residues after the logic's reset,
-    and the moduli before its first output are held, so they command no phase: the start is the
-    first edge from which the moduli's running phase stays within one LSB of the codes with no
-    constant. A run that starts with the MASH already going takes its constant from the codes.
+    there is one more code than moduli. A MASH that starts from zero residues commands no phase
+    before its first interval, so its start is the first edge from which the moduli's running
+    phase stays within one LSB of the codes with no constant, and moduli before that start, held
+    while the modulator waits, command nothing. A run that starts with the MASH already going takes
+    its constant from the codes.
     """
     modulus = _checked_moduli(modulus)
     codes = np.asarray(codes, dtype=float)
@@ -273,6 +261,11 @@ def commanded_from_codes(modulus, codes, mean_modulus, input_period, gain, lates
     for start in range(min(latest_start, modulus.size)):
         phase = np.concatenate([np.zeros(start + 1), np.cumsum(steps[start:])])
         if np.all(codes[:start + 1] == 0) and np.all(np.abs(phase - codes * lsb) < 1.02 * lsb):
-            return phase
+            return phase, start
     phase = np.concatenate([[0.0], np.cumsum(steps)])
-    return phase - code_offset(phase, codes, input_period, gain, spread_lsb=2.0)
+    return phase - code_offset(phase, codes, input_period, gain, spread_lsb=2.0), None
+
+
+def commanded_from_codes(modulus, codes, mean_modulus, input_period, gain, latest_start=8):
+    """Commanded phase at each divider edge, from the moduli, anchored by the DAC codes."""
+    return modulator_phase(modulus, codes, mean_modulus, input_period, gain, latest_start)[0]

@@ -23,15 +23,16 @@ STEP = REFERENCE_PERIOD / DIVISION / 50
 BANDS = 8
 LAST_CYCLES = 32
 PHASE_ERROR = 300e-12
-# The logic holds the modulus at 14 with no DAC code for six divider intervals after the first
-# edge, or five when the divider's power-up edge comes after the logic's reset ends.
-HELD_MODULUS = 14
-HELD_INTERVALS = 6
-RESET_END = 1.05e-9
 SHORT_CYCLES = 10
 SETTLE_TIME = 0.5e-6
 PRERUN_TIME = 12e-9
 PRERUN_REFERENCE = 0.6e-9
+PRERUN_MATCH = 50e-12
+# The divider stand-in leaves its reset before the logic does, so that, like the transistor
+# divider, it makes one edge in the logic's reset and falls after it, and the logic's MASH takes
+# its first step on the first counted edge.
+DIVIDER_RESET_END = 0.6e-9
+DIVIDER_START = 0
 SETTLE_START = 6e-9
 STARTUP = 2e-9
 EARLIEST_REFERENCE = 0.1e-9
@@ -314,15 +315,19 @@ def reference_source(clear, begin, stop):
     return f"vref ref_source 0 pwl(0 0 {text})"
 
 
+def run_reference(start, reference_start, stop):
+    """Reference of a loop run: the prerun's clearing pulse alone, or a clearing pulse on the
+    divider's power-up edge and then a pulse every period from reference_start."""
+    if reference_start < STARTUP:
+        return reference_source(None, reference_start, reference_start + REFERENCE_PERIOD / 2)
+    clear = start.power_up_edge_s - start.receiver_delay_s if start.power_up_edge_s else None
+    return reference_source(clear, reference_start, stop)
+
+
 def loop_deck(start, reference_start, stop, preset, name, aid=""):
     """The whole loop with the logic in d_cosim, the band and codes from the logic."""
     probes = " ".join(PROBES.values())
-    if reference_start < STARTUP:
-        # prerun: the clearing pulse alone
-        reference = reference_source(None, reference_start, reference_start + REFERENCE_PERIOD / 2)
-    else:
-        clear = start.power_up_edge_s - start.receiver_delay_s if start.power_up_edge_s else None
-        reference = reference_source(clear, reference_start, stop)
+    reference = run_reference(start, reference_start, stop)
     return f"""
 .include circuits/tonal_sweep.spice
 
@@ -400,7 +405,7 @@ BEHAVIOURAL_PROBES = {
 }
 
 
-def behavioural_deck(oscillator_text, reference_start, stop, preset, name, aid=""):
+def behavioural_deck(oscillator_text, reference, stop, preset, name, aid="", divider="divider_model.vvp"):
     """Transistor bias, detector, pump and filter around the fitted oscillator and the divider stand-in."""
     probes = " ".join(BEHAVIOURAL_PROBES.values())
     return f"""
@@ -408,8 +413,8 @@ def behavioural_deck(oscillator_text, reference_start, stop, preset, name, aid="
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 
-* reference, 50 ohm source with 100 ps edges, from the run's first cycle
-{reference_source(None, reference_start, stop)}
+* reference, 50 ohm source with 100 ps edges, a clearing pulse on the divider's power-up edge
+{reference}
 rref ref_source ref_in 50
 cpad ref_in 0 300f
 
@@ -423,10 +428,12 @@ xdivload ib_div ib_div 0 0 npn13G2 Nx=1
 xosc vctrl band0 band1 band2 clk_d dvdd 0 oscillator_model
 aclock [clk_d] [clock] bridge_out
 
-* divider stand-in, counting both edges of clk_div / 2
+* divider stand-in, counting both edges of clk_div / 2, out of reset before the logic
+vdivreset divider_reset_source 0 pwl(0 {{vdd}} {DIVIDER_RESET_END:.4g} {{vdd}} {DIVIDER_RESET_END + 50e-12:.4g} 0)
+adivreset [divider_reset_source] [divider_reset_d] bridge_in
 ahalf clk_d half_d halve
-ammd [reset_d half_d m4_d m3_d m2_d m1_d m0_d] [fdiv_d strobe_d] divider
-.model divider d_cosim simulation="ivlng" sim_args=["divider_model.vvp"] delay=20p irreversible=2
+ammd [divider_reset_d half_d m4_d m3_d m2_d m1_d m0_d] [fdiv_d strobe_d] divider
+.model divider d_cosim simulation="ivlng" sim_args=["{divider}"] delay=20p irreversible=2
 adivider [fdiv_d strobe_d] [fdiv strobe] bridge_out
 
 * detector, pump and filter on transistors
@@ -469,11 +476,12 @@ def behavioural_run(context, start, name, reference_begin, stop, preset):
     from model import loop_model
 
     write_logic_setup(context.folder, register_writes(start.band))
-    loop_model.prepare(context.folder)
+    divider = loop_model.prepare(context.folder, DIVIDER_START)
     link_logic(context.folder)
     print(f"loop: {name} started, {stop * 1e9:.1f} ns, oscillator and dividers behavioural")
     aid = pump_nodesets(context, preset["vctrl"], "", f"{name}-pump")
-    body = behavioural_deck(start.extra["oscillator"], reference_begin, stop, preset, name, aid)
+    reference = run_reference(start, reference_begin, stop)
+    body = behavioural_deck(start.extra["oscillator"], reference, stop, preset, name, aid, divider)
     _, seconds = context.run(name, f"loop with behavioural oscillator and dividers, {name}", body)
     print(f"loop: {name} done, {seconds:.0f} s of CPU")
     wave = edges.read_waveform(context.folder / f"{name}.txt", list(BEHAVIOURAL_PROBES.values()))
@@ -555,12 +563,13 @@ def cycles(wave, threshold, gain=DAC_GAIN, check_mean=True, begin=0.0):
     codes = cycle_codes(wave, divided, threshold)
     if not (len(modulus) == len(counted) == len(codes) - 1 == len(divided) - 1):
         raise edges.MeasureError(f"{len(modulus)} moduli, {len(counted)} counts and {len(codes)} codes for {len(divided)} edges")
-    commanded = edges.commanded_from_codes(modulus, codes, MEAN_MODULUS, INPUT_PERIOD, gain)
+    commanded, first = edges.modulator_phase(modulus, codes, MEAN_MODULUS, INPUT_PERIOD, gain)
     pairs = edges.pair_edges(reference, divided, REFERENCE_PERIOD)
     residual = pairs[:, 1] - pairs[:, 0] - commanded
     mean = edges.check_mean_modulus(modulus, MEAN_MODULUS) if check_mean else float(np.mean(modulus))
     return {"reference": pairs[:, 0], "divided": divided, "modulus": modulus, "counted": counted, "codes": codes,
-            "residual": residual, "mean_modulus": mean, "detector": pairs[:, 1] - pairs[:, 0]}
+            "residual": residual, "mean_modulus": mean, "detector": pairs[:, 1] - pairs[:, 0],
+            "modulator_start": -1 if first is None else first}
 
 
 def settle_figures(wave, vdd, avdd, gain=DAC_GAIN, last=LAST_CYCLES, begin=0.0):
@@ -590,17 +599,13 @@ def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
     if np.count_nonzero(last) < 2:
         raise edges.MeasureError("no points in the last reference cycle")
     vctrl_end = float(np.trapezoid(wave["vctrl"][last], wave["time"][last]) / np.ptp(wave["time"][last]))
-    # Judge the correction from the modulator's start, because the held cycles before it drift.
-    first = edges.modulator_start(found["codes"])
-    if first >= len(found["residual"]) - 1:
-        raise edges.MeasureError(f"the modulator starts at divider edge {first}, too late to judge the correction")
-    reasons = edges.correction_errors(found["residual"][first:], lock_v, vctrl_end, gain_sign)
+    reasons = edges.correction_errors(found["residual"], lock_v, vctrl_end, gain_sign)
     return {
         "count_errors": int(np.count_nonzero(found["counted"] != found["modulus"])),
         "reasons": reasons,
         "reference_start_ps": found["residual"][0] * 1e12,
-        "modulator_start_edge": first,
-        "start_ps": found["residual"][first] * 1e12,
+        "modulator_start_edge": found["modulator_start"],
+        "start_ps": found["residual"][0] * 1e12,
         "end_ps": found["residual"][-1] * 1e12,
         "vctrl_change_mv": (vctrl_end - lock_v) * 1e3,
         "cycles": len(found["counted"]),
@@ -609,21 +614,13 @@ def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
 
 # runs
 
-def find_first_edge(context, start, runner=None, name="prerun", preset=None):
-    """First divider edge at the detector after start-up, and its DAC code, from a short run.
-
-    The filter starts at the preset given, that of the settling run where there is one, because
-    the oscillator runs on it until the first edge.
-    """
-    preset = preset or {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
-    behavioural = bool(start.extra.get("oscillator"))
-    reference = PRERUN_TIME if behavioural else PRERUN_REFERENCE
-    wave, seconds = (runner or loop_run)(context, start, name, reference, PRERUN_TIME + (2e-9 if behavioural else 0.0), preset)
+def prerun(context, start, runner, name, reference, preset):
+    """One prerun: power-up edge, first counted divider edge, its DAC code and the receiver's delay."""
+    wave, seconds = (runner or loop_run)(context, start, name, reference, PRERUN_TIME, preset)
     threshold = context.vdd / 2
     found = edges.rising_edges(wave["time"], wave["div"], threshold)
     # The divider's output rises once while the supplies and bias come up, before the logic's reset ends.
     power_up = found[found <= STARTUP]
-    start.power_up_edge_s = float(power_up[0]) if len(power_up) and not behavioural else 0.0
     found = found[found > STARTUP]
     early = found[found <= SETTLE_START]
     if len(early):
@@ -633,15 +630,50 @@ def find_first_edge(context, start, runner=None, name="prerun", preset=None):
     received = edges.rising_edges(wave["time"], wave["ref"], threshold)
     if len(received) == 0:
         raise ngspice.SimulationError("the detector saw no reference edge in the prerun")
-    start.receiver_delay_s = float(received[0] - reference)
     instant = found[:1] - 200e-12
     bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instant, threshold) for bit in range(5)]
     code = int(edges.dac_codes(bits, edges.levels_at(wave["time"], wave["sign"], instant, threshold))[0])
-    start.first_edge_s = float(found[0])
-    start.first_code = code
+    return {"power_up": float(power_up[0]) if len(power_up) else 0.0, "first": float(found[0]), "code": code,
+            "receiver": float(received[0] - reference), "seconds": seconds}
+
+
+def clearing_time(power_up, reference, receiver, tolerance=PRERUN_MATCH):
+    """Source time of a clearing pulse that meets the power-up edge at the detector, or None when the
+    prerun's pulse at reference already met it within the tolerance, or there was no power-up edge."""
+    if power_up <= 0 or abs(reference + receiver - power_up) <= tolerance:
+        return None
+    clear = power_up - receiver
+    if clear <= 0:
+        raise edges.MeasureError(f"a power-up edge at {power_up * 1e9:.3f} ns leaves no time for a clearing pulse")
+    return clear
+
+
+def find_first_edge(context, start, runner=None, name="prerun", preset=None):
+    """First divider edge at the detector after start-up, and its DAC code, from a short run.
+
+    The filter starts at the preset given, that of the settling run where there is one, because
+    the oscillator runs on it until the first edge. The runs after the prerun clear the detector
+    with a pulse that meets the divider's power-up edge, so where the prerun's own pulse missed
+    that edge a second prerun repeats it with the pulse placed as they will place it.
+    """
+    preset = preset or {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
+    found = prerun(context, start, runner, name, PRERUN_REFERENCE, preset)
+    seconds = found["seconds"]
+    clear = clearing_time(found["power_up"], PRERUN_REFERENCE, found["receiver"])
+    if clear is not None:
+        print(f"loop: {name} cleared at {PRERUN_REFERENCE * 1e9:.3f} ns for a power-up edge at {found['power_up'] * 1e9:.3f} ns, "
+              f"repeated with the clearing pulse at {clear * 1e9:.3f} ns")
+        receiver = found["receiver"]
+        found = prerun(context, start, runner, f"{name}-cleared", clear, preset)
+        found["receiver"] = receiver
+        seconds += found["seconds"]
+    start.power_up_edge_s = found["power_up"]
+    start.receiver_delay_s = found["receiver"]
+    start.first_edge_s = found["first"]
+    start.first_code = found["code"]
     start.prerun_cpu_s = seconds
-    print(f"loop: divider power-up edge at {start.power_up_edge_s * 1e9:.3f} ns, first edge at {found[0] * 1e9:.3f} ns, DAC code {code}, "
-          f"reference reaches the detector {start.receiver_delay_s * 1e12:.0f} ps after its source")
+    print(f"loop: divider power-up edge at {start.power_up_edge_s * 1e9:.3f} ns, first edge at {start.first_edge_s * 1e9:.3f} ns, "
+          f"DAC code {start.first_code}, reference reaches the detector {start.receiver_delay_s * 1e12:.0f} ps after its source")
     return start
 
 
@@ -667,6 +699,8 @@ def settling(context, start, length=SETTLE_TIME, phase_error=PHASE_ERROR, plain=
     figures, found = settle_figures(wave, context.vdd, context.avdd, begin=start.first_edge_s - REFERENCE_PERIOD / 2)
     steps = int(round(length / STEP))
     figures |= {"settle_cpu_s": seconds, "settle_ms_per_step": seconds / steps * 1e3}
+    if found["modulator_start"] != 0:
+        print(f"loop: {name}: the moduli command the phase from divider edge {found['modulator_start']}, not from the first")
     print(f"loop: {name}: phase error {figures['initial_phase_error_ps']:.1f} ps at the start, "
           f"{figures['settle_phase_error_signed_ps']:.2f} ps over the last {LAST_CYCLES} cycles, drift {figures['settle_drift_ps']:.2f} ps")
     return figures, found
@@ -681,39 +715,85 @@ def behavioural_settling(context, start, length, phase_error):
     return {name: figures[name] for name in keep} | {"behavioural_prerun_cpu_s": start.prerun_cpu_s}
 
 
-def model_step(context, fit_future, start, length, phase_error):
-    """The model's response from the settling run's start, per divider edge."""
+def model_simulate(context, fit, name, stop, band, start_ic, reference_start, clear=None):
+    """One model loop run with the transistor run's register writes; returns its event listings."""
     import model.bench
+    from model import loop_model, oscillator
+
+    child = context.child(name)
+    divider = loop_model.prepare(child.folder, model.bench.STEP_DIVIDER_START)
+    text = oscillator.subcircuit(fit, child.folder, bands=[band], nominal=model.bench.NOMINAL_HZ, digital=True)
+    body = loop_model.deck(fit, child.folder, register_writes(band), stop, text, start_ic=start_ic,
+                           reference_start=reference_start, name=name, reset_end=model.bench.STEP_RESET,
+                           events=model.bench.STEP_EVENTS, divider_reset_end=model.bench.STEP_DIVIDER_RESET,
+                           divider=divider, clear=clear)
+    print(f"loop: model {name}, {stop * 1e6:.2f} us")
+    _, seconds = child.run(name, f"Model loop, {name}", body, minutes=20)
+    return {node: loop_model.read_events(child.folder / f"{name}_{node}.txt") for node in model.bench.STEP_EVENTS}
+
+
+def model_step(context, fit_future, start, length, phase_error):
+    """The model's response to the settling run's phase step, per divider edge, from the same start.
+
+    As in the transistor run, the filter starts at the preset (moved by the fitted band's own lock
+    voltage less the transistor one), the reference clears the detector with one pulse that meets
+    the divider's power-up edge at the detector's flip-flops, and the periodic reference puts the
+    first counted divider edge phase_error late less the MASH's phase there. A first run without a
+    reference finds the power-up edge, a second with the clearing pulse alone the first counted edge.
+    """
+    import model.bench
+    from model import loop_model
 
     fit = fit_future.result() if hasattr(fit_future, "result") else fit_future
     preset = start_preset(start, phase_error)
     print("loop: model step response started")
-    _, residual = model.bench.step_response(context.child("model-step"), fit, start.band, start.lock_v, phase_error, length, preset)
-    return np.asarray(residual, dtype=float)
+    context = context.child("model-step")
+    shift_v = model.bench.lock_voltage(fit, start.band, TARGET_GHZ * 1e9) - start.lock_v
+    start_ic = {"in": preset["in"] + shift_v, "xfilter.zero": preset["zero"] + shift_v, "vctrl": preset["vctrl"] + shift_v}
+    shift = {"ref_d": fit["pfd_delay_ps"] * 1e-12, "fdiv_d": fit["pfd_fdiv_delay_ps"] * 1e-12}
+    far = 1.0
 
+    events = model_simulate(context, fit, "power-up", model.bench.STEP_RESET + 1e-9, start.band, start_ic, far)
+    edges_seen = loop_model.rising(*events["fdiv_d"])
+    if edges_seen.size == 0 or edges_seen[0] >= model.bench.STEP_RESET:
+        raise edges.MeasureError("the model divider made no edge inside the logic's reset")
+    clear = float(edges_seen[0]) + shift["fdiv_d"] - shift["ref_d"]
 
-def held_intervals(start):
-    """Divider intervals after the first edge in which the logic still holds its modulus."""
-    return HELD_INTERVALS - int(start.power_up_edge_s >= RESET_END)
+    events = model_simulate(context, fit, "step-prerun", PRERUN_TIME + 12e-9, start.band, start_ic, far, clear)
+    divided = loop_model.rising(*events["fdiv_d"])
+    divided = divided[divided > model.bench.STEP_RESET]
+    if divided.size == 0:
+        raise edges.MeasureError("the model divider made no edge after the logic's reset")
+    first = float(divided[0])
+    instant = first - 200e-12
+    magnitude = sum(int(np.interp(instant, *events[f"dac{bit}_d"])) << bit for bit in range(5))
+    code = -magnitude if int(np.interp(instant, *events["sign_d"])) else magnitude
+    begin = first + shift["fdiv_d"] - shift["ref_d"] - phase_error - code * INPUT_PERIOD / 16 / DAC_GAIN
+    print(f"loop: model power-up edge at {edges_seen[0] * 1e9:.3f} ns, first edge at {first * 1e9:.3f} ns, "
+          f"DAC code {code}, reference from {begin * 1e9:.3f} ns")
+
+    events = model_simulate(context, fit, "step", begin + length, start.band, start_ic, begin, clear)
+    names = {"ref": "ref_d", "div": "fdiv_d", "clock": "clk_d", "sign": "sign_d"}
+    names |= {f"m{bit}": f"m{bit}" for bit in range(5)} | {f"d{bit}": f"dac{bit}_d" for bit in range(5)}
+    wave = model.bench.event_wave(events, names, fit["vdd"], shift)
+    found = cycles(wave, fit["vdd"] / 2, begin=first + shift["fdiv_d"] - REFERENCE_PERIOD / 2)
+    if found["modulator_start"] != 0:
+        print(f"loop: model step: the moduli command the phase from divider edge {found['modulator_start']}, not from the first")
+    print(f"loop: model step: phase error {found['residual'][0] * 1e12:.1f} ps at the first edge")
+    return np.asarray(found["residual"], dtype=float)
 
 
 def short_run(context, start, phase_error, name):
-    """Ten cycles from lock with the reference placed so the error is phase_error when the MASH starts.
-
-    The held intervals add (14 - 13.93) input periods of lag each, which no code commands, so the
-    run starts with that much less lag.
-    """
+    """Ten cycles from lock with the reference placed so that the first divider edge is phase_error late."""
     preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
-    held = held_intervals(start)
-    drift = held * (HELD_MODULUS - MEAN_MODULUS) * INPUT_PERIOD
-    begin = reference_start(start, phase_error - drift)
+    begin = reference_start(start, phase_error)
     stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
     wave, seconds = loop_run(context, start, name, begin, stop, preset)
     figures, _ = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
                                    begin=start.first_edge_s - REFERENCE_PERIOD / 2)
-    if figures["modulator_start_edge"] != held:
-        raise edges.MeasureError(f"{name}: the modulator started at divider edge {figures['modulator_start_edge']}, "
-                                 f"not after the {held} held intervals the reference was placed for")
+    if figures["modulator_start_edge"] != 0:
+        raise edges.MeasureError(f"{name}: the moduli command the phase from divider edge {figures['modulator_start_edge']}, "
+                                 "not from the first, so an interval ran on a held modulus")
     figures["cpu_s"] = seconds
     print(f"loop: {name}: phase error {figures['start_ps']:.1f} ps to {figures['end_ps']:.1f} ps, "
           f"vctrl {figures['vctrl_change_mv']:+.2f} mV, {figures['count_errors']} count errors in {figures['cycles']} cycles")
@@ -830,12 +910,26 @@ def main():
     parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS, help="ngspice runs at once")
     parser.add_argument("--circuits", help="folder of the cells' subcircuits for a hand run, circuits/ unless given")
     parser.add_argument("--logic", help="folder that holds loop_logic.so, build/logic unless given")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="another netlist of one cell for a hand run, such as an extracted one; may repeat")
     args = parser.parse_args()
+    replace = {}
+    for item in args.netlist:
+        cell, _, path = item.partition("=")
+        if not cell or not path:
+            parser.error(f"--netlist takes CELL=PATH, not {item!r}")
+        replace[cell] = path
     began = time.time()
     global LOGIC
-    LOGIC = Path(args.logic).resolve() if args.logic else LOGIC
+    if args.logic:
+        from model import loop_model
+
+        LOGIC = Path(args.logic).resolve()
+        loop_model.LOGIC = LOGIC / "loop_logic.so"
     folder = args.folder or ngspice.ROOT / "build" / "runs" / "loop" / f"{args.bench}-{args.corner}"
-    context = ngspice.Context(args.corner, folder, args.circuits)
+    context = ngspice.Context(args.corner, folder, args.circuits, replace)
+    for cell, path in replace.items():
+        print(f"loop: cell {cell} from {path}")
     print(f"loop: bench {args.bench}, corner {context.corner}, avdd {context.avdd} V, vdd {context.vdd} V")
     figures = model_bench(context) if args.bench == "model" else loop_bench(context, args)
     for name, seconds in context.runs:

@@ -22,11 +22,13 @@ class SimulationError(Exception):
 class Context:
     """Corner, models, cells and run folder, from signoff's variables or, by hand, from the corner name."""
 
-    def __init__(self, corner=None, folder=None, circuits=None):
+    def __init__(self, corner=None, folder=None, circuits=None, replace=None):
         if shutil.which("ngspice") is None:
             raise SimulationError("ngspice is not on PATH; install ngspice 45 with OSDI and XSPICE")
         self.corner = os.environ.get("SIGNOFF_CORNER") or corner or "tt"
         self.signed = "SIGNOFF_HEADER" in os.environ
+        if self.signed and replace:
+            raise SimulationError("a cell's netlist can be replaced in hand runs only; under signoff the configuration chooses it")
         if self.signed:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -38,7 +40,13 @@ class Context:
             self.netlist = self.folder / "cells.spice"
             self._startup_file()
             source = Path(circuits or ROOT / "circuits")
-            self.netlist.write_text("\n".join((source / f"{cell}.spice").read_text() for cell in CELLS))
+            files = {cell: source / f"{cell}.spice" for cell in CELLS}
+            # a hand run may take another netlist of a cell, such as an extracted one
+            for cell, path in (replace or {}).items():
+                if cell not in files or not Path(path).is_file():
+                    raise SimulationError(f"no netlist {path} for cell {cell}")
+                files[cell] = Path(path)
+            self.netlist.write_text("\n".join(files[cell].read_text() for cell in CELLS))
         if not self.header.is_file():
             raise SimulationError(f"no model header {self.header}")
         text = self.header.read_text()

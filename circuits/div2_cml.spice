@@ -2,19 +2,19 @@
 
 .subckt div2_cml in_p in_n out_p out_n ibias avdd vss
 
-* Self-heating is off on every HBT and its mean rise is given as dtemp instead, because the
-* kit's VBIC thermal node stops the transient (timestep too small) at the 5.74 ps step of the loop.
+* Self-heating is off on every HBT here and its mean rise is given as dtemp instead, because the
+* kit's VBIC thermal node stopped an earlier schematic's transient at the loop's 5.74 ps step.
 * A self-heating run gave 3 K in the clock pairs and 1 K elsewhere, with under 0.2 K of ripple.
+* The extracted netlist that the benches simulate carries the kit's self-heating, and runs through.
 
-* clock coupling from the tank
+* clock coupling from the tank, 5u x 5u cmim against the bases and the drawn clock line
+* No shunt cap divides the clock, because the VCO swings at most 0.33 V a side and the
+* slow corner needs most of its least swing (0.11 V) at the bases to divide at 4.1 GHz.
+* The drawn block passes 0.6 of the tank swing to the bases.
 xcp in_p clock_p cap_cmim w=5u l=5u
 xcn in_n clock_n cap_cmim w=5u l=5u
 
-* halve the tank swing at the clock bases
-* The shunt caps leave about half of the tank swing at the bases. A 0.8 V tank peak then
-* forward-biases the clock pair's base-collector by under 0.3 V, and 0.15 V still switches it.
-xcsp clock_p vss cap_cmim w=3.5u l=3.5u
-xcsn clock_n vss cap_cmim w=3.5u l=3.5u
+* clock base bias through 15 um rppd, about 8 kohm, far above the coupling cap's reactance
 xrbp clock_p clock_bias vss rppd w=0.5u l=15u
 xrbn clock_n clock_bias vss rppd w=0.5u l=15u
 
@@ -57,25 +57,5 @@ xqshn out_p out_n slave_hold vss npn13G2 Nx=1 selft=0 dtemp=1
 xqsct slave_track clock_n slave_tail vss npn13G2 Nx=1 selft=0 dtemp=3
 xqsch slave_hold clock_p slave_tail vss npn13G2 Nx=1 selft=0 dtemp=3
 xqstail slave_tail tail_bias vss vss npn13G2 Nx=8 selft=0 dtemp=1
-
-* estimated route, 25 um of Metal2 per clock line
-cwcp clock_p vss 4f
-cwcn clock_n vss 4f
-
-* estimated route, 15 um of Metal2 per master node
-cwmp master_p vss 3f
-cwmn master_n vss 3f
-
-* estimated route, 45 um of Metal2 per output with the feedback
-cwsp out_p vss 8f
-cwsn out_n vss 8f
-
-* estimated route, 10 um of Metal1 per emitter node
-cwmt master_track vss 2f
-cwmh master_hold vss 2f
-cwst slave_track vss 2f
-cwsh slave_hold vss 2f
-cwmtail master_tail vss 2f
-cwstail slave_tail vss 2f
 
 .ends

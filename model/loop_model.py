@@ -58,11 +58,12 @@ def prepare(folder, start=None):
 
 
 def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=None, reference_start=REFERENCE_PERIOD,
-         name="loop", reset_end=1e-9, events=EVENTS, divider_reset_end=None, divider="divider_model.vvp"):
+         name="loop", reset_end=1e-9, events=EVENTS, divider_reset_end=None, divider="divider_model.vvp", clear=None):
     """Model loop text for Context.run; writes logic_setup.mem and reference.txt into folder.
 
     writes is a list of (ref_cycle, address, data). start_ic presets the filter's nodes (in, zero,
-    vctrl) as {node: volts}; without it they start at vmid.
+    vctrl) as {node: volts}; without it they start at vmid. clear adds one reference pulse at that
+    instant, before the periodic reference.
     """
     folder = Path(folder)
     (folder / "logic_setup.mem").write_text("".join(register_word(*write) + "\n" for write in writes) + "FFFFFFFFFFFFFFFF\n")
@@ -80,7 +81,7 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
     reset_extra = fit["reset_charge_fc"] * 1e-15 - (icp_up - icp_down) * reset
     probes = " ".join(PROBES)
     listings = "\n".join(f"eprint {node} > {name}_{node}.txt" for node in events)
-    (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end))
+    (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end, clear))
     return f"""{override}
 .param icp_up={icp_up:.6g} icp_down={icp_down:.6g} lsb={lsb:.6g}
 .param gain_positive={fit["dac_gain_positive"]:.6g} gain_negative={fit["dac_gain_negative"]:.6g}
@@ -174,12 +175,18 @@ quit
 """
 
 
-def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None):
-    """d_source table of the reference (first rising edge at start), the logic's reset and the divider's."""
+def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None, clear=None):
+    """d_source table of the reference (first rising edge at start, and one pulse at clear where
+    given), the logic's reset and the divider's."""
     divider_reset_end = reset_end if divider_reset_end is None else divider_reset_end
     if min(reset_end, divider_reset_end, start) <= 0:
         raise ModelError("the reference and the resets must start after time zero")
     changes = {}
+    if clear is not None:
+        if not 0 < clear < start - REFERENCE_PERIOD / 2:
+            raise ModelError(f"a clearing pulse at {clear * 1e9:.3f} ns does not end before the reference starts")
+        changes.setdefault(clear, []).append(("ref", 1))
+        changes.setdefault(clear + REFERENCE_PERIOD / 2, []).append(("ref", 0))
     edge = start
     while edge < stop + REFERENCE_PERIOD:
         changes.setdefault(edge, []).append(("ref", 1))

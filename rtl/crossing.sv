@@ -18,6 +18,25 @@ module reset_sync (
 
 endmodule
 
+// Asynchronous assertion, release on the first falling edge. The release
+// has the low phase, most of a cycle, to settle before the rising edge that
+// first uses it, as much as a second stage would give, and the domain takes
+// its first step on the first rising edge after a falling one.
+module reset_sync_fall (
+  input  logic clk,
+  input  logic reset_in,
+  output logic reset_out
+);
+
+  // The flop holds the reset itself, so that a reset present from time zero
+  // still reaches the domain as an edge in simulation.
+  always_ff @(negedge clk or posedge reset_in) begin
+    if (reset_in) reset_out <= 1'b1;
+    else          reset_out <= 1'b0;
+  end
+
+endmodule
+
 // two-flop synchroniser for a level
 module bit_sync (
   input  logic clk,

@@ -8,6 +8,7 @@ module mash #(
   input  logic        reset,
   input  logic [24:0] fraction,
   input  logic [24:0] reset_fraction,
+  input  logic [4:0]  reset_trim,
   input  logic [4:0]  trim,
   input  logic        cancel,
   output logic [4:0]  m,
@@ -34,6 +35,10 @@ module mash #(
   logic signed [6:0] code;
   logic [4:0]  code_magnitude;
   logic [5:0]  code_pipe [MMD_LATENCY];
+  logic [24:0] start_sum1 [3];
+  logic [24:0] start_sum2;
+  logic [7:0]  start_gain;
+  logic [31:0] start_scaled;
 
   function automatic logic [24:0] saturate(input logic [24:0] value);
     if (value < FRACTION_MIN)
@@ -76,18 +81,27 @@ module mash #(
   assign code = $signed({2'b00, coarse_last}) - $signed({2'b00, coarse_held});
   assign code_magnitude = code[6] ? 5'(-code) : 5'(code);
 
+  // Reset loads the state three undithered steps after zero residues, so
+  // the modulus and code on the pins through reset and at the first edges
+  // are the modulator's own sequence, and no interval runs uncommanded.
+  // The first step's modulus is never output; the phase counts from its end.
+  assign start_sum1[0] = reset_limited;
+  assign start_sum1[1] = {1'b0, start_sum1[0][23:0]} + reset_limited;
+  assign start_sum1[2] = {1'b0, start_sum1[1][23:0]} + reset_limited;
+  assign start_sum2    = {1'b0, start_sum1[0][23:0]} + {1'b0, start_sum1[1][23:0]};
+  assign start_gain    = 8'd112 + {3'd0, reset_trim};
+  assign start_scaled  = start_sum1[0][23:0] * start_gain;
+
   // advance the modulator
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       fraction_held <= reset_limited;
       lfsr          <= SEED;
-      residue1      <= '0;
-      residue2      <= '0;
-      // The held moduli of 14 stand for a first-stage carry, so the first
-      // modulus from the MASH continues their phase without a step.
-      carry1_last   <= 1'b1;
-      carry2_last   <= 1'b0;
-      coarse_held   <= '0;
+      residue1      <= start_sum1[2][23:0];
+      residue2      <= start_sum2[23:0];
+      carry1_last   <= start_sum1[2][24];
+      carry2_last   <= start_sum2[24];
+      coarse_held   <= start_scaled[31:27];
       coarse_last   <= '0;
     end else begin
       fraction_held <= fraction_limited;
@@ -104,8 +118,8 @@ module mash #(
   // register modulus and code together
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
-      m_early <= 5'd14;
-      m       <= 5'd14;
+      m_early <= 5'd13 + {4'd0, start_sum1[1][24]} + {4'd0, start_sum2[24]};
+      m       <= 5'd13 + {4'd0, start_sum1[0][24]};
       for (int i = 0; i < MMD_LATENCY; i++) code_pipe[i] <= '0;
     end else begin
       m_early      <= 5'(5'sd13 + step);

@@ -90,7 +90,7 @@ module tonal_sweep_core #(
   // reset release in each domain
   reset_sync bus_reset_sync (.clk(bus_clk), .reset_in(reset), .reset_out(bus_reset));
   reset_sync ref_reset_sync (.clk(ref_clk), .reset_in(reset), .reset_out(ref_reset));
-  reset_sync fdiv_reset_sync (.clk(fdiv), .reset_in(reset), .reset_out(fdiv_reset));
+  reset_sync_fall fdiv_reset_sync (.clk(fdiv), .reset_in(reset), .reset_out(fdiv_reset));
 
   // register block
   reg_block registers (
@@ -183,7 +183,7 @@ module tonal_sweep_core #(
   mash #(.MMD_LATENCY(MMD_LATENCY)) modulator (
     .clk(fdiv), .reset(fdiv_reset), .fraction,
     .reset_fraction(preset_start ? strap_fraction_static : strap_fraction_cal),
-    .trim(fdiv_trim), .cancel(fdiv_cancel),
+    .reset_trim(strap_qnc[4:0]), .trim(fdiv_trim), .cancel(fdiv_cancel),
     .m, .dac, .dac_sign
   );
 

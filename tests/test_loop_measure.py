@@ -206,8 +206,8 @@ def test_short_run_right_sign(error):
     assert figures["reasons"] == []
     assert figures["count_errors"] == 0
     assert figures["reference_start_ps"] == pytest.approx(error * 1e12, abs=3)
-    first = figures["modulator_start_edge"]
-    assert figures["start_ps"] == pytest.approx(residual[first] * 1e12, abs=3)
+    assert figures["modulator_start_edge"] == 0
+    assert figures["start_ps"] == pytest.approx(residual[0] * 1e12, abs=3)
     assert figures["vctrl_change_mv"] == pytest.approx(np.sign(error) * 50, abs=0.5)
     # a negative oscillator gain makes the same vctrl move wrong
     figures, _ = loop.short_run_figures(wave, VDD, lock, -1.0)
@@ -379,35 +379,83 @@ def test_bench_reports_missing_kit(tmp_path):
     assert done.stderr.strip().splitlines() == ["loop: failed: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"]
 
 
-def test_modulator_start_known_answers():
-    print("loop: the modulator's first coded edge, after held cycles")
-    assert edges.modulator_start([0, 0, 0, 0, -14, 2, 3]) == 4
-    assert edges.modulator_start([5, 0, 0]) == 0
-    with pytest.raises(edges.MeasureError, match="never started"):
-        edges.modulator_start([0, 0, 0])
+def test_modulator_phase_from_the_first_edge():
+    print("loop: moduli that command the phase from the first edge, after held cycles, and already going")
+    moduli, codes = mash_run(0.93, 40)
+    codes = np.concatenate([[0], codes[:-1]])
+    phase, first = edges.modulator_phase(moduli[:-1], codes, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
+    assert first == 0
+    assert phase[0] == 0.0
+    assert phase[1] == pytest.approx(-0.93 * INPUT_PERIOD, rel=1e-3)
+    # four held moduli of 14 with no code: the phase counts from the fifth edge
+    held = np.concatenate([[14] * 4, moduli[:-1]])
+    held_codes = np.concatenate([[0] * 4, codes])
+    phase, first = edges.modulator_phase(held, held_codes, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
+    assert first == 4
+    assert np.all(phase[:5] == 0.0)
+    # a run that starts with the MASH going takes its constant from the codes
+    phase, first = edges.modulator_phase(moduli[5:-1], codes[5:], loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
+    assert first is None
+    lsb = INPUT_PERIOD / 16 / loop.DAC_GAIN
+    assert np.all(np.abs(phase - codes[5:] * lsb) < 1.5 * lsb)
+
+
+def test_modulator_phase_bad_input_fails():
+    print("loop: codes that do not fit the moduli, or a NaN, fail")
+    moduli, codes = mash_run(0.93, 20)
+    codes = np.concatenate([[0], codes[:-1]])
+    with pytest.raises(edges.MeasureError, match="codes for"):
+        edges.modulator_phase(moduli, codes, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
+    wrong = codes.astype(float)
+    wrong[3] = np.nan
     with pytest.raises(edges.MeasureError, match="not finite"):
-        edges.modulator_start([0, np.nan, 3])
+        edges.modulator_phase(moduli[:-1], wrong, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
+    with pytest.raises(edges.MeasureError, match="disagree"):
+        edges.modulator_phase(moduli[:-1], 3 * codes + 5, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
 
 
-def test_held_drift_is_not_the_correction():
-    print("loop: a lag that grows over held cycles, then shrinks under the loop")
-    held = [300e-12, 340e-12, 380e-12, 420e-12]
-    corrected = list(420e-12 * np.exp(-np.arange(1, 8) / 8))
-    residual = held + corrected
-    codes = [0, 0, 0, 0, -14, 2, 3, 5, -11, 4, 1]
-    first = edges.modulator_start(codes)
-    assert edges.correction_errors(residual[first:], 1.26, 1.30) == []
-    assert len(edges.correction_errors(residual[first - 1:][:2] + [500e-12], 1.26, 1.30)) == 1
+def test_run_finds_modulator_start():
+    print("loop: a synthetic run whose MASH starts at the first edge")
+    wave, _, _ = loop_wave(decaying())
+    _, found = loop.settle_figures(wave, VDD, AVDD)
+    assert found["modulator_start"] == 0
 
 
-def test_held_intervals_follow_the_power_up_edge():
-    print("loop: held intervals, power-up edge before and after the logic's reset ends")
+def test_clearing_pulse_on_the_power_up_edge():
+    print("loop: the reference clears the detector on the divider's power-up edge, then runs from its start")
+    start = loop.Start(band=3, lock_v=1.2, vmid_v=1.25, kvco_hz_per_v=1.5e8, power_up_edge_s=0.72e-9,
+                       receiver_delay_s=150e-12)
 
-    class Start:
-        power_up_edge_s = 0.72e-9
+    def pulse_starts(text):
+        words = text[text.index("pwl(") + 4:text.rindex(")")].split()
+        points = list(zip(words[0::2], words[1::2]))
+        return [float(time) for (time, level), (_, after) in zip(points, points[1:]) if level == "0" and after == "{vdd}"]
 
-    early = Start()
-    late = Start()
-    late.power_up_edge_s = 1.54e-9
-    assert loop.held_intervals(early) == 6
-    assert loop.held_intervals(late) == 5
+    starts = pulse_starts(loop.run_reference(start, 9.0e-9, 30e-9))
+    assert starts[0] == pytest.approx(0.57e-9)
+    assert starts[1:4] == pytest.approx([9.0e-9, 17.0e-9, 25.0e-9])
+    assert pulse_starts(loop.run_reference(start, loop.PRERUN_REFERENCE, 30e-9)) == pytest.approx([loop.PRERUN_REFERENCE])
+    start.power_up_edge_s = 0.0
+    assert pulse_starts(loop.run_reference(start, 9.0e-9, 30e-9))[0] == pytest.approx(9.0e-9)
+
+
+def test_divider_stand_in_leaves_reset_first():
+    print("loop: the divider stand-in leaves its reset before the logic, with the given object")
+    text = loop.behavioural_deck("* oscillator", "vref ref_source 0 0", 20e-9, {"zero": 1.2, "in": 1.2, "vctrl": 1.2},
+                                 "x", divider="divider_model_0.vvp")
+    assert 'sim_args=["divider_model_0.vvp"]' in text
+    assert loop.DIVIDER_RESET_END < 1.0e-9
+    assert f"{loop.DIVIDER_RESET_END:.4g} {{vdd}}" in text
+    assert "[divider_reset_d half_d" in text
+
+
+def test_clearing_time_for_the_prerun():
+    print("loop: a second prerun only where the first one's pulse missed the power-up edge")
+    assert loop.clearing_time(0.72e-9, 0.6e-9, 148e-12) is None
+    assert loop.clearing_time(0.0, 0.6e-9, 148e-12) is None
+    assert loop.clearing_time(1.54e-9, 0.6e-9, 173e-12) == pytest.approx(1.367e-9)
+    assert loop.clearing_time(1.02e-9, 0.6e-9, 148e-12) == pytest.approx(0.872e-9)
+    # an edge early by more than the tolerance moves the pulse earlier
+    assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9)
+    with pytest.raises(edges.MeasureError, match="no time"):
+        loop.clearing_time(0.1e-9, 0.6e-9, 173e-12)

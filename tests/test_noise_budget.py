@@ -116,7 +116,7 @@ def test_mash_phase_is_first_order_shaped():
 
 def test_code_follows_the_phase():
     fraction = budget.fraction_code()
-    steps, codes = budget.mash_sequence(fraction, cycles=1 << 14)
+    steps, codes = budget.mash_sequence(fraction, cycles=1 << 14, trim=16)  # unity scale
     phase = budget.mash_phase(steps, fraction)
     aligned = np.std(16 * phase - codes)
     assert aligned == pytest.approx(1 / np.sqrt(6), rel=0.05)

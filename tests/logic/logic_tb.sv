@@ -37,17 +37,17 @@ module logic_tb;
   logic        dac_sign [UNITS];
 
   // two latencies, an undithered control, both trim ends, cancellation off
-  mash #(.MMD_LATENCY(1)) latency1 (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd16), .cancel(1'b1),
+  mash #(.MMD_LATENCY(1)) latency1 (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
     .m(m[0]), .dac(dac[0]), .dac_sign(dac_sign[0]));
-  mash #(.MMD_LATENCY(2)) latency2 (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd16), .cancel(1'b1),
+  mash #(.MMD_LATENCY(2)) latency2 (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
     .m(m[1]), .dac(dac[1]), .dac_sign(dac_sign[1]));
-  mash #(.MMD_LATENCY(1), .DITHER(1'b0)) undithered (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd16), .cancel(1'b1),
+  mash #(.MMD_LATENCY(1), .DITHER(1'b0)) undithered (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
     .m(m[2]), .dac(dac[2]), .dac_sign(dac_sign[2]));
-  mash #(.MMD_LATENCY(1)) trim_low (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd0), .cancel(1'b1),
+  mash #(.MMD_LATENCY(1)) trim_low (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd0), .trim(5'd0), .cancel(1'b1),
     .m(m[3]), .dac(dac[3]), .dac_sign(dac_sign[3]));
-  mash #(.MMD_LATENCY(1)) trim_high (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd31), .cancel(1'b1),
+  mash #(.MMD_LATENCY(1)) trim_high (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd31), .trim(5'd31), .cancel(1'b1),
     .m(m[4]), .dac(dac[4]), .dac_sign(dac_sign[4]));
-  mash #(.MMD_LATENCY(1)) uncancelled (.clk, .reset, .fraction, .reset_fraction(fraction), .trim(5'd16), .cancel(1'b0),
+  mash #(.MMD_LATENCY(1)) uncancelled (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b0),
     .m(m[5]), .dac(dac[5]), .dac_sign(dac_sign[5]));
 
   // records after each edge
@@ -511,13 +511,15 @@ module logic_tb;
     outside_forced = 1'b0;
     outside = 1'b0;
     hold_pump();
+    // The divider runs from the oscillator through reset, so its first edge
+    // comes while the logic is still held and falls after the release.
     top_reset = 1'b1;
-    #20;
+    #18;
+    divider_running = 1'b1;
+    #2;
     top_reset = 1'b0;
     #1;
     ref_running = 1'b1;
-    #3;
-    divider_running = 1'b1;
     // the register block ignores the bus until its own reset has been released
     repeat (3) @(posedge bus_clk);
     #1;
@@ -612,9 +614,10 @@ module logic_tb;
           $sformatf("band %0d cal_done %b cal_fail %b", band, cal_done, cal_fail));
   endtask
 
-  // The first modulus after the held 14s continues the held phase.
+  // From the first edge after reset the phase less the code's phase stays
+  // within the code's truncation, so no interval runs on a held modulus.
   task automatic case_modulator_start();
-    real phase, residual, held, worst;
+    real phase, residual, worst;
     string text;
     begin_case("modulator start after reset");
     start_logging = 1'b1;
@@ -625,21 +628,18 @@ module logic_tb;
     text = "";
     for (int i = 0; i < 12; i++) text = {text, $sformatf(" %0d/%0d", start_moduli[i], start_codes[i])};
     $display("moduli and codes from reset%s", text);
-    check("held modulus after reset", start_moduli[0] == 14 && start_moduli[1] == 14 && start_moduli[2] == 14,
-          text);
+    check("no code before the first modulus", start_codes[0] == 0, text);
 
     // residual after the code, which comes one edge after its modulus
     phase = 0.0;
-    held = 0.0;
     worst = 0.0;
     for (int i = 0; i < 39; i++) begin
       phase += start_moduli[i] - 13.0 - (1.0 - real'(NFRAC_2786) / SCALE);
-      residual = phase - start_codes[i + 1] / 16.0;
-      if (start_moduli[i] == 14 && start_codes[i + 1] == 0 && i < 4) held = residual;
-      else if (residual - held > worst || held - residual > worst)
-        worst = residual > held ? residual - held : held - residual;
+      residual = phase - start_codes[i + 1] / (16.0 * (112.0 + DEFAULT_QNC[4:0]) / 128.0);
+      if (residual > worst || -residual > worst) worst = residual > 0.0 ? residual : -residual;
     end
-    check("no phase step at the first modulus", worst < 0.25, $sformatf("largest residual step %.3f input periods", worst));
+    check("modulator commands every interval from the first edge", worst < 0.07,
+          $sformatf("largest phase less the code's phase %.3f input periods", worst));
   endtask
 
   task automatic case_preset();

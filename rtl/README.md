@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. Every domain releases its reset on its own second clock edge.
+The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. The reference and bus domains release their reset on their own second clock edge, and the `fdiv` domain on the first falling `fdiv` edge, so that the modulator steps on the first rising edge after it.
 
 | File | Modules |
 |---|---|
@@ -52,7 +52,7 @@ The register block refuses a write to NFRAC or SSC that would put NFRAC plus the
 
 ## Modulator
 
-The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged. The modulus is held at 14 through reset, and the first carry resets to 1, so the first modulus from the MASH is also 14 and the cancelled phase goes on from the held moduli without a step.
+The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged. Reset loads the modulator's own state three undithered steps after zero residues, worked out from the reset fraction and trim, so the modulus and code on the pins through reset are the MASH's own sequence, and the phase the moduli command counts from the end of the first step's interval. At N = 27.86 the moduli from reset are 13, 15, 14, 14, 13, with codes 0, -14, 2, 3, 5 at the default trim 16 and 0, -15, 2, 4, 4 at trim 23. The first rising `fdiv` edge after a falling one makes the next step, so a divider that makes one edge inside the logic's reset, as the transistor divider does at power-up, has every interval from its first counted edge commanded by the MASH and cancelled by the DAC. A divider whose first edge comes after the reset ends gets its first interval's modulus twice.
 
 ## Sequence
 
@@ -76,13 +76,13 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 | `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
 | `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
 
-The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the first moduli after reset, preset start with spreading strapped on, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
 
 | Figure | Value | Run |
 |---|---|---|
 | Failed checks | 0 of 200, in 16 cases | `python3 benches/logic.py`, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 11 | same run, Icarus 13.0 |
-| Lock time from enable, cold start | 7.95 us | same run, behavioural loop |
-| CPU time of the bench | 42 s, most of it the Verilator build | same run |
-| Same bench in Icarus | 0 of 200 failed, 65 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
-| Cells after `synth -top tonal_sweep_logic` | 6771 generic cells, 715 of them flip-flops | `make logic-synth`, yosys 0.69 |
+| Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
+| CPU time of the bench | 38 s, most of it the Verilator build | same run |
+| Same bench in Icarus | 0 of 200 failed, 48 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
+| Cells after `synth -top tonal_sweep_logic` | 6791 generic cells, 714 of them flip-flops | `make logic-synth`, yosys 0.69 |

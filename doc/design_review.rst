@@ -38,7 +38,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - Up/down mismatch of 5% folded MASH noise into band, and a 15% DAC gain error left 0.77 ps, so the total passed the stretch row.
      - margin
      - Mismatch within 2% and DAC gain within 8% after trim, both budget lines.
-     - Noise budget has folding and DAC lines from the simulated pump. The ``spur`` bench, which prints each sample's mismatch, is not built yet.
+     - Noise budget has folding and DAC lines from the simulated pump. The ``spur`` bench prints each sample's up/down mismatch: -11.6 to 2.4% over the 30 samples of CI-0620, with the spur at -75.7 dBc or below.
    * - R6
      - A 24-bit fraction of M - 13 can't hold 1.0, so N = 28 wrapped to 0, a 571 ps phase step every 32 us.
      - blocks the product
@@ -82,8 +82,8 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
    * - S1
      - The first divider's binding row was judged on the hand-written netlist, so wiring capacitance that made it drop edges would show only after its bias and loads were fixed.
      - misses a row
-     - ``div2_cml`` is drawn by a script, checked by DRC and LVS in a configuration of kind analog, extracted, and the ``divider`` bench and the loop run on the extracted netlist.
-     - Not built yet; the divider row stays pending until the extracted-layout bench runs.
+     - ``layout/div2_cml.py`` draws ``div2_cml``; ``signoff/div2_cml.toml`` (kind analog) holds DRC, LVS and the least input swing at 4.1 GHz at three corners, with a layout fault caught by LVS; under ``signoff/tonal_sweep.toml`` the ``divider``, ``vco``, ``spur``, ``model`` and ``loop`` benches simulate the extracted netlist.
+     - Met: zero DRC errors, LVS match, and no edge added or dropped at any corner on the extracted netlist (clean-clone CI run CI-0620; 200-cycle sweep ``make divider-long`` by hand at each corner, 2026-12-21).
    * - S2
      - The DAC's gain trim had no path to the pump and no setting procedure, so a bench could pick the best trim at each corner, which a part can't.
      - misses a row
@@ -128,7 +128,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - vctrl carried 16 mV at 125 MHz in the acquisition cycles, about -41 dBc at the VCO, where the plan counted only the reset pulse.
      - misses a row
      - Measure the spur in lock with the MASH and DAC acting, and size C2, R3 and the DAC timing against it.
-     - ``spur`` bench, 10 samples at every corner. Not built yet.
+     - ``spur`` bench: detector, pump, filter and bias in lock with the MASH and DAC acting at N = 27.86 and F = 1.0, charge-balanced, 10 mismatch samples at every corner, the VCO gain from a tank run at the corner (clean-clone CI run CI-0620). C2, R3 and the DAC timing did not need to move.
    * - L8
      - The 14.6 ps lock figure came from a window in which the phase error still moved, and 1.3 us already cost 66 CPU minutes.
      - margin
@@ -158,12 +158,12 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - A loop bench with a 0.6 us settling run, three preruns and two ten-cycle runs at each corner, and a 30-sample spur bench, could not finish on 2 cores in 120 minutes.
      - blocks the product
      - One calibration per corner, the whole transistor settling run at tt alone, behavioural oscillator and dividers at slow and fast, ten transistor cycles at every corner, every bench timed.
-     - README CPU table; CI on a clean clone.
+     - README CPU table; CI on a clean clone (CI-0620: 41 minutes on 8 cores, about 185 CPU minutes with the 30-sample spur bench).
    * - L14
      - From 1 ns the settling run still showed -122 ps at 0.6 us, and from 300 ps the drift between halves was 15 to 18 ps against 20.
      - margin
-     - A 300 ps start with the filter's capacitors preset to one voltage.
-     - ``lock_settled_drift``.
+     - A 300 ps start with the filter's capacitors preset to one voltage, and a logic start in which the MASH and DAC act from the first counted divider edge.
+     - ``lock_settled_drift``: 8.1 ps at tt on transistors, 0.3 and 5.4 ps at slow and fast behavioural (CI-0620).
    * - L15
      - With the reference gone the detector held down on and vctrl fell from 1.52 to 0.58 V in 16 ns, while ``clk_en`` stayed open.
      - blocks the product

@@ -14,34 +14,40 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone at 2026-12-21 01:37 (run CI-1221), unless its row names a hand run. Figures marked model come from the fitted loop model, schematic from the transistor blocks as drawn in `circuits/` (no block is laid out yet), and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone started at 2026-12-21 06:20 (run CI-0620), unless its row names a hand run. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO coverage, low end (GHz) | at most 3.42 | 3.123 | 3.012 | 3.252 | schematic, bench `vco` |
-| VCO coverage, high end (GHz) | at least 3.58 | 3.917 | 3.770 | 4.077 | schematic, bench `vco` |
-| Least band overlap (%) | at least 20 | 64.3 | 57.6 | 68.9 | schematic, bench `vco` |
-| Kvco over the lock window (MHz/V) | design 165 | 154 to 173 | 149 to 183 | 156 to 182 | schematic, bench `vco` |
-| Lock time from enable (us) | at most 20 | 8.05 | 8.09 | 7.96 | model, cold start with band search |
+| VCO coverage, low end (GHz) | at most 3.42 | 3.124 | 3.013 | 3.254 | schematic VCO, extracted `div2_cml` load, bench `vco` |
+| VCO coverage, high end (GHz) | at least 3.58 | 3.920 | 3.772 | 4.079 | as above |
+| Least band overlap (%) | at least 20 | 64.2 | 57.5 | 68.9 | as above |
+| Kvco over the lock window (MHz/V) | design 165 | 155 to 174 | 149 to 184 | 156 to 172 | as above |
+| Tank swing a side (V) | | 0.17 to 0.26 | 0.11 to 0.19 | 0.22 to 0.33 | as above |
+| Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -78.2 | -78.1 | -75.7 | schematic, bench `spur` |
+| Up/down mismatch over the 10 samples (%) | | -0.2 to 2.4 | -11.6 to 1.8 | -1.8 to 1.7 | schematic, bench `spur` |
+| Lock time from enable (us) | at most 20 | 7.96 | 8.06 | 8.11 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
-| Spread tracking (ppm) | at most 100 | **133** | **487** | **248** | model, worst of the cold, band-edge and drift cases |
-| Least bandwidth (MHz) | at least 0.825 | 1.168 | **0.464** | 1.181 | model, every band's lock window |
-| Greatest bandwidth (MHz) | at most 2.175 | 2.089 | 1.799 | **2.277** | model |
-| Least phase margin (deg) | at least 50 | 63.9 | 59.5 | 64.3 | model |
-| Random jitter, N = 27.86, spread off (ps) | at most 1.5 | | **4.09** | | model and noise-budget estimate |
-| Settled phase error, last 32 cycles (ps) | at most 100 | 48.8 | 37.8 | 22.1 | tt schematic (whole transistor loop), slow and fast behavioural |
-| Drift between the halves of those cycles (ps) | at most 20 | **26.1** | 11.2 | 4.4 | as above |
-| Lock phase error, whole transistor run (ps) | at most 100 | 48.8 | | | schematic |
-| Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, lead and lag runs |
-| Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | schematic, second clean-clone CI run of 02:35 on the final code (below) |
-| Model against transistors on the 300 ps step (%) | at most 20 | **33.4** | | | model and schematic |
+| Spread tracking (ppm) | at most 100 | **133** | **478** | **251** | model, worst of the cold, band-edge and drift cases |
+| Least bandwidth (MHz) | at least 0.825 | 1.173 | **0.468** | 1.184 | model, every band's lock window |
+| Greatest bandwidth (MHz) | at most 2.175 | 2.093 | 1.807 | **2.283** | model |
+| Least phase margin (deg) | at least 50 | 63.9 | 59.6 | 64.3 | model |
+| Random jitter, N = 27.86, spread off (ps) | at most 1.5 | | **4.10** | | model and noise-budget estimate |
+| Settled phase error, last 32 cycles (ps) | at most 100 | 75.3 | 58.7 | 0.3 | tt whole transistor loop, slow and fast behavioural |
+| Drift between the halves of those cycles (ps) | at most 20 | 8.1 | 0.3 | 5.4 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | 75.3 | | | schematic, extracted `div2_cml` |
+| Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, extracted `div2_cml`, lead and lag runs |
+| Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | as above |
+| Model against transistors on the 300 ps step (%) | at most 20 | 10.4 | | | model and the tt whole transistor run |
 | Analog power, both supplies (mW) | at most 90 with the logic | 19.2 | | | schematic, last 32 cycles of the settling run |
 | Logic bench failures, cases | 0, at least 6 | 0 of 200 checks, 16 cases | | | logic, Verilator |
 | Unknown outputs after reset | 0 | 0 of 11 | | | logic, Icarus |
 
-Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator. Of the 4.09 ps, 4.00 ps is that residue, because the pump's DAC gives 0.78 LSB a code for positive and 0.43 for negative codes at slow; with a perfect DAC it would be 0.31 ps, so the jitter and tracking rows wait on the DAC (four designs are recorded in `doc/failures/charge_pump-*`).
+Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator. Of the 4.10 ps, about 4.0 ps is that residue, because the pump's DAC gives 0.78 LSB a code for positive and 0.43 for negative codes at slow, so the jitter and tracking rows wait on the DAC. A replica current-steering DAC with reworked level shifters brought the model's jitter at slow to 0.81 ps and the tracking to 101 ppm at tt and 123 ppm at slow (hand runs), but it made the loop 1.5 times as costly to simulate, moved the pump's reset charge from about -10 to -22 fC and left a 129 ps settled error at slow, so it is kept on the branch `pump-replica-dac` and is not in `circuits/` (`doc/failures/charge_pump-replica-dac.md`).
 
-The ten-cycle runs of CI-1221 judged the correction from the modulator's first coded edge but placed the reference for an error of 300 ps at the first divider edge, so the logic's six held intervals of modulus 14 (about 40 ps of uncommanded lag each) brought the lead runs at tt and fast to within 15 ps of zero before the MASH started, and those two runs counted as overshoots. The bench now places the reference so that the error reaches its value when the modulator starts, and the row above comes from `python3 benches/loop.py --bench loop --short-only` at each corner on that code (hand runs at 02:00), and whole hand runs of the loop bench at each corner, which differed only in a settling preset that was not kept, also gave no wrong sign. The same held lag sets the settling drift at tt, recorded in `doc/failures/loop-held-intervals-drift.md`.
+The logic now starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`). That took the tt settling drift from 26.1 ps (CI-1221) to 8.1 ps and the model's agreement from 33.4% to 10.4%.
+
+The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
@@ -49,31 +55,67 @@ The ten-cycle runs of CI-1221 judged the correction from the modulator's first c
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
-The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco`, the lock transient by `benches/plot_settle.py` from the tt settling run of CI-1221 (the rise over the first 50 ns is the logic's six held intervals of modulus 14 after reset), and the phase noise by `model/plot_noise.py` from a hand run of the noise budget at slow; each script names its run.
+The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-0620, the lock transient by `benches/plot_settle.py` from the tt settling run of CI-0620, and the phase noise by `model/plot_noise.py` from a hand run of the noise budget at slow; each script names its run.
 
 ### CPU time
 
-The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-1221 on 8 cores.
+The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-0620 on 8 cores.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | about 175 | about 230 | about 245 |
-| `model` | 485 | 747 (noise budget included) | 409 |
-| `loop` | 2,603 (settling run 1,576, 18.1 ms a step) | 1,447 (behavioural settling run 562) | 1,605 (behavioural settling run 549) |
-| `logic` (no corner) | 37 | | |
-| logic fault | 33 | | |
+| `vco` | about 200 (the deck prints no time; CI-1221 gave 175, 230 and 245) | | |
+| `divider` | 187 | 189 | 194 |
+| `spur`, 10 samples | 663 | 552 | 581 |
+| `model` | 545 | 667 (noise budget included) | 457 |
+| `loop` | 2,794 (settling run 1,600, 18.4 ms a step) | 1,582 (behavioural settling run 564) | 1,670 (behavioural settling run 534) |
+| `logic` (no corner) | 43 | | |
+| `div2_cml` configuration, DRC, LVS, row and fault | about 60 | | |
+| faults of the loop configuration (logic, converter) | 38 s of wall time | | |
 
-The second clean-clone run of `.ci/run`, on the final code, ended SIGNOFF OPEN in 27 minutes of wall time with the same figures and no wrong-signed run. The whole of CI-1221 took 32 minutes of wall time on 8 cores and about 135 CPU minutes, of which `make test` took about 2. The `vco` figures are wall seconds of one single-threaded deck run. On 2 cores the same work takes about 70 minutes, within CI's 120.
+CI-0620 took 2,483 s (41 minutes) of wall time on 8 cores, and its benches about 169 CPU minutes, with about 15 more for the `vco` bench, the drawn block's checks, the faults and `make test`, so about 185 in all. On 2 cores the same work takes about 95 minutes, within CI's 120.
+
+## First divider layout
+
+`div2_cml` is the one drawn block. `layout/div2_cml.py` places the kit's npn13G2, rppd, cap_cmim and ptap1 cells by coordinates and draws their wires, and `make layout` writes `build/gds/div2_cml.gds`. In each latch the hold pair sits outside the track pair, both centred on the latch axis, with the loads side by side on that axis and the tail centred under its latch. The coupling capacitors and clock bias resistors sit between the two latches, so both clock lines run the same 41 um. `signoff/div2_cml.toml` (kind analog) checks the drawn block alone, and under `signoff/tonal_sweep.toml` every bench that instantiates `div2_cml` simulates its extracted netlist (capacitance only).
+
+![div2_cml layout](doc/plots/div2_cml_layout.png)
+
+| Figure | tt | slow | fast | Run | Source |
+|---|---|---|---|---|---|
+| DRC errors (kit deck) | 0 | | | CI-0620, `signoff/div2_cml.toml` | layout |
+| LVS | match, 29 devices, 7 ports | | | CI-0620 | layout |
+| Area (um2) | 6,058 (101.6 x 59.6 um) | | | CI-0620 | layout |
+| Extracted wiring (fF) | 113.9 | | | CI-0620 | extracted |
+| Least input swing a side that divides at 4.1 GHz (mV), limit 75 | 30.4 | 63.9 | 20.6 (the search's floor) | CI-0620, bench `div2` | extracted |
+
+The row's limit sits below the least tank swing the VCO gives at any corner, about 110 mV a side. The first drawn version needed 109 mV at slow, so the clock shunt capacitors left the schematic and the clock lines were shortened (`doc/failures/div2_cml-slow-sensitivity.md`); the bases now see 0.60 of the tank swing instead of 0.49.
+
+The extracted netlist that signoff writes gives each HBT only its emitter count, so self-heating is on in every extracted run, while the schematic keeps `selft=0` with a `dtemp`. Every extracted run prints "The temperature limiting function received NaN" once at its start and then completes.
+
+### Schematic against extracted
+
+Hand runs of `benches/divider.py` at tt, band 3 at vmid (`--extracted` for the second column). The schematic column is `circuits/div2_cml.spice` as it now stands (no wire estimates, no clock shunt capacitors), the last column the schematic before the layout, with its wire estimates and shunt capacitors.
+
+| Figure | Schematic | Extracted | Schematic before the layout |
+|---|---|---|---|
+| Tank frequency (GHz) | 3.4956 | 3.4938 | 3.4919 |
+| Divider delay, tank crossing to output crossing (ps) | 5.0 | 10.7 | 8.8 |
+| Output swing, differential peak to peak (mV) | 639 | 619 | 611 |
+| Divider supply current (mA) | 1.480 | 1.476 | 1.476 |
+| `vco` bench coverage (GHz) | 3.125 to 3.923 | 3.124 to 3.920 | |
+| `vco` bench least band overlap (%) | 64.27 | 64.25 | |
+
+The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset inside the feedback path, and moves the tank by under 0.1%. In the loop it moved the tt settled error from 75.9 to 74.8 ps, the drift from 7.7 to 8.4 ps and the model's agreement from 9.6 to 10.6% (hand runs of `benches/loop.py --bench loop --corner tt` on the same logic and pump, 2026-12-21, the schematic with its wire estimates against the extracted netlist), and CI-0620 gave 75.3 ps, 8.1 ps and 10.4% on the extracted netlist. The ten-cycle runs at tt cost the same with either netlist (250 s for the lead run in CI-1221 on the schematic, 247 s in a hand run on the extracted netlist) and gave no count or sign error.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification; only a last line of SIGNOFF PASS means the IP is signed off, and SIGNOFF OPEN means that everything that failed is on the open list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, KLayout with the kit's PCells, Magic and Netgen, Python 3 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification; only a last line of SIGNOFF PASS means the IP is signed off, and SIGNOFF OPEN means that everything that failed is on the open list.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for d_cosim, and runs the loop bench at the typical corner: the whole transistor settling run, the ten-cycle runs and the model's step response (about 45 CPU minutes, 30 minutes on 3 cores) |
+| `make loop` | installs the Python packages, builds the logic for d_cosim and the layout, and runs the loop bench at the typical corner: the whole transistor settling run, the ten-cycle runs and the model's step response (about 45 CPU minutes, 30 minutes on 3 cores) |
 | `make test` | installs the Python packages and runs the measurement tests and the logic testbench |
 
 `.ci/run` installs what it uses, checks that each design tool is present, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`.
@@ -83,6 +125,8 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 | Command | What it does |
 |---|---|
 | `make model-loop CORNER=slow` | the model bench: block runs, fit, cold start, spreading, band-edge and drift cases, loop gain, and at slow the noise budget |
+| `make layout` | the drawn `div2_cml`, `build/gds/div2_cml.gds`, from `layout/div2_cml.py` |
+| `make divider-long CORNER=slow` | the divider bench with 200 output cycles in every case on the extracted netlist (about 30 CPU minutes a corner) |
 | `make settle` | the whole transistor settling run from 1 ns for 1.3 us at tt (about 66 CPU minutes), with its dated figures |
 | `make blocks CORNER=tt` | every block bench at one corner |
 | `make logic-bench-verilator` | the self-checking logic bench and the reset test |
@@ -94,10 +138,11 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `tonal_sweep.spice`, which connects them |
 | `benches/` | block benches (plain ngspice decks), the loop bench `loop.py`, its measurement code and a deck runner |
+| `layout/` | the layout script of `div2_cml` and the script that draws its PNG |
 | `rtl/` | the control logic in SystemVerilog, with its register map in `rtl/README.md` |
 | `model/` | the fitted loop model, the loop gain and the noise budget, described in `model/README.md` |
 | `tests/` | pytest known-answer tests, the logic testbench and reset test, and planted faults in `tests/faults/`; `tests/cases/` holds inputs the project writes itself |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `signoff/` | the sign-off configurations (the loop's, and the drawn `div2_cml`'s), the locked limits and the open list |
 | `doc/` | the design review table and the design failure notes |
 
 ## Blocks

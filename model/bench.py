@@ -317,16 +317,8 @@ def run(context):
 STEP_RESET = 1.3e-9
 STEP_DIVIDER_RESET = 0.6e-9
 STEP_DIVIDER_START = 0
-STEP_PRERUN = 24e-9
-STEP_NFRAC = round((28 - 27.86) / 2 * 2**24)
 STEP_EVENTS = ["ref_d", "fdiv_d", "clk_d", "m0", "m1", "m2", "m3", "m4", "dac0_d", "dac1_d", "dac2_d", "dac3_d", "dac4_d",
                "sign_d", "clk_en_d", "cal_d", "band0_d", "band1_d", "band2_d"]
-
-
-def step_writes(band):
-    """Straps of the settling run: band held, N = 27.86, spreading off, cancellation on at the default trim."""
-    return [(0, 0x00, ENABLE | OVERRIDE | PRESET), (0, 0x04, band), (0, 0x08, STEP_NFRAC), (0, 0x0C, 2000 << 20),
-            (0, 0x10, 0x110)]
 
 
 def event_wave(events, names, vdd, shift=None):
@@ -352,49 +344,3 @@ def lock_voltage(fit, band, hertz):
     if not tank[0] <= hertz <= tank[-1]:
         raise measure.MeasureError(f"band {band} does not reach {hertz / 1e9:.4f} GHz")
     return float(np.interp(hertz, tank, control))
-
-
-def step_response(context, fit, band, control, phase_error_s, length_s, preset=None):
-    """Model run from the settling run's start; returns (reference edge times, phase error less the MASH phase).
-
-    The band and filter voltages are preset, N = 27.86, and the reference is placed so that the
-    first divider edge comes phase_error_s late, less the MASH phase there. The preset is moved by
-    the difference between the fitted band's own lock voltage and control, so the model starts at
-    its own lock frequency as the transistors start at theirs. Edges are taken at the
-    detector's outputs (reference and divider edges plus the fitted detector delays).
-    """
-    from benches import loop as transistor_loop
-
-    loop = Loop(context, fit)
-    preset = preset or {"zero": control, "in": control, "vctrl": control}
-    shift_v = lock_voltage(fit, band, transistor_loop.TARGET_GHZ * 1e9) - control
-    print(f"model: band {band} reaches {transistor_loop.TARGET_GHZ:.4f} GHz {shift_v * 1e3:+.1f} mV from the given control voltage")
-    start_ic = {"in": preset["in"] + shift_v, "xfilter.zero": preset["zero"] + shift_v, "vctrl": preset["vctrl"] + shift_v}
-    writes = step_writes(band)
-    shift = {"ref_d": fit["pfd_delay_ps"] * 1e-12, "fdiv_d": fit["pfd_fdiv_delay_ps"] * 1e-12}
-    _, events, _ = loop.simulate("step-prerun", writes, STEP_PRERUN, bands=[band], start_ic=start_ic,
-                                 reference_start=1.0, reset=STEP_RESET, events=STEP_EVENTS,
-                                 divider_reset=STEP_DIVIDER_RESET, divider_start=STEP_DIVIDER_START)
-    divided = loop_model.rising(*events["fdiv_d"])
-    divided = divided[divided > STEP_RESET]
-    if divided.size == 0:
-        raise measure.MeasureError("the model divider made no edge in the prerun")
-    first = divided[0]
-    instant = first - 200e-12
-    magnitude = sum(int(np.interp(instant, *events[f"dac{bit}_d"])) << bit for bit in range(5))
-    sign = int(np.interp(instant, *events["sign_d"]))
-    code = -magnitude if sign else magnitude
-    commanded = code * transistor_loop.INPUT_PERIOD / 16 / transistor_loop.DAC_GAIN
-    begin = first + shift["fdiv_d"] - shift["ref_d"] - phase_error_s - commanded - REFERENCE_PERIOD
-    if begin <= 0.1e-9:
-        raise measure.MeasureError(f"the reference would start at {begin * 1e9:.3f} ns, before the run starts")
-    print(f"model: first divider edge at {first * 1e9:.3f} ns, DAC code {code}, reference from {begin * 1e9:.3f} ns")
-    _, events, _ = loop.simulate("step", writes, begin + length_s, bands=[band], start_ic=start_ic,
-                                 reference_start=begin, reset=STEP_RESET, events=STEP_EVENTS,
-                                 divider_reset=STEP_DIVIDER_RESET, divider_start=STEP_DIVIDER_START)
-    names = {"ref": "ref_d", "div": "fdiv_d", "clock": "clk_d", "sign": "sign_d"}
-    names |= {f"m{bit}": f"m{bit}" for bit in range(5)} | {f"d{bit}": f"dac{bit}_d" for bit in range(5)}
-    wave = event_wave(events, names, fit["vdd"], shift)
-    found = transistor_loop.cycles(wave, fit["vdd"] / 2, begin=first + shift["fdiv_d"] - REFERENCE_PERIOD / 2)
-    return found["reference"], found["residual"]
-

@@ -47,7 +47,7 @@ Bold figures miss their limit. The jitter is an estimate, because ngspice's devi
 
 The logic now starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`). That took the tt settling drift from 26.1 ps (CI-1221) to 8.1 ps and the model's agreement from 33.4% to 10.4%.
 
-The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
+The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. In CI-0620 the balance search left 4 of the 30 samples with a measured run that still carried net charge (up to 6.7 fC a cycle, slow sample 7), which the bench prints as `n27p86_balanced = 0` or `n28_balanced = 0`; their spurs, -76.6 to -78.8 dBc, lie inside the range of the balanced samples. The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

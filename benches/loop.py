@@ -4,6 +4,7 @@ import argparse
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -106,13 +107,21 @@ def write_logic_setup(folder, writes):
     (Path(folder) / "logic_setup.mem").write_text("\n".join(lines) + "\n")
 
 
+LINK_LOCK = threading.Lock()
+
+
 def link_logic(folder):
+    # Runs side by side share a folder, so the link is made once under a lock and never
+    # replaced while another run may be loading it.
     cosim = LOGIC / "loop_logic.so"
     if not cosim.is_file():
         raise ngspice.SimulationError(f"no {cosim}; run 'make logic-cosim' first")
     link = Path(folder) / "loop_logic.so"
-    link.unlink(missing_ok=True)
-    link.symlink_to(cosim)
+    with LINK_LOCK:
+        if link.is_symlink() and link.resolve() == cosim.resolve():
+            return
+        link.unlink(missing_ok=True)
+        link.symlink_to(cosim)
 
 
 # calibration

@@ -72,7 +72,7 @@ The benches run side by side, one core each, and the tt loop bench runs its sett
 | `div2_cml` configuration, DRC, LVS, row and fault | about 60 | | |
 | faults of the loop configuration (logic, converter) | 38 s of wall time | | |
 
-CI-0620 took 2,483 s (41 minutes) of wall time on 8 cores, and its benches about 169 CPU minutes, with about 15 more for the `vco` bench, the drawn block's checks, the faults and `make test`, so about 185 in all. On 2 cores the same work takes about 95 minutes, within CI's 120. A second clean-clone run on the next commit (CI-0716, which only dropped unused code from `model/bench.py`) ended SIGNOFF FAIL at tt, because the loop bench's runs side by side replaced their shared link to the logic object at the same moment (`doc/failures/loop-logic-link-race.md`); every other figure matched CI-0620. The link is now made once under a lock, checked by `tests/test_loop_link.py` and by a hand run of the ten-cycle runs at tt, and has not yet had a whole clean-clone CI run.
+The largest single simulation is the tt settling run, 1,600 s of CPU, under the 30-minute limit for one run. CI-0620 took 2,483 s (41 minutes) of wall time on 8 cores, and its benches about 169 CPU minutes, with about 15 more for the `vco` bench, the drawn block's checks, the faults and `make test`, so about 185 in all. On 2 cores the same work takes about 95 minutes, within CI's 120. A second clean-clone run on the next commit (CI-0716, which only dropped unused code from `model/bench.py`) ended SIGNOFF FAIL at tt, because the loop bench's runs side by side replaced their shared link to the logic object at the same moment (`doc/failures/loop-logic-link-race.md`); every other figure matched CI-0620. The link is now made once under a lock, checked by `tests/test_loop_link.py` and by a hand run of the ten-cycle runs at tt, and has not yet had a whole clean-clone CI run.
 
 ## First divider layout
 

@@ -216,9 +216,12 @@ def correction_errors(residual, vctrl_start, vctrl_end, gain_sign=1.0):
 
 
 def dac_codes(bits, sign):
-    """Signed DAC codes from sampled magnitude bit columns, least significant first, and the sign column."""
-    magnitude = moduli(bits)
-    return np.where(np.asarray(sign) > 0, -magnitude, magnitude)
+    """Signed DAC codes from sampled bit columns, least significant first, and the sign column.
+
+    The pins carry six-bit two's complement with the sign as the top bit, so a set sign takes 32 off.
+    """
+    low = moduli(bits)
+    return np.where(np.asarray(sign) > 0, low - 32, low)
 
 
 def code_offset(phase, codes, input_period, gain, spread_lsb=2.5):

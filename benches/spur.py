@@ -325,10 +325,11 @@ def stimulus(phase, codes, period, offset):
     lines["strobe_q"] = _square(divider - period - FLOP_EDGE / 2, [period] * count, FLOP_EDGE)
     # code for the interval that ends at divider edge j, written after edge j-1
     changes = np.concatenate([[FIRST_EDGE - REFERENCE_PERIOD + offset], divider[:-1]]) + LOGIC_DELAY
-    magnitude = np.abs(codes).astype(int)
+    # six-bit two's complement, the sign pin as the top bit
+    word = np.asarray(codes).astype(int) & 63
     for bit in range(5):
-        lines[f"dac{bit}"] = _levels(changes, (magnitude >> bit) & 1, LOGIC_EDGE)
-    lines["dac_sign"] = _levels(changes, (np.asarray(codes) < 0).astype(int), LOGIC_EDGE)
+        lines[f"dac{bit}"] = _levels(changes, (word >> bit) & 1, LOGIC_EDGE)
+    lines["dac_sign"] = _levels(changes, (word >> 5) & 1, LOGIC_EDGE)
     return lines, reference, divider
 
 

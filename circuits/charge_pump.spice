@@ -121,86 +121,169 @@ xcal_bias_on cal_bias cal_hv ibias vss sg13_hv_nmos w=2u l=0.45u ng=1
 xcal_bias_off cal_bias cal_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpreset vmid vctrl vctrl cal_bias avdd vss pump_ota tail=64 wn=64u wp=256u wln=32u wlp=128u
 
-* strobe inverter and matching pass gate
-xsb_n strobe_b strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsb_p strobe_b strobe dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
-xgt_n strobe_pass dvdd strobe vss sg13_lv_nmos w=4u l=0.13u ng=2
-xgt_p strobe_pass vss strobe dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+* strobe tree, two stages on both polarities
+* The true side is two inverters and the inverse side a pass gate and an inverter, so every bit sees
+* both edges at the same time. The gates load these lines more when their bit is set, so the lines' edges
+* move with the code; at a third of these widths that cost 2.3% of sign split and 3.6% of size split at slow.
+xst1_n strobe_1b strobe vss vss sg13_lv_nmos w=9u l=0.13u ng=6
+xst1_p strobe_1b strobe dvdd dvdd sg13_lv_pmos w=18u l=0.13u ng=9
+xsp1_n strobe_1p dvdd strobe vss sg13_lv_nmos w=9u l=0.13u ng=6
+xsp1_p strobe_1p vss strobe dvdd sg13_lv_pmos w=9u l=0.13u ng=6
+xst2_n strobe_t strobe_1b vss vss sg13_lv_nmos w=36u l=0.13u ng=18
+xst2_p strobe_t strobe_1b dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
+xsp2_n strobe_tb strobe_1p vss vss sg13_lv_nmos w=36u l=0.13u ng=18
+xsp2_p strobe_tb strobe_1p dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
 
-* code latches, open while strobe is low
-* A single pmos first passes a cleared bit only down to about 0.5 V, which still leaves the hv bit switches off.
-xl0 bit0 strobe dac0 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xl1 bit1 strobe dac1 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xl2 bit2 strobe dac2 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xl3 bit3 strobe dac3 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xl4 bit4 strobe dac4 dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* DAC sink bits, offset binary, 32 + code units into vctrl through the strobe
+* Every bit repeats one unit through the multiplier, so each unit gives the same charge whatever the code,
+* and a small negative code, the 32-unit bit less the low bits, keeps its gain. The units never stop:
+* outside the strobe, or with their bit clear, they sink from the dummy node, so their common node holds
+* its voltage whatever the code.
+* In each unit the cell is a tenth of the down sink's fingers and the pair runs at the down pair's current
+* density. The on gate is a NOR and the off gate a NAND, each with the bit at the supply end of its stack,
+* and both pull up harder than down, so the pair's gates cross high. A NAND without its parallel bit device
+* left a clear bit's off gate floating, and small codes then moved by up to 0.2 LSB with the codes before.
 
-* sign latch and driven sign rails
-xls_n sign_held strobe_b dac_sign vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xls_p sign_held strobe dac_sign dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsi1n sign_b sign_held vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsi1p sign_b sign_held dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
-xsi2n sign sign_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsi2p sign sign_b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+* bit 0, its pin enables the unit
+xbi0_n bit0_b dac0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xbi0_p bit0_b dac0 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xon0_n1 sink_on0 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xon0_n2 sink_on0 bit0_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xon0_p1 sink_on0_m bit0_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+xon0_p2 sink_on0 strobe_tb sink_on0_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+xoff0_n1 sink_off0_m dac0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xoff0_n2 sink_off0 strobe_t sink_off0_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xoff0_p1 sink_off0 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xoff0_p2 sink_off0 dac0 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xcell0 sink_cell0 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=1
+xks0_on vctrl sink_on0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
+xks0_off dummy sink_off0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
+cw_on0 sink_on0 vss 0.4f
+cw_off0 sink_off0 vss 0.4f
+cw_cell0 sink_cell0 vss 0.3f
 
-* sink gates, strobe inverters powered from the sign rails
-* The on gate's pmos runs from sign_b and the off gate's nmos from sign, so a set sign holds the pair in its off state without a logic gate.
-xsk1n strobe_sink strobe_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xsk1p strobe_sink strobe_b sign_b dvdd sg13_lv_pmos w=8u l=0.13u ng=4
-xsk2n sink_n strobe_pass sign vss sg13_lv_nmos w=3u l=0.13u ng=2
-xsk2p sink_n strobe_pass dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
+* bit 1, its pin enables the unit
+xbi1_n bit1_b dac1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
+xbi1_p bit1_b dac1 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
+xon1_n1 sink_on1 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
+xon1_n2 sink_on1 bit1_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
+xon1_p1 sink_on1_m bit1_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
+xon1_p2 sink_on1 strobe_tb sink_on1_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
+xoff1_n1 sink_off1_m dac1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+xoff1_n2 sink_off1 strobe_t sink_off1_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+xoff1_p1 sink_off1 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
+xoff1_p2 sink_off1 dac1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
+xcell1 sink_cell1 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=2
+xks1_on vctrl sink_on1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
+xks1_off dummy sink_off1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
+cw_on1 sink_on1 vss 0.8f
+cw_off1 sink_off1 vss 0.8f
+cw_cell1 sink_cell1 vss 0.6f
 
-* source gates, the same with the rails swapped
-xsr1n strobe_source strobe_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsr1p strobe_source strobe_b sign dvdd sg13_lv_pmos w=4u l=0.13u ng=2
-xsr2n source_n strobe_pass sign_b vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsr2p source_n strobe_pass dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+* bit 2, its pin enables the unit
+xbi2_n bit2_b dac2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
+xbi2_p bit2_b dac2 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
+xon2_n1 sink_on2 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
+xon2_n2 sink_on2 bit2_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
+xon2_p1 sink_on2_m bit2_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
+xon2_p2 sink_on2 strobe_tb sink_on2_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
+xoff2_n1 sink_off2_m dac2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
+xoff2_n2 sink_off2 strobe_t sink_off2_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
+xoff2_p1 sink_off2 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
+xoff2_p2 sink_off2 dac2 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
+xcell2 sink_cell2 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=4
+xks2_on vctrl sink_on2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
+xks2_off dummy sink_off2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
+cw_on2 sink_on2 vss 1.6f
+cw_off2 sink_off2 vss 1.6f
+cw_cell2 sink_cell2 vss 1.2f
 
-* DAC cells, binary over the unit finger of the bias diode
-xc0 cell0 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10
-xc1 cell1 pump_gate vss vss sg13_hv_nmos w=20u l=1u ng=20
-xc2 cell2 pump_gate vss vss sg13_hv_nmos w=40u l=1u ng=40
-xc3 cell3 pump_gate vss vss sg13_hv_nmos w=80u l=1u ng=80
-xc4 cell4 pump_gate vss vss sg13_hv_nmos w=160u l=1u ng=160
+* bit 3, its pin enables the unit
+xbi3_n bit3_b dac3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
+xbi3_p bit3_b dac3 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
+xon3_n1 sink_on3 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
+xon3_n2 sink_on3 bit3_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
+xon3_p1 sink_on3_m bit3_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
+xon3_p2 sink_on3 strobe_tb sink_on3_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
+xoff3_n1 sink_off3_m dac3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+xoff3_n2 sink_off3 strobe_t sink_off3_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+xoff3_p1 sink_off3 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
+xoff3_p2 sink_off3 dac3 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
+xcell3 sink_cell3 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=8
+xks3_on vctrl sink_on3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
+xks3_off dummy sink_off3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
+cw_on3 sink_on3 vss 3.2f
+cw_off3 sink_off3 vss 3.2f
+cw_cell3 sink_cell3 vss 2.4f
 
-* DAC bit switches
-xs0 dac_cells bit0 cell0 vss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xs1 dac_cells bit1 cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1
-xs2 dac_cells bit2 cell2 vss sg13_hv_nmos w=6u l=0.45u ng=2
-xs3 dac_cells bit3 cell3 vss sg13_hv_nmos w=12u l=0.45u ng=4
-xs4 dac_cells bit4 cell4 vss sg13_hv_nmos w=24u l=0.45u ng=8
+* bit 4, its pin enables the unit
+xbi4_n bit4_b dac4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+xbi4_p bit4_b dac4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
+xon4_n1 sink_on4 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
+xon4_n2 sink_on4 bit4_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
+xon4_p1 sink_on4_m bit4_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
+xon4_p2 sink_on4 strobe_tb sink_on4_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
+xoff4_n1 sink_off4_m dac4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
+xoff4_n2 sink_off4 strobe_t sink_off4_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
+xoff4_p1 sink_off4 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
+xoff4_p2 sink_off4 dac4 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
+xcell4 sink_cell4 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=16
+xks4_on vctrl sink_on4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
+xks4_off dummy sink_off4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
+cw_on4 sink_on4 vss 6.4f
+cw_off4 sink_off4 vss 6.4f
+cw_cell4 sink_cell4 vss 4.8f
 
-* DAC sink pair, the off side feeds the source mirror
-* The cells sit directly under this pair, and 40 um trades their headroom at full code against the charge the common node dumps into vctrl at 0.4 V.
-xdn_dac_on vctrl strobe_sink dac_cells vss sg13_hv_nmos w=40u l=0.45u ng=10
-xdn_dac_off dac_mirror sink_n dac_cells vss sg13_hv_nmos w=40u l=0.45u ng=10
+* bit 5, a clear sign pin enables the unit
+xbi5_n bit5 dac_sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
+xbi5_p bit5 dac_sign dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
+xon5_n1 sink_on5 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
+xon5_n2 sink_on5 dac_sign vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
+xon5_p1 sink_on5_m dac_sign dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
+xon5_p2 sink_on5 strobe_tb sink_on5_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
+xoff5_n1 sink_off5_m bit5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
+xoff5_n2 sink_off5 strobe_t sink_off5_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
+xoff5_p1 sink_off5 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
+xoff5_p2 sink_off5 bit5 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
+xcell5 sink_cell5 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=32
+xks5_on vctrl sink_on5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32
+xks5_off dummy sink_off5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32
+cw_on5 sink_on5 vss 12.8f
+cw_off5 sink_off5 vss 12.8f
+cw_cell5 sink_cell5 vss 9.6f
 
-* DAC source mirror, sized for 500 uA in 0.3 V
-* One LSB always flows in the diode so it never slews up from zero, and exactly that LSB is taken out again below the copy.
-xd1 dac_mirror dac_mirror avdd avdd sg13_hv_pmos w=64u l=0.5u ng=16
-xdsource dac_source dac_mirror avdd avdd sg13_hv_pmos w=64u l=0.5u ng=16
-xckeep dac_mirror pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10
-xkeep_n dac_source pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10
+* fixed source, 32 units into vctrl through every strobe, twice the up source
+* Its mismatch against the 32 sink units is a constant charge each cycle, not a gain error.
+xfixed_source fixed_source pgate avdd avdd sg13_hv_pmos w=656u l=1u ng=164 m=2
+xfixed_on vctrl fixed_gate fixed_source avdd sg13_hv_pmos w=32u l=0.4u ng=8 m=2
+xfixed_off dummy fixed_gate_b fixed_source avdd sg13_hv_pmos w=32u l=0.4u ng=8 m=2
 
-* cell trickle, 0.1 LSB
-* The cell node would float at code 0, so 0.1 LSB always flows and shows as a 0.1 LSB excess on either sign.
-xtrickle dac_cells pump_gate vss vss sg13_hv_nmos w=1u l=1u ng=1
-
-* DAC source level shifter, as the up shifter
-xlsd_tail lsd_tail ibias vss vss sg13_hv_nmos w=512u l=1u ng=128
-xlsd_a dac_gate strobe_source lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8
-xlsd_b dac_gate_b source_n lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8
-xlsd_ra lsd_top dac_gate vss rppd w=1u l=7u
-xlsd_rb lsd_top dac_gate_b vss rppd w=1u l=7u
-xlsd_rtop avdd lsd_top vss rppd w=2u l=10u
+* fixed source level shifter, the up shifter doubled
+xlsd_tail lsd_tail ibias vss vss sg13_hv_nmos w=512u l=1u ng=128 m=2
+xlsd_a fixed_gate strobe_t lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8 m=2
+xlsd_b fixed_gate_b strobe_tb lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8 m=2
+xlsd_ra lsd_top fixed_gate vss rppd w=2u l=7u
+xlsd_rb lsd_top fixed_gate_b vss rppd w=2u l=7u
+xlsd_rtop avdd lsd_top vss rppd w=4u l=10u
 
 * speed-up capacitors
-xlsd_ca source_n dac_gate cap_cmim w=8u l=8u
-xlsd_cb strobe_source dac_gate_b cap_cmim w=8u l=8u
+xlsd_ca strobe_tb fixed_gate cap_cmim w=15.5u l=15.5u
+xlsd_cb strobe_t fixed_gate_b cap_cmim w=15.5u l=15.5u
 
-* DAC source pair, idle current to ground
-xup_dac_on vctrl dac_gate dac_source avdd sg13_hv_pmos w=32u l=0.4u ng=8
-xup_dac_off vss dac_gate_b dac_source avdd sg13_hv_pmos w=32u l=0.4u ng=8
+* balance source, 31 units into the dummy node at all times
+* The units sink 63 from the dummy node outside the strobe and the fixed source gives back 32, so this
+* source gives the rest, and the balance loop still matches up against down.
+* Its cascode sits at a static copy of the shifter's on level, so the source sees the fixed source's drain voltage.
+xbalance_source balance_source pgate avdd avdd sg13_hv_pmos w=41u l=1u ng=10 m=31
+xbalance_cascode dummy on_level balance_source avdd sg13_hv_pmos w=2u l=0.4u ng=1 m=31
+
+* on level copy, a thirty-second of the shifter's tail and on device through about 34 times its load
+* The copy hangs from lsd_top and its device's gate sits at dvdd, as the shifter's on input does, because
+* the shifter's tail runs short of headroom (at slow the on level sits 0.6 V above the tail current times
+* the load), and a copy with its tail alone put the cascode 0.6 V low.
+xlevel_tail level_tail ibias vss vss sg13_hv_nmos w=32u l=1u ng=8
+xlevel_on on_level dvdd level_tail vss sg13_hv_nmos w=1u l=0.45u ng=1
+xlevel_r lsd_top on_level vss rppd w=0.5u l=59u
 
 * estimated routes, 20 to 60 um of Metal2
 cw1 up_gate vss 4f
@@ -211,26 +294,16 @@ cw5 up_buf vss 2f
 cw6 upb_buf vss 2f
 cw7 dn_buf vss 2f
 cw8 dnb_buf vss 2f
-cw9 dac_gate vss 4f
-cw10 dac_gate_b vss 4f
-cw11 dac_source vss 6f
-cw12 dac_cells vss 8f
-cw13 strobe_sink vss 2f
-cw14 sink_n vss 2f
-cw15 strobe_b vss 3f
-cw16 dac_mirror vss 8f
-cw17 pump_gate vss 8f
+cw9 fixed_gate vss 8f
+cw10 fixed_gate_b vss 8f
+cw11 fixed_source vss 12f
+cw12 strobe_1b vss 2f
+cw13 strobe_1p vss 2f
+cw14 strobe_t vss 12f
+cw15 strobe_tb vss 12f
+cw16 balance_source vss 12f
+cw17 pump_gate vss 16f
 cw18 cal_bias vss 2f
-cw29 pgate vss 10f
-cw19 strobe_pass vss 3f
-cw20 source_n vss 2f
-cw21 strobe_source vss 2f
-cw22 sign vss 3f
-cw23 sign_b vss 3f
-cw24 bit0 vss 2f
-cw25 bit1 vss 2f
-cw26 bit2 vss 2f
-cw27 bit3 vss 2f
-cw28 bit4 vss 2f
+cw29 pgate vss 20f
 
 .ends

@@ -28,6 +28,7 @@ set ref_inputs   [get_ports outside]
 set bus_outputs  [get_ports {bus_read_data[*]}]
 set ref_outputs  [get_ports {band[*] cal_done cal_fail}]
 set fdiv_outputs [get_ports {m[*] dac[*] dac_sign ref_lost}]
+set dac_outputs  [get_ports {dac[*] dac_sign}]
 
 # clk_en, cal and lock combine a reference-domain state with the fdiv watchdog
 set mixed_outputs [get_ports {clk_en cal lock}]
@@ -48,6 +49,10 @@ set_output_delay {*}$at_ref -max 1.6 [concat $ref_outputs $mixed_outputs]
 set_output_delay {*}$at_ref -min 0.0 [concat $ref_outputs $mixed_outputs]
 set_output_delay {*}$at_fdiv -max 1.2 $fdiv_outputs
 set_output_delay {*}$at_fdiv -min 0.0 $fdiv_outputs
+
+# The pump drives its DAC from these pins with no latch, so the code must
+# hold until the strobe has closed, about 0.2 to 0.3 ns after fdiv.
+set_output_delay {*}$at_fdiv -min -0.4 $dac_outputs
 set_output_delay {*}$at_fdiv -max 1.2 -add_delay $mixed_outputs
 set_output_delay {*}$at_fdiv -min 0.0 -add_delay $mixed_outputs
 

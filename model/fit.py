@@ -31,8 +31,10 @@ EDGE = 30e-12
 # pump run, one 4 ns slot a row: (up width, down width, DAC code), widths in ns
 PUMP_SLOT = 4e-9
 PUMP_START = 2e-9
+# Each DAC code has a code 0 slot on either side, whose mean is its baseline, because the balance loop
+# still drifts after the held pulses and moves the DAC's fixed source with it.
 PUMP_ROWS = ((0, 0, None), (1.0, 0, None), (0.5, 0, None), (0, 1.0, None), (0, 0.5, None), (0, 0, None),
-             (0, 0, 16), (0, 0, -16), (0, 0, 0))
+             (0, 0, 0), (0, 0, 16), (0, 0, 0), (0, 0, -16), (0, 0, 0))
 
 
 class FitError(Exception):
@@ -168,7 +170,8 @@ def pump_pulses(reset_s, rows=PUMP_ROWS):
             pulses["dn"].append((begin, reset_s))
         if code is not None:
             pulses["strobe"].append((begin, INPUT_PERIOD))
-            word = {f"dac{bit}": (abs(code) >> bit) & 1 for bit in range(5)} | {"dac_sign": int(code < 0)}
+            # six-bit two's complement, the sign pin as the top bit
+            word = {f"dac{bit}": (code >> bit) & 1 for bit in range(5)} | {"dac_sign": (code >> 5) & 1}
             for name, level in word.items():
                 if level:
                     pulses[name].append((begin - PUMP_SLOT / 4, PUMP_SLOT / 2 + INPUT_PERIOD))
@@ -180,7 +183,14 @@ def pump_deck(reset_s, rows=PUMP_ROWS):
     stop = PUMP_START + len(rows) * PUMP_SLOT
     pulses = pump_pulses(reset_s, rows)
     sources = [f"v{name} {name}_source 0 {_pwl(found, stop)}\nr{name} {name}_source {name} 1k"
-               for name, found in pulses.items()]
+               for name, found in pulses.items() if name != "strobe"]
+    # The strobe comes through a copy of the divider's strobe buffer, because the DAC's strobe tree loads
+    # the pin with 45 um of gate, and through 1 kohm its slow edges took 9% off the DAC's gain.
+    sources.append(f"vstrobe strobe_source 0 {_pwl(pulses['strobe'], stop)}\n"
+                   "xsb1p strobe_qb strobe_source dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
+                   "xsb1n strobe_qb strobe_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                   "xsb2p strobe strobe_qb dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4\n"
+                   "xsb2n strobe strobe_qb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2")
     sources += [f"v{name}b {name}b_source 0 {_pwl(pulses[name], stop, inverted=True)}\nr{name}b {name}b_source {name}b 1k"
                 for name in ("up", "dn")]
     newline = "\n"
@@ -189,7 +199,7 @@ vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 venable enable 0 {{vdd}}
 
-* detector outputs, strobe and code, 30 ps edges through 1 kohm
+* detector outputs and code, 30 ps edges through 1 kohm, and the strobe through the divider's buffer
 {newline.join(sources)}
 vcal cal 0 0
 
@@ -383,18 +393,30 @@ def pump_fit(wave, rows=PUMP_ROWS):
     lsbs = np.array([-(charge[k] - idle) / lsb for k, _ in coded])
     if len(set(codes)) < 3:
         raise FitError("the pump run needs three DAC codes")
-    gain, intercept = np.polyfit(codes, lsbs, 1)
+    # each code against the code 0 slots beside it
+    local = {}
+    for k, code in coded:
+        if code == 0:
+            continue
+        beside = [j for j in (k - 1, k + 1) if 0 <= j < len(rows) and rows[j][2] == 0]
+        if len(beside) != 2:
+            raise FitError(f"DAC code {code} needs a code 0 slot on either side")
+        local[k] = -(charge[k] - np.mean(charge[beside])) / lsb
+    chosen = np.array([code for k, code in coded if k in local], dtype=float)
+    values = np.array([local[k] for k, code in coded if k in local])
+    gain = float(np.sum(chosen * values) / np.sum(chosen ** 2))
+    intercept = float(np.mean(lsbs[codes == 0])) if np.any(codes == 0) else 0.0
     signed = {}
-    for name, side in (("dac_gain_positive", codes >= 0), ("dac_gain_negative", codes <= 0)):
-        if np.count_nonzero(side) < 2:
-            raise FitError(f"the pump run needs two codes for {name}")
-        signed[name] = float(np.polyfit(codes[side], lsbs[side], 1)[0])
+    for name, side in (("dac_gain_positive", chosen > 0), ("dac_gain_negative", chosen < 0)):
+        if np.count_nonzero(side) < 1:
+            raise FitError(f"the pump run needs a code for {name}")
+        signed[name] = float(np.sum(chosen[side] * values[side]) / np.sum(chosen[side] ** 2))
     return {
         "icp_up_ua": icp_up * 1e6,
         "icp_down_ua": icp_down * 1e6,
         "reset_charge_fc": float(np.mean(charge[both]) - idle) * 1e15,
         "dac_gain": float(gain),
-        "dac_offset_lsb": float(lsbs[codes == 0][0]) if np.any(codes == 0) else float(intercept),
+        "dac_offset_lsb": intercept,
         "dac_codes": {str(int(code)): float(value) for code, value in zip(codes, lsbs)},
         **signed,
         "vmid_pump_v": float(wave["v(vmid)"][-1]),

@@ -136,11 +136,11 @@ aout [up_d dn_d strobe_d sign_g dac4_g dac3_g dac2_g dac1_g dac0_g cal_d band0_d
 + [up dn strobe sign dac4 dac3 dac2 dac1 dac0 cal band0 band1 band2] bridge_out
 
 * pump: up and down currents, the reset's own charge while both are on, DAC charge on the
-* strobe, and the vmid preset while cal is high
+* strobe from the two's complement code, and the vmid preset while cal is high
 bpump 0 in i = (1 - v(cal)/{{vdd}}) * (
 +   icp_up * v(up)/{{vdd}} - icp_down * v(dn)/{{vdd}} + reset_current * v(up)/{{vdd}} * v(dn)/{{vdd}}
-+   - lsb * (v(strobe)/{{vdd}} * dac_offset + (v(dac4)*16 + v(dac3)*8 + v(dac2)*4 + v(dac1)*2 + v(dac0))/{{vdd}}
-+       * (gain_positive * (1 - v(sign)/{{vdd}}) - gain_negative * v(sign)/{{vdd}})))
++   - lsb * (v(strobe)/{{vdd}} * dac_offset + (v(dac4)*16 + v(dac3)*8 + v(dac2)*4 + v(dac1)*2 + v(dac0) - v(sign)*32)/{{vdd}}
++       * (gain_positive * (1 - v(sign)/{{vdd}}) + gain_negative * v(sign)/{{vdd}})))
 +   + v(cal)/{{vdd}} * (vmid - v(in)) / preset_ohms
 
 * loop filter on the kit's devices

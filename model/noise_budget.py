@@ -340,11 +340,18 @@ def oscillator_phase_density(noise, frequency):
 # pump and bias
 
 PUMP_PORTS = "up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ib_pump vmid avdd dvdd 0"
-DAC_NOISE_CODE = 8
+# The offset-binary DAC runs 32 + code sink units against 32 source units in every strobe, so its noise
+# state is the strobe at code 0, in every strobe. A held nonzero code would leave the dummy node with the
+# code's units unbalanced at DC, and that operating point gave 35 times the noise at 10 kHz.
+DAC_NOISE_CODE = 0
 PUMP_STATES = ("off", "up", "down", "both", "dac")
 SENSED_BRANCHES = {"xup_off": ("up", "up_sense", "vup_sense up_sense dummy 0"),
                    "xdn_off": ("down", "down_sense", "vdown_sense dummy down_sense 0")}
 CODES = list(range(-31, 32))
+# Every code sits between two code 0 strobes, whose mean is its baseline, and the codes alternate in sign.
+# The DAC puts each code's units into the dummy node, so a plain ramp of codes would carry the dummy node far
+# from vctrl, and the balance loop still drifts after the held currents.
+CODE_SEQUENCE = [0] + [step for size in range(1, 32) for step in (size, 0, -size, 0)]
 CODE_PERIOD_S = 3.2e-9
 CODE_DELAY_S = 1.5e-9
 IDLE_STROBES = [34e-9 + k * CODE_PERIOD_S for k in range(3)]
@@ -423,7 +430,7 @@ def pump_noise_deck(control, vdd):
     lines += [f"ac {sweep}"] + [f"wrdata pump_idle_{name}_bias_gain.txt v(out_{name})" for name in outputs]
     lines.append("echo \"pump noise: idle state\"")
 
-    # DAC sink at a mid code, the balance loop held
+    # DAC strobe at its noise code, the balance loop held
     lines += ["alter vbalance_on dc = 1", f"alter vstrobe dc = {vdd}"]
     lines += [f"alter vdac{bit} dc = {((DAC_NOISE_CODE >> bit) & 1) * vdd}" for bit in range(5)]
     lines += ["op", "echo \"dac_off_a = $&i(vforce)\""]
@@ -519,16 +526,21 @@ def pump_charge_deck(control, vdd):
     The strobe is a driven source shaped as the divider's (one input period, 40 ps edges), because
     the divider itself would multiply the run's cost by four.
     """
-    strobes, settings = code_plan()
-    magnitude = [abs(code) for code in CODES]
-    bits = {f"dac{b}": [(m >> b) & 1 for m in magnitude] for b in range(5)}
-    bits["dac_sign"] = [int(code < 0) for code in CODES]
+    strobes, settings = code_plan(CODE_SEQUENCE)
+    # six-bit two's complement, the sign pin as the top bit
+    bits = {f"dac{b}": [(code >> b) & 1 for code in CODE_SEQUENCE] for b in range(5)}
+    bits["dac_sign"] = [(code >> 5) & 1 for code in CODE_SEQUENCE]
     waves = {name: level_wave(settings, levels, vdd) for name, levels in bits.items()}
     strobe = [(0.0, 0.0)]
     for t in sorted(IDLE_STROBES + strobes):
         strobe += [(t, 0.0), (t + EDGE_S, vdd), (t + MMD_PERIOD_S, vdd), (t + MMD_PERIOD_S + EDGE_S, 0.0)]
-    waves["strobe"] = pwl(strobe)
     sources = "\n".join(f"v{name} {name}_level 0 {wave}\nr{name} {name}_level {name} 500" for name, wave in waves.items())
+    # strobe through a copy of the divider's strobe buffer, which drives the DAC's strobe tree in the loop
+    sources += (f"\nvstrobe strobe_level 0 {pwl(strobe)}\n"
+                "xsb1p strobe_qb strobe_level dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
+                "xsb1n strobe_qb strobe_level 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                "xsb2p strobe strobe_qb dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4\n"
+                "xsb2n strobe strobe_qb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2")
 
     # up held from 10 to 20 ns, down from 22 to 32 ns
     held = {"up": (10e-9, 20e-9, 1), "upb": (10e-9, 20e-9, 0), "dn": (22e-9, 32e-9, 1), "dnb": (22e-9, 32e-9, 0)}
@@ -580,12 +592,18 @@ def pump_charges(context, control):
     down = idle - average(25e-9, 31e-9)
 
     # one window around each strobe
-    strobes, _ = code_plan()
+    strobes, _ = code_plan(CODE_SEQUENCE)
     charges = np.array([-window_charge(time, current, t - WINDOW_BEFORE_S, t + WINDOW_AFTER_S) for t in strobes])
-    zero = charges[CODES.index(0)]
+    zero = float(charges[0])
+    # each code against the code 0 strobes beside it
+    table = {0: 0.0}
+    for k, code in enumerate(CODE_SEQUENCE):
+        if code != 0:
+            table[code] = float(charges[k] - (charges[k - 1] + charges[k + 1]) / 2)
     idle_strobes = [-window_charge(time, current, t - WINDOW_BEFORE_S, t + WINDOW_AFTER_S) for t in IDLE_STROBES]
     return {"icp_up_a": up, "icp_down_a": down, "idle_a": idle - zero * REFERENCE_HZ, "codes": np.array(CODES),
-            "charge_c": charges - zero, "strobe_repeat_c": float(np.ptp(idle_strobes)), "cpu_s": seconds}
+            "charge_c": np.array([table[code] for code in CODES]), "strobe_repeat_c": float(np.ptp(idle_strobes)),
+            "cpu_s": seconds}
 
 
 # MASH
@@ -748,7 +766,7 @@ def pump_duties(timing, codes, reset_s=RESET_S):
     up = np.mean(np.clip(timing, 0, None)) * REFERENCE_HZ
     down = np.mean(np.clip(-timing, 0, None)) * REFERENCE_HZ
     both = reset_s * REFERENCE_HZ
-    dac = np.mean(np.abs(codes)) / DAC_NOISE_CODE * MMD_PERIOD_S * REFERENCE_HZ
+    dac = MMD_PERIOD_S * REFERENCE_HZ
     duties = {"up": up, "down": down, "both": both, "dac": dac}
     duties["off"] = 1 - up - down - both
     if min(duties.values()) < 0:

@@ -33,7 +33,6 @@ module mash #(
   logic [4:0]  coarse, coarse_held, coarse_last;
   logic [4:0]  m_early;
   logic signed [6:0] code;
-  logic [4:0]  code_magnitude;
   logic [5:0]  code_pipe [MMD_LATENCY];
   logic [24:0] start_sum1 [3];
   logic [24:0] start_sum2;
@@ -79,7 +78,6 @@ module mash #(
 
   // code = floor(16 g e2[n-1]) - floor(16 g e2[n])
   assign code = $signed({2'b00, coarse_last}) - $signed({2'b00, coarse_held});
-  assign code_magnitude = code[6] ? 5'(-code) : 5'(code);
 
   // Reset loads the state three undithered steps after zero residues, so
   // the modulus and code on the pins through reset and at the first edges
@@ -124,7 +122,9 @@ module mash #(
     end else begin
       m_early      <= 5'(5'sd13 + step);
       m            <= m_early;
-      code_pipe[0] <= cancel ? {code[6], code_magnitude} : 6'd0;
+      // The pins carry the code in six-bit two's complement, dac_sign its top bit, because the pump's
+      // offset-binary DAC sinks 32 + code units; the code never leaves -31..31.
+      code_pipe[0] <= cancel ? code[5:0] : 6'd0;
       for (int i = 1; i < MMD_LATENCY; i++) code_pipe[i] <= code_pipe[i-1];
     end
   end

@@ -215,7 +215,7 @@ def test_mean_power():
 
 def test_dac_codes_and_offset():
     print("edges: signed codes and the constant they give the modulus phase")
-    assert list(edges.dac_codes([[1, 0, 1], [0, 0, 1], [1, 0, 0], [0, 0, 0], [0, 0, 0]], [0, 0, 1])) == [5, 0, -3]
+    assert list(edges.dac_codes([[1, 0, 1], [0, 0, 0], [1, 0, 1], [0, 0, 1], [0, 0, 1]], [0, 0, 1])) == [5, 0, -3]
     lsb = INPUT_PERIOD / 16
     codes = np.array([3, -2, 5, 0, -7])
     phase = codes * lsb + 40e-12

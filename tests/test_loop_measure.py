@@ -81,8 +81,8 @@ def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2
     code_written = np.concatenate([[-1.0], divided[: cycles + 2] + 300e-12])
     code_levels = np.concatenate([[0], codes[: cycles + 2]])
     for bit in range(5):
-        wave[f"d{bit}"] = VDD * steps_at(code_written, (np.abs(code_levels) >> bit) & 1, time)
-    wave["sign"] = VDD * steps_at(code_written, (code_levels < 0).astype(int), time)
+        wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels.astype(int) >> bit) & 1, time)
+    wave["sign"] = VDD * steps_at(code_written, (code_levels.astype(int) >> 5) & 1, time)
     wave["vctrl"] = np.full_like(time, 1.26) if vctrl is None else vctrl(time)
     late = time > reference[max(cycles - 36, 0)]
     wave["iavdd"] = np.where(late, currents[0], 2 * currents[0])

@@ -25,11 +25,11 @@ def pump_wave(up_current, down_current, gain_positive, gain_negative, reset=175e
     pulses = fit.pump_pulses(reset)
     stop = fit.PUMP_START + len(fit.PUMP_ROWS) * fit.PUMP_SLOT
     time = np.arange(0, stop, GRID)
-    code = sum(square(time, pulses[f"dac{bit}"]) * 2**bit for bit in range(5))
     sign = square(time, pulses["dac_sign"])
+    code = sum(square(time, pulses[f"dac{bit}"]) * 2**bit for bit in range(5)) - 32 * sign
     strobe = square(time, pulses["strobe"])
     lsb = (up_current + down_current) / 2 / 16
-    dac = strobe * code * lsb * np.where(sign > 0, -gain_negative, gain_positive)
+    dac = strobe * code * lsb * np.where(sign > 0, gain_negative, gain_positive)
     current = up_current * square(time, pulses["up"]) - down_current * square(time, pulses["dn"]) - dac
     return {"time": time, "i(econtrol)": current, "v(vmid)": np.full_like(time, 1.25)}, reset
 

@@ -58,7 +58,7 @@ module logic_tb;
   int unsigned residue2_log [5][CYCLES];
 
   function automatic int signed_code(input int unit);
-    signed_code = dac_sign[unit] ? -int'(dac[unit]) : int'(dac[unit]);
+    signed_code = dac_sign[unit] ? int'(dac[unit]) - 32 : int'(dac[unit]);
   endfunction
 
   function automatic int coarse(input int unit, input int k, input int trim);
@@ -456,7 +456,7 @@ module logic_tb;
   always @(posedge fdiv) begin
     if (start_logging && !top_reset) begin
       start_moduli.push_back(divider_modulus);
-      start_codes.push_back(top_dac_sign ? -int'(top_dac) : int'(top_dac));
+      start_codes.push_back(top_dac_sign ? int'(top_dac) - 32 : int'(top_dac));
     end
   end
 

@@ -157,6 +157,18 @@ def window_figures(residual, last=32):
     return float(window.mean()), float(window.std()), float(window[half:].mean() - window[:half].mean())
 
 
+def flatness(residual, last=32, group=8):
+    """Largest difference between the means of the groups of cycles in the window, in its own unit."""
+    residual = np.asarray(residual, dtype=float)
+    _finite("residual", residual)
+    if group < 1 or last % group or last < 2 * group:
+        raise MeasureError(f"a window of {last} cycles can't be cut into groups of {group}")
+    if residual.size < last:
+        raise MeasureError(f"{residual.size} cycles, fewer than the {last} measured")
+    means = residual[-last:].reshape(-1, group).mean(axis=1)
+    return float(means.max() - means.min())
+
+
 def lock_phase_error(reference, divided, modulus, mean_modulus, period, last=32):
     """Mean and rms of the phase residual over the last cycles, in seconds."""
     residual = phase_residual(reference, divided, modulus, mean_modulus, period)

@@ -596,6 +596,7 @@ def settle_figures(wave, vdd, avdd, gain=DAC_GAIN, last=LAST_CYCLES, begin=0.0):
         "settle_phase_error_ps": abs(mean) * 1e12,
         "settle_phase_error_signed_ps": mean * 1e12,
         "settle_drift_ps": abs(drift) * 1e12,
+        "settle_flatness_ps": edges.flatness(found["residual"], last) * 1e12,
         "settle_residual_rms_ps": rms * 1e12,
         "settle_mean_modulus": found["mean_modulus"],
         "settle_count_errors": int(np.count_nonzero(found["counted"] != found["modulus"])),
@@ -714,7 +715,7 @@ def settling(context, start, length=SETTLE_TIME, phase_error=PHASE_ERROR, plain=
     if found["modulator_start"] != 0:
         print(f"loop: {name}: the moduli command the phase from divider edge {found['modulator_start']}, not from the first")
     print(f"loop: {name}: phase error {figures['initial_phase_error_ps']:.1f} ps at the start, "
-          f"{figures['settle_phase_error_signed_ps']:.2f} ps over the last {LAST_CYCLES} cycles, drift {figures['settle_drift_ps']:.2f} ps")
+          f"{figures['settle_phase_error_signed_ps']:.2f} ps over the last {LAST_CYCLES} cycles, drift {figures['settle_drift_ps']:.2f} ps, flatness {figures['settle_flatness_ps']:.2f} ps")
     return figures, found
 
 
@@ -722,7 +723,7 @@ def behavioural_settling(context, start, length, phase_error):
     """Prerun and settling run with the fitted oscillator and the divider stand-in."""
     start = find_first_edge(context, start, behavioural_run, "behavioural-prerun", start_preset(start, phase_error))
     figures, _ = settling(context, start, length, phase_error, runner=behavioural_run, name="behavioural-settle")
-    keep = ("initial_phase_error_ps", "settle_phase_error_ps", "settle_phase_error_signed_ps", "settle_drift_ps",
+    keep = ("initial_phase_error_ps", "settle_phase_error_ps", "settle_phase_error_signed_ps", "settle_drift_ps", "settle_flatness_ps",
             "settle_residual_rms_ps", "settle_count_errors", "settle_cpu_s", "settle_ms_per_step", "settle_cycles")
     return {name: figures[name] for name in keep} | {"behavioural_prerun_cpu_s": start.prerun_cpu_s}
 

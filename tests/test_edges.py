@@ -198,6 +198,27 @@ def test_window_last_not_first():
         edges.window_figures(residual, 31)
 
 
+def test_flatness_of_groups():
+    print("edges: flatness is the spread of the four group means, last cycles only")
+    # V-shaped window: halves agree, groups do not
+    window = np.concatenate([np.full(8, 115.0), np.full(8, 67.0), np.full(8, 67.0), np.full(8, 115.0)])
+    residual = np.concatenate([np.full(20, 400.0), window])
+    _, _, drift = edges.window_figures(residual, 32)
+    assert drift == 0.0
+    assert edges.flatness(residual, 32) == 48.0
+    assert edges.flatness(residual[::-1][:32], 32) == 48.0
+    assert edges.flatness(np.concatenate([window, np.full(32, 3.0)]), 32) == 0.0
+    ramp = np.arange(32.0)
+    assert edges.flatness(ramp, 32) == 24.0
+    assert edges.flatness(-ramp, 32) == 24.0
+    with pytest.raises(edges.MeasureError):
+        edges.flatness(ramp[:31], 32)
+    with pytest.raises(edges.MeasureError):
+        edges.flatness(ramp, 30)
+    with pytest.raises(edges.MeasureError):
+        edges.flatness(np.append(ramp, np.nan), 32)
+
+
 def test_mean_power():
     print("edges: power from supply currents, sign and window")
     time = np.linspace(0, 10e-9, 101)

@@ -153,7 +153,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - A DAC at +8% for positive codes and -8% for negative ones acts as a 16% up/down mismatch and leaves 1.24 ps.
      - misses a row
      - Positive against negative and small against large codes each within 2%; the noise budget runs the simulated charge of every code through the MASH.
-     - ``charge_pump`` bench prints both splits; the noise budget uses every code's charge at slow. Not met, listed with L1; the offset-binary DAC on its branch gave 0.56 to 1.48% by sign and 0.26 to 1.69% by size (pump bench by hand).
+     - ``charge_pump`` bench prints both splits; the noise budget uses every code's charge at slow. Not met, listed with L1; the offset-binary DAC of commit 86f96c6 gave 0.56 to 1.48% by sign and 0.26 to 1.69% by size (pump bench by hand).
    * - L13
      - A loop bench with a 0.6 us settling run, three preruns and two ten-cycle runs at each corner, and a 30-sample spur bench, could not finish on 2 cores in 120 minutes.
      - blocks the product

@@ -8,7 +8,7 @@ The rows `jitter_rms` (1.5 ps at slow) and `spread_tracking` (100 ppm) are misse
 | 2. Binary slices, each with its own cells, through the resistor shifter | "Charge pump DAC slices too slow through the resistor shifter" | code +16 gave 12.5 LSB, code -16 5.6 LSB (tt, pump bench) | source gates settled over more than 1 ns |
 | 3. Full-swing switch drivers | "Charge pump full-swing switch drivers made false current" | code -16 gave 5.9 LSB; up 281 against 249 uA down (tt) | 2.5 V gate swing coupled about 100 fC into vctrl |
 | 4. Replica current-steering DAC | "Charge pump replica DAC still splits by sign" | sign split 5.2% tt, 9.5% slow, 7.6% fast | source shifters overshot and starved |
-| 5. Replica DAC with reworked shifters (branch `pump-replica-dac`) | "Charge pump DAC source shifters overshot and moved the source node", "... starved their tails at slow" | sign split 1.2 to 3.8%; model jitter 0.81 ps at slow, tracking 101 ppm at tt and 123 ppm at slow (hand runs, QNC trim 23) | loop costs 1.5 times the CPU (tt settling run 2,260 s, over 30 minutes for one simulation), reset charge -21.7 fC moves the model 24.7% off the transistors, 128.9 ps settled at slow |
-| 6. Offset-binary sink DAC, one unit for every bit, a fixed 32-unit source, two's complement pins (branch `pump-offset-binary`) | "Charge pump offset-binary DAC leaves a code 0 offset at fast" | no wrong sign; sign split 0.71, 1.48, 0.56% and size split 0.42, 1.69, 0.26% at tt, slow, fast; gain 0.946 to 1.047 (trim 16); model jitter 1.37 ps at slow, tracking 114, 110 and 75 ppm at tt, slow and fast (hand runs); loop deck 9.8% more PSP devices | in the clean-clone run CI-1600 the whole transistor settling run at tt ended 142 ps off (drift 21.1 ps) and the model's band-edge case at tt ended out of lock; code 0 offset -3.4 LSB at fast |
+| 5. Replica DAC with reworked shifters (never committed; its netlist is lost) | "Charge pump DAC source shifters overshot and moved the source node", "... starved their tails at slow" | sign split 1.2 to 3.8%; model jitter 0.81 ps at slow, tracking 101 ppm at tt and 123 ppm at slow (hand runs, QNC trim 23) | loop costs 1.5 times the CPU (tt settling run 2,260 s, over 30 minutes for one simulation), reset charge -21.7 fC moves the model 24.7% off the transistors, 128.9 ps settled at slow |
+| 6. Offset-binary sink DAC, one unit for every bit, a fixed 32-unit source, two's complement pins (commit 86f96c6) | "Charge pump offset-binary DAC leaves a code 0 offset at fast" | no wrong sign; sign split 0.71, 1.48, 0.56% and size split 0.42, 1.69, 0.26% at tt, slow, fast; gain 0.946 to 1.047 (trim 16); model jitter 1.37 ps at slow, tracking 114, 110 and 75 ppm at tt, slow and fast (hand runs); loop deck 9.8% more PSP devices | in the clean-clone run CI-1600 the whole transistor settling run at tt ended 142 ps off (drift 21.1 ps) and the model's band-edge case at tt ended out of lock; code 0 offset -3.4 LSB at fast |
 
-Attempt 5 meets the jitter row on its own, so the jitter row is not out of reach for the design, only for a loop whose transistor run fits the 30-minute limit on one simulation. Tracking stayed over 100 ppm even there. With the reworked VCO the least bandwidth at slow rose from 0.47 to 0.96 MHz while tracking at slow went from 478 to 508 ppm (model bench by hand, earlier pump), so the DAC, not the bandwidth, holds that row. To meet both rows, you would need the replica DAC with a sign split under 2% and a cheaper loop deck (fewer PSP devices in the DAC's unit cells). Attempt 6 meets the jitter row at slow (1.365 ps in CI-1600) on a loop deck 9.8% larger than the earlier one, but not the tracking row at slow (107.6 ppm), and it broke the transistor lock rows at tt, so it stays on its branch.
+Attempt 5 meets the jitter row on its own, so the jitter row is not out of reach for the design, only for a loop whose transistor run fits the 30-minute limit on one simulation. Tracking stayed over 100 ppm even there. With the reworked VCO the least bandwidth at slow rose from 0.47 to 0.96 MHz while tracking at slow went from 478 to 508 ppm (model bench by hand, earlier pump), so the DAC, not the bandwidth, holds that row. To meet both rows, you would need the replica DAC with a sign split under 2% and a cheaper loop deck (fewer PSP devices in the DAC's unit cells). Attempt 6 meets the jitter row at slow (1.365 ps in CI-1600) on a loop deck 9.8% larger than the earlier one, but not the tracking row at slow (107.6 ppm), and it broke the transistor lock rows at tt, so it left `circuits/` (commit 86f96c6 holds it).

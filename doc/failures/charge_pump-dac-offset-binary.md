@@ -50,4 +50,4 @@ The design went through one clean-clone run, CI-1600 (2026-12-21 16:00, commit 8
 | Model, band-edge case at tt | clk_en low at the end, no figures at tt | locked |
 | Spread tracking at slow | 107.6 ppm | 100 ppm |
 
-At 500 ns the behavioural settling run at slow had drifted 25.0 ps (hand run, two-thirds strobe tree), recovering from an undershoot to -38 ps that the earlier pump did not show. The design was taken back out of `circuits/` and kept on the branch `pump-offset-binary`. To bring it back you would find the static offset at tt on transistors (the code 0 charge, the fixed source following the balanced gate) and the band-edge case's loss of lock near 0.43 V at tt.
+At 500 ns the behavioural settling run at slow had drifted 25.0 ps (hand run, two-thirds strobe tree), recovering from an undershoot to -38 ps that the earlier pump did not show. The design was taken back out of `circuits/`; commit 86f96c6 holds it. To bring it back you would find the static offset at tt on transistors (the code 0 charge, the fixed source following the balanced gate) and the band-edge case's loss of lock near 0.43 V at tt.

@@ -6,4 +6,4 @@ The copy was not put into the loop, because its sign split still misses the 2% b
 
 The cause was found later with a short DAC deck: the source shifters' speed-up capacitors overshot and the shifters' tails starved at slow, as the notes "Charge pump DAC source shifters overshot and moved the source node" and "Charge pump DAC source shifters starved their tails at slow" describe, and the fix went into the shifters instead of a cascode.
 
-With those shifters the design met every budget on the pump bench except the sign split (1.2 to 3.8%), the size split cold and at slow (up to 6.8%) and one trim for the gain (0.857 to 1.043), and in the model at slow, with the QNC trim at 23, it gave 0.81 ps of random jitter and 123 ppm of spread tracking (hand runs of `benches/loop.py --bench model`, 2026-12-21). In the loop it cost about 1.5 times the CPU of the earlier pump, so the whole transistor settling run at tt took 2260 s, over the 30-minute limit for one simulation, the fitted reset charge of -21.7 fC moved the model 24.7% off the transistor run, and the behavioural settling run at slow settled to 128.9 ps (see "Model behind the transistors on the replica-DAC pump" and "Settled phase error at slow on the replica-DAC pump"). It also raised the pump's avdd power from 5.7 to 12 mW. The design is therefore kept on the branch `pump-replica-dac`, with the QNC trim at 23, and the pump in `circuits/` stays the earlier one with the trim at 16.
+With those shifters the design met every budget on the pump bench except the sign split (1.2 to 3.8%), the size split cold and at slow (up to 6.8%) and one trim for the gain (0.857 to 1.043), and in the model at slow, with the QNC trim at 23, it gave 0.81 ps of random jitter and 123 ppm of spread tracking (hand runs of `benches/loop.py --bench model`, 2026-12-21). In the loop it cost about 1.5 times the CPU of the earlier pump, so the whole transistor settling run at tt took 2260 s, over the 30-minute limit for one simulation, the fitted reset charge of -21.7 fC moved the model 24.7% off the transistor run, and the behavioural settling run at slow settled to 128.9 ps (see "Model behind the transistors on the replica-DAC pump" and "Settled phase error at slow on the replica-DAC pump"). It also raised the pump's avdd power from 5.7 to 12 mW. The design was therefore not put in `circuits/`, and it was never committed, so no commit of the project holds its netlist; the pump in `circuits/` stayed the earlier one with the trim at 16.

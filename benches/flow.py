@@ -24,7 +24,9 @@ TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 FLOW_STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 
 FIGURES = ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-           "hold_slack_fast_ns", "route_violations", "logic_power_mw"]
+           "hold_slack_fast_ns", "route_violations", "logic_power_mw",
+           "dac_arrival_min_fast_ns", "dac_arrival_max_fast_ns",
+           "dac_arrival_min_slow_ns", "dac_arrival_max_slow_ns"]
 
 # share of registers whose activity must come from the simulation
 MATCHED_SHARE = 0.9
@@ -87,6 +89,19 @@ def parse_timing(text):
             raise BenchError(f"timing output: {len(values)} {kind} slack lines, expected one")
         found[kind] = finite(values[0], f"{kind} slack")
     return found["setup"], found["hold"]
+
+
+def parse_dac_arrival(text):
+    """Earliest and latest DAC pin arrival in ns after the fdiv port edge."""
+    found = {}
+    for side in ("min", "max"):
+        values = re.findall(rf"^timing: dac_arrival_{side} = (\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"timing output: {len(values)} DAC arrival {side} lines, expected one")
+        found[side] = finite(values[0], f"DAC arrival {side}")
+    if found["min"] > found["max"]:
+        raise BenchError(f"timing output: DAC arrival min {found['min']} above max {found['max']}")
+    return found["min"], found["max"]
 
 
 def parse_route_violations(text):
@@ -315,8 +330,10 @@ def corner_timing(folder, work, corner, costs):
         raise BenchError(f"timing at {corner}: no check_setup report")
     parse_check_setup((reports / "check_setup.rpt").read_text())
     setup, hold = parse_timing(text)
+    earliest, latest = parse_dac_arrival(text)
     print(f"flow: {corner} setup slack {setup:.3f} ns, hold slack {hold:.3f} ns", flush=True)
-    return setup, hold
+    print(f"flow: {corner} DAC pins change {earliest:.3f} to {latest:.3f} ns after fdiv", flush=True)
+    return setup, hold, earliest, latest
 
 
 def logic_power(folder, work, costs):
@@ -368,9 +385,11 @@ def main():
         figures = {"route_violations": parse_route_violations(route_log.read_text(errors="replace"))}
         print(f"flow: {figures['route_violations']} violations after detailed routing", flush=True)
         for corner in ("slow", "fast"):
-            setup, hold = corner_timing(folder, work, corner, costs)
+            setup, hold, earliest, latest = corner_timing(folder, work, corner, costs)
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
+            figures[f"dac_arrival_min_{corner}_ns"] = earliest
+            figures[f"dac_arrival_max_{corner}_ns"] = latest
         figures["logic_power_mw"], source = logic_power(folder, work, costs)
     except BenchError as error:
         print(f"flow: FAILED: {error}", file=sys.stderr, flush=True)

@@ -21,13 +21,14 @@ module power_tb;
   logic [31:0] bus_write_data = '0;
   logic [31:0] bus_read_data;
   logic [2:0]  band;
-  logic        clk_en, cal, dac_sign;
-  logic [4:0]  dac, m;
+  logic        clk_en, cal;
+  logic [5:0]  dac;
+  logic [4:0]  m;
   logic        lock, cal_done, cal_fail, ref_lost;
 
   tonal_sweep_logic dut (
     .ref_clk, .fdiv, .outside, .reset, .bus_clk, .bus_write, .bus_address, .bus_write_data,
-    .bus_read_data, .band, .clk_en, .cal, .dac_sign, .dac, .m, .lock, .cal_done, .cal_fail, .ref_lost
+    .bus_read_data, .band, .clk_en, .cal, .dac, .m, .lock, .cal_done, .cal_fail, .ref_lost
   );
 
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;

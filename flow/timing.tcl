@@ -18,3 +18,13 @@ check_setup -verbose > $reports/check_setup.rpt
 
 puts "timing: setup_slack = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "timing: hold_slack = [sta::format_time [sta::worst_slack_cmd min] 4]"
+
+# DAC pin arrival from the fdiv port's rising edge, earliest and latest
+foreach side {min max} {
+  set arrivals {}
+  foreach path_end [find_timing_paths -to [get_ports {dac[*]}] -path_delay $side -group_path_count 6 -endpoint_path_count 1] {
+    lappend arrivals [get_property [lindex [get_property $path_end points] end] arrival]
+  }
+  if {[llength $arrivals] != 6} { error "timing: [llength $arrivals] DAC pin paths at $side, expected 6" }
+  puts "timing: dac_arrival_$side = [tcl::mathfunc::$side {*}$arrivals]"
+}

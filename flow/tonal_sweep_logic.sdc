@@ -27,8 +27,8 @@ set bus_inputs   [get_ports {bus_write bus_address[*] bus_write_data[*]}]
 set ref_inputs   [get_ports outside]
 set bus_outputs  [get_ports {bus_read_data[*]}]
 set ref_outputs  [get_ports {band[*] cal_done cal_fail}]
-set fdiv_outputs [get_ports {m[*] dac[*] dac_sign ref_lost}]
-set dac_outputs  [get_ports {dac[*] dac_sign}]
+set fdiv_outputs [get_ports {m[*] ref_lost}]
+set dac_outputs  [get_ports {dac[*]}]
 
 # clk_en, cal and lock combine a reference-domain state with the fdiv watchdog
 set mixed_outputs [get_ports {clk_en cal lock}]
@@ -50,9 +50,12 @@ set_output_delay {*}$at_ref -min 0.0 [concat $ref_outputs $mixed_outputs]
 set_output_delay {*}$at_fdiv -max 1.2 $fdiv_outputs
 set_output_delay {*}$at_fdiv -min 0.0 $fdiv_outputs
 
-# The pump drives its DAC from these pins with no latch, so the code must
-# hold until the strobe has closed, about 0.2 to 0.3 ns after fdiv.
-set_output_delay {*}$at_fdiv -min -0.4 $dac_outputs
+# The pump's DAC takes these pins until its strobe closes, about 0.3 ns
+# after fdiv, so they are timed from the fdiv port rather than from the mean
+# register clock. They must change between 0.4 and 2.0 ns after the port's
+# rising edge; the clock uncertainty narrows the check to 0.45 and 1.8 ns.
+set_output_delay -clock fdiv -max [expr {6.0 - 2.0}] $dac_outputs
+set_output_delay -clock fdiv -min -0.4 $dac_outputs
 set_output_delay {*}$at_fdiv -max 1.2 -add_delay $mixed_outputs
 set_output_delay {*}$at_fdiv -min 0.0 -add_delay $mixed_outputs
 

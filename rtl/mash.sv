@@ -12,14 +12,16 @@ module mash #(
   input  logic [4:0]  trim,
   input  logic        cancel,
   output logic [4:0]  m,
-  output logic [4:0]  dac,
-  output logic        dac_sign
+  output logic [5:0]  dac
 );
 
   // fraction limits, 0.93 and 1.0 with 24 fraction bits
   localparam logic [24:0] FRACTION_MIN = 25'd15602811;
   localparam logic [24:0] FRACTION_MAX = 25'h1000000;
   localparam logic [22:0] SEED = 23'h5a3c71;
+
+  // unit count of code 0 on the DAC pins
+  localparam logic signed [6:0] DAC_OFFSET = 7'sd20;
 
   logic [24:0] fraction_limited, reset_limited, fraction_held;
   logic [22:0] lfsr;
@@ -118,13 +120,13 @@ module mash #(
     if (reset) begin
       m_early <= 5'd13 + {4'd0, start_sum1[1][24]} + {4'd0, start_sum2[24]};
       m       <= 5'd13 + {4'd0, start_sum1[0][24]};
-      for (int i = 0; i < MMD_LATENCY; i++) code_pipe[i] <= '0;
+      for (int i = 0; i < MMD_LATENCY; i++) code_pipe[i] <= DAC_OFFSET[5:0];
     end else begin
       m_early      <= 5'(5'sd13 + step);
       m            <= m_early;
-      // The pins carry the code in six-bit two's complement, dac_sign its top bit, because the pump's
-      // offset-binary DAC sinks 32 + code units; the code never leaves -31..31.
-      code_pipe[0] <= cancel ? code[5:0] : 6'd0;
+      // The pins carry the pump's unit count, code + 20, because the DAC sinks that many
+      // units against a fixed 20-unit source. The code never leaves -17..17 at trim 31.
+      code_pipe[0] <= cancel ? 6'(code + DAC_OFFSET) : DAC_OFFSET[5:0];
       for (int i = 1; i < MMD_LATENCY; i++) code_pipe[i] <= code_pipe[i-1];
     end
   end
@@ -133,7 +135,6 @@ module mash #(
   // start of the interval it sets, at least 1. The code waits as long, so that
   // the strobe before that interval's closing edge latches the code for the
   // same modulus. The code's first stage is written one edge after its modulus.
-  assign dac_sign = code_pipe[MMD_LATENCY-1][5];
-  assign dac      = code_pipe[MMD_LATENCY-1][4:0];
+  assign dac = code_pipe[MMD_LATENCY-1];
 
 endmodule

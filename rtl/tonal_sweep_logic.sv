@@ -25,8 +25,7 @@ module tonal_sweep_core #(
   output logic [2:0]  band,
   output logic        clk_en,
   output logic        cal,
-  output logic        dac_sign,
-  output logic [4:0]  dac,
+  output logic [5:0]  dac,
   output logic [4:0]  m,
 
   output logic        lock,
@@ -184,7 +183,7 @@ module tonal_sweep_core #(
     .clk(fdiv), .reset(fdiv_reset), .fraction,
     .reset_fraction(preset_start ? strap_fraction_static : strap_fraction_cal),
     .reset_trim(strap_qnc[4:0]), .trim(fdiv_trim), .cancel(fdiv_cancel),
-    .m, .dac, .dac_sign
+    .m, .dac
   );
 
   // Without a reference the reference domain is frozen, so the watchdog on
@@ -230,8 +229,7 @@ module tonal_sweep_logic #(
   output logic [2:0]  band,
   output logic        clk_en,
   output logic        cal,
-  output logic        dac_sign,
-  output logic [4:0]  dac,
+  output logic [5:0]  dac,
   output logic [4:0]  m,
   output logic        lock,
   output logic        cal_done,
@@ -251,7 +249,7 @@ module tonal_sweep_logic #(
     .bus_clk, .bus_write, .bus_address, .bus_write_data, .bus_read_data,
     .strap_ctrl(DEFAULT_CTRL), .strap_band(DEFAULT_BAND), .strap_nfrac(DEFAULT_NFRAC),
     .strap_ssc(DEFAULT_SSC), .strap_qnc(DEFAULT_QNC),
-    .band, .clk_en, .cal, .dac_sign, .dac, .m,
+    .band, .clk_en, .cal, .dac, .m,
     .lock, .cal_done, .cal_fail, .ref_lost
   );
 

@@ -5,6 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
+# The DAC pins carry the pump's unit count, code + DAC_OFFSET, unsigned, dac5 the top bit.
+DAC_OFFSET = 20
+DAC_BITS = 6
+
+# The pins change this long after the fdiv edge, as the routed logic changes them at the fast
+# corner, the earliest it may (python3 benches/flow.py, timing of 6_final at fast).
+DAC_PIN_TIME = 0.5e-9
+
 
 class MeasureError(Exception):
     """A waveform or sequence that can't give the figure asked for."""
@@ -227,13 +235,21 @@ def correction_errors(residual, vctrl_start, vctrl_end, gain_sign=1.0):
     return reasons
 
 
-def dac_codes(bits, sign):
-    """Signed DAC codes from sampled bit columns, least significant first, and the sign column.
+def dac_word(code):
+    """Unit count on the DAC pins for a signed code."""
+    word = int(code) + DAC_OFFSET
+    if int(code) != code or not 0 <= word < 1 << DAC_BITS:
+        raise MeasureError(f"DAC code {code} does not fit the pins")
+    return word
 
-    The pins carry six-bit two's complement with the sign as the top bit, so a set sign takes 32 off.
-    """
-    low = moduli(bits)
-    return np.where(np.asarray(sign) > 0, low - 32, low)
+
+def dac_codes(bits):
+    """Signed DAC codes from sampled pin columns, least significant first, dac5 last."""
+    if len(bits) != DAC_BITS:
+        raise MeasureError(f"{len(bits)} DAC pin columns, expected {DAC_BITS}")
+    if len({len(np.atleast_1d(column)) for column in bits}) != 1:
+        raise MeasureError("DAC pin columns of unequal length")
+    return moduli(bits, weights=[1 << bit for bit in range(DAC_BITS)]) - DAC_OFFSET
 
 
 def code_offset(phase, codes, input_period, gain, spread_lsb=2.5):

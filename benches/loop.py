@@ -38,6 +38,12 @@ PRERUN_MATCH = 50e-12
 DIVIDER_RESET_END = 0.6e-9
 DIVIDER_START = 0
 SETTLE_START = 6e-9
+
+# The logic's d_cosim delay stays above the largest time step, because d_cosim drops an output
+# change that falls due inside a step. Buffers bring the DAC pins to edges.DAC_PIN_TIME.
+LOGIC_DELAY = 300e-12
+FDIV_BRIDGE_DELAY = 1e-12
+OUT_BRIDGE_EDGE = 50e-12
 STARTUP = 2e-9
 EARLIEST_REFERENCE = 0.1e-9
 LOCK_RUN = 40e-9
@@ -66,8 +72,8 @@ LOGIC = ngspice.ROOT / "build" / "logic"
 PROBES = {
     "ref": "v(xts.xpfd.clkr)", "div": "v(xts.xpfd.clkd)", "clock": "v(xts.clk_div)", "vctrl": "v(xts.vctrl)",
     **{f"m{bit}": f"v(m{bit})" for bit in range(5)},
-    **{f"d{bit}": f"v(dac{bit})" for bit in range(5)},
-    "sign": "v(dac_sign)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+    **{f"d{bit}": f"v(dac{bit})" for bit in range(edges.DAC_BITS)},
+    "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
 }
 
 
@@ -265,6 +271,29 @@ def filter_preset(lock_v, phase_error, kvco_hz_per_v, pump_current=PUMP_CURRENT,
 
 # operating point aid
 
+def code_zero_sources():
+    """Sources holding the DAC pins at code 0."""
+    word = edges.dac_word(0)
+    return "\n".join(f"vcode{bit} dac{bit} 0 {{vdd}}" if (word >> bit) & 1 else f"vcode{bit} dac{bit} 0 0"
+                     for bit in range(edges.DAC_BITS))
+
+
+def dac_pin_delay(fdiv_bridged=True):
+    """Buffers that bring the logic's DAC outputs to the pins edges.DAC_PIN_TIME after the fdiv pin.
+
+    Both times are taken at half the supply. Every other output keeps LOGIC_DELAY. In the
+    transistor loop fdiv reaches the logic through an input bridge; in the behavioural loop the
+    divider's event drives the logic and, through an output bridge like the DAC's, the fdiv pin.
+    """
+    lead = FDIV_BRIDGE_DELAY + OUT_BRIDGE_EDGE / 2 if fdiv_bridged else 0.0
+    delay = edges.DAC_PIN_TIME - LOGIC_DELAY - lead
+    if delay <= 0:
+        raise edges.MeasureError(f"a DAC pin time of {edges.DAC_PIN_TIME * 1e12:.0f} ps is inside the logic's own delay")
+    lines = [f"adacdelay{bit} dac{bit}_l dac{bit}_d dac_delay" for bit in range(edges.DAC_BITS)]
+    lines.append(f".model dac_delay d_buffer rise_delay={delay * 1e12:.1f}p fall_delay={delay * 1e12:.1f}p")
+    return "\n".join(lines)
+
+
 def pump_deck(vctrl):
     """Bias block and pump alone, idle, with vctrl held: the loop's pump at its operating point."""
     return f"""
@@ -280,13 +309,8 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vstrobe strobe 0 0
 vcal cal 0 0
-vsign dac_sign 0 0
-vcode0 dac0 0 0
-vcode1 dac1 0 0
-vcode2 dac2 0 0
-vcode3 dac3 0 0
-vcode4 dac4 0 0
-xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ib_cp vmid avdd dvdd 0 charge_pump
+{code_zero_sources()}
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ib_cp vmid avdd dvdd 0 charge_pump
 .options rshunt=1e10
 .control
 op
@@ -356,7 +380,7 @@ rref ref_source ref_in 50
 cpad ref_in 0 300f
 
 * the IP, bias enabled from the logic supply
-xts ref_in clk_out fdiv strobe outside m0 m1 m2 m3 m4 dac0 dac1 dac2 dac3 dac4 dac_sign cal
+xts ref_in clk_out fdiv strobe outside m0 m1 m2 m3 m4 dac0 dac1 dac2 dac3 dac4 dac5 cal
 + band0 band1 band2 clk_en dvdd avdd dvdd 0 tonal_sweep
 cload clk_out 0 200f
 
@@ -364,13 +388,14 @@ cload clk_out 0 200f
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 ain [outside ref_in fdiv reset_source] [outside_d ref_d fdiv_d reset_d] bridge_in
 alogic [outside_d ref_d fdiv_d reset_d]
-+ [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d] logic
-aout [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
-+ [band2 band1 band0 clk_en cal dac_sign dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
-.model logic d_cosim simulation="./loop_logic.so" delay=300p
++ [band2_d band1_d band0_d clk_en_d cal_d dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l m4_d m3_d m2_d m1_d m0_d] logic
+aout [band2_d band1_d band0_d clk_en_d cal_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
++ [band2 band1 band0 clk_en cal dac5 dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
+.model logic d_cosim simulation="./loop_logic.so" delay={LOGIC_DELAY * 1e12:.0f}p
+{dac_pin_delay()}
 * Every XSPICE delay is set, because the defaults are 1 ns.
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p fall_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={OUT_BRIDGE_EDGE * 1e12:.0f}p t_fall={OUT_BRIDGE_EDGE * 1e12:.0f}p
 
 * preset filter and oscillator start
 .ic v(xts.xlf.zero)={preset['zero']:.6f} v(xts.vcp)={preset['in']:.6f} v(xts.vctrl)={preset['vctrl']:.6f}
@@ -412,8 +437,8 @@ def loop_run(context, start, name, reference_start, stop, preset):
 BEHAVIOURAL_PROBES = {
     "ref": "v(xpfd.clkr)", "div": "v(xpfd.clkd)", "clock": "v(clock)", "vctrl": "v(vctrl)",
     **{f"m{bit}": f"v(m{bit})" for bit in range(5)},
-    **{f"d{bit}": f"v(dac{bit})" for bit in range(5)},
-    "sign": "v(dac_sign)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+    **{f"d{bit}": f"v(dac{bit})" for bit in range(edges.DAC_BITS)},
+    "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
 }
 
 
@@ -450,20 +475,21 @@ adivider [fdiv_d strobe_d] [fdiv strobe] bridge_out
 
 * detector, pump and filter on transistors
 xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
-xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
 xlf vcp vctrl 0 loop_filter
 
 * logic, reset for its first nanosecond, registers from logic_setup.mem
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 ain [outside ref_in reset_source] [outside_d ref_d reset_d] bridge_in
 alogic [outside_d ref_d fdiv_d reset_d]
-+ [band2_d band1_d band0_d clk_en_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d] logic
-aout [band2_d band1_d band0_d cal_d dac_sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
-+ [band2 band1 band0 cal dac_sign dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
-.model logic d_cosim simulation="./loop_logic.so" delay=300p
++ [band2_d band1_d band0_d clk_en_d cal_d dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l m4_d m3_d m2_d m1_d m0_d] logic
+aout [band2_d band1_d band0_d cal_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
++ [band2 band1 band0 cal dac5 dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
+.model logic d_cosim simulation="./loop_logic.so" delay={LOGIC_DELAY * 1e12:.0f}p
+{dac_pin_delay(fdiv_bridged=False)}
 * Every XSPICE delay is set, because the defaults are 1 ns.
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p fall_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={OUT_BRIDGE_EDGE * 1e12:.0f}p t_fall={OUT_BRIDGE_EDGE * 1e12:.0f}p
 .model halve d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p
 
 * preset filter, detector idle
@@ -543,8 +569,8 @@ def cycle_codes(wave, divided, threshold):
     The strobe latches the code in the input period before the interval's closing edge.
     """
     instants = divided - 200e-12
-    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instants, threshold) for bit in range(5)]
-    return edges.dac_codes(bits, edges.levels_at(wave["time"], wave["sign"], instants, threshold))
+    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instants, threshold) for bit in range(edges.DAC_BITS)]
+    return edges.dac_codes(bits)
 
 
 def counted_moduli(wave, divided, threshold):
@@ -559,7 +585,7 @@ def cycles(wave, threshold, gain=DAC_GAIN, check_mean=True, begin=0.0):
     The cumulative modulus phase gives the commanded phase, and the DAC codes, which carry the
     second-stage residue itself, show where the MASH started or set the constant.
     """
-    for key in ("time", "ref", "div", "clock", "m0", "d0", "sign"):
+    for key in ("time", "ref", "div", "clock", "m0", "d0", f"d{edges.DAC_BITS - 1}"):
         if key not in wave:
             raise edges.MeasureError(f"no {key} column")
     reference = edges.rising_edges(wave["time"], wave["ref"], threshold)
@@ -644,8 +670,8 @@ def prerun(context, start, runner, name, reference, preset):
     if len(received) == 0:
         raise ngspice.SimulationError("the detector saw no reference edge in the prerun")
     instant = found[:1] - 200e-12
-    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instant, threshold) for bit in range(5)]
-    code = int(edges.dac_codes(bits, edges.levels_at(wave["time"], wave["sign"], instant, threshold))[0])
+    bits = [edges.levels_at(wave["time"], wave[f"d{bit}"], instant, threshold) for bit in range(edges.DAC_BITS)]
+    code = int(edges.dac_codes(bits)[0])
     return {"power_up": float(power_up[0]) if len(power_up) else 0.0, "first": float(found[0]), "code": code,
             "receiver": float(received[0] - reference), "seconds": seconds}
 
@@ -779,15 +805,15 @@ def model_step(context, fit_future, start, length, phase_error):
         raise edges.MeasureError("the model divider made no edge after the logic's reset")
     first = float(divided[0])
     instant = first - 200e-12
-    magnitude = sum(int(np.interp(instant, *events[f"dac{bit}_d"])) << bit for bit in range(5))
-    code = -magnitude if int(np.interp(instant, *events["sign_d"])) else magnitude
+    bits = [np.atleast_1d(np.interp(instant, *events[f"dac{bit}_d"])).astype(int) for bit in range(edges.DAC_BITS)]
+    code = int(edges.dac_codes(bits)[0])
     begin = first + shift["fdiv_d"] - shift["ref_d"] - phase_error - code * INPUT_PERIOD / 16 / DAC_GAIN
     print(f"loop: model power-up edge at {edges_seen[0] * 1e9:.3f} ns, first edge at {first * 1e9:.3f} ns, "
           f"DAC code {code}, reference from {begin * 1e9:.3f} ns")
 
     events = model_simulate(context, fit, "step", begin + length, start.band, start_ic, begin, clear)
-    names = {"ref": "ref_d", "div": "fdiv_d", "clock": "clk_d", "sign": "sign_d"}
-    names |= {f"m{bit}": f"m{bit}" for bit in range(5)} | {f"d{bit}": f"dac{bit}_d" for bit in range(5)}
+    names = {"ref": "ref_d", "div": "fdiv_d", "clock": "clk_d"}
+    names |= {f"m{bit}": f"m{bit}" for bit in range(5)} | {f"d{bit}": f"dac{bit}_d" for bit in range(edges.DAC_BITS)}
     wave = model.bench.event_wave(events, names, fit["vdd"], shift)
     found = cycles(wave, fit["vdd"] / 2, begin=first + shift["fdiv_d"] - REFERENCE_PERIOD / 2)
     if found["modulator_start"] != 0:

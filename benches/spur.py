@@ -42,7 +42,6 @@ EXACT_BALANCE = 0.1e-15
 FIRST_EDGE = 4e-9
 REFERENCE_EDGE = 100e-12
 FLOP_EDGE = 30e-12
-LOGIC_DELAY = 300e-12
 LOGIC_EDGE = 50e-12
 FDIV_HIGH_PERIODS = 2
 MAX_STEP = 200e-12
@@ -324,12 +323,11 @@ def stimulus(phase, codes, period, offset):
     lines["fdiv_b"] = "pwl(0 {vdd} " + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
     lines["strobe_q"] = _square(divider - period - FLOP_EDGE / 2, [period] * count, FLOP_EDGE)
     # code for the interval that ends at divider edge j, written after edge j-1
-    changes = np.concatenate([[FIRST_EDGE - REFERENCE_PERIOD + offset], divider[:-1]]) + LOGIC_DELAY
-    # six-bit two's complement, the sign pin as the top bit
-    word = np.asarray(codes).astype(int) & 63
-    for bit in range(5):
+    # edges centred on the routed logic's pin time
+    changes = np.concatenate([[FIRST_EDGE - REFERENCE_PERIOD + offset], divider[:-1]]) + edges.DAC_PIN_TIME - LOGIC_EDGE / 2
+    word = np.array([edges.dac_word(code) for code in codes], dtype=int)
+    for bit in range(edges.DAC_BITS):
         lines[f"dac{bit}"] = _levels(changes, (word >> bit) & 1, LOGIC_EDGE)
-    lines["dac_sign"] = _levels(changes, (word >> 5) & 1, LOGIC_EDGE)
     return lines, reference, divider
 
 
@@ -378,7 +376,7 @@ cfdiv fdiv 0 10f
 cstrobe_qb strobe_qb 0 1f
 cstrobe strobe 0 10f
 
-* DAC code from the logic, 50 ps edges through 500 ohm, 300 ps after each fdiv edge
+* DAC code from the logic, 50 ps edges through 500 ohm, at the routed logic's time after each fdiv edge
 {sources}
 {resistors}
 vcal cal 0 0
@@ -386,7 +384,7 @@ vcal cal 0 0
 * detector, pump and filter
 xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
 cout outside 0 5f
-xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
 vsense vcp filter_in 0
 xlf filter_in vctrl 0 loop_filter
 

@@ -1,6 +1,6 @@
 * tonal-sweep analog top
 
-.subckt tonal_sweep ref_in clk_out fdiv strobe outside m0 m1 m2 m3 m4 dac0 dac1 dac2 dac3 dac4 dac_sign cal
+.subckt tonal_sweep ref_in clk_out fdiv strobe outside m0 m1 m2 m3 m4 dac0 dac1 dac2 dac3 dac4 dac5 cal
 + band0 band1 band2 clk_en enable avdd dvdd vss
 
 * bias
@@ -22,7 +22,7 @@ xmmd clk_div m0 m1 m2 m3 m4 fdiv strobe dvdd vss mmd
 
 * detector, pump and filter
 xpfd ref_in fdiv up upb dn dnb outside dvdd vss pfd
-xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vcp ib_cp vmid avdd dvdd vss charge_pump
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vcp ib_cp vmid avdd dvdd vss charge_pump
 xlf vcp vctrl vss loop_filter
 
 .ends

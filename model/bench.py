@@ -318,7 +318,7 @@ STEP_RESET = 1.3e-9
 STEP_DIVIDER_RESET = 0.6e-9
 STEP_DIVIDER_START = 0
 STEP_EVENTS = ["ref_d", "fdiv_d", "clk_d", "m0", "m1", "m2", "m3", "m4", "dac0_d", "dac1_d", "dac2_d", "dac3_d", "dac4_d",
-               "sign_d", "clk_en_d", "cal_d", "band0_d", "band1_d", "band2_d"]
+               "dac5_d", "clk_en_d", "cal_d", "band0_d", "band1_d", "band2_d"]
 
 
 def event_wave(events, names, vdd, shift=None):

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from benches.edges import DAC_BITS, dac_word
+
 REFERENCE_PERIOD = 8e-9
 DIVISION = 27.86
 INPUT_PERIOD = 2 * REFERENCE_PERIOD / DIVISION
@@ -154,9 +156,21 @@ def _pwl(pulses, stop, inverted=False):
     return f"pwl({' '.join(words)})"
 
 
+def pin_rest(name):
+    """Level of a pump input between pulses: 1 for the DAC pins set in the code 0 word."""
+    if name.startswith("dac"):
+        return (dac_word(0) >> int(name[3:])) & 1
+    return 0
+
+
 def pump_pulses(reset_s, rows=PUMP_ROWS):
-    """(start, width) pulses of each pump input for the pump run."""
-    pulses = {name: [] for name in ("up", "dn", "strobe", "dac0", "dac1", "dac2", "dac3", "dac4", "dac_sign")}
+    """(start, width) pulses of each pump input for the pump run, each where the input leaves its rest.
+
+    The DAC pins rest at the code 0 word, as in the loop, so a pin set in that word gets its low
+    intervals here.
+    """
+    pins = [f"dac{bit}" for bit in range(DAC_BITS)]
+    pulses = {name: [] for name in ("up", "dn", "strobe", *pins)}
     for k, (up, down, code) in enumerate(rows):
         begin = PUMP_START + k * PUMP_SLOT + PUMP_SLOT / 2
         if up:
@@ -170,10 +184,9 @@ def pump_pulses(reset_s, rows=PUMP_ROWS):
             pulses["dn"].append((begin, reset_s))
         if code is not None:
             pulses["strobe"].append((begin, INPUT_PERIOD))
-            # six-bit two's complement, the sign pin as the top bit
-            word = {f"dac{bit}": (code >> bit) & 1 for bit in range(5)} | {"dac_sign": (code >> 5) & 1}
-            for name, level in word.items():
-                if level:
+            word = dac_word(code)
+            for bit, name in enumerate(pins):
+                if (word >> bit) & 1 != pin_rest(name):
                     pulses[name].append((begin - PUMP_SLOT / 4, PUMP_SLOT / 2 + INPUT_PERIOD))
     return pulses
 
@@ -182,7 +195,7 @@ def pump_deck(reset_s, rows=PUMP_ROWS):
     """Pump and bias block with a held control voltage; each pulse carries the detector's reset time."""
     stop = PUMP_START + len(rows) * PUMP_SLOT
     pulses = pump_pulses(reset_s, rows)
-    sources = [f"v{name} {name}_source 0 {_pwl(found, stop)}\nr{name} {name}_source {name} 1k"
+    sources = [f"v{name} {name}_source 0 {_pwl(found, stop, inverted=bool(pin_rest(name)))}\nr{name} {name}_source {name} 1k"
                for name, found in pulses.items() if name != "strobe"]
     # The strobe comes through a copy of the divider's strobe buffer, because the DAC's strobe tree loads
     # the pin with 45 um of gate, and through 1 kohm its slow edges took 9% off the DAC's gain.
@@ -207,7 +220,7 @@ vcal cal 0 0
 econtrol vctrl 0 vmid 0 1
 
 xbias enable ib_cp ib_vco ib_div vmid avdd 0 bias
-xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ib_cp vmid avdd dvdd 0 charge_pump
+xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ib_cp vmid avdd dvdd 0 charge_pump
 * VCO and divider bias loads
 xvcoload ib_vco ib_vco 0 0 npn13G2 Nx=1 selft=0
 xdivload ib_div ib_div 0 0 npn13G2 Nx=1 selft=0

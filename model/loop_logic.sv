@@ -30,8 +30,9 @@ module loop_logic #(
   logic        bus_reset;
 
   logic [2:0] band;
-  logic       clk_en, cal, dac_sign;
-  logic [4:0] dac, m;
+  logic       clk_en, cal;
+  logic [5:0] dac;
+  logic [4:0] m;
   logic       lock, cal_done, cal_fail, ref_lost;
 
   assign {outside, ref_clk, fdiv, reset} = din;
@@ -106,10 +107,10 @@ module loop_logic #(
     .ref_clk, .fdiv, .outside, .reset,
     .bus_clk(ref_clk), .bus_write, .bus_address, .bus_write_data, .bus_read_data,
     .strap_ctrl, .strap_band, .strap_nfrac, .strap_ssc, .strap_qnc,
-    .band, .clk_en, .cal, .dac_sign, .dac, .m,
+    .band, .clk_en, .cal, .dac, .m,
     .lock, .cal_done, .cal_fail, .ref_lost
   );
 
-  assign dout = {band, clk_en, cal, dac_sign, dac, m};
+  assign dout = {band, clk_en, cal, dac, m};
 
 endmodule

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.edges import DAC_BITS, DAC_OFFSET
+
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 8e-9
 LOGIC = ROOT / "build" / "logic" / "loop_logic.so"
@@ -80,6 +82,11 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
     reset = fit["pfd_reset_ps"] * 1e-12
     reset_extra = fit["reset_charge_fc"] * 1e-15 - (icp_up - icp_down) * reset
     probes = " ".join(PROBES)
+    bits = range(DAC_BITS - 1, -1, -1)
+    dac_gates = "\n".join(f"agate{bit} [dac{bit}_d strobe_d] dac{bit}_g gate" for bit in reversed(bits))
+    gated = " ".join(f"dac{bit}_g" for bit in bits)
+    pins = " ".join(f"dac{bit}" for bit in bits)
+    pin_sum = " + ".join(f"v(dac{bit})*{1 << bit}" for bit in bits)
     listings = "\n".join(f"eprint {node} > {name}_{node}.txt" for node in events)
     (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end, clear))
     return f"""{override}
@@ -106,7 +113,7 @@ ammd [divider_reset_d half_d m4 m3 m2 m1 m0] [fdiv_d strobe_d] divider
 
 * loop logic
 alogic [outside_d ref_d fdiv_d reset_d]
-+ [band2_d band1_d band0_d clk_en_d cal_d sign_d dac4_d dac3_d dac2_d dac1_d dac0_d m4 m3 m2 m1 m0] logic
++ [band2_d band1_d band0_d clk_en_d cal_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d m4 m3 m2 m1 m0] logic
 .model logic d_cosim simulation="./loop_logic.so" delay={LOGIC_DELAY}
 
 * tristate detector, delays and reset time from the detector run
@@ -124,23 +131,21 @@ afall ref_d ref_fall_d detector_inverter
 aretime late_flag ref_fall_d zero zero outside_d outside_b detector_flop
 
 * DAC code gated by the strobe, so the pump's inputs change on the strobe's edges only
-agate0 [dac0_d strobe_d] dac0_g gate
-agate1 [dac1_d strobe_d] dac1_g gate
-agate2 [dac2_d strobe_d] dac2_g gate
-agate3 [dac3_d strobe_d] dac3_g gate
-agate4 [dac4_d strobe_d] dac4_g gate
-agate5 [sign_d strobe_d] sign_g gate
+{dac_gates}
 
 * analog levels for the pump and the oscillator's band inputs
-aout [up_d dn_d strobe_d sign_g dac4_g dac3_g dac2_g dac1_g dac0_g cal_d band0_d band1_d band2_d]
-+ [up dn strobe sign dac4 dac3 dac2 dac1 dac0 cal band0 band1 band2] bridge_out
+aout [up_d dn_d strobe_d {gated} cal_d band0_d band1_d band2_d]
++ [up dn strobe {pins} cal band0 band1 band2] bridge_out
+
+* The gated pins are all low outside the strobe, so the offset is taken off in proportion to the
+* strobe itself. The code is then zero between strobes and follows the strobe through its edges.
+bcode dac_code 0 v = ({pin_sum} - {DAC_OFFSET} * v(strobe)) / {{vdd}}
 
 * pump: up and down currents, the reset's own charge while both are on, DAC charge on the
-* strobe from the two's complement code, and the vmid preset while cal is high
+* strobe with the gain of the code's sign, and the vmid preset while cal is high
 bpump 0 in i = (1 - v(cal)/{{vdd}}) * (
 +   icp_up * v(up)/{{vdd}} - icp_down * v(dn)/{{vdd}} + reset_current * v(up)/{{vdd}} * v(dn)/{{vdd}}
-+   - lsb * (v(strobe)/{{vdd}} * dac_offset + (v(dac4)*16 + v(dac3)*8 + v(dac2)*4 + v(dac1)*2 + v(dac0) - v(sign)*32)/{{vdd}}
-+       * (gain_positive * (1 - v(sign)/{{vdd}}) + gain_negative * v(sign)/{{vdd}})))
++   - lsb * (v(strobe)/{{vdd}} * dac_offset + v(dac_code) * (v(dac_code) >= 0 ? gain_positive : gain_negative)))
 +   + v(cal)/{{vdd}} * (vmid - v(in)) / preset_ohms
 
 * loop filter on the kit's devices

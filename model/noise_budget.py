@@ -4,6 +4,7 @@ import json
 
 import numpy as np
 
+from benches.edges import DAC_BITS, dac_word
 from benches.ngspice import values
 from model import loop_gain
 
@@ -339,19 +340,22 @@ def oscillator_phase_density(noise, frequency):
 
 # pump and bias
 
-PUMP_PORTS = "up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ib_pump vmid avdd dvdd 0"
-# The offset-binary DAC runs 32 + code sink units against 32 source units in every strobe, so its noise
-# state is the strobe at code 0, in every strobe. A held nonzero code would leave the dummy node with the
-# code's units unbalanced at DC, and that operating point gave 35 times the noise at 10 kHz.
+DAC_PINS = [f"dac{bit}" for bit in range(DAC_BITS)]
+PUMP_PORTS = f"up upb dn dnb {' '.join(DAC_PINS)} strobe cal vctrl ib_pump vmid avdd dvdd 0"
+# The DAC runs DAC_OFFSET + code sink units against a fixed DAC_OFFSET-unit source in every strobe, so its
+# noise state is the strobe at code 0, in every strobe. A held nonzero code would leave the dummy node with
+# the code's units unbalanced at DC, and that operating point gave 35 times the noise at 10 kHz.
 DAC_NOISE_CODE = 0
 PUMP_STATES = ("off", "up", "down", "both", "dac")
 SENSED_BRANCHES = {"xup_off": ("up", "up_sense", "vup_sense up_sense dummy 0"),
                    "xdn_off": ("down", "down_sense", "vdown_sense dummy down_sense 0")}
-CODES = list(range(-31, 32))
+# codes of the MASH at its largest trim, (112 + 31) / 128
+LARGEST_CODE = 17
+CODES = list(range(-LARGEST_CODE, LARGEST_CODE + 1))
 # Every code sits between two code 0 strobes, whose mean is its baseline, and the codes alternate in sign.
 # The DAC puts each code's units into the dummy node, so a plain ramp of codes would carry the dummy node far
 # from vctrl, and the balance loop still drifts after the held currents.
-CODE_SEQUENCE = [0] + [step for size in range(1, 32) for step in (size, 0, -size, 0)]
+CODE_SEQUENCE = [0] + [step for size in range(1, LARGEST_CODE + 1) for step in (size, 0, -size, 0)]
 CODE_PERIOD_S = 3.2e-9
 CODE_DELAY_S = 1.5e-9
 IDLE_STROBES = [34e-9 + k * CODE_PERIOD_S for k in range(3)]
@@ -382,9 +386,9 @@ xcp {PUMP_PORTS} charge_pump
 
 
 def logic_sources(vdd):
-    """Detector, code, strobe and calibration inputs at their idle levels, each through 1 kohm."""
-    names = ["up", "upb", "dn", "dnb", "dac0", "dac1", "dac2", "dac3", "dac4", "dac_sign", "strobe", "cal"]
-    high = {"upb", "dnb"}
+    """Detector, code, strobe and calibration inputs at their idle levels, each through 1 kohm, code 0 on the DAC."""
+    names = ["up", "upb", "dn", "dnb", *DAC_PINS, "strobe", "cal"]
+    high = {"upb", "dnb"} | {name for bit, name in enumerate(DAC_PINS) if (dac_word(0) >> bit) & 1}
     return "\n".join(f"v{name} {name}_level 0 dc {vdd if name in high else 0}\nr{name} {name}_level {name} 1k" for name in names)
 
 
@@ -432,7 +436,7 @@ def pump_noise_deck(control, vdd):
 
     # DAC strobe at its noise code, the balance loop held
     lines += ["alter vbalance_on dc = 1", f"alter vstrobe dc = {vdd}"]
-    lines += [f"alter vdac{bit} dc = {((DAC_NOISE_CODE >> bit) & 1) * vdd}" for bit in range(5)]
+    lines += [f"alter vdac{bit} dc = {((dac_word(DAC_NOISE_CODE) >> bit) & 1) * vdd}" for bit in range(DAC_BITS)]
     lines += ["op", "echo \"dac_off_a = $&i(vforce)\""]
     plot += 1
     lines += [f"noise v(out_off) vdummy {sweep}", f"setplot noise{2 * plot - 1}", "wrdata pump_dac_off.txt onoise_spectrum",
@@ -527,10 +531,9 @@ def pump_charge_deck(control, vdd):
     the divider itself would multiply the run's cost by four.
     """
     strobes, settings = code_plan(CODE_SEQUENCE)
-    # six-bit two's complement, the sign pin as the top bit
-    bits = {f"dac{b}": [(code >> b) & 1 for code in CODE_SEQUENCE] for b in range(5)}
-    bits["dac_sign"] = [(code >> 5) & 1 for code in CODE_SEQUENCE]
-    waves = {name: level_wave(settings, levels, vdd) for name, levels in bits.items()}
+    bits = {name: [(dac_word(code) >> bit) & 1 for code in CODE_SEQUENCE] for bit, name in enumerate(DAC_PINS)}
+    rest = {name: (dac_word(0) >> bit) & 1 for bit, name in enumerate(DAC_PINS)}
+    waves = {name: level_wave(settings, levels, vdd, rest[name]) for name, levels in bits.items()}
     strobe = [(0.0, 0.0)]
     for t in sorted(IDLE_STROBES + strobes):
         strobe += [(t, 0.0), (t + EDGE_S, vdd), (t + MMD_PERIOD_S, vdd), (t + MMD_PERIOD_S + EDGE_S, 0.0)]
@@ -762,16 +765,49 @@ def transfers(frequency, impedance, kvco_hz_per_v, gain):
 
 
 def pump_duties(timing, codes, reset_s=RESET_S):
-    """Fraction of each reference period spent in each pump state."""
+    """Fraction of each reference period spent in each pump state, the strobe taken out of the idle time."""
     up = np.mean(np.clip(timing, 0, None)) * REFERENCE_HZ
     down = np.mean(np.clip(-timing, 0, None)) * REFERENCE_HZ
     both = reset_s * REFERENCE_HZ
     dac = MMD_PERIOD_S * REFERENCE_HZ
     duties = {"up": up, "down": down, "both": both, "dac": dac}
-    duties["off"] = 1 - up - down - both
+    duties["off"] = 1 - up - down - both - dac
     if min(duties.values()) < 0:
         raise BudgetError("pump states take more than one reference period")
     return duties
+
+
+def pump_lines(duties, density, bias_share):
+    """Pump, bias and DAC standing-charge current densities from the state densities and duties.
+
+    The strobe state at code 0 holds DAC_OFFSET sink units against the fixed source, so its
+    density less the idle state's, both less their bias share and weighted by the strobe's
+    duty, is the standing charge's own noise. The pump keeps its idle noise through the strobe.
+    """
+    missing = set(PUMP_STATES) - set(duties) | set(PUMP_STATES) - set(density) | set(PUMP_STATES) - set(bias_share)
+    if missing:
+        raise BudgetError(f"no pump noise for states {sorted(missing)}")
+    total = sum(duties[state] * np.asarray(density[state]) for state in PUMP_STATES)
+    bias = sum(duties[state] * np.asarray(bias_share[state]) for state in PUMP_STATES)
+    own = {state: np.asarray(density[state]) - np.asarray(bias_share[state]) for state in ("dac", "off")}
+    dac = duties["dac"] * np.clip(own["dac"] - own["off"], 0, None)
+    return {"pump": np.clip(total - bias - dac, 0, None), "bias": bias, "dac": dac}
+
+
+def short_pulse_currents(fit, mean_a):
+    """Up and down currents about mean_a with the up/down ratio of the fit's short detector pulses.
+
+    Held currents miss the mismatch of the switches' edges, which the detector's short pulses
+    in lock see in full.
+    """
+    try:
+        up, down = float(fit["icp_up_ua"]), float(fit["icp_down_ua"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"fit has no short-pulse pump currents: {error}") from None
+    if not (up > 0 and down > 0 and mean_a > 0):
+        raise BudgetError(f"pump currents {up} and {down} uA and mean {mean_a} A must be positive")
+    mismatch = (up - down) / (up + down)
+    return mean_a * (1 + mismatch), mean_a * (1 - mismatch)
 
 
 def dac_gain(table, icp_a, sign, largest=16):
@@ -827,8 +863,10 @@ def run(context, fit):
     fraction = fraction_code()
     steps, codes = mash_sequence(fraction)
     timing = mash_phase(steps, fraction) * MMD_PERIOD_S
-    up, down = charges["icp_up_a"], charges["icp_down_a"]
-    mean = (up + down) / 2
+    # mean current from the held currents at the lock point, the ratio from the short pulses
+    held_up, held_down = charges["icp_up_a"], charges["icp_down_a"]
+    mean = (held_up + held_down) / 2
+    up, down = short_pulse_currents(fit, mean)
     table = (charges["codes"], charges["charge_c"])
     matched, _ = residue_charge(timing, codes, mean, mean, *table, leak_a=charges["idle_a"])
     folded, offset = residue_charge(timing, codes, up, down, *table, leak_a=charges["idle_a"])
@@ -839,17 +877,17 @@ def run(context, fit):
     # pump device noise, weighted by the time spent in each state
     reset = float(fit.get("pfd_reset_ps", RESET_S * 1e12)) * 1e-12
     duties = pump_duties(timing + offset, codes, reset)
-    pump_total = sum(duties[state] * density_interp(frequency, pump["frequency"], pump["density"][state])
-                     for state in PUMP_STATES)
-    bias_current = sum(duties[state] * density_interp(frequency, pump["frequency"], pump["bias_share"][state])
-                       for state in PUMP_STATES)
-    pump_own = np.clip(pump_total - bias_current, 0, None)
+    lines = pump_lines(duties, {state: density_interp(frequency, pump["frequency"], pump["density"][state])
+                                for state in PUMP_STATES},
+                       {state: density_interp(frequency, pump["frequency"], pump["bias_share"][state])
+                        for state in PUMP_STATES})
 
     current = np.abs(transfer["current"]) ** 2
     sources = {
         "vco": free * np.abs(transfer["oscillator"]) ** 2,
-        "pump": pump_own * current,
-        "bias": bias_current * current,
+        "pump": lines["pump"] * current,
+        "dac": lines["dac"] * current,
+        "bias": lines["bias"] * current,
         "filter": density_interp(frequency, filter_frequency, vctrl_density) * np.abs(transfer["voltage"]) ** 2,
         "mash": sequence_density(matched, frequency) * current,
     }
@@ -873,6 +911,7 @@ def run(context, fit):
         "pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6,
         "dac_gain_positive": dac_gain(table, mean, 1), "dac_gain_negative": dac_gain(table, mean, -1),
         "updown_mismatch_pct": 200 * (up - down) / (up + down),
+        "updown_mismatch_held_pct": 200 * (held_up - held_down) / (held_up + held_down),
         "static_offset_ps": offset * 1e12,
         "noise_cpu_s": context.cpu_seconds,
     }

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-LABELS = {"vco": "VCO", "pump": "pump", "bias": "bias", "filter": "filter and vctrl",
+LABELS = {"vco": "VCO", "pump": "pump", "dac": "DAC standing charge", "bias": "bias", "filter": "filter and vctrl",
           "mash": "MASH after cancellation", "folding": "folding by up/down mismatch"}
 
 

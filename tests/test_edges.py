@@ -235,8 +235,19 @@ def test_mean_power():
 
 
 def test_dac_codes_and_offset():
-    print("edges: signed codes and the constant they give the modulus phase")
-    assert list(edges.dac_codes([[1, 0, 1], [0, 0, 0], [1, 0, 1], [0, 0, 1], [0, 0, 1]], [0, 0, 1])) == [5, 0, -3]
+    print("edges: signed codes from the unit count and the constant they give the modulus phase")
+    # unit counts 25, 20, 17, 37 and 3: codes 5, 0, -3, 17 and -17
+    columns = [[1, 0, 1, 1, 1], [0, 0, 0, 0, 1], [0, 1, 0, 1, 0], [1, 0, 0, 0, 0], [1, 1, 1, 0, 0], [0, 0, 0, 1, 0]]
+    assert list(edges.dac_codes(columns)) == [5, 0, -3, 17, -17]
+    assert [edges.dac_word(code) for code in (5, 0, -3, 17, -17)] == [25, 20, 17, 37, 3]
+    assert edges.DAC_OFFSET == 20
+    with pytest.raises(edges.MeasureError):
+        edges.dac_codes(columns[:5])
+    with pytest.raises(edges.MeasureError):
+        edges.dac_codes(columns[:5] + [[0, 0]])
+    for outside in (-21, 44, 0.5):
+        with pytest.raises(edges.MeasureError):
+            edges.dac_word(outside)
     lsb = INPUT_PERIOD / 16
     codes = np.array([3, -2, 5, 0, -7])
     phase = codes * lsb + 40e-12

@@ -79,10 +79,9 @@ def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2
     for bit in range(5):
         wave[f"m{bit}"] = VDD * steps_at(written[: len(modulus_levels)], (modulus_levels >> bit) & 1, time)
     code_written = np.concatenate([[-1.0], divided[: cycles + 2] + 300e-12])
-    code_levels = np.concatenate([[0], codes[: cycles + 2]])
-    for bit in range(5):
-        wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels.astype(int) >> bit) & 1, time)
-    wave["sign"] = VDD * steps_at(code_written, (code_levels.astype(int) >> 5) & 1, time)
+    code_levels = np.concatenate([[0], codes[: cycles + 2]]).astype(int) + 20
+    for bit in range(6):
+        wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels >> bit) & 1, time)
     wave["vctrl"] = np.full_like(time, 1.26) if vctrl is None else vctrl(time)
     late = time > reference[max(cycles - 36, 0)]
     wave["iavdd"] = np.where(late, currents[0], 2 * currents[0])
@@ -170,10 +169,10 @@ def test_wrong_mean_modulus_fails():
 
 
 def test_missing_column_fails():
-    print("loop: a run without its DAC sign column fails")
+    print("loop: a run without its top DAC pin fails")
     wave, _, _ = loop_wave(decaying())
-    del wave["sign"]
-    with pytest.raises(edges.MeasureError, match="no sign"):
+    del wave["d5"]
+    with pytest.raises(edges.MeasureError, match="no d5"):
         loop.settle_figures(wave, VDD, AVDD)
 
 

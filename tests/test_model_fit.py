@@ -25,11 +25,10 @@ def pump_wave(up_current, down_current, gain_positive, gain_negative, reset=175e
     pulses = fit.pump_pulses(reset)
     stop = fit.PUMP_START + len(fit.PUMP_ROWS) * fit.PUMP_SLOT
     time = np.arange(0, stop, GRID)
-    sign = square(time, pulses["dac_sign"])
-    code = sum(square(time, pulses[f"dac{bit}"]) * 2**bit for bit in range(5)) - 32 * sign
+    code = sum(np.abs(fit.pin_rest(f"dac{bit}") - square(time, pulses[f"dac{bit}"])) * 2**bit for bit in range(6)) - 20
     strobe = square(time, pulses["strobe"])
     lsb = (up_current + down_current) / 2 / 16
-    dac = strobe * code * lsb * np.where(sign > 0, gain_negative, gain_positive)
+    dac = strobe * code * lsb * np.where(code < 0, gain_negative, gain_positive)
     current = up_current * square(time, pulses["up"]) - down_current * square(time, pulses["dn"]) - dac
     return {"time": time, "i(econtrol)": current, "v(vmid)": np.full_like(time, 1.25)}, reset
 
@@ -44,6 +43,24 @@ def test_pump_fit_known_currents_and_gains():
     assert found["dac_gain_negative"] == pytest.approx(1.1, rel=0.01)
     assert found["dac_codes"]["-16"] == pytest.approx(-17.6, rel=0.01)
     assert found["reset_charge_fc"] == pytest.approx(-20e-6 * reset * 1e15, abs=0.1)
+
+
+def test_pump_pins_carry_the_unit_count():
+    print("fit: pump run pins rest at 20 units and carry 36 and 4 for codes 16 and -16")
+    pulses = fit.pump_pulses(175e-12)
+    assert [fit.pin_rest(f"dac{bit}") for bit in range(6)] == [0, 0, 1, 0, 1, 0]
+    assert fit.pin_rest("up") == 0 and fit.pin_rest("strobe") == 0
+
+    def word(instant):
+        return sum((fit.pin_rest(f"dac{bit}") ^ int(square(np.array([instant]), pulses[f"dac{bit}"])[0])) << bit
+                   for bit in range(6))
+
+    middle = {code: fit.PUMP_START + k * fit.PUMP_SLOT + fit.PUMP_SLOT / 2 + fit.INPUT_PERIOD / 2
+              for k, (_, _, code) in enumerate(fit.PUMP_ROWS) if code in (16, -16)}
+    assert word(middle[16]) == 36
+    assert word(middle[-16]) == 4
+    assert word(fit.PUMP_START + fit.PUMP_SLOT / 2) == 20
+    assert word(middle[16] + fit.PUMP_SLOT / 2) == 20
 
 
 def test_pump_fit_swapped_currents():

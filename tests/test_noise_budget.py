@@ -184,7 +184,52 @@ def test_pump_duties():
     assert duties["up"] == pytest.approx(100e-12 / 8e-9)
     assert duties["down"] == pytest.approx(50e-12 / 8e-9)
     assert duties["dac"] == pytest.approx(budget.MMD_PERIOD_S / 8e-9)
-    assert sum(duties[s] for s in ("up", "down", "both", "off")) == pytest.approx(1.0)
+    assert sum(duties[s] for s in ("up", "down", "both", "off", "dac")) == pytest.approx(1.0)
+    assert duties["off"] == pytest.approx(1 - (150e-12 + 150e-12 + budget.MMD_PERIOD_S) / 8e-9)
+
+
+def test_dac_standing_charge_line():
+    print("noise: the DAC line is the strobe state's own excess over idle, times the strobe duty")
+    duties = {"off": 0.8, "up": 0.05, "down": 0.04, "both": 0.02, "dac": 0.09}
+    density = {"off": np.array([10.0, 4.0]), "up": np.array([30.0, 30.0]), "down": np.array([20.0, 20.0]),
+               "both": np.array([50.0, 50.0]), "dac": np.array([70.0, 3.0])}
+    bias = {"off": np.array([2.0, 1.0]), "up": np.array([3.0, 3.0]), "down": np.array([2.0, 2.0]),
+            "both": np.array([5.0, 5.0]), "dac": np.array([12.0, 1.0])}
+    lines = budget.pump_lines(duties, density, bias)
+    # own noise: dac 58 and 2, off 8 and 3, so the excess is 50 and none
+    assert lines["dac"] == pytest.approx([0.09 * 50, 0.0])
+    total = sum(duties[state] * density[state] for state in density)
+    assert lines["bias"] == pytest.approx(sum(duties[state] * bias[state] for state in bias))
+    assert lines["pump"] + lines["dac"] + lines["bias"] == pytest.approx(total)
+    swapped = dict(density, dac=density["off"], off=density["dac"])
+    assert budget.pump_lines(duties, swapped, bias)["dac"][0] == pytest.approx(0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_lines({k: v for k, v in duties.items() if k != "dac"}, density, bias)
+
+
+def test_short_pulse_ratio_about_the_held_mean():
+    print("noise: up and down keep the held mean and take the short pulses' 3.3% mismatch, either sign")
+    up, down = budget.short_pulse_currents({"icp_up_ua": 254.125, "icp_down_ua": 245.875}, 250e-6)
+    assert up * 1e6 == pytest.approx(254.125, abs=1e-9)
+    assert down * 1e6 == pytest.approx(245.875, abs=1e-9)
+    up, down = budget.short_pulse_currents({"icp_up_ua": 122.0, "icp_down_ua": 128.0}, 200e-6)
+    assert up * 1e6 == pytest.approx(195.2, abs=1e-9)
+    assert down * 1e6 == pytest.approx(204.8, abs=1e-9)
+    for garbled in ({"icp_up_ua": 250.0}, {"icp_up_ua": "x", "icp_down_ua": 250.0}, {"icp_up_ua": -1.0, "icp_down_ua": 250.0}):
+        with pytest.raises(budget.BudgetError):
+            budget.short_pulse_currents(garbled, 250e-6)
+
+
+def test_code_table_covers_the_mash_at_every_trim():
+    print("noise: the charge table's codes reach the MASH's largest, and the pins carry code + 20")
+    fraction = budget.fraction_code()
+    _, codes = budget.mash_sequence(fraction, cycles=1 << 14, trim=31)
+    assert np.max(np.abs(codes)) <= budget.LARGEST_CODE
+    assert set(np.unique(codes).tolist()) <= set(budget.CODES)
+    assert budget.CODE_SEQUENCE[:5] == [0, 1, 0, -1, 0]
+    assert "vdac2 dac2_level 0 dc 1.2" in budget.logic_sources(1.2)
+    assert "vdac4 dac4_level 0 dc 1.2" in budget.logic_sources(1.2)
+    assert "vdac5 dac5_level 0 dc 0" in budget.logic_sources(1.2)
 
 
 def test_transfers_at_the_extremes():

@@ -175,8 +175,31 @@ def test_stimulus_places_divider_edges():
     phase, codes, period = spur.edge_plan(spur.SETTINGS["n27p86"], 12, 16)
     lines, reference, divider = spur.stimulus(phase, codes, period, 25e-12)
     assert np.allclose(divider - reference[:12], phase + 25e-12)
-    assert "pwl(" in lines["strobe_q"] and "pwl(" in lines["dac_sign"]
-    assert set(lines) == {"ref", "fdiv_b", "strobe_q", "dac0", "dac1", "dac2", "dac3", "dac4", "dac_sign"}
+    assert "pwl(" in lines["strobe_q"] and "pwl(" in lines["dac5"]
+    assert set(lines) == {"ref", "fdiv_b", "strobe_q", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5"}
+
+
+def test_stimulus_code_lines_carry_the_unit_count():
+    print("spur: code lines carry code + 20, changing at the pin time after the divider edge")
+    phase = np.zeros(4)
+    codes = np.array([0, 17, -17, 5])
+    lines, _, divider = spur.stimulus(phase, codes, 0.57e-9, 0.0)
+
+    def level(text, instant):
+        words = text[len("pwl("):-1].split()
+        times = np.array([float(word) for word in words[0::2]])
+        values = np.array([0.0 if word == "0" else 1.0 for word in words[1::2]])
+        return int(np.interp(instant, times, values) > 0.5)
+
+    # the code written after divider edge k is in force from the pin time on
+    for k, code in enumerate(codes[1:]):
+        settled = divider[k] + spur.edges.DAC_PIN_TIME + spur.LOGIC_EDGE
+        word = sum(level(lines[f"dac{bit}"], settled) << bit for bit in range(6))
+        assert word == code + 20
+        before = divider[k] + spur.edges.DAC_PIN_TIME - spur.LOGIC_EDGE
+        assert sum(level(lines[f"dac{bit}"], before) << bit for bit in range(6)) == codes[k] + 20
+    with pytest.raises(spur.edges.MeasureError):
+        spur.stimulus(phase, np.array([0, 44, 0, 0]), 0.57e-9, 0.0)
 
 
 @pytest.mark.parametrize("case", ["nan", "backwards", "short", "outside", "fraction", "coarse", "lengths"])

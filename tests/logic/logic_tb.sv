@@ -33,22 +33,24 @@ module logic_tb;
   logic        reset = 1'b0;
   logic [24:0] fraction = '0;
   logic [4:0]  m [UNITS];
-  logic [4:0]  dac [UNITS];
-  logic        dac_sign [UNITS];
+  logic [5:0]  dac [UNITS];
+
+  // unit count of code 0 on the DAC pins
+  localparam int DAC_OFFSET = 20;
 
   // two latencies, an undithered control, both trim ends, cancellation off
   mash #(.MMD_LATENCY(1)) latency1 (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
-    .m(m[0]), .dac(dac[0]), .dac_sign(dac_sign[0]));
+    .m(m[0]), .dac(dac[0]));
   mash #(.MMD_LATENCY(2)) latency2 (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
-    .m(m[1]), .dac(dac[1]), .dac_sign(dac_sign[1]));
+    .m(m[1]), .dac(dac[1]));
   mash #(.MMD_LATENCY(1), .DITHER(1'b0)) undithered (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b1),
-    .m(m[2]), .dac(dac[2]), .dac_sign(dac_sign[2]));
+    .m(m[2]), .dac(dac[2]));
   mash #(.MMD_LATENCY(1)) trim_low (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd0), .trim(5'd0), .cancel(1'b1),
-    .m(m[3]), .dac(dac[3]), .dac_sign(dac_sign[3]));
+    .m(m[3]), .dac(dac[3]));
   mash #(.MMD_LATENCY(1)) trim_high (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd31), .trim(5'd31), .cancel(1'b1),
-    .m(m[4]), .dac(dac[4]), .dac_sign(dac_sign[4]));
+    .m(m[4]), .dac(dac[4]));
   mash #(.MMD_LATENCY(1)) uncancelled (.clk, .reset, .fraction, .reset_fraction(fraction), .reset_trim(5'd16), .trim(5'd16), .cancel(1'b0),
-    .m(m[5]), .dac(dac[5]), .dac_sign(dac_sign[5]));
+    .m(m[5]), .dac(dac[5]));
 
   // records after each edge
   int          modulus [UNITS][CYCLES];
@@ -58,7 +60,7 @@ module logic_tb;
   int unsigned residue2_log [5][CYCLES];
 
   function automatic int signed_code(input int unit);
-    signed_code = dac_sign[unit] ? int'(dac[unit]) - 32 : int'(dac[unit]);
+    signed_code = int'(dac[unit]) - DAC_OFFSET;
   endfunction
 
   function automatic int coarse(input int unit, input int k, input int trim);
@@ -69,9 +71,15 @@ module logic_tb;
 
   // run one fraction from reset
   task automatic run(input real value);
+    int reset_pins;
     fraction = 25'($rtoi(value * SCALE + 0.5));
     #1 reset = 1'b1;
-    #9 reset = 1'b0;
+    #1 reset_pins = 0;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (dac[unit] != 6'(DAC_OFFSET)) reset_pins++;
+    check($sformatf("DAC pins at %0d units in reset F=%.4f", DAC_OFFSET, value), reset_pins == 0,
+          $sformatf("%0d units differ", reset_pins));
+    #8 reset = 1'b0;
     for (int k = 0; k < CYCLES; k++) begin
       dither[0][k] = latency1.dither1;
       dither[1][k] = latency2.dither1;
@@ -130,7 +138,7 @@ module logic_tb;
   // checks for one fraction
   task automatic judge(input real value, input real expected);
     real mean_y, width, peak, wrong_width, wrong_peak, unused;
-    int low, high, formula_errors, distinct, zero_codes, moduli_differ;
+    int low, high, formula_errors, distinct, zero_codes, moduli_differ, outside_codes;
     int stage1_moves, stage2_moves;
     int unsigned limited, predicted;
     bit seen [-32:32];
@@ -182,11 +190,19 @@ module logic_tb;
     zero_codes = 0;
     moduli_differ = 0;
     for (int k = 16; k < CYCLES; k++) begin
-      if (code[5][k] == 0 && !dac_sign[5]) zero_codes++;
+      if (code[5][k] == 0) zero_codes++;
       if (modulus[5][k] != modulus[1][k]) moduli_differ++;
     end
     check($sformatf("cancellation off F=%.4f", value), zero_codes == CYCLES - 16 && moduli_differ == 0,
           $sformatf("%0d zero codes of %0d, %0d moduli differ", zero_codes, CYCLES - 16, moduli_differ));
+
+    // codes within -17..17, so the pins stay within 3..37 units
+    outside_codes = 0;
+    for (int unit = 0; unit < UNITS; unit++)
+      for (int k = 16; k < CYCLES; k++)
+        if (code[unit][k] < -17 || code[unit][k] > 17) outside_codes++;
+    check($sformatf("codes within -17..17 F=%.4f", value), outside_codes == 0,
+          $sformatf("%0d codes outside", outside_codes));
 
     // dithered and undithered idle test at the top of the range
     if (expected == 1.0) begin
@@ -266,15 +282,16 @@ module logic_tb;
   logic [31:0] strap_ssc = DEFAULT_SSC;
   logic [8:0]  strap_qnc = DEFAULT_QNC;
   logic [2:0]  band;
-  logic        clk_en, cal, top_dac_sign;
-  logic [4:0]  top_dac, top_m;
+  logic        clk_en, cal;
+  logic [5:0]  top_dac;
+  logic [4:0]  top_m;
   logic        lock, cal_done, cal_fail, ref_lost;
 
   tonal_sweep_core dut (
     .ref_clk, .fdiv, .outside, .reset(top_reset),
     .bus_clk, .bus_write, .bus_address, .bus_write_data, .bus_read_data,
     .strap_ctrl, .strap_band, .strap_nfrac, .strap_ssc, .strap_qnc,
-    .band, .clk_en, .cal, .dac_sign(top_dac_sign), .dac(top_dac), .m(top_m),
+    .band, .clk_en, .cal, .dac(top_dac), .m(top_m),
     .lock, .cal_done, .cal_fail, .ref_lost
   );
 
@@ -456,7 +473,7 @@ module logic_tb;
   always @(posedge fdiv) begin
     if (start_logging && !top_reset) begin
       start_moduli.push_back(divider_modulus);
-      start_codes.push_back(top_dac_sign ? int'(top_dac) - 32 : int'(top_dac));
+      start_codes.push_back(int'(top_dac) - DAC_OFFSET);
     end
   end
 

@@ -14,18 +14,19 @@ module reset_tb;
   logic [31:0] bus_write_data = '0;
   logic [31:0] bus_read_data;
   logic [2:0]  band;
-  logic        clk_en, cal, dac_sign;
-  logic [4:0]  dac, m;
+  logic        clk_en, cal;
+  logic [5:0]  dac;
+  logic [4:0]  m;
   logic        lock, cal_done, cal_fail, ref_lost;
 
   tonal_sweep_logic dut (
     .ref_clk, .fdiv, .outside, .reset, .bus_clk, .bus_write, .bus_address, .bus_write_data,
-    .bus_read_data, .band, .clk_en, .cal, .dac_sign, .dac, .m, .lock, .cal_done, .cal_fail, .ref_lost
+    .bus_read_data, .band, .clk_en, .cal, .dac, .m, .lock, .cal_done, .cal_fail, .ref_lost
   );
 
   bit running = 1'b0;
-  bit unknown [11];
-  string names [11] = '{"bus_read_data", "band", "clk_en", "cal", "dac_sign", "dac", "m",
+  bit unknown [10];
+  string names [10] = '{"bus_read_data", "band", "clk_en", "cal", "dac", "m",
                         "lock", "cal_done", "cal_fail", "ref_lost"};
 
   // three unrelated clocks
@@ -48,13 +49,12 @@ module reset_tb;
     if ($isunknown(band))          unknown[1] = 1'b1;
     if ($isunknown(clk_en))        unknown[2] = 1'b1;
     if ($isunknown(cal))           unknown[3] = 1'b1;
-    if ($isunknown(dac_sign))      unknown[4] = 1'b1;
-    if ($isunknown(dac))           unknown[5] = 1'b1;
-    if ($isunknown(m))             unknown[6] = 1'b1;
-    if ($isunknown(lock))          unknown[7] = 1'b1;
-    if ($isunknown(cal_done))      unknown[8] = 1'b1;
-    if ($isunknown(cal_fail))      unknown[9] = 1'b1;
-    if ($isunknown(ref_lost))      unknown[10] = 1'b1;
+    if ($isunknown(dac))           unknown[4] = 1'b1;
+    if ($isunknown(m))             unknown[5] = 1'b1;
+    if ($isunknown(lock))          unknown[6] = 1'b1;
+    if ($isunknown(cal_done))      unknown[7] = 1'b1;
+    if ($isunknown(cal_fail))      unknown[8] = 1'b1;
+    if ($isunknown(ref_lost))      unknown[9] = 1'b1;
   endtask
 
   initial begin

@@ -25,7 +25,7 @@ The MASH and the DAC run whenever the loop is closed. There is no integer mode, 
 ```
  ref_in ─50Ω─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► vco + coil_pi ─tank─► div2_cml ─► cml2cmos ─┬─► out_buffer ─► clk_out (200 fF)
                 ▲ │          ▲     ▲                             ▲                                          │        ▲
-                │ │ outside  │     │ dac, dac_sign, cal          │ band                                     │        │ clk_en
+                │ │ outside  │     │ dac, cal                    │ band                                     │        │ clk_en
                 │ │          │ strobe                                                                       │
                 ├─┼──────────┴──── mmd (2/3 × 4, range extension) ◄── clk_div ──────────────────────────────┘
            fdiv │ │                ▲ m
@@ -77,7 +77,7 @@ The two tops connect to each other through these nets. The logic's reference inp
 | `fdiv` | `fdiv` | to logic | divider output, one edge each reference period in lock |
 | `outside` | `outside` | to logic | the detector's flag for a cycle whose phase error exceeds the lock window |
 | `m0` to `m4` | `m[4:0]` | to analog | divider modulus, 12 to 15 |
-| `dac0` to `dac4`, `dac_sign` | `dac[4:0]`, `dac_sign` | to analog | cancellation DAC code, magnitude and sign |
+| `dac0` to `dac5` | `dac[5:0]` | to analog | cancellation DAC unit count, code + 20, changing 0.4 to 2.0 ns after `fdiv` |
 | `cal` | `cal` | to analog | holds vctrl at vmid, for calibration and a watchdog's hold |
 | `band0` to `band2` | `band[2:0]` | to analog | VCO band |
 | `clk_en` | `clk_en` | to analog | output gate, high only in lock |

@@ -31,7 +31,7 @@ The reference input is named `ref_clk`, because `ref` is a SystemVerilog keyword
 | `band` | out | 3 | ref | VCO band |
 | `clk_en` | out | 1 | ref, fdiv | output gate, high only in lock |
 | `cal` | out | 1 | ref, fdiv | holds vctrl at vmid |
-| `dac_sign`, `dac` | out | 1, 5 | fdiv | cancellation DAC code, sign and magnitude |
+| `dac` | out | 6 | fdiv | cancellation DAC unit count, code + 20, 3 to 37 |
 | `m` | out | 5 | fdiv | divider modulus, 12 to 15 |
 | `lock`, `cal_done`, `cal_fail`, `ref_lost` | out | 1 each | ref, fdiv | status |
 
@@ -52,7 +52,7 @@ The register block refuses a write to NFRAC or SSC that would put NFRAC plus the
 
 ## Modulator
 
-The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. With cancellation off the code is zero and the moduli are unchanged. Reset loads the modulator's own state three undithered steps after zero residues, worked out from the reset fraction and trim, so the modulus and code on the pins through reset are the MASH's own sequence, and the phase the moduli command counts from the end of the first step's interval. At N = 27.86 the moduli from reset are 13, 15, 14, 14, 13, with codes 0, -14, 2, 3, 5 at the default trim 16 and 0, -15, 2, 4, 4 at trim 23. The first rising `fdiv` edge after a falling one makes the next step, so a divider that makes one edge inside the logic's reset, as the transistor divider does at power-up, has every interval from its first counted edge commanded by the MASH and cancelled by the DAC. A divider whose first edge comes after the reset ends gets its first interval's modulus twice.
+The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. The pins carry the code as the pump's unit count, code + 20, unsigned with `dac[5]` the bit of weight 32, because the pump's DAC sinks that many units against a fixed 20-unit source. The code never leaves -17 to 17, the range at trim 31, so the count stays within 3 to 37. Code 0 is 20, on the pins through reset and with cancellation off. With cancellation off the moduli are unchanged. Reset loads the modulator's own state three undithered steps after zero residues, worked out from the reset fraction and trim, so the modulus and code on the pins through reset are the MASH's own sequence, and the phase the moduli command counts from the end of the first step's interval. At N = 27.86 the moduli from reset are 13, 15, 14, 14, 13, with codes 0, -14, 2, 3, 5 at the default trim 16 and 0, -15, 2, 4, 4 at trim 23. The first rising `fdiv` edge after a falling one makes the next step, so a divider that makes one edge inside the logic's reset, as the transistor divider does at power-up, has every interval from its first counted edge commanded by the MASH and cancelled by the DAC. A divider whose first edge comes after the reset ends gets its first interval's modulus twice.
 
 ## Sequence
 
@@ -64,7 +64,7 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 
 ## Cosimulation object
 
-`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac_sign, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
+`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
 
 ## Building and testing
 

@@ -9,9 +9,10 @@ import numpy as np
 DAC_OFFSET = 20
 DAC_BITS = 6
 
-# The pins change this long after the fdiv edge, as the routed logic changes them at the fast
-# corner, the earliest it may (python3 benches/flow.py, timing of 6_final at fast).
-DAC_PIN_TIME = 0.5e-9
+# The pins change this long after the fdiv pin's edge, the earliest arrival of the routed logic at
+# the fast corner (python3 benches/flow.py, 2026-12-21 20:15 UTC, 0.471 to 0.548 ns at fast and
+# 1.061 to 1.231 ns at slow).
+DAC_PIN_TIME = 0.47e-9
 
 
 class MeasureError(Exception):

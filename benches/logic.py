@@ -20,7 +20,7 @@ RTL = [
 ]
 BENCH = "tests/logic/logic_tb.sv"
 RESET = "tests/logic/reset_tb.sv"
-RESET_OUTPUTS = 11
+RESET_OUTPUTS = 10
 DRIVER = "bringup/bringup.cpp"
 HARNESS = "bringup/harness.cpp"
 HEADER = "bringup/bringup.hpp"

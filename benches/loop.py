@@ -805,7 +805,7 @@ def model_step(context, fit_future, start, length, phase_error):
         raise edges.MeasureError("the model divider made no edge after the logic's reset")
     first = float(divided[0])
     instant = first - 200e-12
-    bits = [np.atleast_1d(np.interp(instant, *events[f"dac{bit}_d"])).astype(int) for bit in range(edges.DAC_BITS)]
+    bits = [loop_model.level_at(*events[f"dac{bit}_d"], instant) for bit in range(edges.DAC_BITS)]
     code = int(edges.dac_codes(bits)[0])
     begin = first + shift["fdiv_d"] - shift["ref_d"] - phase_error - code * INPUT_PERIOD / 16 / DAC_GAIN
     print(f"loop: model power-up edge at {edges_seen[0] * 1e9:.3f} ns, first edge at {first * 1e9:.3f} ns, "

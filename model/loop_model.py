@@ -231,6 +231,14 @@ def read_events(path):
     return np.array(times), np.array(levels)
 
 
+def level_at(times, levels, instants):
+    """Level of a digital node at each instant, from its event listing."""
+    index = np.searchsorted(times, np.atleast_1d(instants), side="right") - 1
+    if np.any(index < 0):
+        raise ModelError("an instant before the node's first event")
+    return np.asarray(levels)[index]
+
+
 def rising(times, levels):
     """Times at which a node goes from 0 to 1."""
     return times[1:][(levels[:-1] == 0) & (levels[1:] == 1)]

@@ -33,6 +33,18 @@ def test_timing_setup_and_hold_not_swapped():
     assert flow.parse_timing(text) == (pytest.approx(0.1), pytest.approx(0.5))
 
 
+def test_dac_arrival_known_and_ordered():
+    print("flow: DAC pin arrival, earliest and latest, from the timing lines")
+    text = "timing: setup_slack = 0.4\ntiming: dac_arrival_max = 1.2313\ntiming: dac_arrival_min = 0.4705\n"
+    assert flow.parse_dac_arrival(text) == (pytest.approx(0.4705, abs=0), pytest.approx(1.2313, abs=0))
+    with pytest.raises(flow.BenchError, match="above max"):
+        flow.parse_dac_arrival("timing: dac_arrival_min = 1.2313\ntiming: dac_arrival_max = 0.4705\n")
+    with pytest.raises(flow.BenchError):
+        flow.parse_dac_arrival("timing: dac_arrival_min = 0.4705\n")
+    with pytest.raises(flow.BenchError):
+        flow.parse_dac_arrival("timing: dac_arrival_min = nan\ntiming: dac_arrival_max = 1.0\n")
+
+
 @pytest.mark.parametrize("name", ["timing_no_hold.log", "timing_garbled.log"])
 def test_timing_missing_or_garbled_fails(name):
     with pytest.raises(flow.BenchError):

@@ -1,5 +1,6 @@
 """Known answers for the model step's start: the clearing reference pulse."""
 
+import numpy as np
 import pytest
 
 from model import loop_model
@@ -35,3 +36,13 @@ def test_clearing_pulse_that_overlaps_fails():
         loop_model.reference_events(9e-9, 30e-9, clear=6e-9)
     with pytest.raises(loop_model.ModelError, match="clearing pulse"):
         loop_model.reference_events(9e-9, 30e-9, clear=0.0)
+
+
+def test_level_at_holds_each_event_until_the_next():
+    print("model: an event listing read as steps, a high level held until it falls")
+    times = np.array([0.0, 1.05e-9, 18.1e-9, 25.9e-9])
+    levels = np.array([0, 1, 0, 1])
+    found = loop_model.level_at(times, levels, [0.5e-9, 1.05e-9, 16.9e-9, 18.1e-9, 20e-9, 40e-9])
+    assert found.tolist() == [0, 1, 1, 0, 0, 1]
+    with pytest.raises(loop_model.ModelError):
+        loop_model.level_at(times + 1e-9, levels, [0.5e-9])

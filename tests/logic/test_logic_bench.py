@@ -16,7 +16,7 @@ def bench_text(passes, fails, cases, declared=None, last=None):
     return "\n".join(lines) + "\n"
 
 
-def reset_text(unknown, checked=11):
+def reset_text(unknown, checked=10):
     lines = [f"unknown after reset: output{index}" for index in range(unknown)]
     lines += [f"{checked} outputs checked", f"reset_unknown_outputs = {unknown}"]
     return "\n".join(lines) + "\n"
@@ -65,11 +65,13 @@ def test_reset_counts_unknown_outputs():
 
 def test_reset_needs_every_output_checked():
     with pytest.raises(logic.BenchError):
-        logic.parse_reset(reset_text(0, checked=10))
+        logic.parse_reset(reset_text(0, checked=9))
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(reset_text(0, checked=11))
 
 
 def test_reset_garbled_output_fails():
     with pytest.raises(logic.BenchError):
-        logic.parse_reset("11 outputs checked\n")
+        logic.parse_reset("10 outputs checked\n")
     with pytest.raises(logic.BenchError):
-        logic.parse_reset("unknown after reset: band\n11 outputs checked\nreset_unknown_outputs = 0\n")
+        logic.parse_reset("unknown after reset: band\n10 outputs checked\nreset_unknown_outputs = 0\n")

@@ -1,5 +1,7 @@
 """Known answers for the loop bench's measurement of its runs."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -458,3 +460,17 @@ def test_clearing_time_for_the_prerun():
     assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9)
     with pytest.raises(edges.MeasureError, match="no time"):
         loop.clearing_time(0.1e-9, 0.6e-9, 173e-12)
+
+
+def test_dac_pins_reach_the_routed_time(monkeypatch):
+    print("loop: DAC pin buffers put the pins at the routed logic's time after the fdiv pin, in both decks")
+    def delay(text):
+        return float(re.search(r"d_buffer rise_delay=([\d.]+)p fall_delay=([\d.]+)p", text).group(1)) * 1e-12
+    monkeypatch.setattr(edges, "DAC_PIN_TIME", 0.47e-9)
+    bridged = loop.dac_pin_delay()
+    assert [f"adacdelay{bit} dac{bit}_l dac{bit}_d dac_delay" in bridged for bit in range(6)] == [True] * 6
+    assert delay(bridged) * 1e12 == pytest.approx(470 - 300 - 1 - 25, abs=0.05)
+    assert delay(loop.dac_pin_delay(fdiv_bridged=False)) * 1e12 == pytest.approx(470 - 300, abs=0.05)
+    monkeypatch.setattr(edges, "DAC_PIN_TIME", 0.3e-9)
+    with pytest.raises(edges.MeasureError):
+        loop.dac_pin_delay()

@@ -43,6 +43,8 @@ Tracking is the largest deviation of the tank frequency from the commanded trian
 
 Bandwidth and margin come from `model.loop_gain`, and at the slow corner the random jitter from `model.noise_budget`.
 
+The noise budget weights the pump's `.noise` in each state by that state's share of the reference period. The strobe state at code 0, 20 sink units against the fixed 20-unit source, less the idle state and less their bias shares, is the DAC's standing charge and has its own line (`rj_dac_ps`) beside the pump's. The up and down currents keep the mean of the held currents at the lock point but take their ratio from the short-pulse pump fit, because the detector's pulses in lock are under a nanosecond. `updown_mismatch_pct` is that ratio and `updown_mismatch_held_pct` the held one.
+
 `model.bench.step_response` runs the model from the transistor settling run's start for the comparison in the `loop` bench. The band and the filter's three node voltages are preset (moved together to the fitted band's own lock voltage), N is 27.86 with spreading off, and the reference is placed from the first divider edge after the logic's reset so that this edge comes late by the given phase error. The phase error less the MASH phase is measured with `benches.loop.cycles`, the transistor run's own code.
 
 ## Results

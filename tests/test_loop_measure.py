@@ -1,5 +1,7 @@
 """Known answers for the loop bench's measurement of its runs."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -79,10 +81,9 @@ def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2
     for bit in range(5):
         wave[f"m{bit}"] = VDD * steps_at(written[: len(modulus_levels)], (modulus_levels >> bit) & 1, time)
     code_written = np.concatenate([[-1.0], divided[: cycles + 2] + 300e-12])
-    code_levels = np.concatenate([[0], codes[: cycles + 2]])
-    for bit in range(5):
-        wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels.astype(int) >> bit) & 1, time)
-    wave["sign"] = VDD * steps_at(code_written, (code_levels.astype(int) >> 5) & 1, time)
+    code_levels = np.concatenate([[0], codes[: cycles + 2]]).astype(int) + 20
+    for bit in range(6):
+        wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels >> bit) & 1, time)
     wave["vctrl"] = np.full_like(time, 1.26) if vctrl is None else vctrl(time)
     late = time > reference[max(cycles - 36, 0)]
     wave["iavdd"] = np.where(late, currents[0], 2 * currents[0])
@@ -170,10 +171,10 @@ def test_wrong_mean_modulus_fails():
 
 
 def test_missing_column_fails():
-    print("loop: a run without its DAC sign column fails")
+    print("loop: a run without its top DAC pin fails")
     wave, _, _ = loop_wave(decaying())
-    del wave["sign"]
-    with pytest.raises(edges.MeasureError, match="no sign"):
+    del wave["d5"]
+    with pytest.raises(edges.MeasureError, match="no d5"):
         loop.settle_figures(wave, VDD, AVDD)
 
 
@@ -459,3 +460,17 @@ def test_clearing_time_for_the_prerun():
     assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9)
     with pytest.raises(edges.MeasureError, match="no time"):
         loop.clearing_time(0.1e-9, 0.6e-9, 173e-12)
+
+
+def test_dac_pins_reach_the_routed_time(monkeypatch):
+    print("loop: DAC pin buffers put the pins at the routed logic's time after the fdiv pin, in both decks")
+    def delay(text):
+        return float(re.search(r"d_buffer rise_delay=([\d.]+)p fall_delay=([\d.]+)p", text).group(1)) * 1e-12
+    monkeypatch.setattr(edges, "DAC_PIN_TIME", 0.47e-9)
+    bridged = loop.dac_pin_delay()
+    assert [f"adacdelay{bit} dac{bit}_l dac{bit}_d dac_delay" in bridged for bit in range(6)] == [True] * 6
+    assert delay(bridged) * 1e12 == pytest.approx(470 - 300 - 1 - 25, abs=0.05)
+    assert delay(loop.dac_pin_delay(fdiv_bridged=False)) * 1e12 == pytest.approx(470 - 300, abs=0.05)
+    monkeypatch.setattr(edges, "DAC_PIN_TIME", 0.3e-9)
+    with pytest.raises(edges.MeasureError):
+        loop.dac_pin_delay()

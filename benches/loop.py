@@ -500,15 +500,12 @@ def behavioural_run(context, start, name, reference_begin, stop, preset):
     return {"time": wave["time"], **{key: wave[probe] for key, probe in BEHAVIOURAL_PROBES.items()}}, seconds
 
 
-def fitted_start(fit):
-    """Band and lock voltage of the fitted oscillator, from the fit record's tuning curves."""
+def fitted_start(fit, band):
+    """Lock voltage and gain of the fitted oscillator in the band given, from the fit record's tuning curve."""
     from model import oscillator
 
-    curves = oscillator.band_curves(fit)
     vmid = float(fit["vmid_v"])
-    at_vmid = {band: float(oscillator.hermite(control, hertz, vmid)[0]) / 1e9 for band, (control, hertz) in curves.items()}
-    band = choose_band(at_vmid)
-    control, hertz = curves[band]
+    control, hertz = oscillator.band_curves(fit, [band])[band]
     target = TARGET_GHZ * 1e9
     if not hertz[0] < target < hertz[-1]:
         raise edges.MeasureError(f"band {band} does not reach {TARGET_GHZ:.4f} GHz")
@@ -839,11 +836,18 @@ def model_bench(context):
     return figures
 
 
-def measured_fit(context):
+def measured_fit(context, band):
     import model.fit
 
-    print("loop: block fit for the model started")
-    return model.fit.measure(context.child("fit"))
+    print(f"loop: block fit for the model's step response started, band {band}")
+    return model.fit.measure(context.child("fit"), [band])
+
+
+def oscillator_fit(context):
+    import model.fit
+
+    print("loop: oscillator fit for the behavioural settling run started")
+    return model.fit.oscillator_fit(context.child("fit"), choose_band)
 
 
 def loop_bench(context, args):
@@ -859,8 +863,8 @@ def loop_bench(context, args):
         if whole:
             start = calibrate(context, pool)
         else:
-            fit = measured_fit(context)
-            start = fitted_start(fit)
+            fit, band = oscillator_fit(context)
+            start = fitted_start(fit, band)
         prerun_preset = start_preset(start, args.phase_error, args.plain_start) if whole and not args.short_only else None
         start = find_first_edge(context, start, preset=prerun_preset)
         figures |= {"lock_band": start.band, "lock_vctrl_v": start.lock_v, "vmid_v": start.vmid_v,
@@ -874,13 +878,13 @@ def loop_bench(context, args):
             short = {name: pool.submit(short_run, context, start, error, name)
                      for name, error in (("lead", -PHASE_ERROR), ("lag", PHASE_ERROR))}
         if whole and not args.short_only and not args.plain_start and not args.no_model:
-            fit = pool.submit(measured_fit, context)
+            fit = pool.submit(measured_fit, context, start.band)
             step = pool.submit(model_step, context, fit, start, whole_length, args.phase_error)
         if not whole and not args.short_only:
             from model import oscillator
 
-            behavioural_start = fitted_start(fit)
-            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, digital=True)
+            behavioural_start = fitted_start(fit, band)
+            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band], digital=True)
             behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
                                       args.phase_error)
 
@@ -951,7 +955,8 @@ def main():
     for name, seconds in context.runs:
         print(f"loop: run {name} took {seconds:.1f} s of CPU")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
     figures["wall_s"] = time.time() - began
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())

@@ -27,16 +27,12 @@ MASH_SKIP = 1000
 # run length in reference cycles
 WARM_CYCLES = 1
 MEASURED_CYCLES = 24
-SEARCH_CYCLES = 6
-SEARCH_RUNS = 3
+FIRST_CYCLES = 4
 PERIODIC_CYCLES = 3
-BALANCE_TOLERANCE = 1.5e-15
+PERIODIC_FIRST_CYCLES = 2
 QUIET_BEFORE = 3e-9
-MIN_SEARCH_STEP = 8e-12
-MAX_SEARCH_STEP = 40e-12
-MAX_BALANCE_STEP = 40e-12
-BRACKET_WIDTH = 12e-12
-EXACT_BALANCE = 0.1e-15
+# half an input period; beyond it the detector's charge has no linear part to step along
+MAX_BALANCE_STEP = 140e-12
 
 # stimulus timing
 FIRST_EDGE = 4e-9
@@ -131,29 +127,21 @@ def harmonic_amplitudes(time, value, fundamental, start, cycles, count=HARMONICS
     return list(np.abs(harmonic_phasors(time, value, fundamental, start, cycles, count)))
 
 
-def balanced(first, second, measured, current):
-    """Offset of zero net charge and the tones there, to first order from two runs at different offsets.
+def balance_step(offset, charge, slope):
+    """Offset of zero net charge, one linear step from a run at offset that gave charge a cycle.
 
-    first and second are (offset, charge, phasors) over the same cycles of both runs, and measured
-    is (offset, charge, phasors) of one of them over its whole window. The slope of the charge and
-    of each phasor against offset comes from the common cycles, and moves the whole window's
-    figures to the offset where its net charge is zero. Where the slope lies outside 0.3 to 3
-    times the pump current, or the step would exceed MAX_BALANCE_STEP, the detector and pump are
-    not linear over the step, and the measured window is returned as it stands with found False.
+    slope is the net charge a cycle per second of divider lag, in A, and must be positive,
+    because a later divider edge gives a longer up pulse.
     """
-    (offset1, charge1, tones1), (offset2, charge2, tones2) = first, second
-    offset, charge, tones = measured
-    if not all(map(math.isfinite, (offset1, offset2, charge1, charge2, offset, charge, current))):
-        raise SpurError("an offset, charge or current that is not finite")
-    # The search's least step is 1 ps, so only offsets equal to well under that count as one.
-    if abs(offset2 - offset1) < 1e-15:
-        raise SpurError("the two runs share one offset, so they give no slope")
-    slope = (charge2 - charge1) / (offset2 - offset1)
-    zero = offset - charge / slope if slope else math.inf
-    if not 0.3 * current < slope < 3 * current or abs(zero - offset) > MAX_BALANCE_STEP:
-        return offset, np.asarray(tones), slope, False
-    derivative = (np.asarray(tones2) - np.asarray(tones1)) / (offset2 - offset1)
-    return zero, np.asarray(tones) + (zero - offset) * derivative, slope, True
+    for name, number in (("offset", offset), ("charge", charge), ("slope", slope)):
+        if not math.isfinite(number):
+            raise SpurError(f"the balance step's {name} is {number}")
+    if not slope > 0:
+        raise SpurError(f"a charge slope of {slope * 1e6:.1f} uA does not rise with the divider's lag")
+    step = -charge / slope
+    if abs(step) > MAX_BALANCE_STEP:
+        raise SpurError(f"a balance step of {step * 1e12:.1f} ps from {offset * 1e12:.1f} ps lies outside the detector's linear range")
+    return offset + step
 
 
 def fm_spur_dbc(kvco_hz_per_v, amplitude_v, frequency_hz):
@@ -563,104 +551,57 @@ class Bench:
         charge = cycle_charges(wave["time"], wave["i(vsense)"], reference[:len(rows)] - QUIET_BEFORE, REFERENCE_PERIOD)
         return pulse_currents(rows, charge, period)
 
-    def window_run(self, name, phase, codes, period, offset, count, search, lock_v, load_pf):
-        """One ripple run; returns its (offset, charge, tones) over the search window and the whole, the waveform and CPU."""
+    def window_run(self, name, phase, codes, period, offset, count, lock_v, load_pf):
+        """One ripple run; returns its net charge a cycle and tones over count cycles, the waveform and CPU."""
         lines, reference, _ = stimulus(phase[:WARM_CYCLES + count], codes[:WARM_CYCLES + count], period, offset)
         stop = reference[WARM_CYCLES + count] - QUIET_BEFORE + 0.1e-9
         wave, seconds = self.ripple(name, lines, load_pf, lock_v, stop)
         start = reference[WARM_CYCLES] - QUIET_BEFORE
-        common = (offset, net_charge(wave, reference, WARM_CYCLES, search),
-                  harmonic_phasors(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, search))
-        whole = (offset, net_charge(wave, reference, WARM_CYCLES, count),
-                 harmonic_phasors(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, count))
-        print(f"spur: {name} at {offset * 1e12:.1f} ps gives {whole[1] * 1e15:+.3f} fC a cycle over {count} cycles")
-        return common, whole, wave, seconds
+        charge = net_charge(wave, reference, WARM_CYCLES, count)
+        tones = harmonic_phasors(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, count)
+        print(f"spur: {name} at {offset * 1e12:.1f} ps gives {charge * 1e15:+.3f} fC a cycle over {count} cycles")
+        return charge, tones, wave, seconds
 
     def run_setting(self, setting, lock_v, kvco, load_pf, pump):
-        """Runs at two offsets or more, moved to zero net charge; returns {harmonic: dBc} and figures.
+        """A short run at the offset the pulse run predicts, one linear step to zero net charge, and the measured run there.
 
-        At F = 1.0 every cycle is alike, so short runs are searched by the secant until two of them
-        bracket zero net charge, and the tones are interpolated between those two. At N = 27.86 the
-        net charge of a few cycles does not follow that of the whole window, because the DAC's two
-        signs differ, so the measured run comes first at the offset the pulse run predicts, and one
-        short run at least MIN_SEARCH_STEP away gives the slopes that move it to zero net charge.
+        Returns {harmonic: dBc} and the figures. The measured run's own net charge a cycle is
+        printed, so a step that missed the balance is seen.
         """
         periodic = setting == "n28"
-        cycles, search = (PERIODIC_CYCLES, PERIODIC_CYCLES) if periodic else (self.cycles, SEARCH_CYCLES)
+        cycles, first = (PERIODIC_CYCLES, PERIODIC_FIRST_CYCLES) if periodic else (self.cycles, FIRST_CYCLES)
         phase, codes, period = edge_plan(SETTINGS[setting], WARM_CYCLES + cycles, self.trim)
-        current = (pump[0] + pump[1]) / 2
-        offset = predicted_offset(phase, codes, period, pump)
-        tried, runs = [], {}
-        if not periodic:
-            first, measured, wave, seconds = self.window_run(f"{setting}-measure", phase, codes, period, offset, cycles,
-                                                             search, lock_v, load_pf)
-            tried.append(first)
-            step = -measured[1] / current
-            offset += math.copysign(min(max(abs(step), MIN_SEARCH_STEP), MAX_SEARCH_STEP), step)
-        for attempt in range(1, (1 if not periodic else SEARCH_RUNS) + 1):
-            common, _, wave_now, seconds_now = self.window_run(f"{setting}-search{attempt}", phase, codes, period, offset,
-                                                               search, search, lock_v, load_pf)
-            tried.append(common)
-            runs[common[0]] = (wave_now, seconds_now)
-            if periodic and abs(common[1]) < EXACT_BALANCE and len(tried) > 1:
-                break
-            below = [run for run in tried if run[1] < 0]
-            above = [run for run in tried if run[1] >= 0]
-            if periodic and below and above:
-                low, high = max(below, key=lambda run: run[1]), min(above, key=lambda run: run[1])
-                if abs(high[0] - low[0]) <= BRACKET_WIDTH:
-                    break
-                offset = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
-                continue
-            slope = current
-            if len(tried) > 1:
-                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-                slope = found if 0.3 * current < found < 3 * current else current
-            step = -tried[-1][1] / slope
-            offset += math.copysign(min(max(abs(step), MIN_SEARCH_STEP if len(tried) == 1 else 1e-12), MAX_SEARCH_STEP), step)
-        if periodic:
-            below = [run for run in tried if run[1] < 0]
-            above = [run for run in tried if run[1] >= 0]
-            if below and above:
-                nearest = max(below, key=lambda run: run[1])
-                other = min(above, key=lambda run: run[1])
-            else:
-                nearest = min(tried, key=lambda run: abs(run[1]))
-                apart = [run for run in tried if abs(run[0] - nearest[0]) >= MIN_SEARCH_STEP / 2] or \
-                    [run for run in tried if run is not nearest]
-                other = min(apart, key=lambda run: abs(run[1]))
-            measured = nearest
-            wave, seconds = runs[nearest[0]]
-        else:
-            nearest = tried[0]
-            other = tried[1]
-        zero, phasors, slope, found = balanced(other, nearest, measured, current)
+        predicted = predicted_offset(phase, codes, period, pump)
+        first_charge, _, _, first_seconds = self.window_run(f"{setting}-first", phase, codes, period, predicted, first,
+                                                            lock_v, load_pf)
+
+        # step to zero charge over the measured cycles, which follow the warm cycle
+        counted = slice(WARM_CYCLES, WARM_CYCLES + cycles)
+        offset, slope = measured_offset(phase[counted], codes[counted], period, pump, predicted, first, first_charge)
+        residual, phasors, wave, seconds = self.window_run(f"{setting}-measure", phase, codes, period, offset, cycles,
+                                                           lock_v, load_pf)
+
         amplitudes = np.abs(phasors)
         spurs = output_spurs(kvco, amplitudes)
-        correction = 20 * math.log10(amplitudes[0] / abs(measured[2][0]))
         start = FIRST_EDGE + WARM_CYCLES * REFERENCE_PERIOD - QUIET_BEFORE
         window = (wave["time"] >= start) & (wave["time"] <= start + cycles * REFERENCE_PERIOD)
         ripple_pp = float(np.ptp(wave["v(vctrl)"][window]))
         lag = strobe_lag(wave, start, self.context.vdd)
-        if found:
-            print(f"spur: {setting} balanced at {zero * 1e12:.1f} ps ({slope * 1e6:.0f} uA of pump gain), "
-                  f"{correction:+.2f} dB from the measured run at {measured[0] * 1e12:.1f} ps")
-        else:
-            print(f"spur: {setting} charge against offset is not linear between the runs ({slope * 1e6:.0f} uA), "
-                  f"so the measured run at {measured[0] * 1e12:.1f} ps stands with {measured[1] * 1e15:+.2f} fC a cycle")
+        print(f"spur: {setting} stepped {(offset - predicted) * 1e12:+.1f} ps with {slope * 1e6:.0f} uA of pump gain, "
+              f"measured at {offset * 1e12:.1f} ps with {residual * 1e15:+.2f} fC a cycle left")
         print(f"spur: {setting} vctrl {ripple_pp * 1e3:.2f} mV peak to peak, strobe falls {lag * 1e12:.0f} ps after fdiv")
         for k, amplitude in enumerate(amplitudes, start=1):
             print(f"spur: {setting} harmonic {k}: {amplitude * 1e6:.2f} uV on vctrl, {spurs[k]:.2f} dBc at clk_out")
         figures = {
-            f"{setting}_offset_ps": zero * 1e12,
-            f"{setting}_measured_offset_ps": measured[0] * 1e12,
-            f"{setting}_measured_charge_fc": measured[1] * 1e15,
-            f"{setting}_balance_correction_db": correction,
-            f"{setting}_balanced": int(found),
+            f"{setting}_first_offset_ps": predicted * 1e12,
+            f"{setting}_first_charge_fc": first_charge * 1e15,
+            f"{setting}_offset_ps": offset * 1e12,
+            f"{setting}_residual_charge_fc": residual * 1e15,
             f"{setting}_ripple_pp_mv": ripple_pp * 1e3,
             f"{setting}_ripple_ref_uv": amplitudes[0] * 1e6,
             f"{setting}_strobe_lag_ps": lag * 1e12,
             f"{setting}_cycles": cycles,
+            f"{setting}_first_cpu_s": first_seconds,
             f"{setting}_measure_cpu_s": seconds,
         }
         return spurs, figures
@@ -722,24 +663,50 @@ def pulse_currents(rows, charge, period):
     return float(up), float(down), float(zero), float(positive), float(negative)
 
 
-def predicted_offset(phase, codes, period, pump):
-    """Offset at which the pulse run's currents, zero-phase charge and DAC gains balance over the sequence."""
+def model_charge(phase, codes, period, pump, offset):
+    """Net charge a cycle over the sequence at offset, from the pulse run's currents, zero-phase charge and DAC gains."""
     up, down, zero_charge, positive, negative = pump
     codes = np.asarray(codes, dtype=float)
+    late = np.asarray(phase, dtype=float) + offset
+    if codes.size == 0 or codes.shape != late.shape:
+        raise SpurError(f"{late.size} phases for {codes.size} codes")
     lsb = (up + down) / 2 * period / 16
     cancelled = lsb * np.mean(positive * np.maximum(codes, 0) + negative * np.minimum(codes, 0))
+    return float(zero_charge + np.mean(up * np.maximum(late, 0) + down * np.minimum(late, 0)) - cancelled)
 
-    def charge(offset):
-        late = np.asarray(phase) + offset
-        return zero_charge + np.mean(up * np.maximum(late, 0) + down * np.minimum(late, 0)) - cancelled
 
+def model_slope(phase, pump, offset):
+    """Net charge a cycle per second of divider lag at offset: the up current where the divider is late, else the down."""
+    up, down = pump[:2]
+    late = np.asarray(phase, dtype=float) + offset
+    return float(np.mean(np.where(late > 0, up, down)))
+
+
+def predicted_offset(phase, codes, period, pump):
+    """Offset at which the pulse run's currents, zero-phase charge and DAC gains balance over the sequence."""
     low, high = -2 * period, 2 * period
-    if charge(low) > 0 or charge(high) < 0:
+    if model_charge(phase, codes, period, pump, low) > 0 or model_charge(phase, codes, period, pump, high) < 0:
         raise SpurError("no offset within two input periods balances the pump")
     for _ in range(60):
         middle = (low + high) / 2
-        low, high = (middle, high) if charge(middle) < 0 else (low, middle)
+        low, high = (middle, high) if model_charge(phase, codes, period, pump, middle) < 0 else (low, middle)
     return (low + high) / 2
+
+
+def measured_offset(phase, codes, period, pump, offset, first, charge):
+    """Offset of the measured run, one step from a first run at offset over the first cycles of the sequence.
+
+    The pulse run's model gives the charge of those first cycles, which differs from that of the
+    whole sequence because other codes fall in them. What the first run adds to the model is its
+    error, taken as the same a cycle over the whole sequence, and the step moves the whole
+    sequence's charge to zero with the model's slope there. Returns the offset and the slope.
+    """
+    if not 0 < first <= len(phase):
+        raise SpurError(f"a first run of {first} cycles from a sequence of {len(phase)}")
+    error = charge - model_charge(phase[:first], codes[:first], period, pump, offset)
+    whole = model_charge(phase, codes, period, pump, offset)
+    slope = model_slope(phase, pump, offset)
+    return balance_step(offset, whole + error, slope), slope
 
 
 def strobe_lag(wave, start, vdd):
@@ -794,7 +761,8 @@ def main():
     for name, seconds in context.runs:
         print(f"spur: run {name} took {seconds:.1f} s of CPU")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
     figures["wall_s"] = time.time() - began
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
 

@@ -423,10 +423,15 @@ def pump_fit(wave, rows=PUMP_ROWS):
     }
 
 
-def measure(context):
-    """Fit record at the context's corner from block runs; also written as fit.json in the run folder."""
-    print(f"fit: corner {context.corner}, VCO tuning in {BANDS} bands at {len(CONTROL_POINTS)} control points")
-    curves, load, vmid = tuning_curves(context)
+def measure(context, bands=range(BANDS)):
+    """Fit record at the context's corner from block runs; also written as fit.json in the run folder.
+
+    Only the bands given get a tuning curve. LOAD_BAND is always among them, because the control
+    load is taken there.
+    """
+    bands = sorted({int(band) for band in bands} | {LOAD_BAND})
+    print(f"fit: corner {context.corner}, VCO tuning in bands {', '.join(map(str, bands))} at {len(CONTROL_POINTS)} control points")
+    curves, load, vmid = tuning_curves(context, bands)
     for band, curve in curves.items():
         print(f"fit: band {band} runs {curve['ghz'][0]:.4f} to {curve['ghz'][-1]:.4f} GHz")
     print("fit: detector run")
@@ -453,6 +458,41 @@ def measure(context):
     print(f"fit: vmid {vmid:.4f} V, up {record['icp_up_ua']:.1f} uA, down {record['icp_down_ua']:.1f} uA, "
           f"DAC gain {record['dac_gain']:.3f}, detector delay {record['pfd_delay_ps']:.0f} ps")
     return record
+
+
+def oscillator_fit(context, choose):
+    """Fit record of the oscillator alone, for loop runs that hold one band; returns it and the band.
+
+    LOAD_BAND's curve gives the control load and vmid, a run of every band at vmid gives
+    choose({band: GHz}) the loop's band, and that band's curve is measured where it is not
+    LOAD_BAND. The other bands' curves, the detector and the pump are not measured.
+    """
+    print(f"fit: corner {context.corner}, VCO band {LOAD_BAND} at {len(CONTROL_POINTS)} control points")
+    curves, load, vmid = tuning_curves(context, [LOAD_BAND], name="oscillator-load")
+    print(f"fit: every band at vmid {vmid:.4f} V")
+    rows = oscillator_points(context, [(band, vmid) for band in range(BANDS)], name="oscillator-vmid")
+    band = choose({band: row[0] for band, row in enumerate(rows)})
+    if band not in range(BANDS):
+        raise FitError(f"band {band} chosen, not one of the {BANDS} bands")
+    if str(band) not in curves:
+        print(f"fit: VCO band {band} at {len(CONTROL_POINTS)} control points")
+        more, _, _ = tuning_curves(context, [band], name=f"oscillator-band{band}")
+        curves |= more
+    record = {
+        "corner": context.corner,
+        "avdd": context.avdd,
+        "vdd": context.vdd,
+        "vmid_v": vmid,
+        "vco": curves,
+        "varactor_pf": float(np.interp(vmid, load["vctrl_v"], load["pf"])),
+        "varactor_curve": load,
+        "time_step_s": STEP,
+        "input_period_s": INPUT_PERIOD,
+    }
+    (context.folder / "fit.json").write_text(json.dumps(record, indent=1))
+    curve = curves[str(band)]
+    print(f"fit: vmid {vmid:.4f} V, band {band} runs {curve['ghz'][0]:.4f} to {curve['ghz'][-1]:.4f} GHz")
+    return record, band
 
 
 def corner_temperature(header):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import edges, loop
+from model import oscillator
 
 PERIOD = loop.REFERENCE_PERIOD
 INPUT_PERIOD = loop.INPUT_PERIOD
@@ -459,3 +460,28 @@ def test_clearing_time_for_the_prerun():
     assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9)
     with pytest.raises(edges.MeasureError, match="no time"):
         loop.clearing_time(0.1e-9, 0.6e-9, 173e-12)
+
+
+def one_band_fit(band, ghz_at_1v2, gain_ghz_per_v):
+    controls = [0.4, 0.7, 0.95, 1.15, 1.35, 1.55, 1.8, 2.1]
+    curve = {"vctrl_v": controls, "ghz": [ghz_at_1v2 + gain_ghz_per_v * (control - 1.2) for control in controls]}
+    return {"vmid_v": 1.19, "vco": {"4": {"vctrl_v": controls, "ghz": [3.6 + 0.1 * control for control in controls]},
+                                    str(band): curve}}
+
+
+def test_fitted_start_locks_in_the_band_given():
+    print("loop: band 3 runs 3.46 GHz at 1.2 V with 150 MHz/V, so 3.4825 GHz at 1.35 V")
+    start = loop.fitted_start(one_band_fit(3, 3.4600, 0.15), 3)
+    assert start.band == 3
+    assert start.lock_v * 1e3 == pytest.approx(1350.0, abs=0.5)
+    assert start.kvco_hz_per_v / 1e6 == pytest.approx(150.0, abs=0.5)
+    lower = loop.fitted_start(one_band_fit(3, 3.5050, 0.15), 3)
+    assert lower.lock_v * 1e3 == pytest.approx(1050.0, abs=0.5)
+
+
+def test_fitted_start_refuses_a_band_that_misses_the_target():
+    print("loop: band 3 tops out below 3.4825 GHz, and band 5 has no curve")
+    with pytest.raises(edges.MeasureError):
+        loop.fitted_start(one_band_fit(3, 3.30, 0.1), 3)
+    with pytest.raises(oscillator.OscillatorError):
+        loop.fitted_start(one_band_fit(3, 3.46, 0.15), 5)

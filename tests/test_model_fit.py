@@ -146,3 +146,48 @@ def test_band_curves_refuse_a_falling_band():
         oscillator.band_curves(record)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.band_curves({"vco": {}})
+
+
+class Corner:
+    """Stand-in run context: a corner, supplies and a folder, and no simulator."""
+
+    def __init__(self, folder):
+        self.corner = "slow"
+        self.avdd = 2.375
+        self.vdd = 1.14
+        self.folder = folder
+
+
+def tank_rows(asked):
+    """Oscillator rows of a tank whose bands sit 60 MHz apart, 3.30 GHz in band 0 at 1.2 V, 150 MHz/V."""
+    def measure(context, points, name="oscillator", temperature=None):
+        asked.append((name, list(points)))
+        return [(3.30 + 0.06 * band + 0.15 * (control - 1.2), 1.19, 0.33 if band == fit.LOAD_BAND else None)
+                for band, control in points]
+    return measure
+
+
+@pytest.mark.parametrize("target, band", [(3.4825, 3), (3.54, 4)])
+def test_oscillator_fit_measures_only_the_loops_band(tmp_path, monkeypatch, target, band):
+    print(f"fit: oscillator alone for {target} GHz, band {band} nearest at vmid")
+    asked = []
+    monkeypatch.setattr(fit, "oscillator_points", tank_rows(asked))
+    record, chosen = fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: min(at_vmid, key=lambda b: abs(at_vmid[b] - target)))
+    assert chosen == band
+    assert set(record["vco"]) == {str(fit.LOAD_BAND), str(band)}
+    assert record["vmid_v"] == pytest.approx(1.19, abs=1e-12)
+    assert record["varactor_pf"] == pytest.approx(0.33, abs=1e-12)
+    assert record["vco"][str(band)]["ghz"][0] == pytest.approx(3.30 + 0.06 * band - 0.12, abs=1e-12)
+    assert "icp_up_ua" not in record and "pfd_delay_ps" not in record
+    counts = [len(points) for _, points in asked]
+    assert counts == ([8, 8, 8] if band != fit.LOAD_BAND else [8, 8])
+    assert all(control == pytest.approx(1.19, abs=1e-12) for _, control in asked[1][1])
+    assert (tmp_path / "fit.json").is_file()
+
+
+def test_oscillator_fit_refuses_a_band_it_cannot_reach(tmp_path, monkeypatch):
+    print("fit: a band choice outside the eight bands fails")
+    monkeypatch.setattr(fit, "oscillator_points", tank_rows([]))
+    for wrong in (9, -1, None):
+        with pytest.raises(fit.FitError):
+            fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: wrong)

@@ -103,39 +103,70 @@ def test_predicted_offset():
     assert strong < offset - 5e-12
 
 
-def test_balance_moves_to_zero_charge():
-    print("spur: two runs 10 ps apart, balanced 7 ps after the second; a backward slope is left alone")
+def test_balance_step_lands_on_a_linear_balance():
+    print("spur: 250 uA through zero at 37 ps, one step from 10 ps and from 60 ps")
     slope = 250e-6
     balance = 37e-12
-    tone_at_balance = np.array([2e-4 + 1e-4j, 5e-5])
-    tone_slope = np.array([3e-6 - 2e-6j, 1e-6]) / 1e-12
 
-    def run(offset, gain=slope):
-        return offset, gain * (offset - balance), tone_at_balance + (offset - balance) * tone_slope
+    def charge(offset, gain=slope):
+        return gain * (offset - balance)
 
-    zero, tones, found, linear = spur.balanced(run(30e-12), run(20e-12), run(30e-12), 250e-6)
-    assert linear
-    assert zero == pytest.approx(balance, rel=1e-9)
-    assert found == pytest.approx(slope, rel=1e-9)
-    assert np.allclose(tones, tone_at_balance, rtol=1e-9)
-    zero, tones, found, linear = spur.balanced(run(20e-12), run(30e-12), run(20e-12), 250e-6)
-    assert linear and zero == pytest.approx(balance, rel=1e-9)
-    zero, tones, found, linear = spur.balanced(run(30e-12, -slope), run(20e-12, -slope), run(30e-12, -slope), 250e-6)
-    assert not linear and zero == 30e-12 and found < 0
-    assert np.allclose(tones, run(30e-12)[2])
+    for offset in (10e-12, 60e-12):
+        found = spur.balance_step(offset, charge(offset), slope)
+        assert found * 1e12 == pytest.approx(37.0, abs=1e-6)
+
+
+def test_balance_step_with_slope_errors_of_both_signs():
+    print("spur: true slope 20% below and 20% above the 250 uA assumed, one step from 10 ps, balance at 37 ps")
+    balance = 37e-12
+    offset = 10e-12
+    below = spur.balance_step(offset, 200e-6 * (offset - balance), 250e-6)
+    above = spur.balance_step(offset, 300e-6 * (offset - balance), 250e-6)
+    # short of the balance on the first run's side, then past it
+    assert below * 1e12 == pytest.approx(37.0 - 0.2 * 27.0, abs=1e-6)
+    assert above * 1e12 == pytest.approx(37.0 + 0.2 * 27.0, abs=1e-6)
+    residual_below = 200e-6 * (below - balance) * 1e15
+    residual_above = 300e-6 * (above - balance) * 1e15
+    assert residual_below == pytest.approx(-1.08, abs=1e-6)
+    assert residual_above == pytest.approx(1.62, abs=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [
+    (10e-12, float("nan"), 250e-6), (float("inf"), 1e-15, 250e-6), (10e-12, 1e-15, float("nan")),
+    (10e-12, 1e-15, 0.0), (10e-12, 1e-15, -250e-6), (10e-12, 50e-15, 250e-6)])
+def test_balance_step_refuses_garbled_inputs(arguments):
+    print(f"spur: balance step from {arguments} fails")
     with pytest.raises(spur.SpurError):
-        spur.balanced(run(30e-12), run(30e-12), run(30e-12), 250e-6)
+        spur.balance_step(*arguments)
 
 
-def test_balance_takes_runs_one_least_step_apart():
-    print("spur: two search runs the least step apart, as the search makes them, still give a slope")
-    first = -9.8e-12
-    second = first + 1e-12
-    assert abs(second - first) < 1e-12
-    zero, tones, found, linear = spur.balanced((first, -0.146e-15, [1e-4]), (second, 1.164e-15, [2e-4]),
-                                               (first, -0.146e-15, [1e-4]), 240e-6)
-    assert found == pytest.approx(1.31e-3, rel=1e-3)
-    assert not linear and zero == first
+def test_first_run_error_moves_the_whole_sequence():
+    print("spur: a pump 2 fC a cycle off its pulse model; a 4-cycle first run steps the 24-cycle sequence to zero")
+    phase, codes, period = spur.edge_plan(spur.SETTINGS["n27p86"], 24, 16)
+    pump = (240e-6, 260e-6, 3e-15, 0.95, 1.05)
+    error = 2e-15
+
+    def true_charge(cycles, offset):
+        return spur.model_charge(phase[:cycles], codes[:cycles], period, pump, offset) + error
+
+    start = spur.predicted_offset(phase, codes, period, pump)
+    offset, slope = spur.measured_offset(phase, codes, period, pump, start, 4, true_charge(4, start))
+    assert 240e-6 <= slope <= 260e-6
+    assert offset < start
+    assert abs(true_charge(24, offset)) * 1e15 < 0.05
+    with pytest.raises(spur.SpurError):
+        spur.measured_offset(phase, codes, period, pump, start, 0, 0.0)
+    with pytest.raises(spur.SpurError):
+        spur.measured_offset(phase, codes, period, pump, start, 25, 0.0)
+
+
+def test_model_slope_follows_the_late_side():
+    print("spur: 240 uA up and 260 uA down, every edge late, every edge early, half of each")
+    pump = (240e-6, 260e-6, 0.0, 1.0, 1.0)
+    phase = np.array([-20e-12, -10e-12, 10e-12, 20e-12])
+    assert spur.model_slope(phase, pump, 30e-12) * 1e6 == pytest.approx(240, abs=1e-9)
+    assert spur.model_slope(phase, pump, -30e-12) * 1e6 == pytest.approx(260, abs=1e-9)
+    assert spur.model_slope(phase, pump, 0.0) * 1e6 == pytest.approx(250, abs=1e-9)
 
 
 def test_mash_sequence():

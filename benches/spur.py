@@ -27,10 +27,10 @@ MASH_SKIP = 1000
 # run length in reference cycles
 WARM_CYCLES = 1
 MEASURED_CYCLES = 24
-FIRST_CYCLES = 4
 PERIODIC_CYCLES = 3
-PERIODIC_FIRST_CYCLES = 2
 QUIET_BEFORE = 3e-9
+# a first run within 1 fC a cycle of zero is measured as it stands, about 0.1 dB from the balance
+BALANCE_TOLERANCE = 1e-15
 # half an input period; beyond it the detector's charge has no linear part to step along
 MAX_BALANCE_STEP = 140e-12
 
@@ -563,23 +563,26 @@ class Bench:
         return charge, tones, wave, seconds
 
     def run_setting(self, setting, lock_v, kvco, load_pf, pump):
-        """A short run at the offset the pulse run predicts, one linear step to zero net charge, and the measured run there.
+        """A first run at the offset the pulse run predicts, one linear step to zero net charge, and the measured run there.
 
-        Returns {harmonic: dBc} and the figures. The measured run's own net charge a cycle is
-        printed, so a step that missed the balance is seen.
+        Both runs cover the same cycles, because the net charge of a few cycles does not follow
+        that of the whole window at N = 27.86. A first run within BALANCE_TOLERANCE of zero is the
+        measured run. Returns {harmonic: dBc} and the figures; the measured run's own net charge
+        is printed, so a step that missed the balance is seen.
         """
-        periodic = setting == "n28"
-        cycles, first = (PERIODIC_CYCLES, PERIODIC_FIRST_CYCLES) if periodic else (self.cycles, FIRST_CYCLES)
+        cycles = PERIODIC_CYCLES if setting == "n28" else self.cycles
         phase, codes, period = edge_plan(SETTINGS[setting], WARM_CYCLES + cycles, self.trim)
         predicted = predicted_offset(phase, codes, period, pump)
-        first_charge, _, _, first_seconds = self.window_run(f"{setting}-first", phase, codes, period, predicted, first,
-                                                            lock_v, load_pf)
+        first_charge, phasors, wave, first_seconds = self.window_run(f"{setting}-first", phase, codes, period, predicted,
+                                                                     cycles, lock_v, load_pf)
 
-        # step to zero charge over the measured cycles, which follow the warm cycle
-        counted = slice(WARM_CYCLES, WARM_CYCLES + cycles)
-        offset, slope = measured_offset(phase[counted], codes[counted], period, pump, predicted, first, first_charge)
-        residual, phasors, wave, seconds = self.window_run(f"{setting}-measure", phase, codes, period, offset, cycles,
-                                                           lock_v, load_pf)
+        # step to zero charge with the pump's gain on either side of the measured cycles
+        offset, residual, seconds = predicted, first_charge, 0.0
+        slope = model_slope(phase[WARM_CYCLES:], pump, predicted)
+        if abs(first_charge) > BALANCE_TOLERANCE:
+            offset = balance_step(predicted, first_charge, slope)
+            residual, phasors, wave, seconds = self.window_run(f"{setting}-measure", phase, codes, period, offset, cycles,
+                                                               lock_v, load_pf)
 
         amplitudes = np.abs(phasors)
         spurs = output_spurs(kvco, amplitudes)
@@ -597,6 +600,7 @@ class Bench:
             f"{setting}_first_charge_fc": first_charge * 1e15,
             f"{setting}_offset_ps": offset * 1e12,
             f"{setting}_residual_charge_fc": residual * 1e15,
+            f"{setting}_balance_slope_ua": slope * 1e6,
             f"{setting}_ripple_pp_mv": ripple_pp * 1e3,
             f"{setting}_ripple_ref_uv": amplitudes[0] * 1e6,
             f"{setting}_strobe_lag_ps": lag * 1e12,
@@ -691,22 +695,6 @@ def predicted_offset(phase, codes, period, pump):
         middle = (low + high) / 2
         low, high = (middle, high) if model_charge(phase, codes, period, pump, middle) < 0 else (low, middle)
     return (low + high) / 2
-
-
-def measured_offset(phase, codes, period, pump, offset, first, charge):
-    """Offset of the measured run, one step from a first run at offset over the first cycles of the sequence.
-
-    The pulse run's model gives the charge of those first cycles, which differs from that of the
-    whole sequence because other codes fall in them. What the first run adds to the model is its
-    error, taken as the same a cycle over the whole sequence, and the step moves the whole
-    sequence's charge to zero with the model's slope there. Returns the offset and the slope.
-    """
-    if not 0 < first <= len(phase):
-        raise SpurError(f"a first run of {first} cycles from a sequence of {len(phase)}")
-    error = charge - model_charge(phase[:first], codes[:first], period, pump, offset)
-    whole = model_charge(phase, codes, period, pump, offset)
-    slope = model_slope(phase, pump, offset)
-    return balance_step(offset, whole + error, slope), slope
 
 
 def strobe_lag(wave, start, vdd):

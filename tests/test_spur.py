@@ -140,26 +140,6 @@ def test_balance_step_refuses_garbled_inputs(arguments):
         spur.balance_step(*arguments)
 
 
-def test_first_run_error_moves_the_whole_sequence():
-    print("spur: a pump 2 fC a cycle off its pulse model; a 4-cycle first run steps the 24-cycle sequence to zero")
-    phase, codes, period = spur.edge_plan(spur.SETTINGS["n27p86"], 24, 16)
-    pump = (240e-6, 260e-6, 3e-15, 0.95, 1.05)
-    error = 2e-15
-
-    def true_charge(cycles, offset):
-        return spur.model_charge(phase[:cycles], codes[:cycles], period, pump, offset) + error
-
-    start = spur.predicted_offset(phase, codes, period, pump)
-    offset, slope = spur.measured_offset(phase, codes, period, pump, start, 4, true_charge(4, start))
-    assert 240e-6 <= slope <= 260e-6
-    assert offset < start
-    assert abs(true_charge(24, offset)) * 1e15 < 0.05
-    with pytest.raises(spur.SpurError):
-        spur.measured_offset(phase, codes, period, pump, start, 0, 0.0)
-    with pytest.raises(spur.SpurError):
-        spur.measured_offset(phase, codes, period, pump, start, 25, 0.0)
-
-
 def test_model_slope_follows_the_late_side():
     print("spur: 240 uA up and 260 uA down, every edge late, every edge early, half of each")
     pump = (240e-6, 260e-6, 0.0, 1.0, 1.0)

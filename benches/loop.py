@@ -881,10 +881,14 @@ def loop_bench(context, args):
             fit = pool.submit(measured_fit, context, start.band)
             step = pool.submit(model_step, context, fit, start, whole_length, args.phase_error)
         if not whole and not args.short_only:
+            import model.fit
             from model import oscillator
 
+            # The logic holds band 4 from reset until the band write lands, and band 4 is measured for the
+            # control load, so it keeps its own curve; the other bands run on the chosen band's.
             behavioural_start = fitted_start(fit, band)
-            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band], digital=True)
+            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, model.fit.LOAD_BAND],
+                                                                          digital=True)
             behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
                                       args.phase_error)
 

@@ -78,7 +78,8 @@ def hermite(x, y, at):
 def band_curves(fit, bands=None):
     """{band: (vctrl, hertz)} on the model's shared control points, for each band of the model.
 
-    With one band given, every band of the model runs on that band's curve.
+    Where bands are given, every band of the model that is not among them runs on the first
+    one's curve.
     """
     try:
         table = fit["vco"]
@@ -97,11 +98,9 @@ def band_curves(fit, bands=None):
     shared = np.linspace(low, high, POINTS)
     same = all(len(curve[0]) == POINTS and np.allclose(curve[0], shared) for curve in raw.values())
     resampled = {band: (shared, hertz if same else hermite(control, hertz, shared)) for band, (control, hertz) in raw.items()}
-    if len(chosen) == 1:
-        return {band: resampled[chosen[0]] for band in range(BANDS)}
-    if len(chosen) != BANDS:
-        raise OscillatorError("give one band or all eight")
-    return resampled
+    if any(band not in range(BANDS) for band in chosen):
+        raise OscillatorError(f"bands {chosen} are not all among the model's {BANDS}")
+    return {band: resampled.get(band, resampled[chosen[0]]) for band in range(BANDS)}
 
 
 def model_card(fit, name="oscillator_fit", bands=None, phase0=0.0, nominal=None, load_pf=None):

@@ -148,6 +148,23 @@ def test_band_curves_refuse_a_falling_band():
         oscillator.band_curves({"vco": {}})
 
 
+def test_band_curves_fill_the_bands_not_given_from_the_first():
+    print("fit: bands 1 and 4 measured; 0, 2, 3, 5, 6 and 7 run on band 1's curve")
+    control = [0.4, 1.25, 2.1]
+    record = {"vco": {"1": {"vctrl_v": control, "ghz": [3.4, 3.5, 3.6]}, "4": {"vctrl_v": control, "ghz": [3.2, 3.3, 3.4]}}}
+    curves = oscillator.band_curves(record, [1, 4])
+    assert sorted(curves) == list(range(8))
+    assert curves[4][1][0] / 1e6 == pytest.approx(3200, abs=1e-6)
+    for band in (0, 1, 2, 3, 5, 6, 7):
+        assert curves[band][1][0] / 1e6 == pytest.approx(3400, abs=1e-6)
+    reversed_order = oscillator.band_curves(record, [4, 1])
+    assert reversed_order[0][1][0] / 1e6 == pytest.approx(3200, abs=1e-6)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_curves(record, [1, 9])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_curves(record, [2])
+
+
 class Corner:
     """Stand-in run context: a corner, supplies and a folder, and no simulator."""
 

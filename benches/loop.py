@@ -42,6 +42,9 @@ STARTUP = 2e-9
 EARLIEST_REFERENCE = 0.1e-9
 LOCK_RUN = 40e-9
 PARALLEL_RUNS = 3
+# The band pins stay low until the logic drives them and then hold band 4 until the band write
+# lands, so the behavioural oscillator keeps the measured curves of bands 0 and 4 for its start.
+START_BANDS = (0, 4)
 
 # registers written through the logic's bus master at reset
 CTRL = 0x00
@@ -847,7 +850,7 @@ def oscillator_fit(context):
     import model.fit
 
     print("loop: oscillator fit for the behavioural settling run started")
-    return model.fit.oscillator_fit(context.child("fit"), choose_band)
+    return model.fit.oscillator_fit(context.child("fit"), choose_band, START_BANDS)
 
 
 def loop_bench(context, args):
@@ -881,13 +884,10 @@ def loop_bench(context, args):
             fit = pool.submit(measured_fit, context, start.band)
             step = pool.submit(model_step, context, fit, start, whole_length, args.phase_error)
         if not whole and not args.short_only:
-            import model.fit
             from model import oscillator
 
-            # The logic holds band 4 from reset until the band write lands, and band 4 is measured for the
-            # control load, so it keeps its own curve; the other bands run on the chosen band's.
             behavioural_start = fitted_start(fit, band)
-            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, model.fit.LOAD_BAND],
+            behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, *START_BANDS],
                                                                           digital=True)
             behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
                                       args.phase_error)

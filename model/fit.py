@@ -460,15 +460,17 @@ def measure(context, bands=range(BANDS)):
     return record
 
 
-def oscillator_fit(context, choose):
+def oscillator_fit(context, choose, bands=()):
     """Fit record of the oscillator alone, for loop runs that hold one band; returns it and the band.
 
-    LOAD_BAND's curve gives the control load and vmid, a run of every band at vmid gives
-    choose({band: GHz}) the loop's band, and that band's curve is measured where it is not
-    LOAD_BAND. The other bands' curves, the detector and the pump are not measured.
+    The curves of LOAD_BAND and of the bands given come first, LOAD_BAND's for the control load
+    and vmid. A run of every band at vmid then gives choose({band: GHz}) the loop's band, whose
+    curve is measured where it is not among them. The other bands' curves, the detector and the
+    pump are not measured.
     """
-    print(f"fit: corner {context.corner}, VCO band {LOAD_BAND} at {len(CONTROL_POINTS)} control points")
-    curves, load, vmid = tuning_curves(context, [LOAD_BAND], name="oscillator-load")
+    first = sorted({LOAD_BAND, *(int(band) for band in bands)})
+    print(f"fit: corner {context.corner}, VCO bands {', '.join(map(str, first))} at {len(CONTROL_POINTS)} control points")
+    curves, load, vmid = tuning_curves(context, first, name="oscillator-start")
     print(f"fit: every band at vmid {vmid:.4f} V")
     rows = oscillator_points(context, [(band, vmid) for band in range(BANDS)], name="oscillator-vmid")
     band = choose({band: row[0] for band, row in enumerate(rows)})

@@ -184,20 +184,21 @@ def tank_rows(asked):
     return measure
 
 
-@pytest.mark.parametrize("target, band", [(3.4825, 3), (3.54, 4)])
-def test_oscillator_fit_measures_only_the_loops_band(tmp_path, monkeypatch, target, band):
-    print(f"fit: oscillator alone for {target} GHz, band {band} nearest at vmid")
+@pytest.mark.parametrize("target, band, start_bands, counts", [
+    (3.4825, 3, (), [8, 8, 8]), (3.54, 4, (), [8, 8]), (3.4825, 3, (0, 4), [16, 8, 8]), (3.30, 0, (0, 4), [16, 8])])
+def test_oscillator_fit_measures_only_the_loops_bands(tmp_path, monkeypatch, target, band, start_bands, counts):
+    print(f"fit: oscillator alone for {target} GHz, band {band} nearest at vmid, start bands {start_bands}")
     asked = []
     monkeypatch.setattr(fit, "oscillator_points", tank_rows(asked))
-    record, chosen = fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: min(at_vmid, key=lambda b: abs(at_vmid[b] - target)))
+    record, chosen = fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: min(at_vmid, key=lambda b: abs(at_vmid[b] - target)),
+                                        start_bands)
     assert chosen == band
-    assert set(record["vco"]) == {str(fit.LOAD_BAND), str(band)}
+    assert set(record["vco"]) == {str(fit.LOAD_BAND), str(band), *map(str, start_bands)}
     assert record["vmid_v"] == pytest.approx(1.19, abs=1e-12)
     assert record["varactor_pf"] == pytest.approx(0.33, abs=1e-12)
     assert record["vco"][str(band)]["ghz"][0] == pytest.approx(3.30 + 0.06 * band - 0.12, abs=1e-12)
     assert "icp_up_ua" not in record and "pfd_delay_ps" not in record
-    counts = [len(points) for _, points in asked]
-    assert counts == ([8, 8, 8] if band != fit.LOAD_BAND else [8, 8])
+    assert [len(points) for _, points in asked] == counts
     assert all(control == pytest.approx(1.19, abs=1e-12) for _, control in asked[1][1])
     assert (tmp_path / "fit.json").is_file()
 

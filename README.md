@@ -53,7 +53,7 @@ The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor s
 
 The logic now starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`). That took the tt settling drift from 26.1 ps (CI-1221) to 8.1 ps and the model's agreement from 33.4% to 10.4%.
 
-The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. In CI-1223 the balance search left 5 of the 30 samples with a measured run that still carried net charge (up to 3.6 fC a cycle, fast sample 2), which the bench prints as `n27p86_balanced = 0` or `n28_balanced = 0`; their spurs, -77.4 to -80.3 dBc, lie inside the range of the balanced samples. The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
+The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. A pulse run gives the pump's up and down currents, its charge at zero phase and the DAC's gain for each sign, and from them the offset that balances the measured cycles. A first run at that offset covers the same cycles as the measured run. Where its net charge exceeds 1 fC a cycle, one step with the pump's current as the slope gives the offset of the measured run, and the bench prints that run's own net charge as `n27p86_residual_charge_fc` and `n28_residual_charge_fc`. In a hand run of bench `spur` at slow (started 2026-12-21 20:32 UTC, extracted `div2_cml`, the other blocks schematic) the residual at N = 27.86 stayed within 0.9 fC a cycle in 9 of the 10 samples and was 3.1 fC in sample 10. At F = 1.0 the charge near the balance rises 1.5 to 2.5 times as fast as the pump current, so the step overshoots and left 1.0 to 9.3 fC in each of the 8 samples that stepped. Their spurs lie 0.5 dB or more below the N = 27.86 spur of the same sample, which sets `spur_dbc` (see the failure note "Spur balance stepped from a short first run"). The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
@@ -83,6 +83,18 @@ The largest single simulation is the tt settling run, 1,490 s of CPU, under the 
 The last clean-clone run, CI-1641 (2026-12-21 16:41, commit 13c25cc), held the same circuits and benches as CI-1223 and gave the same figure for every row of the specification at every corner (compared through the datasheet, which is now written from CI-1641); the Kvco, swing and mismatch lines of the results table were not compared. It took 2,102 s of wall time, and its command benches used about 147 CPU minutes (`loop` 2,195, 1,310 and 1,389 s, `model` 460, 642 and 374, `spur` 1,787 over the 30 samples, `divider` 630, `logic` 48), about 165 with the rest, so the same work ran about 15% faster than in CI-1223. Its largest single simulation was again the tt settling run, 1,229 s of CPU. The run before it, CI-1600 on commit 86f96c6 with the offset-binary DAC, ended SIGNOFF FAIL (see the results above).
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
+
+Two cuts were measured by hand at slow on 2026-12-21 through `signoff sim signoff/tonal_sweep.toml BENCH --corner slow` (extracted `div2_cml`, the other blocks schematic). CPU seconds are the bench's `cpu_s`, which now also counts its Python process (about 0.4 s a spur sample). The machine's speed changed between the runs, so each row also gives runs that were the same before and after.
+
+| Bench at slow | Before | After | Same work in both |
+|---|---|---|---|
+| `spur`, 10 samples (started 20:02 and 20:32 UTC) | 761 | 746 | pulse runs 86 and 79 s, so about 6% more at one speed |
+| `loop` (started 20:09 and 20:52 UTC) | 1,681 | 838 | ten-cycle runs and preruns 798 and 403 s |
+| fit alone on the same netlists, by hand, back to back (20:59 UTC) | 132 | 55 | |
+
+The spur figure `spur_dbc` moved by at most 0.10 dB a sample, except sample 7 (0.18 dB, where the F = 1.0 search had left its run 10.3 fC off balance), and the worst of the 10 went from -65.68 to -65.78 dBc. The loop bench's ten-cycle figures were the same to the printed digit, and the behavioural settling run moved by at most 0.03 ps (phase error 45.15 and 45.14 ps, drift 27.62 and 27.60 ps, flatness 36.19 and 36.16 ps).
+
+The loop bench at slow and fast now measures the oscillator alone for its runs: bands 0 and 4 over the control range, every band at vmid to choose the band, and that band's curve. Band 4 gives the control load and vmid, and bands 0 and 4 keep their own curves in the behavioural oscillator because the band pins are low until the logic drives them and then hold band 4 until the band write lands. The ten-cycle runs take their band and lock voltage from the fit, and the behavioural settling run its oscillator, with the detector, pump, filter and bias on transistors, so the other bands, the detector and the pump are not fitted there. At tt the model's step response gets band 4, the band that the transistor calibration chose, and the detector and pump fits. The `model` bench still fits every band, because its cold start and drift cases search them. The fit saves about 76 CPU seconds a run at slow; the fast and tt corners were not run. The spur bench's first run covers the same cycles as its measured run, so at N = 27.86 a step costs a second 24-cycle run where the search added a 6-cycle one, which takes back what the shorter balance at F = 1.0 saves.
 
 ## First divider layout
 

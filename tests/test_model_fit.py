@@ -163,3 +163,66 @@ def test_band_curves_refuse_a_falling_band():
         oscillator.band_curves(record)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.band_curves({"vco": {}})
+
+
+def test_band_curves_fill_the_bands_not_given_from_the_first():
+    print("fit: bands 1 and 4 measured; 0, 2, 3, 5, 6 and 7 run on band 1's curve")
+    control = [0.4, 1.25, 2.1]
+    record = {"vco": {"1": {"vctrl_v": control, "ghz": [3.4, 3.5, 3.6]}, "4": {"vctrl_v": control, "ghz": [3.2, 3.3, 3.4]}}}
+    curves = oscillator.band_curves(record, [1, 4])
+    assert sorted(curves) == list(range(8))
+    assert curves[4][1][0] / 1e6 == pytest.approx(3200, abs=1e-6)
+    for band in (0, 1, 2, 3, 5, 6, 7):
+        assert curves[band][1][0] / 1e6 == pytest.approx(3400, abs=1e-6)
+    reversed_order = oscillator.band_curves(record, [4, 1])
+    assert reversed_order[0][1][0] / 1e6 == pytest.approx(3200, abs=1e-6)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_curves(record, [1, 9])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_curves(record, [2])
+
+
+class Corner:
+    """Stand-in run context: a corner, supplies and a folder, and no simulator."""
+
+    def __init__(self, folder):
+        self.corner = "slow"
+        self.avdd = 2.375
+        self.vdd = 1.14
+        self.folder = folder
+
+
+def tank_rows(asked):
+    """Oscillator rows of a tank whose bands sit 60 MHz apart, 3.30 GHz in band 0 at 1.2 V, 150 MHz/V."""
+    def measure(context, points, name="oscillator", temperature=None):
+        asked.append((name, list(points)))
+        return [(3.30 + 0.06 * band + 0.15 * (control - 1.2), 1.19, 0.33 if band == fit.LOAD_BAND else None)
+                for band, control in points]
+    return measure
+
+
+@pytest.mark.parametrize("target, band, start_bands, counts", [
+    (3.4825, 3, (), [8, 8, 8]), (3.54, 4, (), [8, 8]), (3.4825, 3, (0, 4), [16, 8, 8]), (3.30, 0, (0, 4), [16, 8])])
+def test_oscillator_fit_measures_only_the_loops_bands(tmp_path, monkeypatch, target, band, start_bands, counts):
+    print(f"fit: oscillator alone for {target} GHz, band {band} nearest at vmid, start bands {start_bands}")
+    asked = []
+    monkeypatch.setattr(fit, "oscillator_points", tank_rows(asked))
+    record, chosen = fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: min(at_vmid, key=lambda b: abs(at_vmid[b] - target)),
+                                        start_bands)
+    assert chosen == band
+    assert set(record["vco"]) == {str(fit.LOAD_BAND), str(band), *map(str, start_bands)}
+    assert record["vmid_v"] == pytest.approx(1.19, abs=1e-12)
+    assert record["varactor_pf"] == pytest.approx(0.33, abs=1e-12)
+    assert record["vco"][str(band)]["ghz"][0] == pytest.approx(3.30 + 0.06 * band - 0.12, abs=1e-12)
+    assert "icp_up_ua" not in record and "pfd_delay_ps" not in record
+    assert [len(points) for _, points in asked] == counts
+    assert all(control == pytest.approx(1.19, abs=1e-12) for _, control in asked[1][1])
+    assert (tmp_path / "fit.json").is_file()
+
+
+def test_oscillator_fit_refuses_a_band_it_cannot_reach(tmp_path, monkeypatch):
+    print("fit: a band choice outside the eight bands fails")
+    monkeypatch.setattr(fit, "oscillator_points", tank_rows([]))
+    for wrong in (9, -1, None):
+        with pytest.raises(fit.FitError):
+            fit.oscillator_fit(Corner(tmp_path), lambda at_vmid: wrong)

@@ -57,11 +57,11 @@ enum class Error : int {
 
 const char* error_name(Error error);
 
-// defaults: 0.50% down-spread over 2000 cycles a half, trim 16 with cancellation
+// defaults: 0.50% down-spread over 2000 cycles a half, trim 18 with cancellation
 struct Settings {
   std::uint32_t nfrac = 0;
   std::uint32_t ssc = (2000u << 20) | 587u;
-  std::uint32_t qnc = 0x110;
+  std::uint32_t qnc = 0x112;
   bool spreading = true;
   bool recal_on_loss = false;
   int override_band = -1;

@@ -57,7 +57,7 @@ module loop_logic #(
     strap_band  = 3'd4;
     strap_nfrac = 24'd0;
     strap_ssc   = {12'd2000, 20'd587};
-    strap_qnc   = {1'b1, 3'd0, 5'd16};
+    strap_qnc   = {1'b1, 3'd0, 5'd18};
     for (int i = 0; i < WRITES; i++) begin
       if (setup[i] == END_OF_LIST) break;
       if (setup[i][63:40] == 24'd0) begin

@@ -237,12 +237,12 @@ module tonal_sweep_logic #(
   output logic        ref_lost
 );
 
-  // defaults: disabled, band 4, M = 14, 0.50% over 2000 cycles, trim 16 with cancellation
+  // defaults: disabled, band 4, M = 14, 0.50% over 2000 cycles, trim 18 with cancellation
   localparam logic [4:0]  DEFAULT_CTRL  = 5'h00;
   localparam logic [2:0]  DEFAULT_BAND  = 3'd4;
   localparam logic [23:0] DEFAULT_NFRAC = 24'd0;
   localparam logic [31:0] DEFAULT_SSC   = {12'd2000, 20'd587};
-  localparam logic [8:0]  DEFAULT_QNC   = {1'b1, 3'd0, 5'd16};
+  localparam logic [8:0]  DEFAULT_QNC   = {1'b1, 3'd0, 5'd18};
 
   tonal_sweep_core #(.MMD_LATENCY(MMD_LATENCY)) core (
     .ref_clk, .fdiv, .outside, .reset,

@@ -255,7 +255,7 @@ module logic_tb;
   localparam logic [7:0] STATUS = 8'h14;
 
   localparam logic [31:0] DEFAULT_SSC = {12'd2000, 20'd587};
-  localparam logic [8:0]  DEFAULT_QNC = {1'b1, 3'd0, 5'd16};
+  localparam logic [8:0]  DEFAULT_QNC = {1'b1, 3'd0, 5'd18};
   localparam logic [23:0] NFRAC_2786  = 24'd1174405;
 
   localparam real REF_PERIOD = 8.0;
@@ -871,7 +871,7 @@ module logic_tb;
     check("settings reach the fdiv domain", dut.fdiv_trim == 5'd5 && dut.fdiv_cancel
           && dut.fdiv_fraction_static == 25'h1000000 - 25'd405 && dut.fdiv_ssc_step == 20'd587,
           $sformatf("trim %0d, fraction %h", dut.fdiv_trim, dut.fdiv_fraction_static));
-    bus_write_word(QNC, 32'h110);
+    bus_write_word(QNC, 32'h112);
 
     // a whole triangle at the limit reaches 0.93 and no further
     bus_write_word(CTRL, 32'h01);

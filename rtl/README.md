@@ -45,14 +45,14 @@ Writes take effect on the `bus_clk` edge that sees `bus_write`. Reads need no st
 | 0x04 | BAND | bits 2:0 override band | 4 |
 | 0x08 | NFRAC | bits 23:0 offset below M = 14 in units of 2^-24 | 0 |
 | 0x0C | SSC | bits 19:0 depth step per `fdiv` cycle, bits 31:20 half period in cycles | 587, 2000 |
-| 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128; bit 8 cancellation enable | 16, 1 |
+| 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128; bit 8 cancellation enable | 18, 1 |
 | 0x14 | STATUS | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bits 6:4 band, bit 8 ref_lost, bit 9 lost_lock (sticky, write 1 to clear) | |
 
 The register block refuses a write to NFRAC or SSC that would put NFRAC plus the depth (step times half period) past 1174405, where F would leave 0.93 to 1.0; the register keeps its old value. The MASH also saturates F to 0.93 to 1.0. A new step and half period take effect only at the top of the triangle, so the triangle always returns exactly to zero.
 
 ## Modulator
 
-The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. The pins carry the code as the pump's unit count, code + 20, unsigned with `dac[5]` the bit of weight 32, because the pump's DAC sinks that many units against a fixed 20-unit source. The code never leaves -17 to 17, the range at trim 31, so the count stays within 3 to 37. Code 0 is 20, on the pins through reset and with cancellation off. The pins must change between 0.4 and 2.0 ns after the rising `fdiv` edge at the logic's port, because the pump's DAC follows them until its strobe has closed, and the flow's constraints time them from that port. With cancellation off the moduli are unchanged. Reset loads the modulator's own state three undithered steps after zero residues, worked out from the reset fraction and trim, so the modulus and code on the pins through reset are the MASH's own sequence, and the phase the moduli command counts from the end of the first step's interval. At N = 27.86 the moduli from reset are 13, 15, 14, 14, 13, with codes 0, -14, 2, 3, 5 at the default trim 16 and 0, -15, 2, 4, 4 at trim 23. The first rising `fdiv` edge after a falling one makes the next step, so a divider that makes one edge inside the logic's reset, as the transistor divider does at power-up, has every interval from its first counted edge commanded by the MASH and cancelled by the DAC. A divider whose first edge comes after the reset ends gets its first interval's modulus twice.
+The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F = 1.0 fits, and gives y in -1 to 2 and M = 13 + y. A 23-bit LFSR dithers both stages by one LSB, the first by subtraction so that F = 1.0 cannot carry twice. The second stage adds the first stage's registered residue and the first carry waits a cycle, so the two adders work side by side and the output is z^-1 F - (1 - z^-1)^2 e2. The DAC code is floor(16 g e2[n-1]) - floor(16 g e2[n]) with g = (112 + trim)/128, so its truncation error is first-order shaped, and its multiplier has a cycle of its own. With `MMD_LATENCY` = 1 the code for a modulus reaches the pins one `fdiv` edge after that modulus, so that the strobe before the interval's closing edge latches it. The pins carry the code as the pump's unit count, code + 20, unsigned with `dac[5]` the bit of weight 32, because the pump's DAC sinks that many units against a fixed 20-unit source. The code never leaves -17 to 17, the range at trim 31, so the count stays within 3 to 37. Code 0 is 20, on the pins through reset and with cancellation off. The pins must change between 0.4 and 2.0 ns after the rising `fdiv` edge at the logic's port, because the pump's DAC follows them until its strobe has closed, and the flow's constraints time them from that port. With cancellation off the moduli are unchanged. Reset loads the modulator's own state three undithered steps after zero residues, worked out from the reset fraction and trim, so the modulus and code on the pins through reset are the MASH's own sequence, and the phase the moduli command counts from the end of the first step's interval. At N = 27.86 the moduli from reset are 13, 15, 14, 14, 13, with codes 0, -14, 2, 3, 5 at trim 16 and 0, -15, 2, 4, 4 at trim 23. The first rising `fdiv` edge after a falling one makes the next step, so a divider that makes one edge inside the logic's reset, as the transistor divider does at power-up, has every interval from its first counted edge commanded by the MASH and cancelled by the DAC. A divider whose first edge comes after the reset ends gets its first interval's modulus twice.
 
 ## Sequence
 

@@ -1,6 +1,6 @@
 * Charge pump with quantisation DAC
 
-.subckt charge_pump up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ibias vmid avdd dvdd vss
+.subckt charge_pump up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ibias vmid avdd dvdd vss
 
 * rail-to-rail transconductor, nmos and pmos pairs into one output
 * Each half reaches the output only through mirrors, so the output swings near both rails at any input
@@ -35,10 +35,16 @@ xpt_c out pturn avdd avdd sg13_hv_pmos w={wlp} l=1u ng=4
 xbias bias_low ibias vss vss sg13_hv_nmos w=16u l=1u ng=16
 xbias_rep ibias dvdd bias_low vss sg13_hv_nmos w=4.8u l=0.45u ng=1
 
-* sink gate line, 20 kohm and 2 pF against kicks through the sinks' overlap
+* down sink gate line, 20 kohm and 2 pF against kicks through the sink's overlap
 * The sinks stay biased during calibration, so the balance loop below keeps its operating point.
 xgate_r ibias pump_gate vss rppd w=1u l=20u
 xgate_cap pump_gate vss cap_cmim w=36u l=36u
+
+* DAC unit gate line, its own 20 kohm and 2 pF from the same diode
+* The units switch every strobe and kick their line; on a line of its own that kick no longer moves the
+* down sink, so Icp does not follow the code history.
+xugate_r ibias unit_gate vss rppd w=1u l=20u
+xugate_cap unit_gate vss cap_cmim w=36u l=36u
 
 * up source, 164 fingers on the balanced pmos gate
 xpsource up_source pgate avdd avdd sg13_hv_pmos w=656u l=1u ng=164
@@ -134,129 +140,180 @@ xst2_p strobe_t strobe_1b dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
 xsp2_n strobe_tb strobe_1p vss vss sg13_lv_nmos w=36u l=0.13u ng=18
 xsp2_p strobe_tb strobe_1p dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
 
-* DAC sink bits, offset binary, 32 + code units into vctrl through the strobe
-* Every bit repeats one unit through the multiplier, so each unit gives the same charge whatever the code,
-* and a small negative code, the 32-unit bit less the low bits, keeps its gain. The units never stop:
-* outside the strobe, or with their bit clear, they sink from the dummy node, so their common node holds
-* its voltage whatever the code.
-* In each unit the cell is a tenth of the down sink's fingers and the pair runs at the down pair's current
-* density. The on gate is a NOR and the off gate a NAND, each with the bit at the supply end of its stack,
-* and both pull up harder than down, so the pair's gates cross high. A NAND without its parallel bit device
-* left a clear bit's off gate floating, and small codes then moved by up to 0.2 LSB with the codes before.
+* code latch, open from 0.35 ns or more after strobe falls until strobe rises
+* The pins change 0.4 to 2 ns after the fdiv edge, while the units' gates may still be turning off from
+* the strobe that ended at that edge. Each bit passes its pin through a transmission gate onto the bit
+* inverter's input, and the gate opens only when both strobe_t and a copy of it delayed by an rppd and
+* cap_cmim pair are low, so a code that changes early never reaches the strobe it does not belong to.
+* The held node is dynamic for about 1 ns; the pin holds the same level while it is held.
+xdl1_n hold_rc_in strobe_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdl1_p hold_rc_in strobe_t dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdl_r hold_rc_in hold_rc vss rppd w=0.5u l=12u
+xdl_c hold_rc vss cap_cmim w=10u l=10u
+xdl2_n strobe_d hold_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdl2_p strobe_d hold_rc dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xop_n1 open strobe_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xop_n2 open strobe_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xop_p1 open_m strobe_t dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xop_p2 open strobe_d open_m dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xopb_n open_b open vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xopb_p open_b open dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+cw_open open vss 6f
+cw_open_b open_b vss 6f
 
-* bit 0, its pin enables the unit
-xbi0_n bit0_b dac0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xbi0_p bit0_b dac0 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+* DAC sink bits, offset binary, u = code + 20 units into vctrl through the strobe
+* The logic drives the pins with the unsigned unit count u = code + 20, dac5 the bit of weight 32.
+* Every bit repeats one unit through the multiplier, so each unit gives the same charge whatever the code.
+* The units never stop: outside the strobe, or with their bit clear, they sink from the dummy node, so
+* their common node holds its voltage whatever the code.
+* In each unit the cell is a tenth of the down sink's fingers on the units' own gate line, and the pair
+* runs at the down pair's current density. The on gate is a NOR and the off gate a NAND, each with the
+* bit at the supply end of its stack, and both pull up harder than down, so the pair's gates cross high.
+* Each bit has an inverter pair after its latch, so the NOR takes the inverse and the NAND the true bit
+* from static gates.
+
+* bit 0, 1 unit
+xlt0_n bitq0 open dac0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlt0_p bitq0 open_b dac0 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xbi0_n bit0_b bitq0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xbi0_p bit0_b bitq0 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xbt0_n bit0 bit0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xbt0_p bit0 bit0_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xon0_n1 sink_on0 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xon0_n2 sink_on0 bit0_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xon0_p1 sink_on0_m bit0_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 xon0_p2 sink_on0 strobe_tb sink_on0_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-xoff0_n1 sink_off0_m dac0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xoff0_n1 sink_off0_m bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xoff0_n2 sink_off0 strobe_t sink_off0_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xoff0_p1 sink_off0 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xoff0_p2 sink_off0 dac0 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xcell0 sink_cell0 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=1
+xoff0_p2 sink_off0 bit0 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xcell0 sink_cell0 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=1
 xks0_on vctrl sink_on0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 xks0_off dummy sink_off0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 cw_on0 sink_on0 vss 0.4f
 cw_off0 sink_off0 vss 0.4f
 cw_cell0 sink_cell0 vss 0.3f
 
-* bit 1, its pin enables the unit
-xbi1_n bit1_b dac1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
-xbi1_p bit1_b dac1 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
+* bit 1, 2 units
+xlt1_n bitq1 open dac1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlt1_p bitq1 open_b dac1 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xbi1_n bit1_b bitq1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
+xbi1_p bit1_b bitq1 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
+xbt1_n bit1 bit1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
+xbt1_p bit1 bit1_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
 xon1_n1 sink_on1 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
 xon1_n2 sink_on1 bit1_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
 xon1_p1 sink_on1_m bit1_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
 xon1_p2 sink_on1 strobe_tb sink_on1_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
-xoff1_n1 sink_off1_m dac1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+xoff1_n1 sink_off1_m bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 xoff1_n2 sink_off1 strobe_t sink_off1_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 xoff1_p1 sink_off1 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
-xoff1_p2 sink_off1 dac1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
-xcell1 sink_cell1 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=2
+xoff1_p2 sink_off1 bit1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
+xcell1 sink_cell1 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=2
 xks1_on vctrl sink_on1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 xks1_off dummy sink_off1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 cw_on1 sink_on1 vss 0.8f
 cw_off1 sink_off1 vss 0.8f
 cw_cell1 sink_cell1 vss 0.6f
 
-* bit 2, its pin enables the unit
-xbi2_n bit2_b dac2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
-xbi2_p bit2_b dac2 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
+* bit 2, 4 units
+xlt2_n bitq2 open dac2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlt2_p bitq2 open_b dac2 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xbi2_n bit2_b bitq2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
+xbi2_p bit2_b bitq2 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
+xbt2_n bit2 bit2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
+xbt2_p bit2 bit2_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
 xon2_n1 sink_on2 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
 xon2_n2 sink_on2 bit2_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
 xon2_p1 sink_on2_m bit2_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
 xon2_p2 sink_on2 strobe_tb sink_on2_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
-xoff2_n1 sink_off2_m dac2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
+xoff2_n1 sink_off2_m bit2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
 xoff2_n2 sink_off2 strobe_t sink_off2_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
 xoff2_p1 sink_off2 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
-xoff2_p2 sink_off2 dac2 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
-xcell2 sink_cell2 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=4
+xoff2_p2 sink_off2 bit2 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
+xcell2 sink_cell2 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=4
 xks2_on vctrl sink_on2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
 xks2_off dummy sink_off2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
 cw_on2 sink_on2 vss 1.6f
 cw_off2 sink_off2 vss 1.6f
 cw_cell2 sink_cell2 vss 1.2f
 
-* bit 3, its pin enables the unit
-xbi3_n bit3_b dac3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
-xbi3_p bit3_b dac3 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
+* bit 3, 8 units
+xlt3_n bitq3 open dac3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlt3_p bitq3 open_b dac3 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xbi3_n bit3_b bitq3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
+xbi3_p bit3_b bitq3 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
+xbt3_n bit3 bit3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
+xbt3_p bit3 bit3_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
 xon3_n1 sink_on3 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
 xon3_n2 sink_on3 bit3_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
 xon3_p1 sink_on3_m bit3_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
 xon3_p2 sink_on3 strobe_tb sink_on3_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
-xoff3_n1 sink_off3_m dac3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+xoff3_n1 sink_off3_m bit3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
 xoff3_n2 sink_off3 strobe_t sink_off3_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
 xoff3_p1 sink_off3 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
-xoff3_p2 sink_off3 dac3 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
-xcell3 sink_cell3 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=8
+xoff3_p2 sink_off3 bit3 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
+xcell3 sink_cell3 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=8
 xks3_on vctrl sink_on3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
 xks3_off dummy sink_off3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
 cw_on3 sink_on3 vss 3.2f
 cw_off3 sink_off3 vss 3.2f
 cw_cell3 sink_cell3 vss 2.4f
 
-* bit 4, its pin enables the unit
-xbi4_n bit4_b dac4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
-xbi4_p bit4_b dac4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
+* bit 4, 16 units
+xlt4_n bitq4 open dac4 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xlt4_p bitq4 open_b dac4 dvdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xbi4_n bit4_b bitq4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+xbi4_p bit4_b bitq4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
+xbt4_n bit4 bit4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+xbt4_p bit4 bit4_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
 xon4_n1 sink_on4 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 xon4_n2 sink_on4 bit4_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 xon4_p1 sink_on4_m bit4_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
 xon4_p2 sink_on4 strobe_tb sink_on4_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
-xoff4_n1 sink_off4_m dac4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
+xoff4_n1 sink_off4_m bit4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
 xoff4_n2 sink_off4 strobe_t sink_off4_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
 xoff4_p1 sink_off4 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
-xoff4_p2 sink_off4 dac4 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
-xcell4 sink_cell4 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=16
+xoff4_p2 sink_off4 bit4 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
+xcell4 sink_cell4 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=16
 xks4_on vctrl sink_on4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
 xks4_off dummy sink_off4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
 cw_on4 sink_on4 vss 6.4f
 cw_off4 sink_off4 vss 6.4f
 cw_cell4 sink_cell4 vss 4.8f
 
-* bit 5, a clear sign pin enables the unit
-xbi5_n bit5 dac_sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
-xbi5_p bit5 dac_sign dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
+* bit 5, 32 units
+xlt5_n bitq5 open dac5 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xlt5_p bitq5 open_b dac5 dvdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+xbi5_n bit5_b bitq5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
+xbi5_p bit5_b bitq5 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
+xbt5_n bit5 bit5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
+xbt5_p bit5 bit5_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
 xon5_n1 sink_on5 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
-xon5_n2 sink_on5 dac_sign vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
-xon5_p1 sink_on5_m dac_sign dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
+xon5_n2 sink_on5 bit5_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
+xon5_p1 sink_on5_m bit5_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
 xon5_p2 sink_on5 strobe_tb sink_on5_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
 xoff5_n1 sink_off5_m bit5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
 xoff5_n2 sink_off5 strobe_t sink_off5_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
 xoff5_p1 sink_off5 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
 xoff5_p2 sink_off5 bit5 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
-xcell5 sink_cell5 pump_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=32
+xcell5 sink_cell5 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=32
 xks5_on vctrl sink_on5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32
 xks5_off dummy sink_off5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32
 cw_on5 sink_on5 vss 12.8f
 cw_off5 sink_off5 vss 12.8f
 cw_cell5 sink_cell5 vss 9.6f
 
-* fixed source, 32 units into vctrl through every strobe, twice the up source
-* Its mismatch against the 32 sink units is a constant charge each cycle, not a gain error.
-xfixed_source fixed_source pgate avdd avdd sg13_hv_pmos w=656u l=1u ng=164 m=2
-xfixed_on vctrl fixed_gate fixed_source avdd sg13_hv_pmos w=32u l=0.4u ng=8 m=2
-xfixed_off dummy fixed_gate_b fixed_source avdd sg13_hv_pmos w=32u l=0.4u ng=8 m=2
+* fixed source, 20 units into vctrl through every strobe, biased from the units' own gate line
+* A replica of 4 units on unit_gate, its drain held near the cells' 0.3 V by a device gated at dvdd,
+* feeds a pmos diode that the 20-unit source mirrors five times, so common noise on the units' line
+* moves the fixed source with the units and cancels at code 0.
+xfref fref_low unit_gate vss vss sg13_hv_nmos w=40u l=1u ng=40
+xfref_c fref dvdd fref_low vss sg13_hv_nmos w=12u l=0.45u ng=3
+xfdiode fref fref avdd avdd sg13_hv_pmos w=164u l=1u ng=41
+xfixed_source fixed_source fref avdd avdd sg13_hv_pmos w=820u l=1u ng=205
+xfixed_on vctrl fixed_gate fixed_source avdd sg13_hv_pmos w=40u l=0.4u ng=10
+xfixed_off dummy fixed_gate_b fixed_source avdd sg13_hv_pmos w=40u l=0.4u ng=10
 
 * fixed source level shifter, the up shifter doubled
 xlsd_tail lsd_tail ibias vss vss sg13_hv_nmos w=512u l=1u ng=128 m=2
@@ -270,17 +327,16 @@ xlsd_rtop avdd lsd_top vss rppd w=4u l=10u
 xlsd_ca strobe_tb fixed_gate cap_cmim w=15.5u l=15.5u
 xlsd_cb strobe_t fixed_gate_b cap_cmim w=15.5u l=15.5u
 
-* balance source, 31 units into the dummy node at all times
-* The units sink 63 from the dummy node outside the strobe and the fixed source gives back 32, so this
+* balance source, 43 units into the dummy node at all times
+* The units sink 63 from the dummy node outside the strobe and the fixed source gives back 20, so this
 * source gives the rest, and the balance loop still matches up against down.
-* Its cascode sits at a static copy of the shifter's on level, so the source sees the fixed source's drain voltage.
-xbalance_source balance_source pgate avdd avdd sg13_hv_pmos w=41u l=1u ng=10 m=31
-xbalance_cascode dummy on_level balance_source avdd sg13_hv_pmos w=2u l=0.4u ng=1 m=31
+* Its cascode sits at a static copy of the shifter's on level, so the source sees the up source's drain voltage.
+xbalance_source balance_source pgate avdd avdd sg13_hv_pmos w=41u l=1u ng=10 m=43
+xbalance_cascode dummy on_level balance_source avdd sg13_hv_pmos w=2u l=0.4u ng=1 m=43
 
 * on level copy, a thirty-second of the shifter's tail and on device through about 34 times its load
 * The copy hangs from lsd_top and its device's gate sits at dvdd, as the shifter's on input does, because
-* the shifter's tail runs short of headroom (at slow the on level sits 0.6 V above the tail current times
-* the load), and a copy with its tail alone put the cascode 0.6 V low.
+* the shifter's tail runs short of headroom.
 xlevel_tail level_tail ibias vss vss sg13_hv_nmos w=32u l=1u ng=8
 xlevel_on on_level dvdd level_tail vss sg13_hv_nmos w=1u l=0.45u ng=1
 xlevel_r lsd_top on_level vss rppd w=0.5u l=59u
@@ -303,6 +359,8 @@ cw14 strobe_t vss 12f
 cw15 strobe_tb vss 12f
 cw16 balance_source vss 12f
 cw17 pump_gate vss 16f
+cw19 unit_gate vss 16f
+cw20 fref vss 12f
 cw18 cal_bias vss 2f
 cw29 pgate vss 20f
 

@@ -168,7 +168,7 @@ xdut up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ibias vmid avd
 .control
 set noaskquit
 * the logic's default trim, which scales the codes by (112 + trim) / 128
-let trim_default = 16
+let trim_default = 18
 set trim_default = "$&trim_default"
 * Figures over the levels are kept in variables, because each run's vectors go with its plot.
 set gain_min = 1e9
@@ -235,9 +235,11 @@ foreach tag 125 040 080 170 210
   end
 
   * idle current, held up and down currents, reset pulse charge
-  * The windows after an edge open 0.6 ns late, after the DAC's code-0 strobe has ended.
-  let a = edges[3] + 0.6e-9
-  let b = edges[3] + 3.5e-9
+  * The idle window opens 2.2 ns after the edge, after the code 0 strobe's last charge. The reset pulse's
+  * charge is that of the window after edge 6 less that of the same window after edge 7, since both hold
+  * the end of a code 0 strobe and only the first the detector's reset pulse.
+  let a = edges[3] + 2.2e-9
+  let b = edges[3] + 3.6e-9
   meas tran idle avg i(vforce) from=$&a to=$&b
   meas tran pgate_v avg v(xdut.pgate) from=$&a to=$&b
   let a = edges[4] + 2.8e-9
@@ -246,14 +248,17 @@ foreach tag 125 040 080 170 210
   let a = edges[5] + 2.8e-9
   let b = edges[5] + 3.7e-9
   meas tran idn avg i(vforce) from=$&a to=$&b
-  let a = edges[6] + 0.6e-9
-  let b = edges[6] + 3.8e-9
+  let a = edges[6] + 0.3e-9
+  let b = edges[6] + 3.6e-9
   meas tran qboth integ i(vforce) from=$&a to=$&b
+  let a = edges[7] + 0.3e-9
+  let b = edges[7] + 3.6e-9
+  meas tran qquiet integ i(vforce) from=$&a to=$&b
   let up_ua = (iup - idle) * 1e6
   let down_ua = (idle - idn) * 1e6
   let icp = (up_ua + down_ua) / 2 * 1e-6
   let mismatch = 100 * (up_ua - down_ua) / ((up_ua + down_ua) / 2)
-  let reset_fc = (qboth - idle * 3.2e-9) * 1e15
+  let reset_fc = (qboth - qquiet) * 1e15
   let leak_na = idle * 1e9
   let headroom = pgate_v
   if avdd_v - pgate_v < headroom
@@ -301,12 +306,12 @@ foreach tag 125 040 080 170 210
   while n < 2
     let j = dac_first + n
     let a = edges[j] - 1.5e-9
-    let b = edges[j] + 1.2e-9
+    let b = edges[j] + 2.2e-9
     meas tran q_zero integ i(vforce) from=$&a to=$&b
-    let a = edges[j] + 1.3e-9
-    let b = edges[j] + 3.5e-9
+    let a = edges[j] + 2.2e-9
+    let b = edges[j] + 3.6e-9
     meas tran i_after avg i(vforce) from=$&a to=$&b
-    let zero_sum = zero_sum + (q_zero - i_after * 2.7e-9)
+    let zero_sum = zero_sum + (q_zero - i_after * 3.7e-9)
     let n = n + 1
   end
   let zero_lsb = zero_sum / 2 / lsb
@@ -418,8 +423,8 @@ foreach tag 125 040 080 170 210
 
   if $tag = 125
     * Icp again after 16 strobes of code 17, from the held pulses after edges 51 and 52
-    let a = edges[50] + 0.6e-9
-    let b = edges[50] + 3.5e-9
+    let a = edges[50] + 2.2e-9
+    let b = edges[50] + 3.6e-9
     meas tran idle_late avg i(vforce) from=$&a to=$&b
     let a = edges[51] + 2.8e-9
     let b = edges[51] + 3.7e-9

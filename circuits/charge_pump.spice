@@ -66,7 +66,9 @@ xcalb_p cal_b cal dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input gates, up and down forced off during calibration
 * Each switch sees one two-input gate, the on side a NOR with a doubled pmos stack and the off side a NAND
-* with a doubled nmos stack, so up and down see the same delay.
+* with a doubled nmos stack. The down on gate's pmos stack is 12 um against 16, so down turns on about
+* 25 ps later and the reset pulse's charge sits nearer zero: the up switch turns on late at low vctrl,
+* where its gate must fall to near its on level before the switch conducts.
 xupon_n1 up_buf upb vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_n2 up_buf cal vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_p1 upon_mid upb dvdd dvdd sg13_lv_pmos w=20u l=0.13u ng=10
@@ -77,30 +79,27 @@ xupoff_p1 upb_buf up dvdd dvdd sg13_lv_pmos w=10u l=0.13u ng=5
 xupoff_p2 upb_buf cal_b dvdd dvdd sg13_lv_pmos w=10u l=0.13u ng=5
 xdnon_n1 dn_buf dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xdnon_n2 dn_buf cal vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xdnon_p1 dnon_mid dnb dvdd dvdd sg13_lv_pmos w=16u l=0.13u ng=8
-xdnon_p2 dn_buf cal dnon_mid dvdd sg13_lv_pmos w=16u l=0.13u ng=8
+xdnon_p1 dnon_mid dnb dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6
+xdnon_p2 dn_buf cal dnon_mid dvdd sg13_lv_pmos w=12u l=0.13u ng=6
 xdnoff_n1 dnb_buf dn dnoff_mid vss sg13_lv_nmos w=8u l=0.13u ng=8
 xdnoff_n2 dnoff_mid cal_b vss vss sg13_lv_nmos w=8u l=0.13u ng=8
 xdnoff_p1 dnb_buf dn dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdnoff_p2 dnb_buf cal_b dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* up level shifter, current-mode pair into rppd loads
-* The pair swings the pmos switch gates between about 0.8 and 1.8 V, and the up source sits near 2.2 V for headroom at vctrl 2.1 V.
-* Twice the former tail into half the former load resistance keeps the swing and halves the settling time.
-xlsu_tail lsu_tail ibias vss vss sg13_hv_nmos w=512u l=1u ng=128
-xlsu_a up_gate up_buf lsu_tail vss sg13_hv_nmos w=16u l=0.45u ng=8
-xlsu_b up_gate_b upb_buf lsu_tail vss sg13_hv_nmos w=16u l=0.45u ng=8
-xlsu_ra lsu_top up_gate vss rppd w=1u l=7u
-xlsu_rb lsu_top up_gate_b vss rppd w=1u l=7u
-xlsu_rtop avdd lsu_top vss rppd w=2u l=10u
+* up level shifter, an nmos pair pulling rppd loads from avdd
+* The on side's device pulls its switch gate to its own triode drop, about 0.1 V, and the off side carries
+* no current, so its gate sits at avdd and the off switch stays off hot. No speed-up capacitor: the gate
+* falls fast through the nmos and rises over about a nanosecond through its load, so each switch turns
+* on before its partner turns off and the up source's drain holds its voltage. Capacitors that lifted the
+* rising gate by 1 V made the pair break before make (doc/failures/charge_pump-dac-clamped-shifter-speedup.md).
+xlsu_a up_gate up_buf vss vss sg13_hv_nmos w=48u l=0.45u ng=24
+xlsu_b up_gate_b upb_buf vss vss sg13_hv_nmos w=48u l=0.45u ng=24
+xlsu_ra avdd up_gate vss rppd w=1u l=15u
+xlsu_rb avdd up_gate_b vss rppd w=1u l=15u
 
-* speed-up capacitors, most of the swing straight from the buffers
-xlsu_ca upb_buf up_gate cap_cmim w=11u l=11u
-xlsu_cb up_buf up_gate_b cap_cmim w=11u l=11u
-
-* up steering pair, 32 um for headroom in triode at vctrl 2.1 V
-xup_on vctrl up_gate up_source avdd sg13_hv_pmos w=32u l=0.4u ng=8
-xup_off dummy up_gate_b up_source avdd sg13_hv_pmos w=32u l=0.4u ng=8
+* up steering pair, 16 um, its gate at ground in triode at vctrl 2.1 V
+xup_on vctrl up_gate up_source avdd sg13_hv_pmos w=16u l=0.4u ng=4
+xup_off dummy up_gate_b up_source avdd sg13_hv_pmos w=16u l=0.4u ng=4
 
 * down steering pair, gates at dvdd levels, sources near 0.3 V
 xdn_on vctrl dn_buf down_sink vss sg13_hv_nmos w=48u l=0.45u ng=12
@@ -125,7 +124,7 @@ xcal_hvp cal_hv cal_hvb avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 * The balance loop keeps running through calibration, because the follower still copies vctrl onto the dummy node.
 xcal_bias_on cal_bias cal_hv ibias vss sg13_hv_nmos w=2u l=0.45u ng=1
 xcal_bias_off cal_bias cal_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xpreset vmid vctrl vctrl cal_bias avdd vss pump_ota tail=64 wn=64u wp=256u wln=32u wlp=128u
+xpreset vmid preset_out preset_out cal_bias avdd vss pump_ota tail=64 wn=64u wp=256u wln=32u wlp=128u
 
 * strobe tree, two stages on both polarities
 * The true side is two inverters and the inverse side a pass gate and an inverter, so every bit sees
@@ -143,13 +142,16 @@ xsp2_p strobe_tb strobe_1p dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
 * code latch, open from 0.35 ns or more after strobe falls until strobe rises
 * The pins change 0.4 to 2 ns after the fdiv edge, while the units' gates may still be turning off from
 * the strobe that ended at that edge. Each bit passes its pin through a transmission gate onto the bit
-* inverter's input, and the gate opens only when both strobe_t and a copy of it delayed by an rppd and
-* cap_cmim pair are low, so a code that changes early never reaches the strobe it does not belong to.
+* inverter's input, and the gate opens only when both strobe_t and a copy of it whose fall is delayed by
+* an rppd and cap_cmim pair are low, so a code that changes early never reaches the strobe it does not
+* belong to. strobe_t empties the delay's capacitor at once through its own device, so the delay after
+* each fall starts from the same level whatever the strobe's width.
 * The held node is dynamic for about 1 ns; the pin holds the same level while it is held.
 xdl1_n hold_rc_in strobe_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdl1_p hold_rc_in strobe_t dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdl_r hold_rc_in hold_rc vss rppd w=0.5u l=12u
-xdl_c hold_rc vss cap_cmim w=10u l=10u
+xdl_r hold_rc_in hold_rc vss rppd w=0.5u l=6u
+xdl_c hold_rc vss cap_cmim w=7u l=7u
+xdl_s hold_rc strobe_t vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdl2_n strobe_d hold_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdl2_p strobe_d hold_rc dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xop_n1 open strobe_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -307,39 +309,39 @@ cw_cell5 sink_cell5 vss 9.6f
 * fixed source, 20 units into vctrl through every strobe, biased from the units' own gate line
 * A replica of 4 units on unit_gate, its drain held near the cells' 0.3 V by a device gated at dvdd,
 * feeds a pmos diode that the 20-unit source mirrors five times, so common noise on the units' line
-* moves the fixed source with the units and cancels at code 0.
+* moves the fixed source with the units and cancels at code 0. Both are 1.5 times the up source's finger
+* count a unit, for headroom at vctrl 2.1 V at slow, where the up source's width left the fixed source
+* 8% short and the balance loop put that into the up source (4.4% mismatch).
 xfref fref_low unit_gate vss vss sg13_hv_nmos w=40u l=1u ng=40
 xfref_c fref dvdd fref_low vss sg13_hv_nmos w=12u l=0.45u ng=3
-xfdiode fref fref avdd avdd sg13_hv_pmos w=164u l=1u ng=41
-xfixed_source fixed_source fref avdd avdd sg13_hv_pmos w=820u l=1u ng=205
-xfixed_on vctrl fixed_gate fixed_source avdd sg13_hv_pmos w=40u l=0.4u ng=10
-xfixed_off dummy fixed_gate_b fixed_source avdd sg13_hv_pmos w=40u l=0.4u ng=10
+xfdiode fref fref avdd avdd sg13_hv_pmos w=248u l=1u ng=62
+xfixed_source fixed_source fref avdd avdd sg13_hv_pmos w=1240u l=1u ng=310
+xfixed_on vctrl fixed_gate fixed_source avdd sg13_hv_pmos w=30u l=0.4u ng=8
+xfixed_off dummy fixed_gate_b fixed_source avdd sg13_hv_pmos w=30u l=0.4u ng=8
 
-* fixed source level shifter, the up shifter doubled
-xlsd_tail lsd_tail ibias vss vss sg13_hv_nmos w=512u l=1u ng=128 m=2
-xlsd_a fixed_gate strobe_t lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8 m=2
-xlsd_b fixed_gate_b strobe_tb lsd_tail vss sg13_hv_nmos w=16u l=0.45u ng=8 m=2
-xlsd_ra lsd_top fixed_gate vss rppd w=2u l=7u
-xlsd_rb lsd_top fixed_gate_b vss rppd w=2u l=7u
-xlsd_rtop avdd lsd_top vss rppd w=4u l=10u
-
-* speed-up capacitors
-xlsd_ca strobe_tb fixed_gate cap_cmim w=15.5u l=15.5u
-xlsd_cb strobe_t fixed_gate_b cap_cmim w=15.5u l=15.5u
+* fixed source level shifter, the up shifter's form, switched by the units' own strobe lines
+xlsd_a fixed_gate strobe_t vss vss sg13_hv_nmos w=60u l=0.45u ng=30
+xlsd_b fixed_gate_b strobe_tb vss vss sg13_hv_nmos w=60u l=0.45u ng=30
+xlsd_ra avdd fixed_gate vss rppd w=1.25u l=15u
+xlsd_rb avdd fixed_gate_b vss rppd w=1.25u l=15u
 
 * balance source, 43 units into the dummy node at all times
 * The units sink 63 from the dummy node outside the strobe and the fixed source gives back 20, so this
 * source gives the rest, and the balance loop still matches up against down.
-* Its cascode sits at a static copy of the shifter's on level, so the source sees the up source's drain voltage.
+* Its cascode sits at a static copy of the up shifter's on level, so the source sees the up source's drain
+* voltage at every vctrl.
 xbalance_source balance_source pgate avdd avdd sg13_hv_pmos w=41u l=1u ng=10 m=43
-xbalance_cascode dummy on_level balance_source avdd sg13_hv_pmos w=2u l=0.4u ng=1 m=43
+xbalance_cascode dummy on_level balance_source avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=43
 
-* on level copy, a thirty-second of the shifter's tail and on device through about 34 times its load
-* The copy hangs from lsd_top and its device's gate sits at dvdd, as the shifter's on input does, because
-* the shifter's tail runs short of headroom.
-xlevel_tail level_tail ibias vss vss sg13_hv_nmos w=32u l=1u ng=8
-xlevel_on on_level dvdd level_tail vss sg13_hv_nmos w=1u l=0.45u ng=1
-xlevel_r lsd_top on_level vss rppd w=0.5u l=59u
+* on level copy, the up shifter's on side at an eighth: eight times its load on an eighth of its device
+xlevel_on on_level dvdd vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+xlevel_r avdd on_level vss rppd w=0.5u l=60u
+
+* preset isolation, an hv pass gate that joins the preset's output to vctrl only while cal is high
+* The output stage's 256 um of pmos and 64 um of nmos drain leak about 13 nA into vctrl at 125 C and 0.4 V
+* when joined; the pass gate's drains leak a tenth of that.
+xpreset_n vctrl cal_hv preset_out vss sg13_hv_nmos w=8u l=0.45u ng=2
+xpreset_p vctrl cal_hvb preset_out avdd sg13_hv_pmos w=16u l=0.4u ng=4
 
 * estimated routes, 20 to 60 um of Metal2
 cw1 up_gate vss 4f

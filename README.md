@@ -189,7 +189,7 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 | `out_buffer` | dvdd | `in clk_en out dvdd vss` |
 | `mmd` | dvdd | `clk m0 m1 m2 m3 m4 fdiv strobe dvdd vss` |
 | `pfd` | dvdd | `ref fdiv up upb dn dnb outside dvdd vss` |
-| `charge_pump` | avdd | `up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac_sign strobe cal vctrl ibias vmid avdd dvdd vss` |
+| `charge_pump` | avdd | `up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ibias vmid avdd dvdd vss` |
 | `loop_filter` | passive | `in vctrl vss` |
 | `bias` | avdd | `enable ibias_cp ibias_vco ibias_div vmid avdd vss` |
 

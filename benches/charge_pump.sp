@@ -167,7 +167,8 @@ xdut up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ibias vmid avd
 
 .control
 set noaskquit
-* the logic's default trim, which scales the codes by (112 + trim) / 128
+* the default trim this pump asks of the logic, which scales the codes by (112 + trim) / 128; the logic's
+* QNC register reset to 16 when this was written, so the logic's default has to follow
 let trim_default = 18
 set trim_default = "$&trim_default"
 * Figures over the levels are kept in variables, because each run's vectors go with its plot.

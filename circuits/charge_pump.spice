@@ -146,7 +146,8 @@ xsp2_p strobe_tb strobe_1p dvdd dvdd sg13_lv_pmos w=72u l=0.13u ng=36
 * an rppd and cap_cmim pair are low, so a code that changes early never reaches the strobe it does not
 * belong to. strobe_t empties the delay's capacitor at once through its own device, so the delay after
 * each fall starts from the same level whatever the strobe's width.
-* The held node is dynamic for about 1 ns; the pin holds the same level while it is held.
+* The held node is dynamic for 1 to 2 ns, and for up to 1 ns of that the pin may already carry the next
+* code; the pump bench changes its pins 0.4 ns after fdiv, inside that time, at every corner and crossing.
 xdl1_n hold_rc_in strobe_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdl1_p hold_rc_in strobe_t dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdl_r hold_rc_in hold_rc vss rppd w=0.5u l=6u
@@ -338,8 +339,8 @@ xlevel_on on_level dvdd vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 xlevel_r avdd on_level vss rppd w=0.5u l=60u
 
 * preset isolation, an hv pass gate that joins the preset's output to vctrl only while cal is high
-* The output stage's 256 um of pmos and 64 um of nmos drain leak about 13 nA into vctrl at 125 C and 0.4 V
-* when joined; the pass gate's drains leak a tenth of that.
+* Joined directly, the output stage's 256 um of pmos and 64 um of nmos drain leaked about 13 nA into vctrl
+* with fast models at 125 C and 0.4 V; through the pass gate the pump's whole idle current there is 5.4 nA.
 xpreset_n vctrl cal_hv preset_out vss sg13_hv_nmos w=8u l=0.45u ng=2
 xpreset_p vctrl cal_hvb preset_out avdd sg13_hv_pmos w=16u l=0.4u ng=4
 

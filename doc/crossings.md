@@ -67,47 +67,32 @@ Every crossing covers 3.42 to 3.58 GHz, and overlap never falls under 74%. Kvco 
 
 ### Charge pump
 
-| Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
-|---|---|---|---|---|---|---|---|---|
-| vctrl levels without a transient | 0 | 0 | 0 | **1** | **1** | 0 | 0 | **1** |
-| Up current at 1.25 V (uA) | 250 at tt | 253 | 219 | 280 | 228 | 275 | 221 | 227 |
-| Down current at 1.25 V (uA) | 250 at tt | 251 | 226 | 279 | 230 | 272 | 280 | 228 |
-| Up/down mismatch at 0.4 V (%) | within 2 | -0.3 | **-3.7** | crash | -2.0 | 0.2 | **-18.6** | **-2.3** |
-| Up/down mismatch at 2.1 V (%) | within 2 | 1.2 | **-2.8** | 1.1 | failed | 0.3 | **-42.1** | crash |
-| Greatest up/down mismatch (%) | within 2 | 1.2 | **3.7** | 1.1 | 2.0 | 1.1 | **42.1** | **2.3** |
-| Idle current into vctrl at 2.1 V (uA) |  | 0.01 | 0.57 | 0.01 | failed | 4.07 | 0.64 | crash |
-| Greatest reset charge (fC) |  | 11.1 | 2.4 | 1.6 | 2.2 | 11.1 | 19.0 | 6.2 |
-| Least DAC gain |  | -0.24 | 0.09 | 0.66 | 0.25 | -0.89 | 0.09 | -0.24 |
-| Greatest DAC gain |  | 1.00 | 0.94 | 1.15 | 1.00 | 0.97 | 1.14 | 1.25 |
-| DAC gain about its middle (%) | within 8 | **163** | **82** | **27** | **60** | **2218** | **85** | **146** |
-| DAC positive against negative codes (%) | within 2 | **43** | **75** | **7** | **52** | **62** | **112** | **28** |
-| DAC small against large codes (%) | within 2 | **52** | **40** | **13** | **36** | **148** | **55** | **80** |
-| Wrong-signed DAC codes | 0 | **1** | 0 | 0 | 0 | **3** | 0 | **1** |
-| Run (UTC) | | 10:13 | 10:13 | 10:17, **crash** | 09:31, error | 09:32 | 09:34 | 09:35, **crash** |
-
-The same bench with the shunt, where the plain run failed:
+The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| vctrl levels without a transient | 0 |  |  | 0 | 0 |  |  | 0 |
-| Up current at 1.25 V (uA) | 250 at tt |  |  | 280 | 228 |  |  | 227 |
-| Down current at 1.25 V (uA) | 250 at tt |  |  | 279 | 230 |  |  | 228 |
-| Up/down mismatch at 0.4 V (%) | within 2 |  |  | -1.4 | -2.0 |  |  | **-2.3** |
-| Up/down mismatch at 2.1 V (%) | within 2 |  |  | 1.1 | -0.0 |  |  | 0.5 |
-| Greatest up/down mismatch (%) | within 2 |  |  | 1.4 | 2.0 |  |  | **2.3** |
-| Idle current into vctrl at 2.1 V (uA) |  |  |  | 0.01 | 0.01 |  |  | 0.01 |
-| Greatest reset charge (fC) |  |  |  | 1.6 | 2.2 |  |  | 6.2 |
-| Least DAC gain |  |  |  | -0.02 | 0.22 |  |  | -0.24 |
-| Greatest DAC gain |  |  |  | 1.15 | 1.00 |  |  | 1.25 |
-| DAC gain about its middle (%) | within 8 |  |  | **103** | **64** |  |  | **146** |
-| DAC positive against negative codes (%) | within 2 |  |  | **29** | **57** |  |  | **28** |
-| DAC small against large codes (%) | within 2 |  |  | **54** | **36** |  |  | **80** |
-| Wrong-signed DAC codes | 0 |  |  | **1** | 0 |  |  | **1** |
-| Run (UTC) | |  |  | 10:26 | 10:23 |  |  | 10:23 |
+| vctrl levels without a transient | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Up current at 1.25 V (uA) | 250 at tt | 252.1 | 227.3 | 280.7 | 233.0 | 272.5 | 280.2 | 229.2 |
+| Down current at 1.25 V (uA) | 250 at tt | 251.2 | 226.2 | 279.2 | 230.6 | 272.0 | 278.4 | 228.2 |
+| Up/down mismatch at 0.4 V (%) | within 2 | -0.6 | -0.4 | -1.2 | 0.4 | -0.9 | -0.5 | -1.4 |
+| Up/down mismatch at 2.1 V (%) | within 2 | 1.3 | **2.4** | 1.6 | **2.1** | **2.3** | **3.0** | 1.5 |
+| Greatest up/down mismatch (%) | within 2 | 1.3 | **2.4** | 1.6 | **2.1** | **2.3** | **3.0** | 1.5 |
+| pgate from the nearer rail, least (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.88 | 0.62 | 0.74 | 0.76 |
+| Greatest idle current into vctrl (nA) | under 10 | 5.6 | **15.8** | 3.6 | **10.8** | 6.5 | **25.2** | 2.0 |
+| Greatest reset charge (fC) | within 6 | **7.0** | **11.8** | **6.8** | **13.8** | **11.3** | **9.5** | **8.0** |
+| Greatest code 0 offset (LSB) | within 0.5 | 0.37 | **0.90** | **1.40** | **1.20** | **0.72** | **0.80** | **1.69** |
+| Least DAC gain |  | 0.981 | 0.953 | 0.968 | 0.969 | 0.982 | 0.943 | 0.956 |
+| Greatest DAC gain |  | 1.004 | 0.973 | 1.009 | 0.994 | 1.003 | 0.964 | 1.012 |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.97 | 2.12 | 2.49 | 0.96 | 1.89 | **3.39** | 2.74 |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.66 | 3.22 | 2.17 | 1.61 | 1.53 | 4.20 | 2.93 |
+| DAC positive against negative codes (%) | within 1 | 0.26 | 0.36 | 0.23 | 0.63 | 0.36 | 0.45 | 0.40 |
+| DAC small against large codes (%) | within 1 | 0.05 | 0.06 | 0.04 | 0.06 | 0.17 | 0.14 | 0.04 |
+| Wrong-signed DAC codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Icp after 16 strobes of code 17 (%) |  | -2.1 | -1.4 | -2.5 | -2.3 | -1.8 | -1.9 | -2.2 |
+| Latch opens after strobe falls (ps) | at least 350 | 796 | 1119 | 563 | 1152 | 660 | 982 | 666 |
+| Run (UTC) | | 21:13 | 21:13 | 21:13 | 21:26 | 21:13 | 21:26 | 21:26 |
 
-Without the shunt the pump bench finds no transient operating point at one vctrl level in every run at -40 C: 2.1 V at `slow_cold` and `fast_slow_passives`, and 0.4 V at the fast corner itself, always with the bias block's diode-connected npn named in the message. With the shunt every level runs, so these are starting failures of the deck, not of the pump (`doc/failures/crossings-charge_pump-cold-operating-point.md`).
-
-The pump fails its mismatch budget outright with slow transistors and fast passives: the up current runs 21% under the down current at 1.25 V, and the mismatch reaches -42% at 2.1 V, because the up source keeps only 25 mV of drain voltage there (`doc/failures/crossings-charge_pump-passives-mismatch.md`). Fast models at 125 C leak 4.1 uA into vctrl at 2.1 V from the off up switch (`doc/failures/charge_pump-switch-leakage.md`). The DAC misses its gain, sign and size budgets at every corner and crossing, tt included, and gives wrong-signed codes at `fast_hot` (3) and `fast_slow_passives` (1), as it does at tt (1) and at the fast corner (1, with the shunt). These are the open items on the DAC's accuracy, which the crossings widen.
+Every level runs at every crossing, with the bench's `rshunt` and gmin options. The DAC holds its gain within 3.4% of trim 18 over the lock window and both splits within 0.63% everywhere, and no code has the wrong sign; slow transistors with fast passives give the least gain (0.943 to 0.964), 3.4% from the trim over the window. Up against down stays within 1.5% up to 1.7 V at every corner and crossing and grows at 2.1 V, to 3.0% with slow transistors and fast passives, where the base pump gave -42% (M3): pgate stays 0.62 V or more from a rail everywhere. The hot leakage of M4 is gone (fast_hot: 6.5 nA at worst, against 4.07 uA at 2.1 V before); the idle current that remains at the slow-transistor crossings (10.8 nA slow_cold, 25.2 nA slow_fast_passives, 15.8 nA slow) is 10.8 nA even at -40 C, where the junctions hardly leak, falls from 13.3 to 10.5 nA between the code 0 cycles 8 and 9 of the slow run, and reads 10.2 to 11.5 nA at slow and 0.8 V in windows that open 0.8 to 1.4 ns later (`build/runs/pump/diag6-slow`), so it looks like the pump still settling 16 ns after its start more than leakage; it was not traced further. The reset charge and the code 0 offset miss at every crossing, because both follow vctrl through the up and fixed switches' late turn-on at low vctrl; their worst are 13.8 fC (slow_cold) and 1.69 LSB (fast_slow_passives). The earlier table, on the base pump, is in the git history of this file (commit 1d2924b).
 
 ### First divider
 

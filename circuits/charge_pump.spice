@@ -172,24 +172,21 @@ cw_open_b open_b vss 6f
 * In each unit the cell is a tenth of the down sink's fingers on the units' own gate line, and the pair
 * runs at the down pair's current density. The on gate is a NOR and the off gate a NAND, each with the
 * bit at the supply end of its stack, and both pull up harder than down, so the pair's gates cross high.
-* Each bit has an inverter pair after its latch, so the NOR takes the inverse and the NAND the true bit
-* from static gates.
+* The NOR takes each bit's inverse from its inverter and the NAND the latch's held node itself.
 
 * bit 0, 1 unit
 xlt0_n bitq0 open dac0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlt0_p bitq0 open_b dac0 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xbi0_n bit0_b bitq0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xbi0_p bit0_b bitq0 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-xbt0_n bit0 bit0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xbt0_p bit0 bit0_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xon0_n1 sink_on0 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xon0_n2 sink_on0 bit0_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xon0_p1 sink_on0_m bit0_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 xon0_p2 sink_on0 strobe_tb sink_on0_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-xoff0_n1 sink_off0_m bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xoff0_n1 sink_off0_m bitq0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xoff0_n2 sink_off0 strobe_t sink_off0_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xoff0_p1 sink_off0 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xoff0_p2 sink_off0 bit0 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xoff0_p2 sink_off0 bitq0 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xcell0 sink_cell0 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=1
 xks0_on vctrl sink_on0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 xks0_off dummy sink_off0 sink_cell0 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
@@ -202,16 +199,14 @@ xlt1_n bitq1 open dac1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlt1_p bitq1 open_b dac1 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xbi1_n bit1_b bitq1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
 xbi1_p bit1_b bitq1 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
-xbt1_n bit1 bit1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
-xbt1_p bit1 bit1_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2
 xon1_n1 sink_on1 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
 xon1_n2 sink_on1 bit1_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2
 xon1_p1 sink_on1_m bit1_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
 xon1_p2 sink_on1 strobe_tb sink_on1_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=2
-xoff1_n1 sink_off1_m bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+xoff1_n1 sink_off1_m bitq1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 xoff1_n2 sink_off1 strobe_t sink_off1_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 xoff1_p1 sink_off1 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
-xoff1_p2 sink_off1 bit1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
+xoff1_p2 sink_off1 bitq1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=2
 xcell1 sink_cell1 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=2
 xks1_on vctrl sink_on1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 xks1_off dummy sink_off1 sink_cell1 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=2
@@ -224,16 +219,14 @@ xlt2_n bitq2 open dac2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlt2_p bitq2 open_b dac2 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xbi2_n bit2_b bitq2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
 xbi2_p bit2_b bitq2 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
-xbt2_n bit2 bit2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
-xbt2_p bit2 bit2_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=4
 xon2_n1 sink_on2 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
 xon2_n2 sink_on2 bit2_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4
 xon2_p1 sink_on2_m bit2_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
 xon2_p2 sink_on2 strobe_tb sink_on2_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=4
-xoff2_n1 sink_off2_m bit2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
+xoff2_n1 sink_off2_m bitq2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
 xoff2_n2 sink_off2 strobe_t sink_off2_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
 xoff2_p1 sink_off2 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
-xoff2_p2 sink_off2 bit2 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
+xoff2_p2 sink_off2 bitq2 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=4
 xcell2 sink_cell2 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=4
 xks2_on vctrl sink_on2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
 xks2_off dummy sink_off2 sink_cell2 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=4
@@ -246,16 +239,14 @@ xlt3_n bitq3 open dac3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlt3_p bitq3 open_b dac3 dvdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xbi3_n bit3_b bitq3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
 xbi3_p bit3_b bitq3 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
-xbt3_n bit3 bit3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
-xbt3_p bit3 bit3_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=8
 xon3_n1 sink_on3 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
 xon3_n2 sink_on3 bit3_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8
 xon3_p1 sink_on3_m bit3_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
 xon3_p2 sink_on3 strobe_tb sink_on3_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=8
-xoff3_n1 sink_off3_m bit3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+xoff3_n1 sink_off3_m bitq3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
 xoff3_n2 sink_off3 strobe_t sink_off3_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
 xoff3_p1 sink_off3 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
-xoff3_p2 sink_off3 bit3 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
+xoff3_p2 sink_off3 bitq3 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
 xcell3 sink_cell3 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=8
 xks3_on vctrl sink_on3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
 xks3_off dummy sink_off3 sink_cell3 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=8
@@ -268,16 +259,14 @@ xlt4_n bitq4 open dac4 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xlt4_p bitq4 open_b dac4 dvdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xbi4_n bit4_b bitq4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
 xbi4_p bit4_b bitq4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
-xbt4_n bit4 bit4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
-xbt4_p bit4 bit4_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=16
 xon4_n1 sink_on4 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 xon4_n2 sink_on4 bit4_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 xon4_p1 sink_on4_m bit4_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
 xon4_p2 sink_on4 strobe_tb sink_on4_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=16
-xoff4_n1 sink_off4_m bit4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
+xoff4_n1 sink_off4_m bitq4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
 xoff4_n2 sink_off4 strobe_t sink_off4_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16
 xoff4_p1 sink_off4 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
-xoff4_p2 sink_off4 bit4 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
+xoff4_p2 sink_off4 bitq4 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
 xcell4 sink_cell4 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=16
 xks4_on vctrl sink_on4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
 xks4_off dummy sink_off4 sink_cell4 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=16
@@ -290,16 +279,14 @@ xlt5_n bitq5 open dac5 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xlt5_p bitq5 open_b dac5 dvdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xbi5_n bit5_b bitq5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
 xbi5_p bit5_b bitq5 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
-xbt5_n bit5 bit5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
-xbt5_p bit5 bit5_b dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=32
 xon5_n1 sink_on5 strobe_tb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
 xon5_n2 sink_on5 bit5_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32
 xon5_p1 sink_on5_m bit5_b dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
 xon5_p2 sink_on5 strobe_tb sink_on5_m dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=32
-xoff5_n1 sink_off5_m bit5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
+xoff5_n1 sink_off5_m bitq5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
 xoff5_n2 sink_off5 strobe_t sink_off5_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32
 xoff5_p1 sink_off5 strobe_t dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
-xoff5_p2 sink_off5 bit5 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
+xoff5_p2 sink_off5 bitq5 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=32
 xcell5 sink_cell5 unit_gate vss vss sg13_hv_nmos w=10u l=1u ng=10 m=32
 xks5_on vctrl sink_on5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32
 xks5_off dummy sink_off5 sink_cell5 vss sg13_hv_nmos w=3u l=0.45u ng=1 m=32

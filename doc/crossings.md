@@ -67,7 +67,7 @@ Every crossing covers 3.42 to 3.58 GHz, and overlap never falls under 74%. Kvco 
 
 ### Charge pump
 
-The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target.
+The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target. The pump in `circuits/` has since dropped 12 bit inverters (the NANDs take the latch's held node); at tt, slow, fast and fast_hot its figures moved by 0.06% or less (`build/runs/pump/v15-*`), and the other crossings were not run again.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|

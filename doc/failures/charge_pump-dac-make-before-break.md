@@ -1,6 +1,6 @@
 # Charge pump with make-before-break shifters still misses its reset charge, code 0 offset and hot leakage
 
-This is the pump in `circuits/` (commit d85e014 and after). It keeps the K = 20 offset-binary DAC of `charge_pump-dac-k20-starved-shifters.md` and changes the switch drive and the bench:
+This is the pump in `circuits/` (commits d85e014, 7349d74 and the one that removed the bit inverters). It keeps the K = 20 offset-binary DAC of `charge_pump-dac-k20-starved-shifters.md` and changes the switch drive and the bench:
 
 - The up and fixed-source shifters are an hv nmos pair pulling rppd loads from avdd, with no speed-up capacitor. The on side sits at its device's triode drop (about 0.1 V), the off side at avdd (M3, M4). Each gate falls fast through its nmos and rises over about a nanosecond through its load, so a switch always turns on before its partner turns off, and the fixed source's drain holds within about 0.1 V through the strobe.
 - The fixed source and its mirror diode are 1.5 times wider and its switches 30 um, for headroom at vctrl 2.1 V at slow.
@@ -42,6 +42,6 @@ Variants on the way that did worse, all hand runs at 2026-12-21 20:45 to 21:05 U
 | As above with the fixed switches 40 um and the up switches 24 um | code 0 offset -6.2 to -6.7 LSB at slow | `v11-slow`, `v11-fast_hot` |
 | The down on gate's pmos at 10 um | reset charge moved by +13 fC, to +11 fC at 1.7 V at tt and slow | `diag5-v13*` |
 
-The pump has 227 PSP instances against 190 in commit 86f96c6 (transmission gates and inverters of the latch 24, its timing 11, the fixed source's replica 3, the preset's pass gate 2, three fewer in the shifters), so a loop deck of about 570 instances grows by about 6.5%. The 12 inverters that give each bit its true level could go if the NANDs took the latch's held node directly.
+The pump has 215 PSP instances against 190 in commit 86f96c6 (the latch's transmission gates 12, its timing 11, the fixed source's replica 3, the preset's pass gate 2, three fewer in the shifters), so a loop deck of about 570 instances grows by about 4.4%. An earlier version had 12 more, inverters that gave each bit's NAND a static true level; with the NANDs on the latch's held node every figure at tt, slow, fast and fast_hot moved by 0.06% or less (`build/runs/pump/v15-*` against `v14-*`), and the crossings above were run on that earlier version.
 
-The fault patch `tests/faults/dac_bit1_cell_count.patch` leaves bit 1's cell at one unit. On the pump bench at slow it takes the gain from 0.953 to 0.973 to 0.494 to 1.930, the sign split from 0.36% to 31% and the size split from 0.06% to 14%, and leaves the code 0 offset at 0.90 LSB (`build/runs/pump/fault-slow`).
+The fault patch `tests/faults/dac_bit1_cell_count.patch` leaves bit 1's cell at one unit. On the pump bench at slow it takes the gain from 0.953 to 0.973 to 0.494 to 1.931, the sign split from 0.38% to 31% and the size split from 0.07% to 14%, and leaves the code 0 offset at 0.90 LSB (`build/runs/pump/fault15-slow` against `v15-slow`).

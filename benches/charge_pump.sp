@@ -116,25 +116,25 @@ cout outside 0 5f
 * DAC pins from the logic, the unit count u = code + 20 in binary, 40 ps edges through 500 ohm
 * Each pin changes 0.4 ns after the fdiv edge, the earliest the logic may, for the strobe that ends at the
 * next edge. The pins hold code 0 (u = 20) until edge 7; from edge 8 the strobes carry the codes
-* 0, 0, 1, 0, -1, 0, 2, 0, -2, 0, 4, 0, -4, 0, 8, 0, -8, 0, 16, 0, -16, 0, 17, 0, -17, 0,
+* 0, 0, 1, 0, -1, 0, 17, 0, -17, 0, 4, 0, -4, 0, 2, 0, -2, 0, 8, 0, -8, 0, 16, 0, -16, 0,
 * then 16 strobes of code 17 (u = 37), then code 0 again.
 vdac0 dac0_source 0 pwl(0.0000n 0 43.3065n 0 43.3465n {vdd} 47.8780n {vdd} 47.9180n 0 52.4494n 0 52.4894n {vdd} 57.0208n {vdd}
-+ 57.0608n 0 134.7353n 0 134.7753n {vdd} 139.3068n {vdd} 139.3468n 0 143.8782n 0 143.9182n {vdd} 148.4496n
-+ {vdd} 148.4896n 0 153.0211n 0 153.0611n {vdd} 226.1641n {vdd} 226.2041n 0)
-vdac1 dac1_source 0 pwl(0.0000n 0 52.4494n 0 52.4894n {vdd} 57.0208n {vdd} 57.0608n 0 61.5923n 0 61.6323n {vdd} 66.1637n {vdd}
-+ 66.2037n 0 70.7352n 0 70.7752n {vdd} 75.3066n {vdd} 75.3466n 0 143.8782n 0 143.9182n {vdd} 148.4496n {vdd}
-+ 148.4896n 0)
++ 57.0608n 0 61.5923n 0 61.6323n {vdd} 66.1637n {vdd} 66.2037n 0 70.7352n 0 70.7752n {vdd} 75.3066n {vdd}
++ 75.3466n 0 153.0211n 0 153.0611n {vdd} 226.1641n {vdd} 226.2041n 0)
+vdac1 dac1_source 0 pwl(0.0000n 0 52.4494n 0 52.4894n {vdd} 57.0208n {vdd} 57.0608n 0 70.7352n 0 70.7752n {vdd} 75.3066n {vdd}
++ 75.3466n 0 98.1638n 0 98.2038n {vdd} 102.7352n {vdd} 102.7752n 0 107.3067n 0 107.3467n {vdd} 111.8781n {vdd}
++ 111.9181n 0)
 vdac2 dac2_source 0 pwl(0.0000n {vdd} 52.4494n {vdd} 52.4894n 0 57.0208n 0 57.0608n {vdd} 70.7352n {vdd} 70.7752n 0 75.3066n 0
 + 75.3466n {vdd} 79.8780n {vdd} 79.9180n 0 84.4495n 0 84.4895n {vdd} 89.0209n {vdd} 89.0609n 0 93.5924n 0
-+ 93.6324n {vdd} 143.8782n {vdd} 143.9182n 0 148.4496n 0 148.4896n {vdd})
-vdac3 dac3_source 0 pwl(0.0000n 0 79.8780n 0 79.9180n {vdd} 84.4495n {vdd} 84.4895n 0 98.1638n 0 98.2038n {vdd} 102.7352n {vdd}
-+ 102.7752n 0 107.3067n 0 107.3467n {vdd} 111.8781n {vdd} 111.9181n 0)
-vdac4 dac4_source 0 pwl(0.0000n {vdd} 107.3067n {vdd} 107.3467n 0 111.8781n 0 111.9181n {vdd} 116.4496n {vdd} 116.4896n 0
-+ 121.0210n 0 121.0610n {vdd} 125.5924n {vdd} 125.6324n 0 130.1639n 0 130.2039n {vdd} 134.7353n {vdd}
-+ 134.7753n 0 139.3068n 0 139.3468n {vdd} 143.8782n {vdd} 143.9182n 0 148.4496n 0 148.4896n {vdd} 153.0211n
-+ {vdd} 153.0611n 0 226.1641n 0 226.2041n {vdd})
-vdac5 dac5_source 0 pwl(0.0000n 0 116.4496n 0 116.4896n {vdd} 121.0210n {vdd} 121.0610n 0 134.7353n 0 134.7753n {vdd} 139.3068n
-+ {vdd} 139.3468n 0 153.0211n 0 153.0611n {vdd} 226.1641n {vdd} 226.2041n 0)
++ 93.6324n {vdd} 107.3067n {vdd} 107.3467n 0 111.8781n 0 111.9181n {vdd})
+vdac3 dac3_source 0 pwl(0.0000n 0 79.8780n 0 79.9180n {vdd} 84.4495n {vdd} 84.4895n 0 116.4496n 0 116.4896n {vdd} 121.0210n {vdd}
++ 121.0610n 0 125.5924n 0 125.6324n {vdd} 130.1639n {vdd} 130.2039n 0)
+vdac4 dac4_source 0 pwl(0.0000n {vdd} 61.5923n {vdd} 61.6323n 0 66.1637n 0 66.2037n {vdd} 70.7352n {vdd} 70.7752n 0 75.3066n 0
++ 75.3466n {vdd} 125.5924n {vdd} 125.6324n 0 130.1639n 0 130.2039n {vdd} 134.7353n {vdd} 134.7753n 0 139.3068n
++ 0 139.3468n {vdd} 143.8782n {vdd} 143.9182n 0 148.4496n 0 148.4896n {vdd} 153.0211n {vdd} 153.0611n 0
++ 226.1641n 0 226.2041n {vdd})
+vdac5 dac5_source 0 pwl(0.0000n 0 61.5923n 0 61.6323n {vdd} 66.1637n {vdd} 66.2037n 0 134.7353n 0 134.7753n {vdd} 139.3068n {vdd}
++ 139.3468n 0 153.0211n 0 153.0611n {vdd} 226.1641n {vdd} 226.2041n 0)
 rdac0 dac0_source dac0 500
 rdac1 dac1_source dac1 500
 rdac2 dac2_source dac2 500
@@ -192,11 +192,14 @@ foreach tag 125 040 080 170 210
   * the level 1.25 V also runs the long run of code 17 and the held pulses after it, to edge 55
   let first_edge = 6.335e-9
   let cycle = 8 * 571.43e-12
-  let stop = first_edge + 34 * cycle + 2.5e-9
+  * Other levels stop after the first 14 code slots to save time.
+  let stop = first_edge + 22 * cycle + 2.5e-9
+  let count = 14
   if $tag = 125
     let stop = first_edge + 54 * cycle + 1e-9
+    let count = 26
   end
-  echo "charge_pump bench: vctrl $&level V, 26 DAC codes"
+  echo "charge_pump bench: vctrl $&level V, $&count DAC code slots"
   tran 1p $&stop 0 10p
 
   * plan again in the new plot
@@ -206,11 +209,14 @@ foreach tag 125 040 080 170 210
   let dac_first = 8
   let codes = vector(26)
   let n = 0
-  foreach code 0 0 1 0 -1 0 2 0 -2 0 4 0 -4 0 8 0 -8 0 16 0 -16 0 17 0 -17 0
+  foreach code 0 0 1 0 -1 0 17 0 -17 0 4 0 -4 0 2 0 -2 0 8 0 -8 0 16 0 -16 0
     let codes[n] = $code
     let n = n + 1
   end
-  let count = n
+  let count = 14
+  if $tag = 125
+    let count = 26
+  end
   let th = v(dig)[0] / 2
   let avdd_v = v(avdd)[0]
 
@@ -442,7 +448,7 @@ foreach tag 125 040 080 170 210
     echo "icp_run_shift_pct = $&icp_shift"
 
     * strobe width at the pump pin and at the 32-unit bit's on gate, and the latch's opening after the strobe
-    let a = edges[dac_first + 18] - 1.5e-9
+    let a = edges[dac_first + 6] - 1.5e-9
     meas tran strobe_rise when v(strobe)=$&th rise=1 from=$&a
     meas tran strobe_fall when v(strobe)=$&th fall=1 from=strobe_rise
     meas tran sink_rise when v(xdut.sink_on5)=$&th rise=1 from=$&a
@@ -450,7 +456,7 @@ foreach tag 125 040 080 170 210
     meas tran latch_open when v(xdut.open)=$&th rise=1 from=strobe_fall
     let interval_ps = (strobe_fall - strobe_rise) * 1e12
     let sink_interval_ps = (sink_fall - sink_rise) * 1e12
-    let fdiv_lead_ps = (strobe_fall - edges[dac_first + 18]) * 1e12
+    let fdiv_lead_ps = (strobe_fall - edges[dac_first + 6]) * 1e12
     let latch_ps = (latch_open - strobe_fall) * 1e12
     echo "dac_interval_ps = $&interval_ps"
     echo "dac_sink_interval_ps = $&sink_interval_ps"

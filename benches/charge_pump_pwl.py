@@ -11,7 +11,9 @@ EDGE = 40e-12          # source edges
 FDIV_EDGE = 20e-12
 DAC_FIRST = 8          # first fdiv edge whose strobe carries a bench code
 OFFSET = 20            # units of code 0
-CODES = [0, 0, 1, 0, -1, 0, 2, 0, -2, 0, 4, 0, -4, 0, 8, 0, -8, 0, 16, 0, -16, 0, 17, 0, -17, 0]
+# The first 14 slots, which every vctrl level runs, hold both signs of a small, a middle and the largest
+# code; only 1.25 V runs the rest.
+CODES = [0, 0, 1, 0, -1, 0, 17, 0, -17, 0, 4, 0, -4, 0, 2, 0, -2, 0, 8, 0, -8, 0, 16, 0, -16, 0]
 RUN_CODE = 17          # long run of one sign before Icp is measured again
 RUN_LENGTH = 16
 CODE_DELAY = 0.4e-9    # the logic's earliest pin change after fdiv

@@ -171,3 +171,135 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - ``logic`` bench cases with the reference stopped while locked and during calibration, and with fdiv stopped.
 
 The plan's lock time (12.2 us), power (33 mW), VCO coverage, the 6.0 ns ``fdiv`` timing and the HBT's collector-emitter voltage held on recomputation.
+
+A third review came once the drawn divider, the spur bench, the flow, the bring-up code and the datasheet had landed. It reran the pump bench at the corners and crossings with an ammeter at ``vctrl``, the ten-cycle loop from several start phases, the model at slow with the DAC gains forced to 1.0, and planted slips in the logic bench and in copies of the measurement code, which added M1 to M18. A second reading of the corrected plan, by hand calculation and a linear loop model, added M19 to M23, and a run of the offset-binary pump of commit 86f96c6 at the corners and crossings added M24. The last column says which of these are covered now and which are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - DAC edges: each strobe left +3.6 fC plus 1.59 fC a code step against 8.8 fC a step, from the sink switch's gate edge and a source gate that fell over 300 ps, so the loop fit read gains of +0.73 and -0.37 at slow.
+     - misses binding rows
+     - Offset-binary DAC with K = 20: u = code + 20 units of one nmos kind sink from ``vctrl`` in the strobe and the rest from the dummy node, so every unit switches every cycle, and a 20-unit source switched from the units' own strobe lines gives K back.
+     - ``pump`` bench (deck, three corners) prints gain, both splits and wrong-signed codes at five control voltages; {PUMP_GAIN}. ``model`` at slow: {MODEL_GAINS}.
+   * - M2
+     - DAC nodes at the window ends: the unit node sat at 0.56 V at vctrl 0.4 V and the source node idled near 1.6 V at 2.1 V, so code 0 gave -2.55 and -3.80 LSB and code -1 the wrong sign.
+     - misses binding rows
+     - Part of M1: every unit's common node is held by steering and never floats.
+     - ``pump`` bench at 0.4 and 2.1 V: no wrong-signed code at any corner or crossing (``doc/crossings.md``).
+   * - M3
+     - Up shifter with slow transistors and fast passives: its starved tail put the on level at 1.35 V, ``pgate`` railed and up/down reached -42%.
+     - misses a budget at a crossing
+     - Shifters pull their on level to about 0.1 V with an nmos against an rppd load, and their off level sits at avdd; the speed-up capacitors were removed, because their step turned both switches off at once ("Charge pump shifters with clamped levels broke before make through their speed-up capacitors").
+     - ``pump`` bench prints ``pgate`` headroom, at least 0.62 V from a rail at every corner and crossing. Up/down still misses 2% at vctrl 2.1 V at slow and at the slow-transistor crossings (2.1 to 3.0%), listed as ``pump_mismatch``.
+   * - M4
+     - Hot leakage: 4.25 uA into ``vctrl`` through the off up switch fast and hot.
+     - margin
+     - Off levels at avdd; the preset buffer reaches ``vctrl`` through a pass gate.
+     - ``pump`` bench prints the idle current: 6.5 nA at ``fast_hot``; 15.8 nA at slow and 25.2 nA at ``slow_fast_passives`` (pump bench by hand), which falls from cycle to cycle and was not traced, listed as ``pump_leakage``.
+   * - M5
+     - Down sink and DAC cells on one gate line, so Icp followed the code history.
+     - margin
+     - Separate gate lines for the down sink and the DAC units.
+     - ``pump`` bench prints Icp after 16 strobes of code 17: {ICP_SHIFT}.
+   * - M6
+     - The pump's latch was transparent while ``strobe`` was low and the SDC referred the DAC pins to the mean register clock.
+     - margin (hazard)
+     - A code latch closed from the strobe's rise until at least 0.35 ns after its fall; the DAC pins constrained from the ``fdiv`` port to 0.4 to 2.0 ns; the loop and spur decks change the pins 0.47 ns after fdiv, the routed logic's earliest arrival at fast.
+     - ``pump`` bench changes the code 0.4 ns after fdiv and prints the latch's opening after the strobe (563 ps fast to 1,152 ps ``slow_cold``); ``benches/flow.py`` by hand (2026-12-21 20:15): DAC pins 0.471 to 0.548 ns at fast and 1.061 to 1.231 ns at slow, hold slack +0.021 ns at fast. The flow is not in CI yet.
+   * - M7
+     - The divider stand-in's 50 ps strobe edges put the behavioural balance point 40 ps from the transistor one at slow.
+     - margin on a locked row
+     - Stand-in edges fitted at the corner; ten-cycle runs started at the behavioural balance point with their net charge printed.
+     - Still open.
+   * - M8
+     - The tt settling run's last 32 cycles went 115, 67 and back to 83 ps, and passed the drift row only because the path was V-shaped.
+     - a locked row passed on a moving run
+     - Locked row ``lock_settled_flat``: the four 8-cycle means within 20 ps.
+     - ``loop`` prints ``settle_flatness_ps`` at every corner: {FLAT}. The row stays in ``signoff/pending`` until the settling runs of every corner meet it.
+   * - M9
+     - Tracking: the DAC set the row, and the edge and drift cases started spreading at lock and were measured while the loop still settled.
+     - misses a binding row
+     - M1; spreading only after the loop has settled.
+     - M1 is in place ({TRACK}); the sequencer's start of spreading is still open.
+   * - M10
+     - The tt edge case ran on the varactor's foot at 0.62 MHz, where calibration and drift never take the loop.
+     - coverage hole
+     - Bandwidth rows over every visited control voltage; an edge case at the window end plus drift; the foot case as a listed miss.
+     - Still open.
+   * - M11
+     - Folding in the noise budget took the up/down ratio from 10 ns held currents (0.23%) where the detector's pulses see 3.3%.
+     - margin on a binding row
+     - The ratio comes from the short-pulse fit.
+     - ``model`` at slow prints ``updown_mismatch_pct`` (short pulses) beside ``updown_mismatch_held_pct``: {UPDOWN}.
+   * - M12
+     - No top-level net carried a route capacitance.
+     - breaks a rule of the specification
+     - An estimated route on every top-level net.
+     - Still open.
+   * - M13
+     - The power figure had the output buffer gated.
+     - figure 1.1 mW low
+     - Power with ``clk_en`` open.
+     - Still open.
+   * - M14
+     - 23 approximate comparisons of small values could not fail, and 81 of 118 planted slips were caught.
+     - honesty of figures
+     - abs=0 or ps and fC units; known answers for every aggregate.
+     - Still open (the tests added with this pump use abs=0 or ps and fC).
+   * - M15
+     - The logic bench read STATUS one bus cycle early and could not see calibration without half the depth.
+     - margin
+     - Poll STATUS; check the fraction during the search windows.
+     - Still open.
+   * - M16
+     - Logic at 11.06 mW against 3 mW, with ungated registers and multipliers on the ``fdiv`` path.
+     - misses a plan budget
+     - Store what the depth implies, gate idle domains.
+     - Still open (10.86 mW in the 20:15 flow run by hand).
+   * - M17
+     - CI at 200.6 CPU minutes before the flow and the model fault.
+     - blocks the product
+     - Spur balance from one linearised step; fit only what each run uses.
+     - The spur bench balances by one step from a first run as long as the measured one, which saved nothing at slow (761 against 746 CPU s, hand runs) because that run replaces the old search's shorter one; the loop bench at slow and fast fits only the bands its runs use (132 against 55 CPU s a fit); the pump bench runs its outer control voltages on 14 of its 26 code slots. CI: {CI_CPU}.
+   * - M18
+     - Records said two DAC designs were kept on branches.
+     - honesty of records
+     - Cite commits; a design set aside goes in as a patch beside its note.
+     - Read: the notes cite commit 86f96c6 for the offset-binary DAC and say that the replica DAC was never committed.
+   * - M19
+     - Tracking budget: each percent of DAC gain error costs 3 to 4 ppm in the 8-cycle window.
+     - misses a binding row
+     - DAC gain within 3% of one default trim over the lock window and splits within 1%.
+     - ``pump`` rows ``pump_dac_gain_window`` and the two splits at three corners: {PUMP_GAIN}. A background trim was not needed at the three corners; ``slow_fast_passives`` gives 3.39% (pump bench by hand).
+   * - M20
+     - A 2 LSB code-0 offset alone was 71 ps, over the 50 ps offset budget.
+     - misses locked rows
+     - Code 0 within 0.5 LSB with the fixed source on the units' own line; reset within 6 fC.
+     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: {ZERO_RESET}, listed; the tt whole transistor run settles at {SETTLE_TT}.
+   * - M21
+     - Calibration and the triangle against lock after a mode change.
+     - misses a binding row after a mode change
+     - Calibrate at NFRAC plus half the depth always; restart the triangle only after 4 us of lock.
+     - Still open.
+   * - M22
+     - The flat row would pass or fail with the machine's speed.
+     - a locked row decided by machine speed
+     - Preset all three filter capacitors; a fixed 420 ns run.
+     - Still open (the tt run stays 420 ns long with C1 and C2 preset).
+   * - M23
+     - The DAC's standing charge as a noise source: 32 units gave 1.20 ps of pump noise at slow.
+     - margin on a binding row
+     - K = 20, the fixed source on the units' own line, and the DAC as its own jitter line.
+     - ``model`` at slow prints ``rj_dac_ps`` beside ``rj_pump_ps`` and the phase-noise plot draws it: {RJ}.
+   * - M24
+     - The offset-binary base at the crossings: 13.9 uA of leakage fast and hot, ``pgate`` railed with slow transistors and fast passives, code 0 up to 12.1 LSB.
+     - misses locked rows at a crossing
+     - M3 and M4 on this base, gain over the lock window with 8% at the ends.
+     - ``pump`` bench at three corners in CI and at four crossings by hand (``doc/crossings.md``): gain, splits, sign and ``pgate`` met everywhere; mismatch, reset charge, code 0 and idle current listed with their figures.

@@ -253,6 +253,50 @@ def dac_codes(bits):
     return moduli(bits, weights=[1 << bit for bit in range(DAC_BITS)]) - DAC_OFFSET
 
 
+def cycle_charges(time, charge, reference, divided, lead=2.5e-9):
+    """Net charge of each cycle, between instants a little before the earlier of each cycle's two edges.
+
+    The filter's stored charge only moves while the pump conducts, so each difference holds one
+    cycle's detector pulses and the DAC strobe that ends at its divider edge, whatever the filter's
+    own time constants do in between.
+    """
+    _finite("charge", time, charge, reference, divided)
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.size != divided.size or reference.size < 2:
+        raise MeasureError(f"{reference.size} reference and {divided.size} divider edges to pair")
+    instants = np.minimum(reference, divided) - lead
+    time = np.asarray(time, dtype=float)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("a cycle boundary lies outside the waveform")
+    return np.diff(np.interp(instants, time, np.asarray(charge, dtype=float)))
+
+
+def charge_left(charges, residual, codes, input_period, least=6):
+    """Charge each cycle leaves beside its phase residual, as an offset and a slope per code step.
+
+    A least-squares fit of charge = icp * residual + offset + slope * code gives the pump current
+    from the cycles themselves; offset and slope come back as shares of that current's LSB charge
+    (icp times a sixteenth of the input period).
+    """
+    charges = np.asarray(charges, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    _finite("charge fit", charges, residual, codes)
+    if not charges.size == residual.size == codes.size:
+        raise MeasureError(f"{charges.size} charges, {residual.size} residuals and {codes.size} codes")
+    if charges.size < least:
+        raise MeasureError(f"{charges.size} cycles, fewer than the {least} a fit needs")
+    columns = np.column_stack([residual, np.ones_like(residual), codes])
+    if np.linalg.matrix_rank(columns) < 3:
+        raise MeasureError("the residuals and codes do not vary enough to separate the terms")
+    (icp, offset, slope), *_ = np.linalg.lstsq(columns, charges, rcond=None)
+    if icp <= 0:
+        raise MeasureError(f"the cycles give a pump current of {icp * 1e6:.1f} uA, not a positive one")
+    lsb = icp * input_period / 16
+    return {"offset_lsb": float(offset / lsb), "slope_lsb": float(slope / lsb), "icp_a": float(icp)}
+
+
 def code_offset(phase, codes, input_period, gain, spread_lsb=2.5):
     """Constant to take from the cumulative modulus phase so that it matches the DAC codes.
 

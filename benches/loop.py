@@ -74,6 +74,7 @@ LOGIC = ngspice.ROOT / "build" / "logic"
 # probe names in the transistor loop, keyed by the names the measurement uses
 PROBES = {
     "ref": "v(xts.xpfd.clkr)", "div": "v(xts.xpfd.clkd)", "clock": "v(xts.clk_div)", "vctrl": "v(xts.vctrl)",
+    "vcp": "v(xts.vcp)", "zero": "v(xts.xlf.zero)",
     **{f"m{bit}": f"v(m{bit})" for bit in range(5)},
     **{f"d{bit}": f"v(dac{bit})" for bit in range(edges.DAC_BITS)},
     "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
@@ -631,6 +632,12 @@ def settle_figures(wave, vdd, avdd, gain=DAC_GAIN, last=LAST_CYCLES, begin=0.0):
     }, found
 
 
+def filter_charge(wave, filter_values=FILTER):
+    """Charge stored in the loop filter's capacitors, from its three node voltages."""
+    return (filter_values["c1"] * wave["zero"] + filter_values["c2"] * wave["vcp"]
+            + filter_values["c3"] * wave["vctrl"])
+
+
 def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
     """Count errors and wrong-sign reasons of a short run started in lock with a phase error."""
     found = cycles(wave, vdd / 2, gain, check_mean=False, begin=begin)
@@ -639,6 +646,8 @@ def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
         raise edges.MeasureError("no points in the last reference cycle")
     vctrl_end = float(np.trapezoid(wave["vctrl"][last], wave["time"][last]) / np.ptp(wave["time"][last]))
     reasons = edges.correction_errors(found["residual"], lock_v, vctrl_end, gain_sign)
+    paired_divided = found["reference"] + found["detector"]
+    charges = edges.cycle_charges(wave["time"], filter_charge(wave), found["reference"], paired_divided)
     return {
         "count_errors": int(np.count_nonzero(found["counted"] != found["modulus"])),
         "reasons": reasons,
@@ -648,6 +657,9 @@ def short_run_figures(wave, vdd, lock_v, gain_sign, gain=DAC_GAIN, begin=0.0):
         "end_ps": found["residual"][-1] * 1e12,
         "vctrl_change_mv": (vctrl_end - lock_v) * 1e3,
         "cycles": len(found["counted"]),
+        "cycle_charges": charges,
+        "cycle_residual": found["residual"][:-1],
+        "cycle_codes": found["codes"][:-1],
     }, found
 
 
@@ -929,6 +941,12 @@ def loop_bench(context, args):
                 **{f"{name}_vctrl_change_mv": result["vctrl_change_mv"] for name, result in results.items()},
                 **{f"{name}_cpu_s": result["cpu_s"] for name, result in results.items()},
             }
+            left = edges.charge_left(*(np.concatenate([result[key] for result in results.values()])
+                                       for key in ("cycle_charges", "cycle_residual", "cycle_codes")), INPUT_PERIOD)
+            figures |= {"charge_left_offset_lsb": left["offset_lsb"], "charge_left_slope_lsb": left["slope_lsb"],
+                        "charge_left_icp_ua": left["icp_a"] * 1e6}
+            print(f"loop: charge left a cycle {left['offset_lsb']:+.3f} LSB {left['slope_lsb']:+.4f} LSB a code step, "
+                  f"pump {left['icp_a'] * 1e6:.1f} uA from the fit")
         if settle:
             found_figures, found = settle.result()
             figures |= found_figures

@@ -258,3 +258,47 @@ def test_dac_codes_and_offset():
         edges.code_offset(phase, codes, INPUT_PERIOD, 1.0)
     with pytest.raises(edges.MeasureError):
         edges.code_offset(phase[:-1], codes, INPUT_PERIOD, 1.0)
+
+
+def test_cycle_charges_hold_each_cycles_pulses():
+    print("edges: net charge of each cycle, boundaries before the earlier edge")
+    time = np.linspace(0, 40e-9, 40001)
+    reference = np.array([8e-9, 16e-9, 24e-9, 32e-9])
+    divided = reference + np.array([0.3e-9, -0.2e-9, 0.1e-9, 0.0])
+    kicks = [(8.1e-9, 30e-15), (15.7e-9, -12e-15), (24.2e-9, 5e-15)]
+    charge = sum(np.where(time >= at, size, 0.0) for at, size in kicks)
+    found = edges.cycle_charges(time, charge, reference, divided)
+    assert list(np.round(found * 1e15, 6)) == [30.0, -12.0, 5.0]
+    backwards = edges.cycle_charges(time, -charge, reference, divided)
+    assert list(np.round(backwards * 1e15, 6)) == [-30.0, 12.0, -5.0]
+    with pytest.raises(edges.MeasureError):
+        edges.cycle_charges(time, charge, reference, divided[:-1])
+    with pytest.raises(edges.MeasureError):
+        edges.cycle_charges(time, charge, reference + 20e-9, divided + 20e-9)
+    with pytest.raises(edges.MeasureError):
+        edges.cycle_charges(time, np.full_like(time, np.nan), reference, divided)
+
+
+def test_charge_left_separates_residual_and_code():
+    print("edges: offset and slope of the charge left, in LSB of the fitted pump current")
+    input_period = 8e-9 / 13.93
+    icp = 230e-6
+    lsb = icp * input_period / 16
+    residual = np.array([300, 210, 140, 90, 55, 30, -300, -190, -120, -70, -40, -20]) * 1e-12
+    codes = np.array([-14, 2, 3, 5, -7, 11, -3, 8, -12, 0, 6, -5])
+    charges = icp * residual + 0.4 * lsb + 0.02 * lsb * codes
+    left = edges.charge_left(charges, residual, codes, input_period)
+    assert left["icp_a"] * 1e6 == pytest.approx(230.0, abs=1e-6)
+    assert left["offset_lsb"] == pytest.approx(0.4, abs=1e-9)
+    assert left["slope_lsb"] == pytest.approx(0.02, abs=1e-9)
+    flipped = edges.charge_left(icp * residual - 0.4 * lsb - 0.02 * lsb * codes, residual, codes, input_period)
+    assert flipped["offset_lsb"] == pytest.approx(-0.4, abs=1e-9)
+    assert flipped["slope_lsb"] == pytest.approx(-0.02, abs=1e-9)
+    with pytest.raises(edges.MeasureError):
+        edges.charge_left(-charges, residual, codes, input_period)
+    with pytest.raises(edges.MeasureError):
+        edges.charge_left(charges[:5], residual[:5], codes[:5], input_period)
+    with pytest.raises(edges.MeasureError):
+        edges.charge_left(charges, residual, np.zeros_like(codes), input_period)
+    with pytest.raises(edges.MeasureError):
+        edges.charge_left(charges, residual[:-1], codes, input_period)

@@ -86,6 +86,7 @@ def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2
     for bit in range(6):
         wave[f"d{bit}"] = VDD * steps_at(code_written, (code_levels >> bit) & 1, time)
     wave["vctrl"] = np.full_like(time, 1.26) if vctrl is None else vctrl(time)
+    wave["zero"] = wave["vcp"] = wave["vctrl"]
     late = time > reference[max(cycles - 36, 0)]
     wave["iavdd"] = np.where(late, currents[0], 2 * currents[0])
     wave["idvdd"] = np.where(late, currents[1], 2 * currents[1])

@@ -47,7 +47,16 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Bring-up code failures | 0 | 0 of 65 checks, 13 cases | | | C++ bring-up on the Verilated logic, behavioural loop |
 | Unknown outputs after reset | 0 | 0 of 11 | | | logic, Icarus |
 
-Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator. Almost all of the 3.96 ps is that residue, because the pump's DAC gives 0.78 LSB a code for positive and 0.43 for negative codes at slow, so the jitter and tracking rows wait on the DAC. A replica current-steering DAC with reworked level shifters brought the model's jitter at slow to 0.81 ps and the tracking to 101 ppm at tt and 123 ppm at slow (hand runs), but it made the loop 1.5 times as costly to simulate, moved the pump's reset charge from about -10 to -22 fC and left a 129 ps settled error at slow, so it is kept on the branch `pump-replica-dac` and is not in `circuits/` (`doc/failures/charge_pump-replica-dac.md`). An offset-binary DAC, in which every code sinks 32 + code units of one cell and a fixed 32-unit source gives 32 back, met both splits at the three corners and brought the jitter at slow to 1.365 ps in the clean-clone run CI-1600, but in that run the whole transistor settling run at tt ended 142 ps off with a 21.1 ps drift, the model's band-edge case at tt lost lock, and tracking at slow stayed at 107.6 ppm, so it is kept on the branch `pump-offset-binary` (`doc/failures/charge_pump-dac-offset-binary.md`).
+Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, the DAC's standing charge from `.noise` of the pump in its strobe state at code 0 weighted by the strobe's duty, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator.
+
+### Cancellation DAC
+
+The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0` to `dac5` with the unit count u = code + 20, and in each strobe u units of one nmos kind sink from `vctrl` while the other 63 - u sink from the dummy node, so every unit switches in every cycle and no gate edge depends on the code. A 20-unit source, mirrored from a replica on the units' own gate line and switched from their own strobe lines, gives the 20 units back, with its off side on the dummy node. The MASH's codes stay within -17 to 17 at the largest trim, so u stays within 3 to 37. The down sink and the units have separate gate lines, the level shifters pull their on level to about 0.1 V against an rppd load and leave their off level at avdd, and a latch on the pins stays closed from the strobe's rise until at least 0.35 ns after its fall, so a code may change 0.4 ns after `fdiv`. The logic's default trim is 18, where the DAC's gain sits over the corners. The pump has 215 PSP instances, against 190 in the offset-binary design of commit 86f96c6 on which it is built.
+
+The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. The gain and both splits are met at every corner and at the four crossings, while the reset charge and the code 0 offset move with `vctrl` by up to 21 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
+
+{PUMP_TABLE}
+
 
 The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor slice, because Kvco grows with the cube of the tank frequency and the wider step left band 0 at fast with twice the Kvco of band 7 at slow (`doc/failures/vco-bandwidth-band-step.md`). That moved the least bandwidth at slow from 0.468 to 0.960 MHz and the greatest at fast from 2.283 to 2.068 MHz (CI-0620 against CI-1223), so both bandwidth rows are met. Over the `vco` bench's own lock window, which is wider than the model's window of each band, Kvco now reaches 204 MHz/V at tt and 212 at slow, over the plan's 198, and that budget stands in `signoff/pending`.
 

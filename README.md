@@ -144,8 +144,8 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 
 | Row or item | In that release run | Now |
 |---|---|---|
-| `jitter_rms` | 4.10 ps at slow against 1.5 | waits on the DAC, see the results table |
-| `spread_tracking` | 478 ppm at slow against 100 | waits on the DAC, see the results table |
+| `jitter_rms` | 4.10 ps at slow against 1.5 | met with the rebuilt DAC, see the results table |
+| `spread_tracking` | 478 ppm at slow against 100 | the DAC no longer sets it; the band-edge case still misses, see the results table |
 | `bandwidth_low`, `bandwidth_high` | 0.468 MHz at slow, 2.283 MHz at fast | met since the VCO rework |
 | `power_analog`, `lock_transistor_typical`, `model_agreement`, and the tt values of `lock_transistor_count`, `lock_transistor_sign`, `lock_settled`, `lock_settled_drift` | no value: the tt loop bench passed its 60-minute limit on the loaded machine | met in CI, see the results table |
 | `bringup_failures` | no bench yet | met |
@@ -153,7 +153,7 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 | goal `total_power_mw` | no logic power | about 30 mW by hand, not in CI |
 | every other row | met | met |
 
-So what stands between the IP and SIGNOFF PASS is the DAC (jitter and tracking), the flow's cost in CI (its six rows and the power goal), and the open items of `signoff/pending` that have no row of their own.
+That release run predates the rebuilt DAC, and it was not run again. By the rows of the last CI run, what stands between the IP and SIGNOFF PASS is the tracking row's band-edge case, the pump's own rows listed in `signoff/pending`, the flow's cost in CI (its six rows and the power goal), and the open items of `signoff/pending` that have no row of their own.
 
 ## Getting started
 

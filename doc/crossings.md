@@ -67,7 +67,7 @@ Every crossing covers 3.42 to 3.58 GHz, and overlap never falls under 74%. Kvco 
 
 ### Charge pump
 
-The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target. The pump in `circuits/` has since dropped 12 bit inverters (the NANDs take the latch's held node); at tt, slow, fast and fast_hot its figures moved by 0.06% or less (`build/runs/pump/v15-*`), and the other crossings were not run again.
+The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target. The pump in `circuits/` has since dropped 12 bit inverters (the NANDs take the latch's held node); at tt, slow, fast and fast_hot its figures moved by 0.06% or less (`build/runs/pump/v15-*`), and the other crossings were not run again. These runs took all 26 code slots at every level; the bench now runs only the first 14 (codes 0, ±1, ±17 and ±4) at levels other than 1.25 V, to save CPU in CI, so the gain and split figures at the crossings cover more codes than the bench in CI does.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|

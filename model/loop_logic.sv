@@ -111,6 +111,21 @@ module loop_logic #(
     .lock, .cal_done, .cal_fail, .ref_lost
   );
 
-  assign dout = {band, clk_en, cal, dac, m};
+  // Retime the reference-domain outputs to the falling reference edge, because
+  // ngspice's d_cosim loses an output change made at a reference edge when a
+  // divider edge follows within a few picoseconds, and never sends that bit
+  // again until it changes. Band, clk_en and cal are slow controls, so half a
+  // reference period of delay is far below the loop's time constants.
+  logic [2:0] band_late;
+  logic       clk_en_late, cal_late;
+
+  always_ff @(negedge ref_clk or posedge reset) begin
+    band_late   <= band;
+    clk_en_late <= clk_en;
+    cal_late    <= cal;
+  end
+
+  // pass the outputs straight through while the logic is held in reset
+  assign dout = reset ? {band, clk_en, cal, dac, m} : {band_late, clk_en_late, cal_late, dac, m};
 
 endmodule

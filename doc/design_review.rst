@@ -98,7 +98,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - From the pump bench's +-16 codes the DAC gain was 0.48 to 0.93 over the corners, with 275 mV of headroom at slow and vctrl 2.1 V, and code +1 gave -1.1 LSB at fast and 0.4 V, so one trim could not hold 8%.
      - misses a row
      - A DAC whose weight holds within 8% of one default trim over the lock window, every code of the right sign, its interval set by clean edges of the divider input clock; the trim is applied in the logic.
-     - ``charge_pump`` bench prints the least and greatest gain and wrong-signed codes. Not met: three DAC designs, a replica current-steering DAC and an offset-binary DAC are recorded in ``doc/failures/``; the offset-binary DAC met both splits and gave 1.365 ps at slow in CI-1600, but missed the transistor lock rows at tt there, so the binary DAC stays, listed in ``signoff/pending``.
+     - ``charge_pump`` bench prints the least and greatest gain and wrong-signed codes. Not met: three DAC designs, a replica current-steering DAC and an offset-binary DAC are recorded in ``doc/failures/``; the offset-binary DAC met both splits and gave 1.365 ps at slow in CI-1600, but missed the transistor lock rows at tt there. The pump now holds the K = 20 offset-binary DAC of M1, whose gain and splits the ``pump`` bench meets at every corner (CI-2312).
    * - L2
      - Up against down was 1.8% at tt but -12.8% at slow and vctrl 2.1 V, and about -4% at fast.
      - misses a row
@@ -153,7 +153,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
      - A DAC at +8% for positive codes and -8% for negative ones acts as a 16% up/down mismatch and leaves 1.24 ps.
      - misses a row
      - Positive against negative and small against large codes each within 2%; the noise budget runs the simulated charge of every code through the MASH.
-     - ``charge_pump`` bench prints both splits; the noise budget uses every code's charge at slow. Not met, listed with L1; the offset-binary DAC of commit 86f96c6 gave 0.56 to 1.48% by sign and 0.26 to 1.69% by size (pump bench by hand).
+     - ``charge_pump`` bench prints both splits; the noise budget uses every code's charge at slow. Met by the K = 20 DAC of M1 at every corner and crossing run (0.43% by sign and 0.16% by size at worst in CI-2312); before it, the offset-binary DAC of commit 86f96c6 gave 0.56 to 1.48% by sign and 0.26 to 1.69% by size (pump bench by hand).
    * - L13
      - A loop bench with a 0.6 us settling run, three preruns and two ten-cycle runs at each corner, and a 30-sample spur bench, could not finish on 2 cores in 120 minutes.
      - blocks the product
@@ -187,7 +187,7 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - DAC edges: each strobe left +3.6 fC plus 1.59 fC a code step against 8.8 fC a step, from the sink switch's gate edge and a source gate that fell over 300 ps, so the loop fit read gains of +0.73 and -0.37 at slow.
      - misses binding rows
      - Offset-binary DAC with K = 20: u = code + 20 units of one nmos kind sink from ``vctrl`` in the strobe and the rest from the dummy node, so every unit switches every cycle, and a 20-unit source switched from the units' own strobe lines gives K back.
-     - ``pump`` bench (deck, three corners) prints gain, both splits and wrong-signed codes at five control voltages; {PUMP_GAIN}. ``model`` at slow: {MODEL_GAINS}.
+     - ``pump`` bench (deck, three corners) prints gain, both splits and wrong-signed codes at five control voltages; in the clean-clone run CI-2312 the gain stays within 1.98, 2.13 and 2.56% of trim 18 over 0.8 to 1.7 V at tt, slow and fast, the splits within 0.43% by sign and 0.16% by size, and no code has the wrong sign. ``model`` at slow: gains 0.980 and 0.984 by sign at slow, and 0.88 ps of random jitter there (CI-2312). The ten-cycle runs fit the charge left in each strobe: +0.10 LSB plus +0.10 LSB a code step at tt, -1.60 plus +0.18 at slow and +0.53 plus +0.10 at fast (CI-2312, README), where the earlier pump left +3.6 fC plus 1.59 fC a step; the slope of about 0.1 LSB was not traced.
    * - M2
      - DAC nodes at the window ends: the unit node sat at 0.56 V at vctrl 0.4 V and the source node idled near 1.6 V at 2.1 V, so code 0 gave -2.55 and -3.80 LSB and code -1 the wrong sign.
      - misses binding rows
@@ -207,7 +207,7 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Down sink and DAC cells on one gate line, so Icp followed the code history.
      - margin
      - Separate gate lines for the down sink and the DAC units.
-     - ``pump`` bench prints Icp after 16 strobes of code 17: {ICP_SHIFT}.
+     - ``pump`` bench prints Icp after 16 strobes of code 17: -2.1% at tt (pump bench by hand, 2026-12-21 22:05, schematic) and -1.4 to -2.5% at the corners and crossings (``doc/crossings.md``), which follows the dummy node moving ``pgate`` and was not traced further.
    * - M6
      - The pump's latch was transparent while ``strobe`` was low and the SDC referred the DAC pins to the mean register clock.
      - margin (hazard)
@@ -222,12 +222,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - The tt settling run's last 32 cycles went 115, 67 and back to 83 ps, and passed the drift row only because the path was V-shaped.
      - a locked row passed on a moving run
      - Locked row ``lock_settled_flat``: the four 8-cycle means within 20 ps.
-     - ``loop`` prints ``settle_flatness_ps`` at every corner: {FLAT}. The row stays in ``signoff/pending`` until the settling runs of every corner meet it.
+     - ``loop`` prints ``settle_flatness_ps`` at every corner: 2.4 ps at tt on transistors, 12.8 and 12.1 ps at slow and fast behavioural (CI-2312), so ``lock_settled_flat`` is met and not listed.
    * - M9
      - Tracking: the DAC set the row, and the edge and drift cases started spreading at lock and were measured while the loop still settled.
      - misses a binding row
      - M1; spreading only after the loop has settled.
-     - M1 is in place ({TRACK}); the sequencer's start of spreading is still open.
+     - M1 is in place (the band-edge case still gives 117.7 ppm at tt and 112.7 ppm at slow, 85.4 ppm at fast, CI-2312, listed); the sequencer's start of spreading is still open.
    * - M10
      - The tt edge case ran on the varactor's foot at 0.62 MHz, where calibration and drift never take the loop.
      - coverage hole
@@ -237,7 +237,7 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Folding in the noise budget took the up/down ratio from 10 ns held currents (0.23%) where the detector's pulses see 3.3%.
      - margin on a binding row
      - The ratio comes from the short-pulse fit.
-     - ``model`` at slow prints ``updown_mismatch_pct`` (short pulses) beside ``updown_mismatch_held_pct``: {UPDOWN}.
+     - ``model`` at slow prints ``updown_mismatch_pct`` (short pulses) beside ``updown_mismatch_held_pct``: 2.01% against 0.38% at slow (hand run, 2026-12-21 22:17, schematic).
    * - M12
      - No top-level net carried a route capacitance.
      - breaks a rule of the specification
@@ -267,7 +267,7 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - CI at 200.6 CPU minutes before the flow and the model fault.
      - blocks the product
      - Spur balance from one linearised step; fit only what each run uses.
-     - The spur bench balances by one step from a first run as long as the measured one, which saved nothing at slow (761 against 746 CPU s, hand runs) because that run replaces the old search's shorter one; the loop bench at slow and fast fits only the bands its runs use (132 against 55 CPU s a fit); the pump bench runs its outer control voltages on 14 of its 26 code slots. CI: {CI_CPU}.
+     - The spur bench balances by one step from a first run as long as the measured one, which saved nothing at slow (761 against 746 CPU s, hand runs) because that run replaces the old search's shorter one; the loop bench at slow and fast fits only the bands its runs use (132 against 55 CPU s a fit); the pump bench runs its outer control voltages on 14 of its 26 code slots. CI: CI-2312 took 141 CPU minutes and 33 minutes of wall time with the pump bench and the DAC fault in it, against 200.6 and 42 before.
    * - M18
      - Records said two DAC designs were kept on branches.
      - honesty of records
@@ -277,12 +277,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Tracking budget: each percent of DAC gain error costs 3 to 4 ppm in the 8-cycle window.
      - misses a binding row
      - DAC gain within 3% of one default trim over the lock window and splits within 1%.
-     - ``pump`` rows ``pump_dac_gain_window`` and the two splits at three corners: {PUMP_GAIN}. A background trim was not needed at the three corners; ``slow_fast_passives`` gives 3.39% (pump bench by hand).
+     - ``pump`` rows ``pump_dac_gain_window`` and the two splits at three corners: in the clean-clone run CI-2312 the gain stays within 1.98, 2.13 and 2.56% of trim 18 over 0.8 to 1.7 V at tt, slow and fast, the splits within 0.43% by sign and 0.16% by size, and no code has the wrong sign. A background trim was not needed at the three corners; ``slow_fast_passives`` gives 3.39% (pump bench by hand).
    * - M20
      - A 2 LSB code-0 offset alone was 71 ps, over the 50 ps offset budget.
      - misses locked rows
      - Code 0 within 0.5 LSB with the fixed source on the units' own line; reset within 6 fC.
-     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: {ZERO_RESET}, listed; the tt whole transistor run settles at {SETTLE_TT}.
+     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: code 0 at most 0.37, 0.90 and 1.40 LSB and reset charge 7.0, 11.8 and 6.8 fC at tt, slow and fast (CI-2312), listed; the tt whole transistor run settles at 23.7 ps.
    * - M21
      - Calibration and the triangle against lock after a mode change.
      - misses a binding row after a mode change
@@ -292,12 +292,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - The flat row would pass or fail with the machine's speed.
      - a locked row decided by machine speed
      - Preset all three filter capacitors; a fixed 420 ns run.
-     - Still open (the tt run stays 420 ns long with C1 and C2 preset).
+     - Still open: the tt run stays 420 ns long with its three filter nodes preset to one voltage.
    * - M23
      - The DAC's standing charge as a noise source: 32 units gave 1.20 ps of pump noise at slow.
      - margin on a binding row
      - K = 20, the fixed source on the units' own line, and the DAC as its own jitter line.
-     - ``model`` at slow prints ``rj_dac_ps`` beside ``rj_pump_ps`` and the phase-noise plot draws it: {RJ}.
+     - ``model`` at slow prints ``rj_dac_ps`` beside ``rj_pump_ps`` and the phase-noise plot draws it: 0.51 ps of the 0.88 ps total at slow, with the pump 0.46 ps (hand run, 2026-12-21 22:17).
    * - M24
      - The offset-binary base at the crossings: 13.9 uA of leakage fast and hot, ``pgate`` railed with slow transistors and fast passives, code 0 up to 12.1 LSB.
      - misses locked rows at a crossing

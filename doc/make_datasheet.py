@@ -26,6 +26,7 @@ RTL_ICARUS = ("logic", "RTL, Icarus")
 BRINGUP = ("logic", "C++ on the Verilated logic")
 ROUTED = ("routed", "routed logic, stock flow")
 DRAWN = ("transistor", "extracted div2_cml, converter and bias schematic")
+PUMP = ("transistor", "charge pump, bias and detector schematic, pump bench")
 
 # short name and source of every row, a dict where the source changes with the corner
 ROWS = {
@@ -43,6 +44,18 @@ ROWS = {
                                  {"tt": SETTLING, "slow": BEHAVIOURAL, "fast": BEHAVIOURAL}),
     "tonal_sweep:lock_settled_drift": ("Drift between the halves of those 32 cycles",
                                        {"tt": SETTLING, "slow": BEHAVIOURAL, "fast": BEHAVIOURAL}),
+    "tonal_sweep:lock_settled_flat": ("Spread of the four 8-cycle means of those 32 cycles",
+                                      {"tt": SETTLING, "slow": BEHAVIOURAL, "fast": BEHAVIOURAL}),
+    "tonal_sweep:pump_mismatch": ("Pump up against down current", PUMP),
+    "tonal_sweep:pump_pgate_headroom": ("Pump balanced gate from the nearer rail", PUMP),
+    "tonal_sweep:pump_leakage": ("Pump idle current into vctrl", PUMP),
+    "tonal_sweep:pump_reset_charge": ("Pump reset pulse charge", PUMP),
+    "tonal_sweep:pump_dac_zero_offset": ("DAC code 0 charge", PUMP),
+    "tonal_sweep:pump_dac_gain_window": ("DAC gain from the default trim, lock window", PUMP),
+    "tonal_sweep:pump_dac_gain_ends": ("DAC gain from the default trim, control range ends", PUMP),
+    "tonal_sweep:pump_dac_split_sign": ("DAC positive against negative codes", PUMP),
+    "tonal_sweep:pump_dac_split_size": ("DAC small against large codes", PUMP),
+    "tonal_sweep:pump_dac_wrong_sign": ("DAC codes of the wrong sign", PUMP),
     "tonal_sweep:model_agreement": ("Model against transistors on a phase step", AGREEMENT),
     "tonal_sweep:jitter_rms": ("Random jitter, 10 kHz to 20 MHz, N = 27.86, spread off", NOISE),
     "tonal_sweep:jitter_rms_stretch": ("Random jitter, stretch goal", NOISE),

@@ -14,7 +14,7 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone started at 2026-12-21 12:23 (run CI-1223, commit 85deff5), unless its row names a hand run. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-21 23:12 (run CI-2312, commit 513b136), unless its row names another run. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 `doc/datasheet.md` tables every row of the specification at each corner, grouped by source (model, transistor with the extracted `div2_cml`, behavioural, logic), with its limit and the run that made it, and `doc/make_datasheet.py` writes it from a whole sign-off run. `doc/crossings.md` records every block's shortest bench at the four corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and passives against transistors), run once by hand, and each block budget missed there stands in `signoff/pending`.
 
@@ -23,40 +23,30 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | VCO coverage, low end (GHz) | at most 3.42 | 3.191 | 3.082 | 3.320 | schematic VCO, extracted `div2_cml` load, bench `vco` |
 | VCO coverage, high end (GHz) | at least 3.58 | 3.800 | 3.655 | 3.958 | as above |
 | Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.6 | as above |
-| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **204** | 138 to **212** | 154 to 192 | as above |
-| Tank swing a side (V) | | 0.18 to 0.25 | 0.12 to 0.18 | 0.23 to 0.32 | as above |
+| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **204** | 138 to **212** | 154 to 192 | as above, CI-1223 (the VCO has not changed since) |
 | Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner |
-| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -79.3 | -79.2 | -76.5 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
-| Up/down mismatch over the 10 samples (%) | | -0.2 to 2.4 | -11.6 to 1.6 | -1.8 to 1.7 | as above |
-| Lock time from enable (us) | at most 20 | 7.96 | 10.15 | 8.07 | model, cold start with band search |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -74.8 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
+| Lock time from enable (us) | at most 20 | 8.01 | 10.17 | 8.02 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
-| Spread tracking (ppm) | at most 100 | **132** | **508** | **230** | model, worst of the cold, band-edge and drift cases |
-| Least bandwidth (MHz) | at least 0.825 | 1.312 | 0.960 | 1.484 | model, every band's lock window |
-| Greatest bandwidth (MHz) | at most 2.175 | 2.064 | 1.850 | 2.068 | model |
-| Least phase margin (deg) | at least 50 | 63.2 | 62.8 | 64.5 | model |
-| Random jitter, N = 27.86, spread off (ps) | at most 1.5 | | **3.96** | | model and noise-budget estimate |
-| Settled phase error, last 32 cycles (ps) | at most 100 | 80.6 | 59.8 | 0.5 | tt whole transistor loop (420 ns), slow and fast behavioural (500 ns) |
-| Drift between the halves of those cycles (ps) | at most 20 | 6.9 | 3.4 | 6.7 | as above |
-| Lock phase error, whole transistor run (ps) | at most 100 | 80.6 | | | schematic, extracted `div2_cml` |
+| Spread tracking (ppm) | at most 100 | **117.7** | **112.7** | 85.4 | model, worst of the cold, band-edge and drift cases |
+| Least bandwidth (MHz) | at least 0.825 | 1.318 | 0.994 | 1.519 | model, every band's lock window |
+| Greatest bandwidth (MHz) | at most 2.175 | 2.074 | 1.914 | 2.116 | model |
+| Least phase margin (deg) | at least 50 | 63.1 | 62.3 | 64.3 | model |
+| Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 0.88 | | model and noise-budget estimate |
+| Settled phase error, last 32 cycles (ps) | at most 100 | 23.7 | 86.5 | 4.2 | tt whole transistor loop (420 ns), slow and fast behavioural (500 ns) |
+| Drift between the halves of those cycles (ps) | at most 20 | 2.1 | 7.3 | 7.5 | as above |
+| Flatness, spread of the four 8-cycle means (ps) | at most 20 | 2.3 | 12.5 | 12.1 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | 23.7 | | | schematic, extracted `div2_cml` |
 | Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, extracted `div2_cml`, lead and lag runs |
 | Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | as above |
-| Model against transistors on the 300 ps step (%) | at most 20 | 9.9 | | | model and the tt whole transistor run |
-| Analog power, both supplies (mW) | at most 90 with the logic | 19.2 | | | schematic, last 32 cycles of the settling run |
-| Logic power (mW) | at most 90 with the analog | 11.06 | | | routed logic, `benches/flow.py` by hand (15:05), not in CI |
-| Logic bench failures, cases | 0, at least 6 | 0 of 200 checks, 16 cases | | | logic, Verilator |
-| Bring-up code failures | 0 | 0 of 65 checks, 13 cases | | | C++ bring-up on the Verilated logic, behavioural loop |
-| Unknown outputs after reset | 0 | 0 of 11 | | | logic, Icarus |
+| Model against transistors on the 300 ps step (%) | at most 20 | **21.00** | | | model and the tt whole transistor run |
+| Analog power, both supplies (mW) | at most 90 with the logic | 23.0 | | | schematic, last 32 cycles of the settling run, output gated |
+| Logic power (mW) | at most 90 with the analog | 10.86 | | | routed logic, `benches/flow.py` by hand (2026-12-21 20:15), not in CI |
+| Logic bench failures, cases | 0, at least 6 | 0 failures, 16 cases | | | logic, Verilator |
+| Bring-up code failures | 0 | 0 | | | C++ bring-up on the Verilated logic, behavioural loop |
+| Unknown outputs after reset | 0 | 0 of 10 | | | logic, Icarus |
 
 Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, the DAC's standing charge from `.noise` of the pump in its strobe state at code 0 weighted by the strobe's duty, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator.
-
-### Cancellation DAC
-
-The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0` to `dac5` with the unit count u = code + 20, and in each strobe u units of one nmos kind sink from `vctrl` while the other 63 - u sink from the dummy node, so every unit switches in every cycle and no gate edge depends on the code. A 20-unit source, mirrored from a replica on the units' own gate line and switched from their own strobe lines, gives the 20 units back, with its off side on the dummy node. The MASH's codes stay within -17 to 17 at the largest trim, so u stays within 3 to 37. The down sink and the units have separate gate lines, the level shifters pull their on level to about 0.1 V against an rppd load and leave their off level at avdd, and a latch on the pins stays closed from the strobe's rise until at least 0.35 ns after its fall, so a code may change 0.4 ns after `fdiv`. The logic's default trim is 18, where the DAC's gain sits over the corners. The pump has 215 PSP instances, against 190 in the offset-binary design of commit 86f96c6 on which it is built.
-
-The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. The gain and both splits are met at every corner and at the four crossings, while the reset charge and the code 0 offset move with `vctrl` by up to 21 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
-
-{PUMP_TABLE}
-
 
 The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor slice, because Kvco grows with the cube of the tank frequency and the wider step left band 0 at fast with twice the Kvco of band 7 at slow (`doc/failures/vco-bandwidth-band-step.md`). That moved the least bandwidth at slow from 0.468 to 0.960 MHz and the greatest at fast from 2.283 to 2.068 MHz (CI-0620 against CI-1223), so both bandwidth rows are met. Over the `vco` bench's own lock window, which is wider than the model's window of each band, Kvco now reaches 204 MHz/V at tt and 212 at slow, over the plan's 198, and that budget stands in `signoff/pending`.
 
@@ -70,26 +60,53 @@ The spur bench runs detector, pump, filter and bias in lock with the MASH and DA
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
-The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223, the lock transient by `benches/plot_settle.py` from the tt settling run of CI-1223, and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in CI-1223; each plot names its run.
+The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223 (the VCO has not changed since), the lock transient by `benches/plot_settle.py` from the tt whole transistor settling run of CI-2312, and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in CI-2312, with the DAC's standing charge as a source of its own; each plot names its run.
+
+### Cancellation DAC
+
+The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0` to `dac5` with the unit count u = code + 20, and in each strobe u units of one nmos kind sink from `vctrl` while the other 63 - u sink from the dummy node, so every unit switches in every cycle and no gate edge depends on the code. A 20-unit source, mirrored from a replica on the units' own gate line and switched from their own strobe lines, gives the 20 units back, with its off side on the dummy node. The MASH's codes stay within -17 to 17 at the largest trim, so u stays within 3 to 37. The down sink and the units have separate gate lines, the level shifters pull their on level to about 0.1 V against an rppd load and leave their off level at avdd, and a latch on the pins stays closed from the strobe's rise until at least 0.35 ns after its fall, so a code may change 0.4 ns after `fdiv`. The logic's default trim is 18, where the DAC's gain sits over the corners. The pump has 215 PSP instances, against 190 in the offset-binary design of commit 86f96c6 on which it is built.
+
+The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. The gain and both splits are met at every corner and at the four crossings, while the reset charge and the code 0 offset move with `vctrl` by up to 21 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
+
+| Pump target (pump bench, schematic, CI-2312) | Target | tt | slow | fast | Worst at the crossings (hand runs, `doc/crossings.md`) |
+|---|---|---|---|---|---|
+| Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.43** | 1.59 | **3.0** (slow transistors, fast passives, 2.1 V) |
+| `pgate` from the nearer rail (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.62 |
+| Idle current into vctrl (nA) | under 10 | 5.6 | **15.7** | 3.6 | **25.2** (slow transistors, fast passives); 6.5 fast and hot |
+| Reset charge (fC) | within 6 | **7.0** | **11.8** | **6.8** | **13.8** (slow and cold) |
+| Code 0 offset (LSB) | within 0.5 | 0.37 | **0.90** | **1.40** | **1.69** (fast transistors, slow passives) |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.98 | 2.13 | 2.56 | **3.39** (slow transistors, fast passives) |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.68 | 3.28 | 2.22 | 4.20 |
+| Positive against negative codes (%) | within 1 | 0.28 | 0.43 | 0.31 | 0.63 |
+| Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.16 | 0.17 |
+| Wrong-signed codes | 0 | 0 | 0 | 0 | 0 |
+
+The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (CI-2312, schematic pump, extracted `div2_cml`):
+
+| Corner | Offset (LSB) | Slope (LSB per code step) | Pump current from the fit (uA) |
+|---|---|---|---|
+| tt | +0.10 | +0.101 | 273 |
+| slow | -1.60 | +0.185 | 242 |
+| fast | +0.53 | +0.103 | 324 |
+
+The filter capacitances are taken at their drawn values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
+
 
 ### CPU time
 
-The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-1223 on 8 cores.
+The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-2312 on 8 cores, as the benches print them (the `pump` and `vco` decks print ngspice's analysis time).
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | about 250 (the deck prints no time; each corner ran about 4 minutes on one core) | | |
-| `divider` | 203 | 216 | 225 |
-| `spur`, 10 samples | 621 | 659 | 684 |
-| `model` | 561 | 715 (noise budget included) | 479 |
-| `loop` | 2,735 (settling run 1,490 for 420 ns, 20.4 ms a step) | 1,633 (behavioural settling run 589) | 1,742 (behavioural settling run 548) |
-| `logic` (no corner, bring-up included) | 54 | | |
-| `div2_cml` configuration, DRC, LVS, row and fault | about 80 | | |
-| faults of the loop configuration (logic, converter) | 41 s of wall time | | |
+| `vco` | not printed (each corner ran about 4 minutes on one core in CI-1223) | | |
+| `pump` | 449 | 468 | 463 |
+| `spur`, 10 samples | 540 | 513 | 571 |
+| `model` | 307 | 433 (noise budget included) | 257 |
+| `loop` | 1,437 (settling run 839 for 420 ns, 11.5 ms a step) | 948 (behavioural settling run 410) | 1,007 |
+| `logic` (no corner, bring-up included) | 29 | | |
+| faults of the loop configuration (logic, converter, DAC bit 1) | 445 s of wall time | | |
 
-The largest single simulation is the tt settling run, 1,490 s of CPU, under the 30-minute limit for one run. CI-1223 took 2,475 s (41 minutes) of wall time on 8 cores, and its command benches about 176 CPU minutes, with about 17 more for the `vco` bench (about 12), the drawn block's checks, the faults, the build and `make test`, so about 193 in all. On 2 cores the same work takes about 100 minutes, within CI's 120.
-
-The last clean-clone run, CI-1641 (2026-12-21 16:41, commit 13c25cc), held the same circuits and benches as CI-1223 and gave the same figure for every row of the specification at every corner (compared through the datasheet, which is now written from CI-1641); the Kvco, swing and mismatch lines of the results table were not compared. It took 2,102 s of wall time, and its command benches used about 147 CPU minutes (`loop` 2,195, 1,310 and 1,389 s, `model` 460, 642 and 374, `spur` 1,787 over the 30 samples, `divider` 630, `logic` 48), about 165 with the rest, so the same work ran about 15% faster than in CI-1223. Its largest single simulation was again the tt settling run, 1,229 s of CPU. The run before it, CI-1600 on commit 86f96c6 with the offset-binary DAC, ended SIGNOFF FAIL (see the results above).
+The largest single simulation is the tt settling run, 839 s of CPU, under the 30-minute limit for one run. CI-2312 (2026-12-21 23:12, commit 513b136, clean clone, empty HOME) took 1,952 s (33 minutes) of wall time on 8 cores and 8,485 s (141 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it, the build, the tests, both configurations and the three faults of the loop configuration included. On 2 cores the same work takes about 71 minutes of wall time at best, within CI's 120. The run before it on the same pump, from 22:28 on commit b06fdbe, took 2,114 s and 9,040 s (151 minutes) and ended SIGNOFF FAIL on the model's band-edge case at tt and on the model's agreement, which the two failure notes "Band-edge case at tt never raised clk_en" and "Model agreement over its limit with the rebuilt pump" record.
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
 

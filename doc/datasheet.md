@@ -96,7 +96,7 @@ Each register is 32 bits wide at a byte address. A write takes effect on the `bu
 | 0x04 | BAND | bits 2:0 override band | 0x00000004 |
 | 0x08 | NFRAC | bits 23:0 static offset below M = 14, in units of 2^-24 (M = 14 - NFRAC/2^24) | 0x00000000 |
 | 0x0C | SSC | bits 19:0 depth step per `fdiv` cycle in units of 2^-24 of M, bits 31:20 half period in `fdiv` cycles | 0x7D00024B (step 587, half period 2000) |
-| 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128, bit 8 cancellation enable | 0x00000110 (trim 16, enabled) |
+| 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128, bit 8 cancellation enable | 0x00000112 (trim 18, enabled) |
 | 0x14 | STATUS | read: bit 0 `lock`, bit 1 `cal_done`, bit 2 `cal_fail`, bits 6:4 band, bit 8 `ref_lost`, bit 9 `lost_lock` (sticky, write 1 to clear) | |
 
 The spread depth is the step times the half period. The default 587 x 2000 gives 1,174,000 x 2^-24 of M, which is 0.50% of M = 14. The register block refuses a write to NFRAC or SSC that would put NFRAC plus the depth past 1,174,405, where the mean of M would leave 13.93 to 14, and the register keeps its old value. A new step and half period take effect at the top of the triangle, so the triangle always returns exactly to zero. Because the limit check multiplies the step by the half period within one bus cycle, `bus_clk` is held to 50 MHz.

@@ -82,7 +82,7 @@ The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (m
 |---|---|---|
 | Failed checks | 0 of 210, in 16 cases | bench `logic` in CI-2312 (2026-12-21 23:12), Verilator 5.046 |
 | Outputs unknown after reset | 0 of 10 | same run, Icarus 13.0 |
-| Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
+| Lock time from enable, cold start | 8.20 us | an earlier run of the bench, before the default trim moved to 18 (CI-2312 does not print it), behavioural loop |
 | CPU time of the bench | 29 s, most of it the Verilator build | same run |
 | Same bench in Icarus | 0 of 200 failed, 48 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
 | Cells after `synth -top tonal_sweep_logic` | 6791 generic cells, 714 of them flip-flops | `make logic-synth`, yosys 0.69 |

@@ -80,28 +80,25 @@ def finite(text, what):
     return value
 
 
+def timing_value(text, name, what):
+    """The one value of a 'timing: NAME = VALUE' line."""
+    values = re.findall(rf"^timing: {name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"timing output: {len(values)} {what} lines, expected one")
+    return finite(values[0], what)
+
+
 def parse_timing(text):
     """Worst setup and hold slack in ns from the timing script's output."""
-    found = {}
-    for kind in ("setup", "hold"):
-        values = re.findall(rf"^timing: {kind}_slack = (\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise BenchError(f"timing output: {len(values)} {kind} slack lines, expected one")
-        found[kind] = finite(values[0], f"{kind} slack")
-    return found["setup"], found["hold"]
+    return tuple(timing_value(text, f"{kind}_slack", f"{kind} slack") for kind in ("setup", "hold"))
 
 
 def parse_dac_arrival(text):
     """Earliest and latest DAC pin arrival in ns after the fdiv port edge."""
-    found = {}
-    for side in ("min", "max"):
-        values = re.findall(rf"^timing: dac_arrival_{side} = (\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise BenchError(f"timing output: {len(values)} DAC arrival {side} lines, expected one")
-        found[side] = finite(values[0], f"DAC arrival {side}")
-    if found["min"] > found["max"]:
-        raise BenchError(f"timing output: DAC arrival min {found['min']} above max {found['max']}")
-    return found["min"], found["max"]
+    earliest, latest = (timing_value(text, f"dac_arrival_{side}", f"DAC arrival {side}") for side in ("min", "max"))
+    if earliest > latest:
+        raise BenchError(f"timing output: DAC arrival min {earliest} above max {latest}")
+    return earliest, latest
 
 
 def parse_route_violations(text):

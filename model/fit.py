@@ -455,22 +455,27 @@ def measure(context, bands=range(BANDS)):
     context.run("pump", "Pump with the bias block on a held control voltage", pump_deck(detector["pfd_reset_ps"] * 1e-12), minutes=10)
     wave = read_table(context.folder / "pump.txt", ["i(econtrol)", "v(vmid)"])
     detector |= pump_fit(wave)
-    record = {
+    temperature = float(os.environ.get("SIGNOFF_TEMP") or corner_temperature(context.header))
+    record = oscillator_record(context, vmid, curves, load) | {"temp": temperature} | detector
+    (context.folder / "fit.json").write_text(json.dumps(record, indent=1))
+    print(f"fit: vmid {vmid:.4f} V, up {record['icp_up_ua']:.1f} uA, down {record['icp_down_ua']:.1f} uA, "
+          f"DAC gain {record['dac_gain']:.3f}, detector delay {record['pfd_delay_ps']:.0f} ps")
+    return record
+
+
+def oscillator_record(context, vmid, curves, load):
+    """Fit record of the oscillator: corner, vmid, tuning curves and control load."""
+    return {
         "corner": context.corner,
         "avdd": context.avdd,
         "vdd": context.vdd,
-        "temp": float(os.environ.get("SIGNOFF_TEMP") or corner_temperature(context.header)),
         "vmid_v": vmid,
         "vco": curves,
         "varactor_pf": float(np.interp(vmid, load["vctrl_v"], load["pf"])),
         "varactor_curve": load,
         "time_step_s": STEP,
         "input_period_s": INPUT_PERIOD,
-    } | detector
-    (context.folder / "fit.json").write_text(json.dumps(record, indent=1))
-    print(f"fit: vmid {vmid:.4f} V, up {record['icp_up_ua']:.1f} uA, down {record['icp_down_ua']:.1f} uA, "
-          f"DAC gain {record['dac_gain']:.3f}, detector delay {record['pfd_delay_ps']:.0f} ps")
-    return record
+    }
 
 
 def oscillator_fit(context, choose, bands=()):
@@ -493,17 +498,7 @@ def oscillator_fit(context, choose, bands=()):
         print(f"fit: VCO band {band} at {len(CONTROL_POINTS)} control points")
         more, _, _ = tuning_curves(context, [band], name=f"oscillator-band{band}")
         curves |= more
-    record = {
-        "corner": context.corner,
-        "avdd": context.avdd,
-        "vdd": context.vdd,
-        "vmid_v": vmid,
-        "vco": curves,
-        "varactor_pf": float(np.interp(vmid, load["vctrl_v"], load["pf"])),
-        "varactor_curve": load,
-        "time_step_s": STEP,
-        "input_period_s": INPUT_PERIOD,
-    }
+    record = oscillator_record(context, vmid, curves, load)
     (context.folder / "fit.json").write_text(json.dumps(record, indent=1))
     curve = curves[str(band)]
     print(f"fit: vmid {vmid:.4f} V, band {band} runs {curve['ghz'][0]:.4f} to {curve['ghz'][-1]:.4f} GHz")

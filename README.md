@@ -89,7 +89,7 @@ The ten-cycle runs also fit each cycle's net charge, taken from the charge store
 | slow | -1.60 | +0.185 | 242 |
 | fast | +0.53 | +0.103 | 324 |
 
-The filter capacitances are taken at their drawn values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
+The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
 
 
 ### CPU time

@@ -17,7 +17,7 @@ def test_figures_of_log():
     print("crossings: figures from a log, the later line winning")
     found = crossings.figures_of(LOG)
     assert found["net_width_p0030_ps"] == pytest.approx(29.5)
-    assert found["startup_s"] == pytest.approx(6.819276e-08)
+    assert found["startup_s"] == pytest.approx(6.819276e-08, rel=1e-6, abs=0)
     assert found["power_mw"] == pytest.approx(0.43)
 
 

@@ -251,8 +251,8 @@ def test_dac_codes_and_offset():
     lsb = INPUT_PERIOD / 16
     codes = np.array([3, -2, 5, 0, -7])
     phase = codes * lsb + 40e-12
-    assert edges.code_offset(phase, codes, INPUT_PERIOD, 1.0) == pytest.approx(40e-12)
-    assert edges.code_offset(phase, codes, INPUT_PERIOD * 2, 2.0) == pytest.approx(40e-12)
+    assert edges.code_offset(phase, codes, INPUT_PERIOD, 1.0) == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert edges.code_offset(phase, codes, INPUT_PERIOD * 2, 2.0) == pytest.approx(40e-12, rel=1e-6, abs=0)
     phase[2] += 4 * lsb
     with pytest.raises(edges.MeasureError, match="disagree"):
         edges.code_offset(phase, codes, INPUT_PERIOD, 1.0)

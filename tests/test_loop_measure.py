@@ -65,7 +65,7 @@ def loop_wave(residual, fraction=0.93, shift=0, extra_clock=None, currents=(-7.2
     divided = clock_edges[np.concatenate([[0], np.cumsum(moduli)])][: cycles + 3]
     commanded = np.concatenate([[0.0], np.cumsum(moduli - loop.MEAN_MODULUS)])[: cycles + 3] * INPUT_PERIOD
     reference = begin + PERIOD * np.arange(cycles) - residual
-    assert np.allclose(divided[:cycles] - reference - commanded[:cycles], residual)
+    assert np.allclose((divided[:cycles] - reference - commanded[:cycles]) * 1e12, residual * 1e12, rtol=0, atol=1e-3)
     end = divided[cycles - 1] + 0.6 * PERIOD
     time = np.arange(0, end, STEP)
     wave = {"time": time}
@@ -389,7 +389,7 @@ def test_modulator_phase_from_the_first_edge():
     phase, first = edges.modulator_phase(moduli[:-1], codes, loop.MEAN_MODULUS, INPUT_PERIOD, loop.DAC_GAIN)
     assert first == 0
     assert phase[0] == 0.0
-    assert phase[1] == pytest.approx(-0.93 * INPUT_PERIOD, rel=1e-3)
+    assert phase[1] == pytest.approx(-0.93 * INPUT_PERIOD, rel=1e-3, abs=0)
     # four held moduli of 14 with no code: the phase counts from the fifth edge
     held = np.concatenate([[14] * 4, moduli[:-1]])
     held_codes = np.concatenate([[0] * 4, codes])
@@ -435,11 +435,11 @@ def test_clearing_pulse_on_the_power_up_edge():
         return [float(time) for (time, level), (_, after) in zip(points, points[1:]) if level == "0" and after == "{vdd}"]
 
     starts = pulse_starts(loop.run_reference(start, 9.0e-9, 30e-9))
-    assert starts[0] == pytest.approx(0.57e-9)
-    assert starts[1:4] == pytest.approx([9.0e-9, 17.0e-9, 25.0e-9])
-    assert pulse_starts(loop.run_reference(start, loop.PRERUN_REFERENCE, 30e-9)) == pytest.approx([loop.PRERUN_REFERENCE])
+    assert starts[0] == pytest.approx(0.57e-9, rel=1e-6, abs=0)
+    assert starts[1:4] == pytest.approx([9.0e-9, 17.0e-9, 25.0e-9], rel=1e-6, abs=0)
+    assert pulse_starts(loop.run_reference(start, loop.PRERUN_REFERENCE, 30e-9)) == pytest.approx([loop.PRERUN_REFERENCE], rel=1e-6, abs=0)
     start.power_up_edge_s = 0.0
-    assert pulse_starts(loop.run_reference(start, 9.0e-9, 30e-9))[0] == pytest.approx(9.0e-9)
+    assert pulse_starts(loop.run_reference(start, 9.0e-9, 30e-9))[0] == pytest.approx(9.0e-9, rel=1e-6, abs=0)
 
 
 def test_divider_stand_in_leaves_reset_first():
@@ -456,10 +456,10 @@ def test_clearing_time_for_the_prerun():
     print("loop: a second prerun only where the first one's pulse missed the power-up edge")
     assert loop.clearing_time(0.72e-9, 0.6e-9, 148e-12) is None
     assert loop.clearing_time(0.0, 0.6e-9, 148e-12) is None
-    assert loop.clearing_time(1.54e-9, 0.6e-9, 173e-12) == pytest.approx(1.367e-9)
-    assert loop.clearing_time(1.02e-9, 0.6e-9, 148e-12) == pytest.approx(0.872e-9)
+    assert loop.clearing_time(1.54e-9, 0.6e-9, 173e-12) == pytest.approx(1.367e-9, rel=1e-6, abs=0)
+    assert loop.clearing_time(1.02e-9, 0.6e-9, 148e-12) == pytest.approx(0.872e-9, rel=1e-6, abs=0)
     # an edge early by more than the tolerance moves the pulse earlier
-    assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9)
+    assert loop.clearing_time(0.6e-9, 0.6e-9, 148e-12) == pytest.approx(0.452e-9, rel=1e-6, abs=0)
     with pytest.raises(edges.MeasureError, match="no time"):
         loop.clearing_time(0.1e-9, 0.6e-9, 173e-12)
 

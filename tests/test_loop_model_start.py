@@ -23,11 +23,11 @@ def test_clearing_pulse_before_the_reference():
     print("model: one clearing pulse at 1.2 ns, then the reference from 9 ns")
     text = loop_model.reference_events(9e-9, 30e-9, reset_end=1.3e-9, divider_reset_end=0.6e-9, clear=1.2e-9)
     rises = reference_rises(text)
-    assert rises[0] == pytest.approx(1.2e-9)
-    assert rises[1:4] == pytest.approx([9e-9, 17e-9, 25e-9])
+    assert rises[0] == pytest.approx(1.2e-9, rel=1e-6, abs=0)
+    assert rises[1:4] == pytest.approx([9e-9, 17e-9, 25e-9], rel=1e-6, abs=0)
     assert "5.200000000000e-09 0s" in text
     plain = reference_rises(loop_model.reference_events(9e-9, 30e-9, reset_end=1.3e-9))
-    assert plain[0] == pytest.approx(9e-9)
+    assert plain[0] == pytest.approx(9e-9, rel=1e-6, abs=0)
 
 
 def test_clearing_pulse_that_overlaps_fails():

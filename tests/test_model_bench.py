@@ -98,7 +98,7 @@ def test_reference_events_are_in_time_order_with_the_reset():
     assert lines[0] == "0 0s 1s 1s"
     assert "1.200000000000e-08 1s 0s 0s" in lines
     rising = [float(line.split()[0]) for line in lines if line.split()[1] == "1s"]
-    assert rising[:2] == pytest.approx([0.5e-9, 8.5e-9])
+    assert rising[:2] == pytest.approx([0.5e-9, 8.5e-9], rel=1e-6, abs=0)
     with pytest.raises(loop_model.ModelError):
         loop_model.reference_events(0.5e-9, 30e-9, 0.0)
 

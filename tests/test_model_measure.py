@@ -130,7 +130,7 @@ def test_event_listing_read_and_refused(tmp_path):
     listing.write_text("\n**** Results Data ****\n\nTime or Step\nfdiv_d\n\n\n0.000000000e+00    0s\n8.1e-09    1s\n1.2e-08    0s\n")
     times, levels = loop_model.read_events(listing)
     assert list(levels) == [0, 1, 0]
-    assert loop_model.rising(times, levels) == pytest.approx([8.1e-9])
+    assert loop_model.rising(times, levels) == pytest.approx([8.1e-9], rel=1e-6, abs=0)
     listing.write_text("0.0 0s\n1e-9 Uu\n")
     with pytest.raises(loop_model.ModelError):
         loop_model.read_events(listing)

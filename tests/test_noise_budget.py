@@ -14,8 +14,8 @@ def test_white_phase_noise_jitter():
     frequency = budget.integration_grid()
     density = np.full(len(frequency), 2e-14)
     expected = np.sqrt(2e-14 * (2e7 - 1e4)) / (2 * np.pi * CARRIER)
-    assert budget.jitter_s(frequency, density, CARRIER) == pytest.approx(expected, rel=1e-3)
-    assert expected == pytest.approx(28.9e-15, rel=0.01)
+    assert budget.jitter_s(frequency, density, CARRIER) == pytest.approx(expected, rel=1e-3, abs=0)
+    assert expected == pytest.approx(28.9e-15, rel=0.01, abs=0)
 
 
 def test_jitter_refuses_bad_density():
@@ -53,7 +53,7 @@ def test_lc_tank_phase_noise_by_isf():
     offset = 1e6
     single_sideband = budget.oscillator_phase_density(noise, np.array([offset]))[0] / 2
     closed_form = budget.BOLTZMANN * temperature / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offset) ** 2)
-    assert single_sideband == pytest.approx(closed_form, rel=1e-9)
+    assert single_sideband == pytest.approx(closed_form, rel=1e-9, abs=0)
 
 
 def test_crossings_of_a_sampled_sine():
@@ -75,7 +75,7 @@ def test_phase_steps_recovered():
         edges = np.where(edges > start, edges + shift, edges)
     found, found_period = budget.phase_steps(edges, kicks, period)
     assert found == pytest.approx(shifts, abs=1e-16)
-    assert found_period == pytest.approx(period, rel=1e-9)
+    assert found_period == pytest.approx(period, rel=1e-9, abs=0)
 
 
 def test_n_side_is_half_a_cycle_on():
@@ -92,7 +92,7 @@ def test_white_charge_sequence_density():
     sigma = 1e-15
     frequency = np.logspace(5, 7, 20)
     density = budget.sequence_density(rng.normal(0, sigma, 1 << 17), frequency)
-    assert np.mean(density) == pytest.approx(2 * sigma ** 2 * budget.REFERENCE_HZ, rel=0.05)
+    assert np.mean(density) == pytest.approx(2 * sigma ** 2 * budget.REFERENCE_HZ, rel=0.05, abs=0)
     with pytest.raises(budget.BudgetError):
         budget.sequence_density(np.zeros(100), frequency)
 
@@ -111,7 +111,7 @@ def test_mash_phase_is_first_order_shaped():
     measured = np.mean(budget.sequence_density(charge, band))
     expected = np.mean(2 * budget.REFERENCE_HZ * (ICP * budget.MMD_PERIOD_S) ** 2 / 12
                        * 4 * np.sin(np.pi * band / budget.REFERENCE_HZ) ** 2)
-    assert measured == pytest.approx(expected, rel=0.1)
+    assert measured == pytest.approx(expected, rel=0.1, abs=0)
 
 
 def test_code_follows_the_phase():
@@ -148,10 +148,10 @@ def test_cancellation_leaves_the_truncation():
     table = np.arange(-31, 32)
     lsb = ICP / 16 * budget.MMD_PERIOD_S
     residue, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb)
-    assert np.std(residue) == pytest.approx(lsb / np.sqrt(6), rel=0.05)
+    assert np.std(residue) == pytest.approx(lsb / np.sqrt(6), rel=0.05, abs=0)
     bare, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb, cancel=False)
     swapped, _ = budget.residue_charge(timing, codes, ICP, ICP, table, -table * lsb)
-    assert np.std(swapped) == pytest.approx(2 * np.std(bare), rel=0.05)
+    assert np.std(swapped) == pytest.approx(2 * np.std(bare), rel=0.05, abs=0)
     with pytest.raises(budget.BudgetError):
         budget.residue_charge(timing, codes, ICP, ICP, table[:40], table[:40] * lsb)
 
@@ -160,9 +160,9 @@ def test_balance_offset_in_both_orders():
     print("noise: static offset that balances unequal up and down currents")
     timing = np.array([100e-12, -100e-12] * 50)
     offset = budget.balance_offset(timing, 2.0, 1.0, np.zeros(len(timing)))
-    assert offset == pytest.approx(-100e-12 / 3, rel=1e-6)
+    assert offset == pytest.approx(-100e-12 / 3, rel=1e-6, abs=0)
     offset = budget.balance_offset(timing, 1.0, 2.0, np.zeros(len(timing)))
-    assert offset == pytest.approx(100e-12 / 3, rel=1e-6)
+    assert offset == pytest.approx(100e-12 / 3, rel=1e-6, abs=0)
 
 
 def test_mismatch_folds_noise_down():

@@ -84,7 +84,7 @@ def test_pump_currents_and_mismatch():
     up, down, zero, positive, negative = spur.pulse_currents(rows, charge, period)
     assert up == pytest.approx(260e-6, rel=1e-9)
     assert down == pytest.approx(240e-6, rel=1e-9)
-    assert zero == pytest.approx(reset, rel=1e-9)
+    assert zero == pytest.approx(reset, rel=1e-9, abs=0)
     assert positive == pytest.approx(0.95, rel=1e-9)
     assert negative == pytest.approx(0.75, rel=1e-9)
     assert spur.mismatch_pct(up, down) == pytest.approx(8.0, rel=1e-9)
@@ -96,7 +96,7 @@ def test_predicted_offset():
     phase, codes, period = spur.edge_plan(spur.SETTINGS["n27p86"], 40, 16)
     exact = codes * period / 16
     offset = spur.predicted_offset(exact, codes, period, (250e-6, 250e-6, -5e-15, 1.0, 1.0))
-    assert offset == pytest.approx(20e-12, rel=1e-6)
+    assert offset == pytest.approx(20e-12, rel=1e-6, abs=0)
     weak = spur.predicted_offset(exact, codes, period, (250e-6, 250e-6, -5e-15, 1.0, 0.7))
     assert weak > offset + 5e-12
     strong = spur.predicted_offset(exact, codes, period, (250e-6, 250e-6, -5e-15, 0.7, 1.0))
@@ -162,7 +162,7 @@ def test_mash_sequence():
     moduli, codes = spur.mash(spur.SETTINGS["n28"], 4000, 16)
     assert np.mean(moduli) == pytest.approx(14.0, abs=1e-3)
     phase, latched, period = spur.edge_plan(spur.SETTINGS["n27p86"], 200, 23)
-    assert period == pytest.approx(8e-9 / 13.93, rel=1e-6)
+    assert period == pytest.approx(8e-9 / 13.93, rel=1e-6, abs=0)
     lsb = period / 16 / (135 / 128)
     assert np.max(np.abs(phase - latched * lsb)) < lsb
     assert np.ptp(phase) > 0.8 * period
@@ -185,7 +185,7 @@ def test_stimulus_places_divider_edges():
     print("spur: divider edges at the reference plus offset plus the MASH phase")
     phase, codes, period = spur.edge_plan(spur.SETTINGS["n27p86"], 12, 16)
     lines, reference, divider = spur.stimulus(phase, codes, period, 25e-12)
-    assert np.allclose(divider - reference[:12], phase + 25e-12)
+    assert np.allclose((divider - reference[:12]) * 1e12, (phase + 25e-12) * 1e12, rtol=0, atol=1e-3)
     assert "pwl(" in lines["strobe_q"] and "pwl(" in lines["dac5"]
     assert set(lines) == {"ref", "fdiv_b", "strobe_q", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5"}
 

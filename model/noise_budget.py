@@ -756,6 +756,11 @@ def jitter_s(frequency, phase_density, carrier_hz):
     return float(np.sqrt(area) / (2 * np.pi * carrier_hz))
 
 
+def total_jitter_s(jitters):
+    """RMS sum of jitters from sources that are not correlated."""
+    return float(np.sqrt(sum(j ** 2 for j in jitters.values())))
+
+
 def transfers(frequency, impedance, kvco_hz_per_v, gain):
     """Closed-loop transfers to VCO phase from pump current, vctrl voltage and free-running VCO phase."""
     s = 2j * np.pi * frequency
@@ -896,7 +901,7 @@ def run(context, fit):
     uncancelled = sequence_density(bare, frequency) * current
 
     jitters = {name: jitter_s(frequency, density, carrier) for name, density in sources.items()}
-    total = float(np.sqrt(sum(j ** 2 for j in jitters.values())))
+    total = total_jitter_s(jitters)
     figures = {"rj_ps": total * 1e12}
     figures |= {f"rj_{name}_ps": j * 1e12 for name, j in jitters.items()}
     figures |= {

@@ -188,3 +188,52 @@ def test_garbled_waveform_file_fails():
         edges.read_waveform(CASES / "divider_garbled.txt", divider.PROBES)
     with pytest.raises(edges.MeasureError):
         edges.read_waveform(CASES / "divider_missing_column.txt", divider.PROBES)
+
+
+class FakeContext:
+    def __init__(self, corner, folder=None, circuits=None, replace=None):
+        self.corner = corner
+        self.signed = False
+        self.vdd = 1.2
+        self.cpu_seconds = 0.0
+        self.runs = []
+
+
+def bench_lines(monkeypatch, capsys, errors, *options):
+    """Figure lines of the bench's main with each case's (divider, converter) errors given."""
+    plan = [(7, "low"), (0, "vmid"), (3, "high")]
+    found = dict(zip(plan, errors))
+
+    def run_case(context, band, point, control, cycles, real_load=False):
+        context.runs.append((f"band{band}_{point}", 10.0))
+        divider_errors, converter_errors = found[(band, point)]
+        return {"divider_errors": divider_errors, "converter_errors": converter_errors,
+                "tank_peak_mv": 400.0 + band, "div_swing_min_mv": 300.0}
+
+    monkeypatch.setattr(divider.ngspice, "Context", FakeContext)
+    monkeypatch.setattr(divider, "vmid_level", lambda context: 1.25)
+    monkeypatch.setattr(divider, "cases", lambda: plan)
+    monkeypatch.setattr(divider, "run_case", run_case)
+    monkeypatch.setattr("sys.argv", ["divider.py", *options])
+    divider.main()
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {name: value for name, value in lines}
+
+
+@pytest.mark.parametrize("errors, total", [
+    (((0, 0), (1, 0), (0, 2)), "3"),
+    (((0, 2), (0, 0), (1, 0)), "3"),
+    (((0, 0), (0, 0), (0, 0)), "0"),
+])
+def test_edge_error_row_sums_every_case(monkeypatch, capsys, errors, total):
+    print(f"divider: edge errors {errors} over three cases make {total}")
+    lines = bench_lines(monkeypatch, capsys, errors, "--all")
+    assert lines["edge_errors"] == total
+    assert lines["cases"] == "3"
+
+
+def test_signed_run_stops_at_the_first_failed_case(monkeypatch, capsys):
+    print("divider: without --all the bench stops at the first case with an edge error and keeps its count")
+    lines = bench_lines(monkeypatch, capsys, ((0, 0), (2, 1), (0, 4)))
+    assert lines["edge_errors"] == "3"
+    assert lines["cases"] == "2"

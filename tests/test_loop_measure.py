@@ -501,3 +501,172 @@ def test_fitted_start_refuses_a_band_that_misses_the_target():
         loop.fitted_start(one_band_fit(3, 3.30, 0.1), 3)
     with pytest.raises(oscillator.OscillatorError):
         loop.fitted_start(one_band_fit(3, 3.46, 0.15), 5)
+
+
+def test_agreement_counts_the_first_and_last_cycles():
+    print("loop: agreement sees a difference on the first compared cycle and on the last, and none past it")
+    transistor = 300e-12 * np.exp(-np.arange(40) / 10)
+    model = transistor.copy()
+    model[0] += 45e-12
+    model[20] -= 6e-12
+    assert loop.agreement(transistor, model, 300e-12) == pytest.approx(15.0, rel=1e-9)
+    assert loop.agreement(model, transistor, -300e-12) == pytest.approx(15.0, rel=1e-9)
+    model = transistor[:36].copy()
+    model[35] -= 30e-12
+    assert loop.agreement(transistor, model, 300e-12) == pytest.approx(10.0, rel=1e-9)
+    longer = np.concatenate([transistor[:36], [transistor[36] + 90e-12]])
+    assert loop.agreement(longer, model, 300e-12) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_cycle_moduli_and_codes_are_sampled_before_each_edge():
+    print("loop: moduli and codes in force just before each divider edge, pins changing 100 ps after it")
+    divided = np.array([10e-9, 18e-9, 26e-9, 34e-9])
+    time = np.arange(0, 40e-9, 10e-12)
+    changes = np.concatenate([[0.0], divided[:3] + 100e-12])
+    moduli = np.array([14, 13, 15, 12])
+    codes = np.array([-3, 5, 0, -17])
+    wave = {"time": time}
+    for bit in range(5):
+        wave[f"m{bit}"] = VDD * steps_at(changes, (moduli >> bit) & 1, time)
+    for bit in range(6):
+        wave[f"d{bit}"] = VDD * steps_at(changes, ((codes + 20) >> bit) & 1, time)
+    assert list(loop.cycle_moduli(wave, divided, VDD / 2)) == [14, 13, 15]
+    assert list(loop.cycle_codes(wave, divided, VDD / 2)) == [-3, 5, 0, -17]
+
+
+def test_dac_codes_weigh_each_pin():
+    print("loop: each DAC pin alone gives its own weight less the offset of 20")
+    for bit in range(6):
+        columns = [[int(pin == bit)] for pin in range(6)]
+        assert list(edges.dac_codes(columns)) == [(1 << bit) - 20]
+
+
+def found_cycles(residual_ps, counted_errors=(), cycles_count=70):
+    """What cycles() returns for a run with the residual given, in ps, and counts off at the cycles given."""
+    reference = 20e-9 + PERIOD * np.arange(cycles_count)
+    moduli, codes = mash_run(0.93, cycles_count)
+    counted = moduli[:-1].copy()
+    for cycle in counted_errors:
+        counted[cycle] += 1
+    residual = np.asarray(residual_ps, dtype=float) * 1e-12
+    return {"reference": reference, "divided": reference + residual, "modulus": moduli[:-1], "counted": counted,
+            "codes": codes, "residual": residual, "mean_modulus": 13.93, "detector": residual,
+            "modulator_start": 0}
+
+
+def power_wave(reference):
+    """Supply currents that step to 7.2 mA and 1.0 mA one nanosecond before the 32nd cycle from the end."""
+    time = np.arange(0, reference[-1] + 4e-9, 0.1e-9)
+    late = time >= reference[-32] - 1e-9
+    return {"time": time, "iavdd": np.where(late, -7.2e-3, -10e-3), "idvdd": np.where(late, -1.0e-3, -3.0e-3)}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_figures_known_answers(monkeypatch, sign):
+    print(f"loop: settled error, drift, flatness, count errors and power of a {'late' if sign > 0 else 'early'} window")
+    # groups of 8 at 40, 52, 46 and 40 ps: mean 44.5, halves 46 and 43, groups 12 apart
+    window = np.repeat([40.0, 52.0, 46.0, 40.0], 8)
+    residual = sign * np.concatenate([np.full(38, 300.0), window])
+    found = found_cycles(residual, counted_errors=(3, 60))
+    monkeypatch.setattr(loop, "cycles", lambda wave, threshold, gain, begin=0.0: found)
+    figures, _ = loop.settle_figures(power_wave(found["reference"]), VDD, AVDD)
+    assert figures["settle_phase_error_ps"] == pytest.approx(44.5, rel=1e-9)
+    assert figures["settle_phase_error_signed_ps"] == pytest.approx(sign * 44.5, rel=1e-9)
+    assert figures["settle_drift_ps"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["settle_flatness_ps"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["initial_phase_error_ps"] == pytest.approx(sign * 300.0, rel=1e-9)
+    assert figures["settle_count_errors"] == 2
+    assert figures["analog_power_mw"] == pytest.approx(2.5 * 7.2 + 1.2 * 1.0, rel=1e-9)
+    assert figures["settle_cycles"] == 70
+
+
+def test_short_run_counts_one_planted_error(monkeypatch):
+    print("loop: ten cycles with one count off give one count error")
+    found = found_cycles(300.0 * np.exp(-np.arange(11) / 8), counted_errors=(6,), cycles_count=11)
+    monkeypatch.setattr(loop, "cycles", lambda wave, threshold, gain, check_mean=True, begin=0.0: found)
+    time = np.arange(0, found["reference"][-1] + 1e-9, 10e-12)
+    wave = {"time": time, "vctrl": 1.26 + 0.05 * (time > 25e-9), "zero": np.full_like(time, 1.26),
+            "vcp": np.full_like(time, 1.26)}
+    figures, _ = loop.short_run_figures(wave, VDD, 1.26, 1.0)
+    assert figures["count_errors"] == 1
+    assert figures["cycles"] == 10
+    assert figures["reasons"] == []
+    assert figures["vctrl_change_mv"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_short_run_counts_an_extra_clock_edge():
+    print("loop: a ten-cycle run with one extra input clock edge has one count error")
+    residual = 300e-12 * np.exp(-np.arange(11) / 8)
+    lock = 1.26
+
+    def vctrl(time):
+        return lock + 0.05 * (time > 12e-9)
+
+    wave, _, divided = loop_wave(residual, vctrl=vctrl)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert figures["count_errors"] == 0
+    wave, _, _ = loop_wave(residual, vctrl=vctrl, extra_clock=divided[4] + 3.3 * INPUT_PERIOD)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert figures["count_errors"] == 1
+
+
+def ten_cycle_result(count_errors, reasons, codes):
+    """A ten-cycle run's figures whose charges a 230 uA pump leaves with 0.4 LSB and 0.02 LSB a code step."""
+    residual = np.array([300, 210, 140, 90, 55, 30, 18, 10, 6, 3]) * 1e-12
+    lsb = 230e-6 * INPUT_PERIOD / 16
+    return {"count_errors": count_errors, "reasons": reasons, "cycles": 10, "start_ps": 300.0, "end_ps": 3.0,
+            "vctrl_change_mv": 40.0, "cpu_s": 1.0, "cycle_residual": residual, "cycle_codes": np.array(codes),
+            "cycle_charges": 230e-6 * residual + 0.4 * lsb + 0.02 * lsb * np.array(codes)}
+
+
+def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, **changes):
+    """The loop bench at tt with every run replaced by the figures given."""
+    import argparse
+
+    start = loop.Start(band=3, lock_v=1.26, vmid_v=1.25, kvco_hz_per_v=150e6)
+    monkeypatch.setattr(loop, "link_logic", lambda folder: None)
+    monkeypatch.setattr(loop, "calibrate", lambda context, pool: start)
+    monkeypatch.setattr(loop, "find_first_edge", lambda context, start, preset=None: start)
+    monkeypatch.setattr(loop, "short_run", lambda context, start, error, name: results[name])
+    monkeypatch.setattr(loop, "settling", lambda *arguments: settle)
+    monkeypatch.setattr(loop, "measured_fit", lambda context, band: {})
+    monkeypatch.setattr(loop, "model_step", lambda context, fit, start, length, error: model)
+    values = {"parallel": 1, "phase_error": 300e-12, "plain_start": False, "short_only": True, "settle_only": False,
+              "settle": None, "no_model": False}
+    context = type("Context", (), {"corner": "tt", "folder": tmp_path})()
+    return loop.loop_bench(context, argparse.Namespace(**(values | changes)))
+
+
+@pytest.mark.parametrize("lead, lag, total", [(0, 1, 1), (1, 0, 1), (1, 1, 2), (0, 0, 0)])
+def test_count_errors_summed_over_lead_and_lag(monkeypatch, tmp_path, lead, lag, total):
+    print(f"loop: {lead} count errors in the lead run and {lag} in the lag run make {total}")
+    results = {"lead": ten_cycle_result(lead, [], [-14, 2, 3, 5, -7, 11, -3, 8, -12, 0]),
+               "lag": ten_cycle_result(lag, [], [6, -5, 1, -9, 4, 0, 13, -2, 7, -6])}
+    figures = fake_bench(monkeypatch, tmp_path, results)
+    assert figures["count_errors"] == total
+    assert figures["count_cycles"] == 20
+    assert figures["sign_errors"] == 0
+    assert figures["charge_left_offset_lsb"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["charge_left_slope_lsb"] == pytest.approx(0.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("lead, lag, total", [(["late"], [], 1), ([], ["grew"], 1), (["late"], ["grew", "vctrl"], 2)])
+def test_sign_errors_count_runs(monkeypatch, tmp_path, lead, lag, total):
+    print(f"loop: wrong-sign reasons {lead} and {lag} make {total} runs with a wrong sign")
+    results = {"lead": ten_cycle_result(0, lead, [-14, 2, 3, 5, -7, 11, -3, 8, -12, 0]),
+               "lag": ten_cycle_result(0, lag, [6, -5, 1, -9, 4, 0, 13, -2, 7, -6])}
+    assert fake_bench(monkeypatch, tmp_path, results)["sign_errors"] == total
+
+
+def test_agreement_row_from_the_settling_run(monkeypatch, tmp_path):
+    print("loop: the agreement row compares the settling run and the model from their first cycles")
+    transistor = 300e-12 * np.exp(-np.arange(60) / 10)
+    model = transistor[:50].copy()
+    model[0] += 45e-12
+    model[30] -= 9e-12
+    settle = ({"settle_phase_error_ps": 23.7, "settle_drift_ps": 2.1}, {"residual": transistor})
+    figures = fake_bench(monkeypatch, tmp_path, {}, settle=settle, model=model, short_only=False, settle_only=True)
+    assert figures["step_agreement_pct"] == pytest.approx(15.0, rel=1e-9)
+    assert figures["step_cycles_compared"] == 50
+    assert figures["lock_phase_error_ps"] == 23.7
+    assert figures["settle_run_behavioural"] == 0

@@ -117,3 +117,48 @@ def test_raw_file_read_and_refused(tmp_path):
     raw.write_bytes(header.encode() + body)
     with pytest.raises(loop_model.ModelError):
         loop_model.read_raw(raw, ["v(in)"])
+
+
+def run_with_cases(monkeypatch, tmp_path, cold, edge, drifts, lost=(0, 0, 0, 0)):
+    """The bench's run at tt with every case replaced by the figures given."""
+    monkeypatch.setattr(bench.fitting, "measure", lambda context: {"temp": 27.0})
+    monkeypatch.setattr(bench, "case_cold", lambda loop: {
+        "cold_locked": 1, "cold_band": 4, "lock_time_us": 8.01, "cold_depth_pct": 0.501, "cold_track_ppm": cold,
+        "cold_track_4cycle_ppm": 150.0, "cold_lost_lock": lost[0]})
+    monkeypatch.setattr(bench, "case_edge", lambda loop: {"edge_track_ppm": edge, "edge_lost_lock": lost[1]})
+    monkeypatch.setattr(bench, "nearest_band", lambda fit: 4)
+    monkeypatch.setattr(bench, "calibration_band", lambda context, fit, near, temperature, name: 4)
+    tracks = iter(zip(drifts, lost[2:]))
+
+    def case_drift(loop, calibrated, run_at, tag):
+        track, losses = next(tracks)
+        return {f"drift_{tag}_track_ppm": track, f"drift_{tag}_lost_lock": losses, f"drift_{tag}_depth_pct": 0.49}
+
+    monkeypatch.setattr(bench, "case_drift", case_drift)
+    monkeypatch.setattr(bench, "_optional", lambda name, context, fit: {})
+    context = type("Context", (), {"corner": "tt", "folder": tmp_path})()
+    return bench.run(context)
+
+
+@pytest.mark.parametrize("cold, edge, drifts, worst", [
+    (85.4, 117.7, (92.0, 101.3), 117.7),
+    (117.7, 85.4, (92.0, 101.3), 117.7),
+    (85.4, 92.0, (101.3, 117.7), 117.7),
+    (85.4, 92.0, (117.7, 101.3), 117.7),
+])
+def test_tracking_row_is_the_worst_case(monkeypatch, tmp_path, cold, edge, drifts, worst):
+    print(f"model bench: tracking row from cold {cold}, edge {edge} and drift {drifts} ppm is {worst} ppm")
+    figures = run_with_cases(monkeypatch, tmp_path, cold, edge, drifts)
+    assert figures["track_error_ppm"] == worst
+    assert figures["lost_lock_count"] == 0
+    assert figures["spread_depth_pct"] == 0.501
+    assert figures["lock_time_us"] == 8.01
+
+
+def test_tracking_row_of_a_lost_lock(monkeypatch, tmp_path):
+    print("model bench: a drift case that loses lock sets the tracking row to a million ppm")
+    figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0), lost=(0, 0, 0, 1))
+    assert figures["track_error_ppm"] == 1e6
+    assert figures["lost_lock_count"] == 1
+    figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0), lost=(1, 0, 0, 0))
+    assert figures["track_error_ppm"] == 1e6

@@ -268,3 +268,9 @@ def test_dac_gain_by_sign_in_both_orders():
         charges = np.where(codes > 0, positive, negative) * codes * lsb
         assert budget.dac_gain((codes, charges), ICP, 1) == pytest.approx(positive)
         assert budget.dac_gain((codes, charges), ICP, -1) == pytest.approx(negative)
+
+
+def test_total_jitter_is_the_root_sum_square():
+    print("noise: 0.3 ps and 0.4 ps from two sources make 0.5 ps, and a third of 1.2 ps makes 1.3 ps")
+    assert budget.total_jitter_s({"vco": 0.3e-12, "pump": 0.4e-12}) * 1e12 == pytest.approx(0.5, rel=1e-9)
+    assert budget.total_jitter_s({"mash": 1.2e-12, "vco": 0.3e-12, "pump": 0.4e-12}) * 1e12 == pytest.approx(1.3, rel=1e-9)

@@ -259,3 +259,21 @@ def test_bad_choices_fail():
         spur.pulse_currents(rows[::-1], [0.0] * 6, 574e-12)
     with pytest.raises(spur.SpurError):
         spur.mismatch_pct(-250e-6, 250e-6)
+
+
+@pytest.mark.parametrize("levels, worst", [
+    ({"n27p86": {1: -61.5, 2: -70.2}, "n28": {1: -64.0, 2: -75.3}}, -61.5),
+    ({"n27p86": {1: -70.2, 2: -61.5}, "n28": {1: -64.0, 2: -75.3}}, -61.5),
+    ({"n27p86": {1: -70.2, 2: -75.3}, "n28": {1: -64.0, 2: -61.5}}, -61.5),
+    ({"n27p86": {1: -75.3, 2: -70.2}, "n28": {1: -61.5, 2: -64.0}}, -61.5),
+])
+def test_spur_row_is_the_worst_of_every_setting_and_harmonic(monkeypatch, levels, worst):
+    print(f"spur: the row is {worst} dBc from {levels}")
+    locks = {"n27p86": (1.21, 150e6), "n28": (1.23, 152e6)}
+    monkeypatch.setattr(spur.Bench, "lock", lambda self: (4, 1.25, locks, 0.2))
+    monkeypatch.setattr(spur.Bench, "pump_currents", lambda self, lock_v, load_pf: (250e-6, 245e-6, -3e-15, 1.0, 1.0))
+    monkeypatch.setattr(spur.Bench, "run_setting",
+                        lambda self, setting, lock_v, kvco, load_pf, pump: (levels[setting], {}))
+    figures = spur.Bench(None).measure()
+    assert figures["spur_dbc"] == worst
+    assert figures["n28_h2_dbc"] == levels["n28"][2]

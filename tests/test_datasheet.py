@@ -194,10 +194,94 @@ def test_missing_picture_fails(project, capsys):
     assert "plots/vco_tuning_tt.png is missing" in capsys.readouterr().err
 
 
-def test_unknown_placeholder_fails(project, capsys):
-    print("datasheet: an unknown placeholder in the template fails")
+def test_figures_of_a_configuration_with_no_run_fail(project, capsys):
+    print("datasheet: figures of a configuration with no run folder fail")
     template = project / "doc" / "datasheet.in.md"
     template.write_text(template.read_text() + "\n{{figures div2_cml}}\n")
     code, _ = generate(project)
     assert code == 1
     assert "no run folder for configuration 'div2_cml'" in capsys.readouterr().err
+
+
+TABLE = "ci/tonal_sweep/spec/table.md"
+VALUES = "ci/tonal_sweep/spec/values.csv"
+LIMITS = "signoff/tonal_sweep.limits.toml"
+REPORT = "ci/tonal_sweep/report.json"
+TEMPLATE = "doc/datasheet.in.md"
+VCO_LINE = "| Lowest frequency of the continuous band coverage that holds 3.5 GHz | at most 3.42 | 3.2536 | GHz | fast | 3.0131 | 3.2536 | met on the schematic |"
+LAYOUT_REPORT = ('"checks": {\n  "drc": {"items": [{"name": "div2_cml", "status": "pass", "text": "no violation"}]},\n'
+                 '  "lvs": {"items": [{"name": "div2_cml", "status": "pass", "text": "match"}]},\n'
+                 '  "pex": {"items": [{"name": "div2_cml", "status": "pass", "text": "capacitance"}]},\n')
+
+# Each case replaces one text in one file of the trimmed project, and the generator must refuse it.
+BAD_INPUTS = {
+    "limit not understood": (TABLE, "| at most 3.42 | 3.2536 |", "| below 3.42 | 3.2536 |", "limit 'below 3.42' not understood"),
+    "limit that differs": (TABLE, "| at most 3.42 | 3.2536 |", "| at most 3.5 | 3.2536 |", "differs from tonal_sweep:vco_cover_low"),
+    "table unit": (TABLE, "| 3.2536 | GHz |", "| 3.2536 | MHz |", "unit 'MHz' is not 'GHz'"),
+    "values unit": (VALUES, "vco_cover_low,slow,3.01314,GHz", "vco_cover_low,slow,3.01314,MHz", "in 'MHz', not 'GHz'"),
+    "corner outside the row": (VALUES, "jitter_rms,slow,4.09502,ps", "jitter_rms,tt,4.09502,ps", "which is not one of its corners"),
+    "status not understood": (TABLE, "| 3.0131 | 3.2536 | met on the schematic |", "| 3.0131 | 3.2536 | passed |", "status 'passed' not understood"),
+    "met row with a missing value": (VALUES, "vco_cover_low,fast,3.25362,GHz,schematic\n", "", "met in table.md"),
+    "missed row that every value meets": (VALUES, "bandwidth_low,slow,0.467501", "bandwidth_low,slow,0.967501", "every value in values.csv meets it"),
+    "unmeasured row with a value": (VALUES, "lock_settled,tt,", "power_logic,tt,40.5,mW,schematic\nlock_settled,tt,", "not measured in table.md but has values"),
+    "stretch mark dropped": (TABLE, "| missed on the schematic (stretch) |", "| missed on the schematic |", "stretch mark differs"),
+    "least that differs": (TABLE, "| fast | 3.0131 | 3.2536 |", "| fast | 3.0231 | 3.2536 |", "least and greatest differ"),
+    "greatest that differs": (TABLE, "| fast | 3.0131 | 3.2536 |", "| fast | 3.0131 | 3.2636 |", "least and greatest differ"),
+    "range with no least": (TABLE, "| fast | 3.0131 | 3.2536 |", "| fast |  | 3.2536 |", "least and greatest differ"),
+    "missing row": (TABLE, "| Power of the synthesised logic at 125 MHz | at most 90 |  | mW |  |  |  | not measured |\n", "",
+                    "rows ['power_logic'] of signoff/tonal_sweep.toml are missing"),
+    "row twice": (TABLE, VCO_LINE, VCO_LINE + "\n" + VCO_LINE, "appears twice"),
+    "extra value": (VALUES, "lock_settled,tt,", "phase_margin,tt,61.2,deg,schematic\nlock_settled,tt,", "row tonal_sweep:phase_margin is in no line of table.md"),
+    "NaN value": (VALUES, "vco_cover_low,slow,3.01314", "vco_cover_low,slow,nan", "'nan' is not a finite number"),
+    "infinite value": (VALUES, "vco_cover_low,slow,3.01314", "vco_cover_low,slow,inf", "'inf' is not a finite number"),
+    "NaN in the table": (TABLE, "| fast | 3.0131 | 3.2536 |", "| fast | nan | 3.2536 |", "'nan' is not a finite number"),
+    "place not understood": (VALUES, "ref_spur,tt sample 1,", "ref_spur,tt sample one,", "place 'tt sample one' not understood"),
+    "values header": (VALUES, "row,where,value,unit,netlist", "row,corner,value,unit,netlist", "is not ['row', 'where', 'value', 'unit', 'netlist']"),
+    "table header": (TABLE, "| Row | Limit | Worst |", "| Row | Limit | Best |", "are not the table header"),
+    "table with no row": (TABLE, None, "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n", "no row"),
+    "corner with no source": (LIMITS, 'about = "Mean phase error at the detector', 'corners = ["tt", "slow", "fast", "cold"]\nabout = "Mean phase error at the detector',
+                              "has no source at corner cold"),
+    "configuration with no corner": ("signoff/tonal_sweep.toml", 'include = "signoff/tonal_sweep.limits.toml"', "", "declares no corner"),
+    "spec with no unit": (LIMITS, 'unit = "GHz"\n', "", "a [[spec]] row has no unit"),
+    "garbled configuration": (LIMITS, "[[spec]]\nname = \"vco_cover_low\"", "[[spec]\nname = \"vco_cover_low\"", "limits.toml: Expected ']]'"),
+    "garbled report": (REPORT, '"verdict": "OPEN",', '"verdict": "OPEN"', "report.json: Expecting ','"),
+    "report with no verdict": (REPORT, '"verdict": "OPEN",', "", "report.json: no verdict"),
+    "missing template": (TEMPLATE, None, None, "datasheet.in.md is missing"),
+    "unknown placeholder": (TEMPLATE, "Figures of run {{run}}.", "Figures of run {{run}} on {{date}}.", "unknown placeholder {{date}}"),
+    "configuration left out": (TEMPLATE, "{{figures tonal_sweep}}", "", "the template shows no figures of ['tonal_sweep']"),
+    "layout with no result": (TEMPLATE, "## Open rows", "{{layout tonal_sweep}}\n\n## Open rows", "has no drc result"),
+    "layout with no area": ([(TEMPLATE, "## Open rows", "{{layout tonal_sweep}}\n\n## Open rows"), (REPORT, '"checks": {\n', LAYOUT_REPORT)],
+                            None, None, "has no area figure"),
+}
+
+
+def damage(project, path, old, new):
+    target = project / path
+    if new is None:
+        target.unlink()
+        return
+    if old is None:
+        target.write_text(new)
+        return
+    text = target.read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in {path}"
+    target.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("case", list(BAD_INPUTS))
+def test_bad_input_is_refused(project, capsys, case):
+    path, old, new, message = BAD_INPUTS[case]
+    print(f"datasheet: {case} is refused")
+    for edit in (path if isinstance(path, list) else [(path, old, new)]):
+        damage(project, *edit)
+    code, output = generate(project)
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_trimmed_project_is_accepted(project):
+    print("datasheet: the undamaged project gives a datasheet, so each refusal above comes from its damage")
+    code, output = generate(project)
+    assert code == 0
+    assert output.is_file()

@@ -567,7 +567,7 @@ def test_settle_figures_known_answers(monkeypatch, sign):
     # groups of 8 at 40, 52, 46 and 40 ps: mean 44.5, halves 46 and 43, groups 12 apart
     window = np.repeat([40.0, 52.0, 46.0, 40.0], 8)
     residual = sign * np.concatenate([np.full(38, 300.0), window])
-    found = found_cycles(residual, counted_errors=(3, 60))
+    found = found_cycles(residual, counted_errors=(0, 37, 68))
     monkeypatch.setattr(loop, "cycles", lambda wave, threshold, gain, begin=0.0: found)
     figures, _ = loop.settle_figures(power_wave(found["reference"]), VDD, AVDD)
     assert figures["settle_phase_error_ps"] == pytest.approx(44.5, rel=1e-9)
@@ -575,14 +575,15 @@ def test_settle_figures_known_answers(monkeypatch, sign):
     assert figures["settle_drift_ps"] == pytest.approx(3.0, rel=1e-9)
     assert figures["settle_flatness_ps"] == pytest.approx(12.0, rel=1e-9)
     assert figures["initial_phase_error_ps"] == pytest.approx(sign * 300.0, rel=1e-9)
-    assert figures["settle_count_errors"] == 2
+    assert figures["settle_count_errors"] == 3
     assert figures["analog_power_mw"] == pytest.approx(2.5 * 7.2 + 1.2 * 1.0, rel=1e-9)
     assert figures["settle_cycles"] == 70
 
 
-def test_short_run_counts_one_planted_error(monkeypatch):
-    print("loop: ten cycles with one count off give one count error")
-    found = found_cycles(300.0 * np.exp(-np.arange(11) / 8), counted_errors=(6,), cycles_count=11)
+@pytest.mark.parametrize("cycle", [0, 6, 9])
+def test_short_run_counts_one_planted_error(monkeypatch, cycle):
+    print(f"loop: ten cycles with the count of cycle {cycle} off give one count error")
+    found = found_cycles(300.0 * np.exp(-np.arange(11) / 8), counted_errors=(cycle,), cycles_count=11)
     monkeypatch.setattr(loop, "cycles", lambda wave, threshold, gain, check_mean=True, begin=0.0: found)
     time = np.arange(0, found["reference"][-1] + 1e-9, 10e-12)
     wave = {"time": time, "vctrl": 1.26 + 0.05 * (time > 25e-9), "zero": np.full_like(time, 1.26),

@@ -201,6 +201,10 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 | `make datasheet RUN=... DATE=... COMMIT=...` | `doc/datasheet.md` from a whole sign-off run in `build/signoff` |
 | `make logic-synth` | synthesis of the logic with yosys, as a check |
 
+### Tests
+
+`make test` runs the known-answer tests in `tests/`, and you can run them alone with `python3 -m pytest -q tests` in a few seconds. On 2026-12-22, 81 slips were planted one at a time in a copy of the measurement code and the datasheet generator, such as a time half a picosecond late, an aggregate over the wrong cases or cycles, or one of the generator's checks removed, and the tests caught all 81, against 9 for the tests of commit 7d20015. The first round caught 78, because the count-error tests planted their error in a middle cycle only, so counts that left out the first or the last cycle passed until cases with the error on those cycles were added.
+
 ## Repository
 
 | Folder | Contents |

@@ -82,7 +82,7 @@ module band_search #(
   localparam logic [WIDTH-1:0] TARGET = WIDTH'(WINDOW);
 
   state_t state;
-  logic [9:0]       timer, window_timer;
+  logic [9:0]       timer;
   logic [WIDTH-1:0] start_count, measured;
   logic             window_clean;
   logic [1:0]       bit_index;
@@ -117,7 +117,6 @@ module band_search #(
       state        <= IDLE;
       band         <= 3'd4;
       timer        <= '0;
-      window_timer <= '0;
       start_count  <= '0;
       measured     <= '0;
       window_clean <= 1'b0;
@@ -155,28 +154,20 @@ module band_search #(
           if (timer == 10'(SETTLE - 1)) begin
             state        <= COUNTING;
             timer        <= '0;
-            window_timer <= '0;
             start_count  <= fdiv_count;
             window_clean <= fdiv_alive;
           end
         end
 
-        // A window spoilt by a missing fdiv starts again, within the time-out.
+        // A window spoilt by a missing fdiv runs on to the time-out.
         COUNTING: begin
-          timer        <= timer + 1'b1;
-          window_timer <= window_timer + 1'b1;
+          timer <= timer + 1'b1;
           if (!fdiv_alive) window_clean <= 1'b0;
           if (timer == 10'(TIMEOUT - 1)) begin
             state <= FAILED;
-          end else if (window_timer == 10'(WINDOW - 1)) begin
-            if (window_clean && fdiv_alive) begin
-              state    <= DECIDING;
-              measured <= fdiv_count - start_count;
-            end else begin
-              window_timer <= '0;
-              start_count  <= fdiv_count;
-              window_clean <= fdiv_alive;
-            end
+          end else if (timer == 10'(WINDOW - 1) && window_clean && fdiv_alive) begin
+            state    <= DECIDING;
+            measured <= fdiv_count - start_count;
           end
         end
 

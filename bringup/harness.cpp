@@ -31,6 +31,7 @@ constexpr double proportional_gain = 0.15;
 constexpr double bus_half_period = 10.0;
 constexpr double never = std::numeric_limits<double>::infinity();
 constexpr double scale = 16777216.0;
+constexpr double spread_delay_ns = 4000.0;
 
 double limit(double value, double low, double high) {
   return value < low ? low : (value > high ? high : value);
@@ -212,9 +213,10 @@ public:
   double lock_at = -1.0;
   bool lock_last = false;
 
-  // moduli at each divider edge while logging
+  // moduli and their times at each divider edge while logging
   bool logging = false;
   std::vector<int> moduli;
+  std::vector<double> modulus_times;
 
 private:
   struct Action {
@@ -340,7 +342,10 @@ private:
       top->fdiv = 1;
       top->eval();
       if (top->clk_en && top->cal) ++enable_with_cal;
-      if (logging) moduli.push_back(modulus);
+      if (logging) {
+        moduli.push_back(modulus);
+        modulus_times.push_back(now);
+      }
       fdiv_half = period / 2.0;
       fdiv_next = now + fdiv_half;
     } else {
@@ -412,6 +417,7 @@ Run start(Loop& loop, const Settings& settings,
     if ((data & tonal_sweep::ctrl::ssc_en) && run.spread < 0.0) {
       run.spread = loop.now;
       loop.moduli.clear();
+      loop.modulus_times.clear();
       loop.logging = true;
       if (after_spread) after_spread(loop, loop.now);
     }
@@ -447,6 +453,13 @@ void held_checks(const std::string& label, const Loop& loop, std::uint32_t ctrl)
                loop.enable_cycles, ctrl));
 }
 
+// first logged edge after a time
+std::size_t edge_after(const Loop& loop, double time) {
+  std::size_t index = 0;
+  while (index < loop.modulus_times.size() && loop.modulus_times[index] <= time) ++index;
+  return index;
+}
+
 double mean_y(const std::vector<int>& moduli, std::size_t first, std::size_t count) {
   double sum = 0.0;
   for (std::size_t k = first; k < first + count; ++k) sum += moduli[k] - 13.0;
@@ -474,10 +487,13 @@ void case_normal(Loop& loop) {
   check("spreading on", ctrl == 0x03 && run.spread > 0.0, format("CTRL %02x", ctrl));
   loop.run_for(10000.0);
   loop.logging = false;
-  const bool enough = loop.moduli.size() >= 4020;
-  const double mean = enough ? mean_y(loop.moduli, 20, 4000) : 0.0;
+
+  // The triangle starts 4 us after lock, so the mean is taken over one period from then.
+  const std::size_t first = edge_after(loop, loop.lock_at + spread_delay_ns + 100.0);
+  const bool enough = first + 4000 <= loop.moduli.size();
+  const double mean = enough ? mean_y(loop.moduli, first, 4000) : 0.0;
   check("mean modulus over a triangle", enough && std::fabs(mean - 0.96501) < 1.5e-3,
-        format("mean y %.5f against 0.96501 over %zu edges", mean, loop.moduli.size()));
+        format("mean y %.5f against 0.96501 over 4000 of %zu edges", mean, loop.moduli.size()));
   check("lock held while spreading", loop.lock_falls == 0 && loop.top->lock,
         format("%d lock losses", loop.lock_falls));
   check("health check in lock", tonal_sweep::check(loop) == Error::ok,
@@ -626,7 +642,7 @@ void case_lock_lost_spreading(Loop& loop) {
   begin_case("lock lost after spreading starts");
   loop.restart(0.0);
   const Run run = start(loop, Settings(), nullptr,
-                        [](Loop& l, double t) { l.at(t + 2000.0, [&l] { l.force_outside(true); }); });
+                        [](Loop& l, double t) { l.at(t + 8000.0, [&l] { l.force_outside(true); }); });
   expect_error("lock lost", run, Error::lock_lost);
   check("loss seen in STATUS", (run.result.status & 0x201) == 0x200 && !loop.top->clk_en,
         format("STATUS %08x clk_en %d", run.result.status, loop.top->clk_en));

@@ -76,7 +76,7 @@ module reg_block (
         CTRL: ctrl <= bus_write_data[4:0];
         BAND: override_band <= bus_write_data[2:0];
         NFRAC: if (nfrac_allowed) nfrac <= bus_write_data[23:0];
-        SSC: if (ssc_allowed) begin
+        SSC: if (ssc_allowed && !ctrl[0]) begin
           ssc_step <= bus_write_data[19:0];
           ssc_half <= bus_write_data[31:20];
         end

@@ -1,7 +1,8 @@
 // Start-up sequencer
 
 module sequencer #(
-  parameter int BIAS_CYCLES = 125
+  parameter int BIAS_CYCLES = 125,
+  parameter int SPREAD_DELAY_CYCLES = 500
 ) (
   input  logic       clk,
   input  logic       reset,
@@ -37,6 +38,7 @@ module sequencer #(
   output logic       calibrating,
   output logic       cal_done,
   output logic       cal_fail,
+  output logic       spread_allowed,
   output logic       lost_lock_toggle
 );
 
@@ -44,6 +46,7 @@ module sequencer #(
 
   state_t     state, state_next;
   logic [6:0] timer;
+  logic [8:0] lock_timer;
   logic       recalibrate;
   logic       start_next, done_next, fail_next;
   logic [2:0] band_next;
@@ -145,6 +148,8 @@ module sequencer #(
       cal_done         <= 1'b0;
       cal_fail         <= 1'b0;
       search_start     <= 1'b0;
+      lock_timer       <= '0;
+      spread_allowed   <= 1'b0;
       lost_lock_toggle <= 1'b0;
     end else begin
       state        <= state_next;
@@ -158,6 +163,16 @@ module sequencer #(
       calibrating  <= state_next == OFF || state_next == SETTLING || state_next == SEARCHING
                       || state_next == FAILED;
       if (enable && state == LOCKED && state_next != LOCKED) lost_lock_toggle <= !lost_lock_toggle;
+
+      // Allow the triangle once lock has held for the whole delay, and clear
+      // it on any exit from lock, so acquisition always starts at its top.
+      if (state_next != LOCKED) begin
+        lock_timer     <= '0;
+        spread_allowed <= 1'b0;
+      end else if (state == LOCKED) begin
+        if (lock_timer == 9'(SPREAD_DELAY_CYCLES - 1)) spread_allowed <= 1'b1;
+        else                                           lock_timer <= lock_timer + 1'b1;
+      end
     end
   end
 

@@ -4,6 +4,7 @@ module ssc_profile (
   input  logic        clk,
   input  logic        reset,
   input  logic        ssc_en,
+  input  logic        allowed,
   input  logic        calibrating,
   input  logic [24:0] fraction_static,
   input  logic [24:0] fraction_cal,
@@ -20,10 +21,12 @@ module ssc_profile (
   logic        rising;
   logic        spread_wanted;
 
-  assign spread_wanted = ssc_en && !calibrating && ssc_half != 12'd0;
+  assign spread_wanted = ssc_en && allowed && ssc_half != 12'd0;
 
   // The triangle starts and ends at its top, zero offset, and takes a new
   // step and half period only there, so it always returns exactly to zero.
+  // Only a withdrawn permission clears it part way, because the loop has
+  // then left lock and acquires again from the top.
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       running <= 1'b0;
@@ -31,6 +34,11 @@ module ssc_profile (
       offset  <= '0;
       step    <= '0;
       half    <= '0;
+      count   <= '0;
+    end else if (!allowed) begin
+      running <= 1'b0;
+      rising  <= 1'b0;
+      offset  <= '0;
       count   <= '0;
     end else if (!running) begin
       offset <= '0;

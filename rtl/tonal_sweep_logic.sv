@@ -62,7 +62,7 @@ module tonal_sweep_core #(
   logic        search_start, search_abort, search_done, search_fail, search_busy;
   logic [2:0]  search_band;
   logic        ref_lost_in_ref;
-  logic        sequencer_clk_en, sequencer_cal, calibrating;
+  logic        sequencer_clk_en, sequencer_cal, calibrating, spread_allowed;
   logic        lost_lock_toggle;
   logic [1:0]  ref_divider;
 
@@ -74,6 +74,7 @@ module tonal_sweep_core #(
   logic [11:0] fdiv_ssc_half;
   logic [4:0]  fdiv_trim;
   logic        fdiv_cancel, fdiv_ssc_en, fdiv_calibrating, spreading;
+  logic        fdiv_spread_allowed, spread_blocked, triangle_allowed;
   logic        ref_lost_in_fdiv;
 
   // bus domain status
@@ -152,7 +153,7 @@ module tonal_sweep_core #(
     .search_start, .search_abort, .search_done, .search_fail, .search_band,
     .lock_enable, .lock(detector_lock), .lock_lost, .fdiv_lost, .ref_lost(ref_lost_in_ref),
     .band, .clk_en(sequencer_clk_en), .cal(sequencer_cal), .calibrating,
-    .cal_done, .cal_fail, .lost_lock_toggle
+    .cal_done, .cal_fail, .spread_allowed, .lost_lock_toggle
   );
 
   // reference activity for the watchdog on fdiv
@@ -171,8 +172,25 @@ module tonal_sweep_core #(
     .in(calibrating), .out(fdiv_calibrating)
   );
 
+  bit_sync spread_to_fdiv (
+    .clk(fdiv), .reset(fdiv_reset), .reset_value(1'b0),
+    .in(spread_allowed), .out(fdiv_spread_allowed)
+  );
+
+  // The reference domain is frozen without its clock, so a lost reference
+  // clears the triangle here and keeps it cleared until the sequencer has
+  // itself withdrawn the permission and given it again after renewed lock.
+  always_ff @(posedge fdiv or posedge fdiv_reset) begin
+    if (fdiv_reset)                spread_blocked <= 1'b0;
+    else if (ref_lost_in_fdiv)     spread_blocked <= 1'b1;
+    else if (!fdiv_spread_allowed) spread_blocked <= 1'b0;
+  end
+
+  assign triangle_allowed = fdiv_spread_allowed & ~spread_blocked & ~ref_lost_in_fdiv;
+
   ssc_profile triangle (
-    .clk(fdiv), .reset(fdiv_reset), .ssc_en(fdiv_ssc_en), .calibrating(fdiv_calibrating),
+    .clk(fdiv), .reset(fdiv_reset), .ssc_en(fdiv_ssc_en), .allowed(triangle_allowed),
+    .calibrating(fdiv_calibrating),
     .fraction_static(fdiv_fraction_static), .fraction_cal(fdiv_fraction_cal),
     .reset_fraction(preset_start ? strap_fraction_static : strap_fraction_cal),
     .ssc_step(fdiv_ssc_step), .ssc_half(fdiv_ssc_half),

@@ -460,6 +460,43 @@ module logic_tb;
     end
   end
 
+  // fraction in each search window against NFRAC plus half the depth, from the registers
+  int window_edges = 0;
+  int window_wrong = 0;
+
+  function automatic int calibration_fraction();
+    longint depth;
+    depth = longint'(dut.ssc_step) * longint'(dut.ssc_half);
+    calibration_fraction = 32'h1000000 - int'(dut.nfrac) - int'(depth / 2);
+  endfunction
+
+  always @(posedge fdiv) begin
+    if (!top_reset && int'(dut.search.state) == 2) begin
+      window_edges++;
+      if (int'(dut.fraction) != calibration_fraction()) window_wrong++;
+    end
+  end
+
+  // triangle offset below the static fraction at each fdiv edge, and lock edges, from each restart
+  real triangle_times [$];
+  int  triangle_offsets [$];
+  real lock_rises [$];
+  real lock_drops [$];
+  bit  lock_pin_last = 1'b0;
+
+  always @(posedge fdiv) begin
+    if (!top_reset) begin
+      triangle_times.push_back($realtime);
+      triangle_offsets.push_back(int'(dut.fdiv_fraction_static) - int'(dut.fraction));
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    if (lock && !lock_pin_last) lock_rises.push_back($realtime);
+    if (!lock && lock_pin_last) lock_drops.push_back($realtime);
+    lock_pin_last = lock;
+  end
+
   // moduli and codes from reset
   bit start_logging = 1'b0;
   int start_moduli [$];
@@ -509,6 +546,75 @@ module logic_tb;
     data = bus_read_data;
   endtask
 
+  // STATUS crosses into the bus domain through two-flop synchronisers, so it
+  // is polled once a bus cycle until it shows the value, up to a limit.
+  localparam int POLL_LIMIT = 8;
+
+  task automatic poll_status(input logic [31:0] mask, input logic [31:0] value, output logic [31:0] status,
+                             output int polls);
+    polls = -1;
+    for (int i = 0; i < POLL_LIMIT; i++) begin
+      bus_read_word(STATUS, status);
+      if ((status & mask) == value) begin
+        polls = i + 1;
+        break;
+      end
+    end
+  endtask
+
+  // first triangle start after a time: the offset leaves zero by one step
+  function automatic int triangle_start_after(input real after);
+    triangle_start_after = -1;
+    for (int k = 1; k < triangle_times.size(); k++) begin
+      if (triangle_times[k] > after && triangle_offsets[k - 1] == 0 && triangle_offsets[k] != 0) begin
+        triangle_start_after = k;
+        break;
+      end
+    end
+  endfunction
+
+  // last rise of the lock pin before a time
+  function automatic real lock_rise_before(input real moment);
+    lock_rise_before = -1.0;
+    foreach (lock_rises[i]) if (lock_rises[i] < moment) lock_rise_before = lock_rises[i];
+  endfunction
+
+  // first fall of the lock pin after a time
+  function automatic real lock_drop_after(input real after);
+    lock_drop_after = -1.0;
+    foreach (lock_drops[i]) begin
+      if (lock_drops[i] > after) begin
+        lock_drop_after = lock_drops[i];
+        break;
+      end
+    end
+  endfunction
+
+  // edges from one time to another whose offset is neither zero nor the calibration offset
+  function automatic int stray_offsets(input real first_time, input real last_time, input int calibration_offset);
+    stray_offsets = 0;
+    foreach (triangle_times[k])
+      if (triangle_times[k] > first_time && triangle_times[k] < last_time && triangle_offsets[k] != 0
+          && triangle_offsets[k] != calibration_offset)
+        stray_offsets++;
+  endfunction
+
+  // The triangle starts one step below the top, 4 us after the lock pin
+  // rises, plus the crossing into the fdiv domain.
+  task automatic check_triangle_start(input string label, input int start, input int step);
+    real rise, delay;
+    if (start < 0) begin
+      check({"triangle starts ", label}, 1'b0, "no start found");
+      return;
+    end
+    rise = lock_rise_before(triangle_times[start]);
+    delay = triangle_times[start] - rise;
+    check({"triangle starts at the top ", label}, triangle_offsets[start] == step,
+          $sformatf("first offset %0d, step %0d", triangle_offsets[start], step));
+    check({"triangle starts 4 us after lock ", label}, rise > 0.0 && delay >= 4000.0 && delay < 4100.0,
+          $sformatf("%.3f us after the lock pin rose at %.3f us", delay / 1000.0, rise / 1000.0));
+  endtask
+
   task automatic ref_cycles(input int count);
     repeat (count) @(posedge ref_clk);
     #1;
@@ -544,6 +650,12 @@ module logic_tb;
     enable_unlocked = 0;
     search_cycles = 0;
     lock_falls = 0;
+    window_edges = 0;
+    window_wrong = 0;
+    triangle_times.delete();
+    triangle_offsets.delete();
+    lock_rises.delete();
+    lock_drops.delete();
   endtask
 
   task automatic wait_lock(input int limit_cycles, output int taken);
@@ -567,7 +679,7 @@ module logic_tb;
   task automatic cold_start(input string label, input real offset, input logic [4:0] ctrl,
                             output int taken);
     logic [31:0] status;
-    int expected, cal_cycles;
+    int expected, cal_cycles, polls;
     restart(5'h00, 3'd4, 24'd0, DEFAULT_SSC, offset);
     ref_cycles(4);
     check({"outputs at reset ", label}, cal && !clk_en && band == 3'd4,
@@ -581,9 +693,10 @@ module logic_tb;
     check({"band chosen ", label}, int'(band) == expected, $sformatf("band %0d, nearest %0d", band, expected));
     check({"lock point in the band ", label}, control > VMID - 0.46 && control < VMID + 0.46,
           $sformatf("control %.3f V", control));
-    bus_read_word(STATUS, status);
-    check({"status after lock ", label}, status[0] && status[1] && !status[2] && status[6:4] == band,
-          $sformatf("STATUS %h", status));
+    poll_status(32'h77, {25'd0, band, 4'h3}, status, polls);
+    check({"status after lock ", label}, polls > 0, $sformatf("STATUS %h after %0d polls", status, polls));
+    check({"fraction in the search windows ", label}, window_edges >= 3 * 240 && window_wrong == 0,
+          $sformatf("%0d of %0d fdiv edges away from NFRAC plus half the depth", window_wrong, window_edges));
     cal_cycles = search_cycles;
     check({"search windows ", label}, cal_cycles >= 3 * 264 && cal_cycles <= 4 * 264 + 8,
           $sformatf("%0d cycles searching", cal_cycles));
@@ -708,8 +821,12 @@ module logic_tb;
     check("spreading preset locks", taken >= 63 && taken < 400 && search_cycles == 0 && band == 3'd3,
           $sformatf("lock after %0d cycles, %0d searching, band %0d", taken, search_cycles, band));
     ref_cycles(200);
-    check("triangle runs from reset", dut.spreading && dut.fraction != 25'h1000000,
+    check("triangle held at the top in early lock", !dut.spreading && dut.fraction == 25'h1000000,
           $sformatf("running %b fraction %h", dut.spreading, dut.fraction));
+    ref_cycles(400);
+    check("triangle runs after 4 us of lock", dut.spreading && dut.fraction != 25'h1000000,
+          $sformatf("running %b fraction %h", dut.spreading, dut.fraction));
+    check_triangle_start("strapped on", triangle_start_after(0.0), 587);
     common_checks("spreading preset");
   endtask
 
@@ -884,11 +1001,18 @@ module logic_tb;
     end
     check("bottom of the triangle at the limit", lowest == 15602811 && lock,
           $sformatf("lowest F %.7f, lock %b", lowest / SCALE, lock));
+    bus_write_word(SSC, {12'd1000, 20'd587});
+    bus_read_word(SSC, value);
+    check("SSC refused while enabled", value == DEFAULT_SSC, $sformatf("SSC %h", value));
+    bus_write_word(CTRL, 32'h00);
+    bus_write_word(SSC, {12'd1000, 20'd587});
+    bus_read_word(SSC, value);
+    check("SSC taken once disabled", value == {12'd1000, 20'd587}, $sformatf("SSC %h", value));
     common_checks("limits");
   endtask
 
   task automatic case_reference_stop_locked();
-    int taken, held_after;
+    int taken, held_after, polls;
     logic [31:0] status;
     real stopped_at;
     begin_case("reference stopped while locked");
@@ -915,8 +1039,8 @@ module logic_tb;
     wait_lock(2000, taken);
     check("relocks when the reference returns", taken >= 0 && !ref_lost,
           $sformatf("lock after %0d cycles, ref_lost %b", taken, ref_lost));
-    bus_read_word(STATUS, status);
-    check("lost_lock sticky", status[9] && !status[8], $sformatf("STATUS %h", status));
+    poll_status(32'h301, 32'h201, status, polls);
+    check("lost_lock sticky", polls > 0, $sformatf("STATUS %h after %0d polls", status, polls));
     bus_write_word(STATUS, 32'h200);
     bus_read_word(STATUS, status);
     check("lost_lock cleared by writing 1", !status[9], $sformatf("STATUS %h", status));
@@ -1008,7 +1132,7 @@ module logic_tb;
   endtask
 
   task automatic case_recalibration();
-    int taken, searched;
+    int taken, searched, polls;
     logic [2:0] first_band;
     logic [31:0] status;
     begin_case("recalibration on loss of lock");
@@ -1026,12 +1150,165 @@ module logic_tb;
     end
     #1;
     searched = search_cycles;
-    bus_read_word(STATUS, status);
-    check("drift loses lock and recalibrates", searched >= 3 * 264 && status[9] && cal_done,
-          $sformatf("%0d cycles searching, STATUS %h", searched, status));
+    poll_status(32'h203, 32'h203, status, polls);
+    check("drift loses lock and recalibrates", searched >= 3 * 264 && polls > 0,
+          $sformatf("%0d cycles searching, STATUS %h after %0d polls", searched, status, polls));
     check("relocks in the new nearest band", lock && band == 3'(nearest_band(1.0 - 587.0 * 1000.0 / SCALE))
           && band != first_band, $sformatf("band %0d, lock %b", band, lock));
     common_checks("recalibration");
+  endtask
+
+  // enable, poll STATUS for lock, then ssc_en, as the bring-up code does
+  task automatic case_bringup_order();
+    int polls, start, peak, before_start, first;
+    logic [31:0] status, value;
+    real mean_y, rise;
+    begin_case("bring-up order: enable, lock, then ssc_en");
+    restart(5'h00, 3'd4, 24'd0, DEFAULT_SSC, 0.0);
+    bus_write_word(CTRL, 32'h01);
+    polls = -1;
+    for (int i = 0; i < 1000; i++) begin
+      bus_read_word(STATUS, status);
+      if (status[0]) begin
+        polls = i + 1;
+        break;
+      end
+    end
+    check("lock seen in STATUS within 20 us", polls > 0, $sformatf("STATUS %h after %0d polls", status, polls));
+    bus_write_word(STATUS, 32'h200);
+    bus_write_word(CTRL, 32'h03);
+    bus_write_word(SSC, {12'd1000, 20'd587});
+    bus_read_word(SSC, value);
+    check("SSC refused once enabled", value == DEFAULT_SSC, $sformatf("SSC %h", value));
+    modulus_log.delete();
+    fraction_log.delete();
+    spread_logging = 1'b1;
+    ref_cycles(5000);
+    spread_logging = 1'b0;
+
+    check("fraction in the search windows, spreading off", window_edges >= 3 * 240 && window_wrong == 0,
+          $sformatf("%0d of %0d fdiv edges away from NFRAC plus half the depth", window_wrong, window_edges));
+    start = triangle_start_after(0.0);
+    check_triangle_start("after the bring-up order", start, 587);
+    rise = start >= 0 ? lock_rise_before(triangle_times[start]) : 0.0;
+    before_start = 0;
+    if (start >= 0)
+      foreach (triangle_times[k])
+        if (triangle_times[k] > rise && k < start && triangle_offsets[k] != 0) before_start++;
+    check("top held from lock to the start", start >= 0 && before_start == 0,
+          $sformatf("%0d edges off the top", before_start));
+    peak = 0;
+    foreach (triangle_offsets[k]) if (start >= 0 && k >= start && triangle_offsets[k] > peak) peak = triangle_offsets[k];
+    check("whole depth reached", peak == 587 * 2000, $sformatf("peak offset %0d", peak));
+
+    // The triangle's mean is the calibration fraction, so its bottom stays in the window.
+    mean_y = 0.0;
+    first = 0;
+    foreach (fraction_log[k]) begin
+      if (fraction_log[k] != 32'h1000000 && first == 0) first = k;
+    end
+    if (first > 0 && first + 4001 <= modulus_log.size())
+      for (int k = first + 1; k < first + 4001; k++) mean_y += (modulus_log[k] - 13.0) / 4000.0;
+    check("triangle centred on the calibration fraction", first > 0 && mean_y > 0.965013 - 1e-3
+          && mean_y < 0.965013 + 1e-3, $sformatf("mean y %.5f against 0.96501", mean_y));
+    poll_status(32'h207, 32'h003, status, polls);
+    check("lock held through the triangle", lock_falls == 0 && polls > 0,
+          $sformatf("%0d lock losses, STATUS %h", lock_falls, status));
+    common_checks("bring-up order");
+  endtask
+
+  task automatic case_recalibration_spreading();
+    int taken, searched, polls, restart_index, stray, calibration_edges;
+    real drop;
+    logic [2:0] first_band;
+    logic [31:0] status;
+    begin_case("recalibration after a loss of lock while spreading");
+    restart(5'h00, 3'd4, 24'd0, DEFAULT_SSC, 0.0);
+    bus_write_word(CTRL, 32'h09);
+    wait_lock(4000, taken);
+    first_band = band;
+    bus_write_word(CTRL, 32'h0B);
+    ref_cycles(1500);
+    check("spreading before the drift", taken >= 0 && dut.spreading && dut.fraction != dut.fdiv_fraction_static,
+          $sformatf("lock after %0d cycles, running %b", taken, dut.spreading));
+    bus_write_word(STATUS, 32'h200);
+    search_cycles = 0;
+    window_edges = 0;
+    window_wrong = 0;
+    drop = $realtime;
+    vco_offset = -0.04;
+    for (int i = 0; i < 8000; i++) begin
+      @(posedge ref_clk);
+      if (search_cycles > 0 && lock && clk_en) break;
+    end
+    ref_cycles(700);
+    searched = search_cycles;
+    poll_status(32'h203, 32'h203, status, polls);
+    check("drift loses lock and recalibrates while spreading", searched >= 3 * 264 && polls > 0,
+          $sformatf("%0d cycles searching, STATUS %h after %0d polls", searched, status, polls));
+    check("relocks in the new nearest band while spreading",
+          lock && band == 3'(nearest_band(1.0 - 587.0 * 1000.0 / SCALE)) && band != first_band,
+          $sformatf("band %0d, lock %b", band, lock));
+    check("fraction in the new search windows", window_edges >= 3 * 240 && window_wrong == 0,
+          $sformatf("%0d of %0d fdiv edges away from NFRAC plus half the depth", window_wrong, window_edges));
+
+    // from the loss to the restart only the top or the calibration fraction
+    drop = lock_drop_after(drop);
+    restart_index = triangle_start_after(drop + 100.0);
+    stray = stray_offsets(drop + 100.0, restart_index >= 0 ? triangle_times[restart_index] : $realtime, 587000);
+    calibration_edges = 0;
+    foreach (triangle_offsets[k]) if (triangle_times[k] > drop && triangle_offsets[k] == 587000) calibration_edges++;
+    check("triangle cleared from the loss to the restart", drop > 0.0 && stray == 0 && calibration_edges > 0,
+          $sformatf("%0d edges off the top and calibration fractions, %0d at calibration", stray, calibration_edges));
+    check_triangle_start("after recalibration", restart_index, 587);
+    common_checks("recalibration while spreading");
+  endtask
+
+  task automatic case_reference_loss_spreading();
+    int taken, polls, restart_index, stray, held_after;
+    real stopped_at;
+    logic [31:0] status;
+    begin_case("reference lost and restored while spreading");
+    restart(5'h00, 3'd4, 24'd0, DEFAULT_SSC, 0.0);
+    bus_write_word(CTRL, 32'h01);
+    wait_lock(4000, taken);
+    bus_write_word(CTRL, 32'h03);
+    ref_cycles(1500);
+    check("spreading before the stop", taken >= 0 && dut.spreading && dut.fraction != dut.fdiv_fraction_static,
+          $sformatf("lock after %0d cycles, running %b", taken, dut.spreading));
+    bus_write_word(STATUS, 32'h200);
+    ref_running = 1'b0;
+    stopped_at = $realtime;
+    held_after = -1;
+    for (int i = 0; i < 200; i++) begin
+      @(posedge fdiv);
+      if (held_after < 0 && ref_lost && !dut.spreading) held_after = i;
+    end
+    #1;
+    check("triangle cleared without the reference", held_after >= 0 && held_after < 40
+          && dut.fraction == dut.fdiv_fraction_static && cal && !clk_en,
+          $sformatf("cleared %0d fdiv cycles after the stop, fraction %h", held_after, dut.fraction));
+    #2000;
+    check("triangle still cleared", !dut.spreading && dut.fraction == dut.fdiv_fraction_static, "");
+    ref_running = 1'b1;
+    wait_lock(2000, taken);
+    check("relocks when the reference returns", taken >= 0 && !ref_lost,
+          $sformatf("lock after %0d cycles, ref_lost %b", taken, ref_lost));
+    ref_cycles(200);
+    check("top held in early renewed lock", !dut.spreading && dut.fraction == dut.fdiv_fraction_static,
+          $sformatf("running %b fraction %h", dut.spreading, dut.fraction));
+    ref_cycles(500);
+    poll_status(32'h301, 32'h201, status, polls);
+    check("loss recorded and reference back in STATUS", polls > 0,
+          $sformatf("STATUS %h after %0d polls", status, polls));
+
+    // The watchdog needs 16 fdiv cycles, so the clearing is judged from 400 ns after the stop.
+    restart_index = triangle_start_after(stopped_at + 400.0);
+    stray = stray_offsets(stopped_at + 400.0, restart_index >= 0 ? triangle_times[restart_index] : $realtime, 0);
+    check("triangle cleared from the loss to the restart", restart_index > 0 && stray == 0,
+          $sformatf("%0d edges off the top", stray));
+    check_triangle_start("after the reference returns", restart_index, 587);
+    common_checks("reference loss while spreading");
   endtask
 
   // ---------------------------------------------------------------- run
@@ -1061,6 +1338,9 @@ module logic_tb;
     case_divider_stop();
     case_calibration_fails();
     case_recalibration();
+    case_bringup_order();
+    case_recalibration_spreading();
+    case_reference_loss_spreading();
     // stop every clock, so the run ends on this line
     ref_running = 1'b0;
     divider_running = 1'b0;

@@ -8,7 +8,8 @@ module power_tb;
   localparam real BUS_PERIOD = 20.0;
   localparam real SCALE = 16777216.0;
   localparam int  LOCK_LIMIT = 2000;
-  localparam int  SETTLE_CYCLES = 500;
+  // past the 500 cycles of lock that the triangle waits for
+  localparam int  SETTLE_CYCLES = 600;
   localparam int  WINDOW_CYCLES = 2000;
 
   logic        ref_clk = 1'b0;

@@ -44,11 +44,11 @@ Writes take effect on the `bus_clk` edge that sees `bus_write`. Reads need no st
 | 0x00 | CTRL | bit 0 enable, bit 1 ssc_en, bit 2 band_override, bit 3 recal_on_loss, bit 4 preset | 0 |
 | 0x04 | BAND | bits 2:0 override band | 4 |
 | 0x08 | NFRAC | bits 23:0 offset below M = 14 in units of 2^-24 | 0 |
-| 0x0C | SSC | bits 19:0 depth step per `fdiv` cycle, bits 31:20 half period in cycles | 587, 2000 |
+| 0x0C | SSC | bits 19:0 depth step per `fdiv` cycle, bits 31:20 half period in cycles, writable only while `enable` is low | 587, 2000 |
 | 0x10 | QNC | bits 4:0 DAC gain trim, scale (112 + trim)/128; bit 8 cancellation enable | 18, 1 |
 | 0x14 | STATUS | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bits 6:4 band, bit 8 ref_lost, bit 9 lost_lock (sticky, write 1 to clear) | |
 
-The register block refuses a write to NFRAC or SSC that would put NFRAC plus the depth (step times half period) past 1174405, where F would leave 0.93 to 1.0; the register keeps its old value. The MASH also saturates F to 0.93 to 1.0. A new step and half period take effect only at the top of the triangle, so the triangle always returns exactly to zero.
+The register block refuses a write to NFRAC or SSC that would put NFRAC plus the depth (step times half period) past 1174405, where F would leave 0.93 to 1.0, and the register keeps its old value. The MASH also saturates F to 0.93 to 1.0. It also refuses every write to SSC while CTRL `enable` is set, because the band search calibrates at NFRAC plus half the depth and a deeper triangle written afterwards could take its bottom out of the band's window. You therefore write SSC before enable, and to change it you clear `enable` first. A new step and half period take effect only at the top of the triangle, so the triangle always returns exactly to zero.
 
 ## Modulator
 
@@ -56,15 +56,27 @@ The MASH 1-1 adds a 24-bit fraction F of M - 13, with one integer bit so that F 
 
 ## Sequence
 
-After enable the sequencer holds `cal` high for 125 reference cycles of bias settling, then searches the bands with vctrl at vmid while the MASH runs at the middle of the configured spread (NFRAC plus half the depth), whether spreading is on or not. Each search window counts `fdiv` for 256 reference cycles by sampling a free-running Gray counter at its start and end. The search is binary over three windows, and a fourth window measures band 0 when needed, so that the two bands on either side of the target are both counted; the nearer one wins. A chosen band more than 5 counts (about 2%) from the target, or a window that is not complete within 512 reference cycles, sets `cal_fail` and leaves the pump held. Acquisition then releases `cal`. Lock is declared after 64 consecutive reference cycles with `outside` low and lost after 4 consecutive cycles with it high. `clk_en` is high only in lock. With `recal_on_loss` a loss of lock starts a new search, and otherwise the loop acquires again in the same band.
+After enable the sequencer holds `cal` high for 125 reference cycles of bias settling, then searches the bands with vctrl at vmid while the MASH runs at the middle of the configured spread (NFRAC plus half the depth), whether spreading is on or not. Each search window counts `fdiv` for 256 reference cycles by sampling a free-running Gray counter at its start and end. The search is binary over three windows, and a fourth window measures band 0 when needed, so that the two bands on either side of the target are both counted; the nearer one wins. A chosen band more than 5 counts (about 2%) from the target, or a window that is not complete within 512 reference cycles, sets `cal_fail` and leaves the pump held. Acquisition then releases `cal` with the MASH at NFRAC, the triangle's top. Lock is declared after 64 consecutive reference cycles with `outside` low and lost after 4 consecutive cycles with it high. `clk_en` is high only in lock. With `recal_on_loss` a loss of lock starts a new search, and otherwise the loop acquires again in the same band.
 
-With `band_override` set, the sequencer goes from bias settling straight to acquisition in the BAND register's band. With `enable` and `preset` both set it starts in acquisition in that band at once, with no bias wait, no search and `cal` low, and when CTRL's reset value carries both bits this holds from reset. That is the mode for a loop deck that starts from preset voltages.
+| State | Entered from | `cal` | `clk_en` | Fraction |
+|---|---|---|---|---|
+| OFF | reset, or `enable` low in any state | high | low | NFRAC plus half the depth |
+| SETTLING | OFF on `enable` | high | low | NFRAC plus half the depth |
+| SEARCHING | SETTLING, or a loss of lock or the clocks' return with `recal_on_loss` | high | low | NFRAC plus half the depth |
+| ACQUIRING | a finished search, a band override after settling, `preset`, or a loss of lock or the clocks' return without `recal_on_loss` | low | low | NFRAC |
+| LOCKED | ACQUIRING on lock | low | high | NFRAC, then the triangle with `ssc_en` once lock has held for 4 us |
+| HOLDING | ACQUIRING and LOCKED when either watchdog fires | high | low | NFRAC |
+| FAILED | SEARCHING on `cal_fail` or a lost reference | high | low | NFRAC plus half the depth |
 
-The `fdiv` watchdog counts reference cycles without a change of the sampled Gray count, and after 16 it clears lock, closes `clk_en` and holds the pump. The reference watchdog runs on `fdiv`, which keeps running from the VCO while the pump is held, and after 16 `fdiv` cycles without a reference edge it sets `ref_lost`, which closes `clk_en` and raises `cal` directly at the outputs, since the reference domain is frozen. It arms on the first reference edge and clears after four returning edges. A reference lost during a search sets `cal_fail`. A lock lost to either watchdog sets the sticky `lost_lock`.
+The triangle runs only in LOCKED. After 500 reference cycles (4 us) in LOCKED the sequencer allows it, and with `ssc_en` set it starts at its top within a few `fdiv` cycles, so that the loop has settled from acquisition before the profile begins. If `ssc_en` is set later, the triangle starts at its top as soon as the setting reaches the `fdiv` domain, and clearing `ssc_en` stops it at its next top. When the sequencer leaves LOCKED for any reason (a loss of lock, a recalibration or a watchdog), the triangle is cleared at once, so the loop acquires at the top, and the 4 us count starts again from the renewed lock. The reference domain stops with its clock, so `ref_lost` clears the triangle directly in the `fdiv` domain and keeps it cleared until the sequencer has withdrawn its permission and given it again. The lock time counts to lock, not to the start of the triangle.
+
+With `band_override` set, the sequencer goes from bias settling straight to acquisition in the BAND register's band. With `enable` and `preset` both set it starts in acquisition in that band at once, with no bias wait, no search and `cal` low, and when CTRL's reset value carries both bits this holds from reset. That is the mode for a loop deck that starts from preset voltages. A strapped `ssc_en` then starts the triangle 4 us after the first lock.
+
+The `fdiv` watchdog counts reference cycles without a change of the sampled Gray count, and after 16 it clears lock, closes `clk_en` and holds the pump. The reference watchdog runs on `fdiv`, which keeps running from the VCO while the pump is held, and after 16 `fdiv` cycles without a reference edge it sets `ref_lost`, which closes `clk_en` and raises `cal` directly at the outputs, since the reference domain is frozen. It arms on the first reference edge and clears after four returning edges. A reference lost during a search sets `cal_fail`. Every exit from lock while enabled sets the sticky `lost_lock`, whether the detector counted 4 cycles outside the window or a watchdog fired, and so does a reference lost while the lock pin is high.
 
 ## Cosimulation object
 
-`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
+`model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. The register block refuses an SSC line written while CTRL's `enable` is set, so you give SSC at cycle 0 or before the line that enables the loop. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
 
 ## Building and testing
 
@@ -76,13 +88,14 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 | `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
 | `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
 
-The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on, band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift.
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on (the triangle held at its top until 4 us of lock), band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits and SSC refused while enabled, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift. Three cases follow the bring-up code's order and the mode changes while spreading. The first enables the loop, polls STATUS for lock and then sets `ssc_en`, and checks that SSC is refused, that the triangle starts at its top 4.0 to 4.1 us after the lock pin rises, and that its mean is the calibration fraction. The second lets the oscillator drift 4% while spreading with `recal_on_loss`, and the third stops the reference for about 3.6 us while spreading. Both check that from the loss to the restart the fraction is only the top or the calibration fraction, and that the triangle restarts at its top 4.0 to 4.1 us after the renewed lock. Every cold start also checks the fraction at each `fdiv` edge of the search windows against NFRAC plus half the depth, computed from the registers. STATUS is polled once a bus cycle, up to 8 polls, wherever a check follows a change, because it reaches the bus through two-flop synchronisers.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks | 0 of 210, in 16 cases | bench `logic` in CI-2312 (2026-12-21 23:12), Verilator 5.046 |
+| Failed checks | 0 of 250, in 19 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:52 UTC, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 10 | same run, Icarus 13.0 |
-| Lock time from enable, cold start | 8.20 us | an earlier run of the bench, before the default trim moved to 18 (CI-2312 does not print it), behavioural loop |
-| CPU time of the bench | 29 s, most of it the Verilator build | same run |
-| Same bench in Icarus | 0 of 200 failed, 48 s of CPU | `iverilog -g2012` and `vvp` by hand, as `make logic-bench` runs them, Icarus 13.0 |
-| Cells after `synth -top tonal_sweep_logic` | 6791 generic cells, 714 of them flip-flops | `make logic-synth`, yosys 0.69 |
+| Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
+| Triangle start after the lock pin rises | 4.040 to 4.048 us in the four cases that time it | same run |
+| CPU time of the bench | 46 s with the bring-up run, most of it the Verilator builds | same run |
+| Same bench in Icarus | 0 of 250 failed, 41 s of CPU | `make logic-bench`, 2026-12-22 00:53 UTC, Icarus 13.0 |
+| Cells after `synth -top tonal_sweep_logic` | 6727 generic cells, 717 of them flip-flops | `make logic-synth`, 2026-12-22 00:53 UTC, yosys 0.69 |

@@ -993,6 +993,8 @@ module logic_tb;
     // a whole triangle at the limit reaches 0.93 and no further
     bus_write_word(CTRL, 32'h01);
     wait_lock(4000, taken);
+    check("fraction in the search windows at NFRAC 405", window_edges >= 3 * 240 && window_wrong == 0,
+          $sformatf("%0d of %0d fdiv edges away from NFRAC plus half the depth", window_wrong, window_edges));
     bus_write_word(CTRL, 32'h03);
     lowest = 32'h1000000;
     for (int i = 0; i < 4200; i++) begin

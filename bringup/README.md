@@ -55,6 +55,6 @@ With the defaults `start` returns about 50 us after it is called. On an error it
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks of the bring-up run | 0 of 65, in 13 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:52 UTC, Verilator 5.046, g++ 12.4 |
+| Failed checks of the bring-up run | 0 of 65, in 13 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:56 UTC, Verilator 5.046, g++ 12.4 |
 | Lock from the enable write, cold start with band search | 8.01 us | same run, behavioural loop |
 | CPU time of the bring-up build and run | about 11 s, nearly all of it the build | `make logic-bringup`, 2026-12-21 |

@@ -88,14 +88,14 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 | `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
 | `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
 
-The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on (the triangle held at its top until 4 us of lock), band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits and SSC refused while enabled, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift. Three cases follow the bring-up code's order and the mode changes while spreading. The first enables the loop, polls STATUS for lock and then sets `ssc_en`, and checks that SSC is refused, that the triangle starts at its top 4.0 to 4.1 us after the lock pin rises, and that its mean is the calibration fraction. The second lets the oscillator drift 4% while spreading with `recal_on_loss`, and the third stops the reference for about 3.6 us while spreading. Both check that from the loss to the restart the fraction is only the top or the calibration fraction, and that the triangle restarts at its top 4.0 to 4.1 us after the renewed lock. Every cold start also checks the fraction at each `fdiv` edge of the search windows against NFRAC plus half the depth, computed from the registers. STATUS is polled once a bus cycle, up to 8 polls, wherever a check follows a change, because it reaches the bus through two-flop synchronisers.
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on (the triangle held at its top until 4 us of lock), band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits (with the search fraction at NFRAC 405) and SSC refused while enabled, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift. Three cases follow the bring-up code's order and the mode changes while spreading. The first enables the loop, polls STATUS for lock and then sets `ssc_en`, and checks that SSC is refused, that the triangle starts at its top 4.0 to 4.1 us after the lock pin rises, and that its mean is the calibration fraction. The second lets the oscillator drift 4% while spreading with `recal_on_loss`, and the third stops the reference for about 3.6 us while spreading. Both check that from the loss to the restart the fraction is only the top or the calibration fraction, and that the triangle restarts at its top 4.0 to 4.1 us after the renewed lock. Every cold start also checks the fraction at each `fdiv` edge of the search windows against NFRAC plus half the depth, computed from the registers. STATUS is polled once a bus cycle, up to 8 polls, wherever a check follows a change, because it reaches the bus through two-flop synchronisers.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks | 0 of 250, in 19 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:52 UTC, Verilator 5.046 |
+| Failed checks | 0 of 251, in 19 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:56 UTC, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 10 | same run, Icarus 13.0 |
 | Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
 | Triangle start after the lock pin rises | 4.040 to 4.048 us in the four cases that time it | same run |
-| CPU time of the bench | 46 s with the bring-up run, most of it the Verilator builds | same run |
-| Same bench in Icarus | 0 of 250 failed, 41 s of CPU | `make logic-bench`, 2026-12-22 00:53 UTC, Icarus 13.0 |
+| CPU time of the bench | 41 s with the bring-up run, most of it the Verilator builds | same run |
+| Same bench in Icarus | 0 of 251 failed, 41 s of CPU | `make logic-bench`, 2026-12-22 00:56 UTC, Icarus 13.0 |
 | Cells after `synth -top tonal_sweep_logic` | 6727 generic cells, 717 of them flip-flops | `make logic-synth`, 2026-12-22 00:53 UTC, yosys 0.69 |

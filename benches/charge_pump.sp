@@ -2,6 +2,7 @@
 .include circuits/bias.spice
 .include circuits/pfd.spice
 .include circuits/charge_pump.spice
+.include circuits/wires.spice
 * gmin at 1e-11 S, because with slow models at -40 C the default 1e-12 S left the start with a NaN in the
 * bias block's npn and no operating point at any vctrl; 1e-11 S moves no figure by a visible amount at tt
 * A 1e12 ohm shunt on every node lets the transient start at -40 C at every vctrl level.
@@ -60,8 +61,6 @@ xsb1p strobe_qb strobe_source dig dig sg13_lv_pmos w=2u l=0.13u ng=1
 xsb1n strobe_qb strobe_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsb2p strobe strobe_qb dig dig sg13_lv_pmos w=8u l=0.13u ng=4
 xsb2n strobe strobe_qb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-* estimated route to the pump
-cstrobe strobe 0 10f
 cstrobe_qb strobe_qb 0 1f
 
 * divider edge times for the measurement windows
@@ -110,7 +109,7 @@ vfd fdiv_source 0 pwl(0.0000n 0 11.9060n 0 12.0060n {vdd} 12.9060n {vdd} 13.0060
 + 31.2920n 0 238.7070n 0 238.8070n {vdd} 239.7070n {vdd} 239.8070n 0 240.2784n 0 240.3784n {vdd} 241.2784n
 + {vdd} 241.3784n 0 245.0499n 0 245.1499n {vdd} 246.0499n {vdd} 246.1499n 0)
 rfd fdiv_source fdiv_pfd 100
-xpfd ref fdiv_pfd up upb dn dnb outside dig 0 pfd
+xpfd ref fdiv_pfd up upb dn dnb outside dig 0 pfd logic_route={wire_reference}
 cout outside 0 5f
 
 * DAC pins from the logic, the unit count u = code + 20 in binary, 40 ps edges through 500 ohm
@@ -157,6 +156,29 @@ vforce vforce 0 1.25
 
 * estimated loop filter input, 100 pF
 xcload vctrl 0 cap_cmim w=258u l=258u
+
+* routes between the blocks
+cw_ref ref 0 {wire_reference_in}
+cw_fdiv fdiv_pfd 0 {wire_fdiv}
+cw_outside outside 0 {wire_outside}
+cw_up up 0 {wire_detector}
+cw_upb upb 0 {wire_detector}
+cw_dn dn 0 {wire_detector}
+cw_dnb dnb 0 {wire_detector}
+cw_strobe strobe 0 {wire_strobe}
+cw_dac0 dac0 0 {wire_dac}
+cw_dac1 dac1 0 {wire_dac}
+cw_dac2 dac2 0 {wire_dac}
+cw_dac3 dac3 0 {wire_dac}
+cw_dac4 dac4 0 {wire_dac}
+cw_dac5 dac5 0 {wire_dac}
+cw_cal cal 0 {wire_dac}
+cw_vcp vctrl 0 {wire_pump_out}
+cw_enable enable 0 {wire_enable}
+cw_ib_cp ibias 0 {wire_bias_pump}
+cw_ib_vco ibias_vco 0 {wire_bias_vco}
+cw_ib_div ibias_div 0 {wire_bias_divider}
+cw_vmid vmid 0 {wire_vmid}
 
 * start-up guess for the balanced gate near its tt level, detector reset
 .nodeset v(xdut.pgate)=1.72

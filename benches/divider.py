@@ -213,12 +213,18 @@ venable_out clk_en 0 {vdd}
 xmmd clk_div m0 m1 m2 m3 m4 fdiv strobe dvdd 0 mmd
 xbuffer clk_div clk_en clk_out dvdd 0 out_buffer
 cclk_out clk_out 0 200f
+cw_clk_out clk_out 0 {wire_output}
+* detector and pump inputs, estimated, and their routes
 cfdiv fdiv 0 8f
 cstrobe strobe 0 8f
+cw_fdiv fdiv 0 {wire_fdiv}
+cw_strobe strobe 0 {wire_strobe}
 .options rshunt=1e10"""
     else:
         load = f"cload clk_div 0 {load_ff}f"
     return f"""
+.include circuits/wires.spice
+
 * supplies, the divider and converter on their own sources for their currents
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
@@ -248,6 +254,22 @@ xvco tank_p tank_n vctrl band0 band1 band2 ibias_vco avdd dvdd 0 vco
 xdiv tank_p tank_n div_p div_n ibias_div divider_avdd 0 div2_cml
 xconv div_p div_n clk_div converter_dvdd 0 cml2cmos
 {load}
+
+* routes between the blocks
+cw_tank_p tank_p 0 {{wire_tank}}
+cw_tank_n tank_n 0 {{wire_tank}}
+cw_div_p div_p 0 {{wire_divider}}
+cw_div_n div_n 0 {{wire_divider}}
+cw_clk_div clk_div 0 {{wire_clock}}
+cw_vctrl vctrl 0 {{wire_control}}
+cw_band0 band0 0 {{wire_band}}
+cw_band1 band1 0 {{wire_band}}
+cw_band2 band2 0 {{wire_band}}
+cw_enable enable 0 {{wire_enable}}
+cw_ib_cp ibias_cp 0 {{wire_bias_pump}}
+cw_ib_vco ibias_vco 0 {{wire_bias_vco}}
+cw_ib_div ibias_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 
 * start-up kick, the operating point solved with the tank held 40 mV apart
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}

@@ -5,6 +5,7 @@
 .include circuits/cml2cmos.spice
 .include circuits/mmd.spice
 .include circuits/out_buffer.spice
+.include circuits/wires.spice
 
 .param fin_mhz=3500 drop_mv=0 peak_mv=210
 .csparam vdd_level={vdd}
@@ -51,9 +52,23 @@ xmmd out m0 m1 m2 m3 m4 fdiv strobe dvdd 0 mmd
 xbuffer out dvdd clk_out dvdd 0 out_buffer
 cclk_out clk_out 0 200f
 
-* estimated route to the detector and pump, 60 um of Metal2 each
+* detector and pump inputs, estimated
 cfdiv fdiv 0 8f
 cstrobe strobe 0 8f
+
+* routes between the blocks
+* The source stands in for the tank, so the tank's own route is left to the benches that hold the VCO.
+cw_div_p div_p 0 {wire_divider}
+cw_div_n div_n 0 {wire_divider}
+cw_clk_div out 0 {wire_clock}
+cw_clk_out clk_out 0 {wire_output}
+cw_fdiv fdiv 0 {wire_fdiv}
+cw_strobe strobe 0 {wire_strobe}
+cw_enable enable 0 {wire_enable}
+cw_ib_cp pump_bias 0 {wire_bias_pump}
+cw_ib_vco vco_bias 0 {wire_bias_vco}
+cw_ib_div ibias 0 {wire_bias_divider}
+cw_vmid vmid 0 {wire_vmid}
 
 * The converter's output starts at its trip point, which leaves the mmd and
 * out_buffer clocks at mid-rail with no operating point. Start it low.

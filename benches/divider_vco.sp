@@ -5,6 +5,7 @@
 .include circuits/vco.spice
 .include circuits/div2_cml.spice
 .include circuits/cml2cmos.spice
+.include circuits/wires.spice
 
 .param control_mv=400 band=0
 .csparam vdd_level={vdd}
@@ -42,6 +43,19 @@ xconv div_p div_n out dvdd 0 cml2cmos
 
 * mmd clock and out_buffer inputs, estimated 25 fF
 cload out 0 25f
+
+* routes between the blocks
+cw_tank_p tank_p 0 {wire_tank}
+cw_tank_n tank_n 0 {wire_tank}
+cw_div_p div_p 0 {wire_divider}
+cw_div_n div_n 0 {wire_divider}
+cw_clk_div out 0 {wire_clock}
+cw_vctrl vctrl 0 {wire_control}
+cw_enable enable 0 {wire_enable}
+cw_ib_cp pump_bias 0 {wire_bias_pump}
+cw_ib_vco vco_bias 0 {wire_bias_vco}
+cw_ib_div div_bias 0 {wire_bias_divider}
+cw_vmid vmid 0 {wire_vmid}
 
 .options method=trap
 

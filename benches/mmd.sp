@@ -1,5 +1,6 @@
 * Multi-modulus divider testbench
 .include circuits/mmd.spice
+.include circuits/wires.spice
 * A 1e12 ohm shunt on every node gives the dynamic nodes an operating point with slow models at -40 C.
 .options method=trap rshunt=1e12
 
@@ -16,6 +17,16 @@ rclk clk_source clk 50
 * estimated inputs of the detector and logic on fdiv, of the pump on strobe
 cfdiv fdiv 0 15f
 cstrobe strobe 0 15f
+
+* routes between the blocks
+cw_clk clk 0 {wire_clock}
+cw_fdiv fdiv 0 {wire_fdiv}
+cw_strobe strobe 0 {wire_strobe}
+cw_m0 m0 0 {wire_modulus}
+cw_m1 m1 0 {wire_modulus}
+cw_m2 m2 0 {wire_modulus}
+cw_m3 m3 0 {wire_modulus}
+cw_m4 m4 0 {wire_modulus}
 
 * modulus sequencer, advanced by each fdiv rising edge
 * The ring visits every ordered pair of 12 to 16, then 31 and 8. Its flops switch

@@ -1,5 +1,6 @@
 * Gated output buffer testbench
 .include circuits/out_buffer.spice
+.include circuits/wires.spice
 .options method=trap
 
 .param period=571.43p edge=40p
@@ -14,6 +15,11 @@ rclk clk_source in 50
 
 * clk_out load
 cload out 0 200f
+
+* routes between the blocks
+cw_clk_div in 0 {wire_clock}
+cw_clk_out out 0 {wire_output}
+cw_clk_en clk_en 0 {wire_clock_enable}
 
 * enable toggles at awkward phases, 50 ps edges through 100 ohm
 * The second rise lands on a falling edge of in, the sampling instant.

@@ -1,5 +1,6 @@
 * Phase-frequency detector transfer bench
 .include circuits/pfd.spice
+.include circuits/wires.spice
 .options method=trap
 .param offset=0
 
@@ -18,7 +19,7 @@ cpad ref 0 300f
 vfd fdivsrc 0 pulse(0 {vdd} {3.03n+offset} 40p 40p 1n 8n)
 rfd fdivsrc fdiv 100
 
-xpfd ref fdiv up upb dn dnb outside dvdd vss pfd
+xpfd ref fdiv up upb dn dnb outside dvdd vss pfd logic_route={wire_reference}
 * Start with both flip-flops reset, so the first edge to arrive sets its own output.
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
 
@@ -27,8 +28,17 @@ cup up 0 20f
 cupb upb 0 20f
 cdn dn 0 20f
 cdnb dnb 0 20f
-* estimated logic input and route
+* estimated logic input
 cout outside 0 5f
+
+* routes between the blocks
+cw_ref ref 0 {wire_reference_in}
+cw_fdiv fdiv 0 {wire_fdiv}
+cw_up up 0 {wire_detector}
+cw_upb upb 0 {wire_detector}
+cw_dn dn 0 {wire_detector}
+cw_dnb dnb 0 {wire_detector}
+cw_outside outside 0 {wire_outside}
 
 .control
 compose offsets values (-2) (-1.3) (-1.0) (-0.6) (-0.3) (-0.1) (-0.03) 0 0.03 0.1 0.3 0.6 1.0 1.3 2

@@ -336,6 +336,8 @@ def ripple_deck(lines, load_pf, preset_v, stop, name, probes=PROBES, hold=False)
     sources = "\n".join(f"v{key} {key}_source 0 {text}" for key, text in lines.items() if key.startswith("dac"))
     resistors = "\n".join(f"r{key} {key}_source {key} 500" for key in lines if key.startswith("dac"))
     return f"""
+.include circuits/wires.spice
+
 * supplies
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
@@ -359,10 +361,9 @@ xsd1p strobe_qb strobe_q dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsd1n strobe_qb strobe_q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsd2p strobe strobe_qb dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
 xsd2n strobe strobe_qb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-* logic inputs and route on fdiv, route on strobe, estimated
-cfdiv fdiv 0 10f
+* logic input on fdiv, estimated
+cfdiv fdiv 0 5f
 cstrobe_qb strobe_qb 0 1f
-cstrobe strobe 0 10f
 
 * DAC code from the logic, 50 ps edges through 500 ohm, at the routed logic's time after each fdiv edge
 {sources}
@@ -370,14 +371,35 @@ cstrobe strobe 0 10f
 vcal cal 0 0
 
 * detector, pump and filter
-xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
+xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd logic_route={{wire_reference}}
 cout outside 0 5f
 xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
 vsense vcp filter_in 0
 xlf filter_in vctrl 0 loop_filter
 
-* VCO control load, its varactors' measured capacitance at the lock point
+* VCO control load, its varactors' measured capacitance at the lock point with the route to them
 xvaractor vctrl 0 cap_cmim w={side:.3f}u l={side:.3f}u
+
+* routes between the blocks
+cw_ref_in ref_in 0 {{wire_reference_in}}
+cw_fdiv fdiv 0 {{wire_fdiv}}
+cw_strobe strobe 0 {{wire_strobe}}
+cw_outside outside 0 {{wire_outside}}
+cw_up up 0 {{wire_detector}}
+cw_upb upb 0 {{wire_detector}}
+cw_dn dn 0 {{wire_detector}}
+cw_dnb dnb 0 {{wire_detector}}
+cw_dac0 dac0 0 {{wire_dac}}
+cw_dac1 dac1 0 {{wire_dac}}
+cw_dac2 dac2 0 {{wire_dac}}
+cw_dac3 dac3 0 {{wire_dac}}
+cw_dac4 dac4 0 {{wire_dac}}
+cw_dac5 dac5 0 {{wire_dac}}
+cw_vcp vcp 0 {{wire_pump_out}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_ib_vco ib_vco 0 {{wire_bias_vco}}
+cw_ib_div ib_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 {HOLD if hold else ""}
 
 * preset filter at the lock point, detector idle
@@ -427,7 +449,8 @@ let load_pf = abs(imag(i(vcontrol)))/(2*pi*10e6)*1e12
 print load_pf
 destroy all
 """)
-    return f""".param control=1.25 bit0=0 bit1=0 bit2=0
+    return f""".include circuits/wires.spice
+.param control=1.25 bit0=0 bit1=0 bit2=0
 
 * supplies, control and band code
 vavdd avdd 0 {{avdd}}
@@ -447,6 +470,18 @@ xconv div_p div_n clk_div dvdd 0 cml2cmos
 cload clk_div 0 15f
 * pump's bias load
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
+
+* routes between the blocks, the control line's counted in the measured control load
+cw_tank_p tank_p 0 {{wire_tank}}
+cw_tank_n tank_n 0 {{wire_tank}}
+cw_div_p div_p 0 {{wire_divider}}
+cw_div_n div_n 0 {{wire_divider}}
+cw_clk_div clk_div 0 {{wire_clock}}
+cw_vctrl vctrl 0 {{wire_control}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_ib_vco ib_vco 0 {{wire_bias_vco}}
+cw_ib_div ib_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 
 * start-up kick, 40 mV across the tank
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}

@@ -8,6 +8,7 @@
 .include circuits/vco.spice
 .include circuits/div2_cml.spice
 .include circuits/cml2cmos.spice
+.include circuits/wires.spice
 
 * supplies
 vavdd avdd 0 {avdd}
@@ -42,6 +43,22 @@ xconv div_p div_n clk_div dvdd 0 cml2cmos
 
 * mmd clock and out_buffer inputs, estimated
 cclk clk_div 0 25f
+
+* routes between the blocks
+cw_tank_p tank_p 0 {wire_tank}
+cw_tank_n tank_n 0 {wire_tank}
+cw_div_p div_p 0 {wire_divider}
+cw_div_n div_n 0 {wire_divider}
+cw_clk_div clk_div 0 {wire_clock}
+cw_vctrl vctrl 0 {wire_control}
+cw_band0 band0 0 {wire_band}
+cw_band1 band1 0 {wire_band}
+cw_band2 band2 0 {wire_band}
+cw_enable enable 0 {wire_enable}
+cw_ib_cp ibias_cp 0 {wire_bias_pump}
+cw_ib_vco ibias_vco 0 {wire_bias_vco}
+cw_ib_div ibias_div 0 {wire_bias_divider}
+cw_vmid vmid 0 {wire_vmid}
 
 * start-up kick
 * The operating point is solved with the tank held 40 mV apart, so the oscillation starts

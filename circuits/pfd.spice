@@ -1,12 +1,21 @@
 * Phase-frequency detector
 
-.subckt pfd ref fdiv up upb dn dnb outside dvdd vss
+.subckt pfd ref fdiv up upb dn dnb outside dvdd vss logic_route=0
 
 * reference receiver, 1u/2u after the pad's 300 fF and 50 ohm, two stages to keep polarity
 xrx1n refb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrx1p refb ref dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrx2n clkr refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrx2p clkr refb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* reference for the logic, a tap on the receiver into the route to the logic's port
+* The tap keeps that route off clkr, which would otherwise slow the reference edge against fdiv's.
+xtap1n ref_tap_b clkr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtap1p ref_tap_b clkr dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* 1u/2u into the route and the logic's input, about 20 fF
+xtap2n ref_logic ref_tap_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtap2p ref_logic ref_tap_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+cwlogic ref_logic vss {logic_route}
 
 * divider input buffer
 * Keep the first fdiv inverter small, so its delay matches the receiver, which sees slow edges behind the pad.
@@ -48,27 +57,27 @@ xrsbp rst qbd rsta dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xrscn rst qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrsdn rst qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* up outputs, 20 fF each
-* 1u/2u and 1u/3u stages drive the pump's lv level shifters and 20 fF of route
+* up outputs, about 40 fF each
+* 1u/2u and 1u/3u stages into 2u/4u drivers, for the pump's lv level shifters and 150 um of route
 * The always-on pass gate matches the delay of the inverter on the other side.
 xutn upa dvdd qbu vss sg13_lv_nmos w=1u l=0.13u ng=1
 xutp upa vss qbu dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xuin upi qbu vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xuip upi qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-xuon up upa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xuop up upa dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-xubn upb upi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xubp2 upb upi dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xuon up upa vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xuop up upa dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xubn upb upi vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xubp2 upb upi dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* down outputs, 20 fF each, sized as the up side
+* down outputs, about 40 fF each, sized as the up side
 xdtn dna dvdd qbd vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdtp dna vss qbd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdin dni qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdip dni qbd dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-xdon dn dna vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdop dn dna dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdbn dnb dni vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdbp2 dnb dni dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdon dn dna vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xdop dn dna dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xdbn dnb dni vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xdbp2 dnb dni dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * pulse detect, high while up or dn, 1u devices as it drives one inverter
 xpsap pulse qbu dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1

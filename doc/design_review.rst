@@ -242,7 +242,7 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - No top-level net carried a route capacitance.
      - breaks a rule of the specification
      - An estimated route on every top-level net.
-     - Still open.
+     - Every top-level net carries an estimated Metal3 route from ``circuits/wires.spice``, which the block benches and the model's fits include too; the floorplan and the capacitance per um are in ``circuits/README.md``.
    * - M13
      - The power figure had the output buffer gated.
      - figure 1.1 mW low

@@ -73,7 +73,8 @@ destroy all
 """)
         runs.append(f'echo "fit: oscillator point {index + 1} of {len(points)}, band {band} at {control} V"\n')
     override = f".temp {temperature}\n" if temperature is not None else ""
-    return f"""{override}.param control=1.25 bit0=0 bit1=0 bit2=0
+    return f"""{override}.include circuits/wires.spice
+.param control=1.25 bit0=0 bit1=0 bit2=0
 
 * supplies, control and band code
 vavdd avdd 0 {{avdd}}
@@ -92,6 +93,18 @@ xdiv2 tank_p tank_n div_p div_n ib_div avdd 0 div2_cml
 xconv div_p div_n clk_div dvdd 0 cml2cmos
 * pump's bias load
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
+
+* routes between the blocks, the control line's counted in the measured control load
+cw_tank_p tank_p 0 {{wire_tank}}
+cw_tank_n tank_n 0 {{wire_tank}}
+cw_div_p div_p 0 {{wire_divider}}
+cw_div_n div_n 0 {{wire_divider}}
+cw_clk_div clk_div 0 {{wire_clock}}
+cw_vctrl vctrl 0 {{wire_control}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_ib_vco ib_vco 0 {{wire_bias_vco}}
+cw_ib_div ib_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 
 * start-up kick, 40 mV across the tank
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}
@@ -208,6 +221,7 @@ def pump_deck(reset_s, rows=PUMP_ROWS):
                 for name in ("up", "dn")]
     newline = "\n"
     return f"""
+.include circuits/wires.spice
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 venable enable 0 {{vdd}}
@@ -224,6 +238,23 @@ xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vctrl ib_cp vmid avdd
 * VCO and divider bias loads
 xvcoload ib_vco ib_vco 0 0 npn13G2 Nx=1 selft=0
 xdivload ib_div ib_div 0 0 npn13G2 Nx=1 selft=0
+
+* routes between the blocks
+cw_up up 0 {{wire_detector}}
+cw_upb upb 0 {{wire_detector}}
+cw_dn dn 0 {{wire_detector}}
+cw_dnb dnb 0 {{wire_detector}}
+cw_strobe strobe 0 {{wire_strobe}}
+cw_dac0 dac0 0 {{wire_dac}}
+cw_dac1 dac1 0 {{wire_dac}}
+cw_dac2 dac2 0 {{wire_dac}}
+cw_dac3 dac3 0 {{wire_dac}}
+cw_dac4 dac4 0 {{wire_dac}}
+cw_dac5 dac5 0 {{wire_dac}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_ib_vco ib_vco 0 {{wire_bias_vco}}
+cw_ib_div ib_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 
 * The operating point of the bias block with the pump behind it gives NaN without a shunt on
 * every node; 100 Gohm leaks under 1 nA in all.
@@ -248,6 +279,7 @@ def detector_deck(rows=DETECTOR_ROWS):
     reference = (f"pulse(0 {{vdd}} {REFERENCE_START - REFERENCE_EDGE / 2:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
                  f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD})")
     return f"""
+.include circuits/wires.spice
 vdvdd dvdd 0 {{vdd}}
 
 * reference, 50 ohm source with 100 ps edges, into the pad
@@ -259,13 +291,22 @@ cpad ref_in 0 300f
 vfdiv fdiv_source 0 {_pwl(divider, stop)}
 rfdiv fdiv_source fdiv 1k
 
-xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
-* pump input gates and 20 um routes, estimated
-cup up 0 25f
-cupb upb 0 25f
-cdn dn 0 25f
-cdnb dnb 0 25f
+xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd logic_route={{wire_reference}}
+* pump input gates and the logic's input, estimated
+cup up 0 20f
+cupb upb 0 20f
+cdn dn 0 20f
+cdnb dnb 0 20f
 coutside outside 0 5f
+
+* routes between the blocks
+cw_ref_in ref_in 0 {{wire_reference_in}}
+cw_fdiv fdiv 0 {{wire_fdiv}}
+cw_up up 0 {{wire_detector}}
+cw_upb upb 0 {{wire_detector}}
+cw_dn dn 0 {{wire_detector}}
+cw_dnb dnb 0 {{wire_detector}}
+cw_outside outside 0 {{wire_outside}}
 
 .options method=trap
 .control

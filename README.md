@@ -14,18 +14,18 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-21 23:12 (run CI-2312, commit 513b136), unless its row names another run. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-21 23:12 (run CI-2312, commit 513b136), unless its row names another run. The tt figures of the `vco`, `divider`, `spur` and `pump` rows come instead from hand runs with the estimated route loads of `circuits/wires.spice` on every net between blocks (see Route loads below), while their slow and fast figures are CI-2312's, without those loads. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 `doc/datasheet.md` tables every row of the specification at each corner, grouped by source (model, transistor with the extracted `div2_cml`, behavioural, logic), with its limit and the run that made it, and `doc/make_datasheet.py` writes it from a whole sign-off run. `doc/crossings.md` records every block's shortest bench at the four corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and passives against transistors), run once by hand, and each block budget missed there stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO coverage, low end (GHz) | at most 3.42 | 3.191 | 3.082 | 3.320 | schematic VCO, extracted `div2_cml` load, bench `vco` |
-| VCO coverage, high end (GHz) | at least 3.58 | 3.800 | 3.655 | 3.958 | as above |
+| VCO coverage, low end (GHz) | at most 3.42 | 3.187 | 3.082 | 3.320 | schematic VCO, extracted `div2_cml` load, bench `vco`, tt by hand 2026-12-22 00:45 UTC |
+| VCO coverage, high end (GHz) | at least 3.58 | 3.792 | 3.655 | 3.958 | as above |
 | Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.6 | as above |
-| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **204** | 138 to **212** | 154 to 192 | as above, CI-1223 (the VCO has not changed since) |
-| Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner |
-| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -74.8 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
+| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **203** | 138 to **212** | 154 to 192 | as above, slow and fast CI-1223 (the VCO has not changed since) |
+| Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner, tt by hand 2026-12-22 00:48 UTC |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur`, tt by hand 2026-12-22 01:00 UTC |
 | Lock time from enable (us) | at most 20 | 8.01 | 10.17 | 8.02 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
 | Spread tracking (ppm) | at most 100 | **117.7** | **112.7** | 85.4 | model, worst of the cold, band-edge and drift cases |
@@ -68,16 +68,16 @@ The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0
 
 The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. The gain and both splits are met at every corner and crossing but one (slow transistors with fast passives put the gain 3.39% from the trim over the lock window), while the reset charge and the code 0 offset move with `vctrl` by up to 21 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
 
-| Pump target (pump bench, schematic, CI-2312) | Target | tt | slow | fast | Worst at the crossings (hand runs, `doc/crossings.md`) |
+| Pump target (pump bench, schematic; tt by hand 2026-12-22 01:00 UTC with the route loads, slow and fast CI-2312) | Target | tt | slow | fast | Worst at the crossings (hand runs, `doc/crossings.md`) |
 |---|---|---|---|---|---|
 | Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.43** | 1.59 | **3.0** (slow transistors, fast passives, 2.1 V) |
 | `pgate` from the nearer rail (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.62 |
-| Idle current into vctrl (nA) | under 10 | 5.6 | **15.7** | 3.6 | **25.2** (slow transistors, fast passives); 6.5 fast and hot |
-| Reset charge (fC) | within 6 | **7.0** | **11.8** | **6.8** | **13.8** (slow and cold) |
-| Code 0 offset (LSB) | within 0.5 | 0.37 | **0.90** | **1.40** | **1.69** (fast transistors, slow passives) |
-| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.98 | 2.13 | 2.56 | **3.39** (slow transistors, fast passives) |
-| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.68 | 3.28 | 2.22 | 4.20 |
-| Positive against negative codes (%) | within 1 | 0.28 | 0.43 | 0.31 | 0.63 |
+| Idle current into vctrl (nA) | under 10 | 6.0 | **15.7** | 3.6 | **25.2** (slow transistors, fast passives); 6.5 fast and hot |
+| Reset charge (fC) | within 6 | **7.6** | **11.8** | **6.8** | **13.8** (slow and cold) |
+| Code 0 offset (LSB) | within 0.5 | 0.41 | **0.90** | **1.40** | **1.69** (fast transistors, slow passives) |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 | 2.13 | 2.56 | **3.39** (slow transistors, fast passives) |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 | 3.28 | 2.22 | 4.20 |
+| Positive against negative codes (%) | within 1 | 0.30 | 0.43 | 0.31 | 0.63 |
 | Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.16 | 0.17 |
 | Wrong-signed codes | 0 | 0 | 0 | 0 | 0 |
 
@@ -121,6 +121,32 @@ Two cuts were measured by hand at slow on 2026-12-21 through `signoff sim signof
 The spur figure `spur_dbc` moved by at most 0.10 dB a sample, except sample 7 (0.18 dB, where the F = 1.0 search had left its run 10.3 fC off balance), and the worst of the 10 went from -65.68 to -65.78 dBc. The loop bench's ten-cycle figures were the same to the printed digit, and the behavioural settling run moved by at most 0.03 ps (phase error 45.15 and 45.14 ps, drift 27.62 and 27.60 ps, flatness 36.19 and 36.16 ps).
 
 The loop bench at slow and fast now measures the oscillator alone for its runs: bands 0 and 4 over the control range, every band at vmid to choose the band, and that band's curve. Band 4 gives the control load and vmid, and bands 0 and 4 keep their own curves in the behavioural oscillator because the band pins are low until the logic drives them and then hold band 4 until the band write lands. The ten-cycle runs take their band and lock voltage from the fit, and the behavioural settling run its oscillator, with the detector, pump, filter and bias on transistors, so the other bands, the detector and the pump are not fitted there. At tt the model's step response gets band 4, the band that the transistor calibration chose, and the detector and pump fits. The `model` bench still fits every band, because its cold start and drift cases search them. The fit saves about 76 CPU seconds a run at slow; the fast and tt corners were not run. The spur bench's first run covers the same cycles as its measured run, so at N = 27.86 a step costs a second 24-cycle run where the search added a 6-cycle one, which takes back what the shorter balance at F = 1.0 saves.
+
+### Route loads
+
+Every net between blocks carries an estimated Metal3 route to ground, with its length taken from the floorplan in `circuits/README.md` and its load written once in `circuits/wires.spice`. The top level and the block benches include that file, so each block is driven and loaded as the chip will drive and load it. The detector's output inverters were doubled to 2u/4u to drive their 150 um routes (`doc/failures/pfd-output-drive-route.md`). The table gives each bench at tt before and after, as hand runs on 2026-12-22 (schematic blocks, extracted `div2_cml`). The runs before are of commit 7d20015, from 00:30 to 00:49 UTC, and the runs after are from 00:40 to 01:13 UTC, through `signoff sim signoff/tonal_sweep.toml BENCH --corner tt` for `vco`, `divider`, `pump` and `spur`, and `benches/run_deck.sh tt` for the other decks.
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| `vco` | coverage (GHz) | 3.191 to 3.800 | 3.187 to 3.792 |
+| `vco` | least band overlap (%) | 77.56 | 77.56 |
+| `vco` | Kvco over the lock window (MHz/V) | 152.4 to 203.9 | 151.9 to 202.9 |
+| `vco` | control node load (pF) | 0.341 | 0.360 |
+| `divider` | edge errors, 24 cases | 0 | 0 |
+| `divider` | converter duty cycle (%) | 50.06 to 50.45 | 50.12 to 50.52 |
+| `divider` | divider delay (ps) | 9.5 to 11.5 | 10.3 to 12.2 |
+| `spur` | worst spur of 10 samples (dBc) | -74.76 | -73.56 |
+| `pump` | reset charge (fC) | 6.98 | 7.59 |
+| `pump` | code 0 offset (LSB) | 0.37 | 0.41 |
+| `pump` | idle current (nA) | 5.56 | 5.95 |
+| `mmd` | `fdiv` delay from the clock (ps) | 170.5 | 202.0 |
+| `mmd` | `strobe` fall after `fdiv` (ps) | 40.4 | 30.0 |
+| `pfd` | net width at zero offset (ps) | -4.5 | -6.2 |
+| `pfd` | least up pulse (ps) | 176 | 179 |
+| `pfd` | power (mW) | 0.065 | 0.089 |
+| `out_buffer` | 20-80% rise and fall into 200 fF (ps) | 35.3, 33.2 | 35.6, 33.3 |
+
+The mmd still counts every modulus without error, `out_buffer` gives no runt pulse, and the pump's other rows stand in its table above. The `fdiv` route adds 31 ps before the detector, which the loop takes up as a fixed delay ahead of `clkd`, where the loop bench measures its phase. The behavioural settling deck of `benches/loop.py` holds the detector, pump and filter without the top level, so it does not yet carry these loads.
 
 ## First divider layout
 
@@ -209,7 +235,7 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, and `tonal_sweep.spice`, which connects them |
+| `circuits/` | one hand-written SPICE subcircuit a block, `tonal_sweep.spice`, which connects them, and `wires.spice`, the estimated routes between them on the floorplan of `circuits/README.md` |
 | `benches/` | block benches (plain ngspice decks), the loop bench `loop.py`, its measurement code and a deck runner |
 | `layout/` | the layout script of `div2_cml` and the script that draws its PNG |
 | `rtl/` | the control logic in SystemVerilog, with its register map in `rtl/README.md` |

@@ -193,6 +193,8 @@ def measure(wave, vdd):
                 high.append(fall[0] - rise)
         figures["out_duty_pct"] = 100 * np.sum(high) / (out_in[-1] - out_in[0])
         figures["out_high_min_v"] = float(np.min(cycle_peaks(span, converted[inside], out_in)))
+        # converter delay, divider output crossing to converter output crossing, within one output period
+        figures["conv_delay_ps"] = 1e12 * circular_delay(div_rises, out_in, 2 * period)
     figures["div_ma"] = -1e3 * np.trapezoid(wave["i(vdivider)"][inside], span) / (span[-1] - span[0])
     figures["conv_ma"] = -1e3 * np.trapezoid(wave["i(vconverter)"][inside], span) / (span[-1] - span[0])
     return figures

@@ -10,17 +10,20 @@ xcn in_n gate_n cap_cmim w=8u l=8u
 * 38 um rppd feedback, about 20 kohm, puts the coupling corner near 80 MHz, far below 1.75 GHz
 xrfp gate_p first_p vss rppd w=0.5u l=38u
 xrfn gate_n first_n vss rppd w=0.5u l=38u
-* 1.5u/3u inverters biased at their own trip point, the widest stage, for gain on a small swing
-xn1p first_p gate_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xp1p first_p gate_p dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
-xn1n first_n gate_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xp1n first_n gate_n dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
+* 2u/4u inverters biased at their own trip point, the widest stage, for gain on a small swing
+* and to keep about 0.5 V of swing into the larger second stage with slow models at -40 C
+xn1p first_p gate_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp1p first_p gate_p dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn1n first_n gate_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp1n first_n gate_n dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* gain stage, 1u/2u drives the next stage and restore pair at 1.75 GHz
-xn2p second_p first_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp2p second_p first_p dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2n second_n first_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp2n second_n first_n dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+* gain stage, 1.5u/3u to reach both rails at 1.83 GHz with slow models at -40 C
+* At 1u/2u it stopped short of its rails there, with its mean 50 mV above the next trip point, and
+* the duty cycle reached 55.8%.
+xn2p second_p first_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp2p second_p first_p dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
+xn2n second_n first_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp2n second_n first_n dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 
 * third stage with cross-coupled restore
 * The restore pair is a third of the stage drive, so it squares the edges and pulls the two

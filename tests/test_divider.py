@@ -140,7 +140,7 @@ def test_circular_delay():
         divider.circular_delay(tank[:1], tank, PERIOD)
 
 
-def waveforms(drop=None, tank_peak=0.2, step=PERIOD / 50, cycles=120, vdd=1.2):
+def waveforms(drop=None, tank_peak=0.2, step=PERIOD / 50, cycles=120, vdd=1.2, converter_delay=0.0):
     """Tank, divider and converter waveforms of a divide-by-2, optionally missing one output pulse."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, step)
     tank = tank_peak * np.sin(2 * np.pi * time / PERIOD)
@@ -151,13 +151,17 @@ def waveforms(drop=None, tank_peak=0.2, step=PERIOD / 50, cycles=120, vdd=1.2):
         hold = (phase >= drop) & (phase < drop + 2)
         state = np.where(hold, 1.0, state)
     divided = 0.15 * state
+    converted = state
+    if converter_delay:
+        late = np.floor((time - converter_delay - PERIOD / 2 - DELAY) / PERIOD)
+        converted = np.where(late % 2 == 0, 1.0, -1.0)
     return {
         "time": time,
         "v(tank_p)": 2.5 + tank / 2,
         "v(tank_n)": 2.5 - tank / 2,
         "v(div_p)": 2.2 + divided,
         "v(div_n)": 2.2 - divided,
-        "v(clk_div)": vdd * (state > 0),
+        "v(clk_div)": vdd * (converted > 0),
         "i(vdivider)": np.full_like(time, -1.5e-3),
         "i(vconverter)": np.full_like(time, -0.3e-3),
     }
@@ -173,6 +177,14 @@ def test_measure_clean_and_dropped():
     assert clean["tank_peak_mv"] == pytest.approx(100, rel=1e-2)
     dropped = divider.measure(waveforms(drop=61), 1.2)
     assert dropped["divider_errors"] == 2 and dropped["converter_errors"] == 2
+
+
+def test_converter_delay():
+    print("divider: converter delay from the divider's crossing to the converter's")
+    step = PERIOD / 50
+    figures = divider.measure(waveforms(converter_delay=30 * step), 1.2)
+    assert abs(figures["conv_delay_ps"] - 30 * step * 1e12) < 0.1
+    assert figures["converter_errors"] == 0
 
 
 def test_measure_flat_tank_fails():

@@ -110,7 +110,22 @@ The `divider` bench drives the first divider from the transistor VCO, so it was 
 | Least swing a side that divides at 4.1 GHz (mV) | at most 75 | 30.4 | 63.9 | 20.6 | **none up to 330** | 64.0 | 73.9 | 28.7 |
 | Run (UTC) | | CI-0620 | CI-0620 | CI-0620 | 09:45 | 09:45 | 09:46 | 09:46 |
 
-On the transistor VCO the first divider adds or drops no edge at any crossing. The converter's duty cycle reaches 55.5% at `slow_cold`, in band 0 at vctrl 2.1 V (3.66 GHz), against 45 to 55%, where the earlier VCO (3.78 GHz there) gave 57.3%. In the `div2` bench at `slow_cold` no swing up to 330 mV a side passes, because the converter's output gives 23 edges after 2 ns where the count needs 24. A hand copy of the bench with a 4 ns settling time (`build/runs/crossings/diag/div2`) passes at 330 mV but fails at 251 mV and below (none of its output edges at 110 mV), so the least swing that divides at 4.1 GHz there lies between 251 and 328 mV, against the 75 mV limit. In a 40 ns run at 330 mV the converter followed every CML edge with a steady 391 ps delay from 12 ns on. The VCO's top band reaches only 3.66 GHz at this crossing (3.78 GHz before the rework), so the loop itself does not run the divider at 4.1 GHz there.
+On the transistor VCO the first divider adds or drops no edge at any crossing. The converter's duty cycle reaches 55.5% at `slow_cold`, in band 0 at vctrl 2.1 V (3.66 GHz), against 45 to 55%, where the earlier VCO (3.78 GHz there) gave 57.3%. The converter has been reworked since, as the section Converter duty cycle records. In the `div2` bench at `slow_cold` no swing up to 330 mV a side passes, because the converter's output gives 23 edges after 2 ns where the count needs 24. A hand copy of the bench with a 4 ns settling time (`build/runs/crossings/diag/div2`) passes at 330 mV but fails at 251 mV and below (none of its output edges at 110 mV), so the least swing that divides at 4.1 GHz there lies between 251 and 328 mV, against the 75 mV limit. In a 40 ns run at 330 mV the converter followed every CML edge with a steady 391 ps delay from 12 ns on. The VCO's top band reaches only 3.66 GHz at this crossing (3.78 GHz before the rework), so the loop itself does not run the divider at 4.1 GHz there.
+
+### Converter duty cycle
+
+The route loads of `circuits/wires.spice` took the converter's duty cycle at `slow_cold` from 55.5 to 55.85%, and the converter's first two stages were then enlarged (`doc/failures/cml2cmos-slow-cold-duty.md`). The `divider` bench was run at every corner and crossing on 2026-12-22 with the route loads in place, before the change on commit 8ab0089 and after it on commit b632ecf. The runs before were hand runs of `python3 benches/divider.py --corner C --extracted build/extracted/div2_cml.spice --all` from 01:15 to 01:31 UTC, and tt was `signoff sim signoff/tonal_sweep.toml divider --corner tt` at 00:48. The runs after were `python3 benches/crossings.py --crossings C --benches divider` from 01:25 to 01:42 UTC, and tt was `signoff sim` at 01:23. Each figure is the range over the bench's 24 cases, from the schematic converter with the extracted `div2_cml`. The converter's delay runs from the divider's output crossing to the converter's output crossing, as the bench now prints it (`conv_delay_ps`). For the runs before the change it was measured from their saved waveforms with the same code.
+
+| Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
+|---|---|---|---|---|---|---|---|---|
+| Edges added or dropped, before and after | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Duty cycle before (%) | 45 to 55 | 50.12 to 50.52 | 50.60 to 50.82 | 49.62 to 49.88 | 51.56 to **55.85** | 49.72 to 49.85 | 50.67 to 50.80 | 49.67 to 49.85 |
+| Duty cycle after (%) | 45 to 55 | 50.08 to 50.32 | 50.66 to 50.79 | 49.67 to 49.93 | 50.58 to 50.81 | 49.62 to 49.80 | 50.62 to 50.80 | 49.70 to 49.89 |
+| Converter delay before (ps) | | 209 to 213 | 324 to 326 | 139 to 142 | 382 to 403 | 168 to 170 | 314 to 317 | 147 to 149 |
+| Converter delay after (ps) | | 196 to 200 | 299 to 301 | 132 to 134 | 356 to 369 | 158 to 161 | 290 to 292 | 139 to 141 |
+| Run after (UTC) | | 01:23 | 01:36 | 01:39 | 01:25 | 01:28 | 01:31 | 01:33 |
+
+The duty cycle now stays within 49.6 to 50.8% everywhere, and the converter is 7 to 34 ps faster at every corner and crossing. With the new converter the `vco` bench at tt gave the same coverage (3.187 to 3.792 GHz) and band overlap (77.56%) as before it (`signoff sim`, 01:20 UTC).
 
 ### Converter with the divider's loads
 
@@ -225,7 +240,7 @@ The crashes below were met with the decks as they were before the mends: `benche
 | `charge_pump` | `charge_pump` | fast_hot | `dac_wrong_sign` 3, `dac_gain_spread_pct` 2218, `dac_split_sign_pct` 62.13, `dac_split_size_pct` 147.6 |
 | `charge_pump` | `charge_pump` | slow_fast_passives | `mismatch_max_pct` 42.14, `mismatch_vc210_pct` -42.14, `mismatch_vc040_pct` -18.56, `dac_gain_spread_pct` 84.72, `dac_split_sign_pct` 112.2, `dac_split_size_pct` 54.77 |
 | `charge_pump` | `charge_pump` | fast_slow_passives | crash (Error: Transient op failed, timestep too small) |
-| `div2_cml` | `divider` | slow_cold | `out_duty_max_pct` 55.49 (57.35 on the earlier VCO) |
+| `div2_cml` | `divider` | slow_cold | `out_duty_max_pct` 55.49 (57.35 on the earlier VCO; 50.81 since the converter's rework, see Converter duty cycle) |
 | `div2_cml` | `div2` | slow_cold | `min_swing_mv` none up to 330 |
 | `cml2cmos` | `divider_chain` | tt | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain` | slow_cold | crash (Error: Transient op failed, timestep too small) |

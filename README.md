@@ -25,7 +25,7 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.6 | as above |
 | Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **203** | 138 to **212** | 154 to 192 | as above, slow and fast CI-1223 (the VCO has not changed since) |
 | Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner, tt by hand 2026-12-22 01:23 UTC |
-| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur`, tt by hand 2026-12-22 01:00 UTC |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur`, tt by hand 2026-12-22 01:36 UTC |
 | Lock time from enable (us) | at most 20 | 8.01 | 10.17 | 8.02 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
 | Spread tracking (ppm) | at most 100 | **117.7** | **112.7** | 85.4 | model, worst of the cold, band-edge and drift cases |
@@ -146,7 +146,7 @@ Every net between blocks carries an estimated Metal3 route to ground, with its l
 | `pfd` | power (mW) | 0.065 | 0.089 |
 | `out_buffer` | 20-80% rise and fall into 200 fF (ps) | 35.3, 33.2 | 35.6, 33.3 |
 
-The converter was then reworked for its duty cycle with slow models at -40 C (`doc/failures/cml2cmos-slow-cold-duty.md`), and with it the `vco` bench at tt (01:20 UTC) gave the same coverage and overlap to the digits above and Kvco of 151.8 to 202.9 MHz/V, and the `divider` bench (01:23 UTC) no edge error, a duty cycle of 50.08 to 50.32% and a converter delay of 196 to 200 ps, against 209 to 213 ps before. The results table gives those two runs. The mmd still counts every modulus without error, `out_buffer` gives no runt pulse, and the pump's other rows stand in its table above. The `fdiv` route adds 31 ps before the detector, which the loop takes up as a fixed delay ahead of `clkd`, where the loop bench measures its phase. The behavioural settling deck of `benches/loop.py` holds the detector, pump and filter without the top level, so it does not yet carry these loads.
+The converter was then reworked for its duty cycle with slow models at -40 C (`doc/failures/cml2cmos-slow-cold-duty.md`), and with it the `vco` bench at tt (01:20 UTC) gave the same coverage and overlap to the digits above and Kvco of 151.8 to 202.9 MHz/V, and the `divider` bench (01:23 UTC) no edge error, a duty cycle of 50.08 to 50.32% and a converter delay of 196 to 200 ps, against 209 to 213 ps before. The `spur` bench (01:36 UTC) gave -73.56 dBc again. The results table gives those three runs. The mmd still counts every modulus without error, `out_buffer` gives no runt pulse, and the pump's other rows stand in its table above. The `fdiv` route adds 31 ps before the detector, which the loop takes up as a fixed delay ahead of `clkd`, where the loop bench measures its phase. The behavioural settling deck of `benches/loop.py` holds the detector, pump and filter without the top level, so it does not yet carry these loads.
 
 ## First divider layout
 

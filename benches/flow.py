@@ -1,5 +1,6 @@
 # Loop logic through the stock flow
 
+import json
 import math
 import os
 import re
@@ -24,7 +25,7 @@ TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 FLOW_STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 
 FIGURES = ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-           "hold_slack_fast_ns", "route_violations", "logic_power_mw",
+           "hold_slack_fast_ns", "route_violations", "logic_power_mw", "logic_cells",
            "dac_arrival_min_fast_ns", "dac_arrival_max_fast_ns",
            "dac_arrival_min_slow_ns", "dac_arrival_max_slow_ns"]
 
@@ -109,6 +110,21 @@ def parse_route_violations(text):
     if "Complete detail routing" not in text:
         raise BenchError("route log: detailed routing did not complete")
     return int(counts[-1])
+
+
+def parse_cell_count(text):
+    """Placed cells without fill from the flow's final report metrics."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"report metrics: not JSON ({error})")
+    total = metrics.get("finish__design__instance__count")
+    fill = metrics.get("finish__design__instance__count__class:fill_cell")
+    if not isinstance(total, int) or not isinstance(fill, int):
+        raise BenchError("report metrics: no instance or fill count")
+    if fill > total:
+        raise BenchError(f"report metrics: {fill} fill cells of {total} instances")
+    return total - fill
 
 
 def parse_check_setup(text):
@@ -381,6 +397,11 @@ def main():
             raise BenchError(f"flow: missing {route_log}")
         figures = {"route_violations": parse_route_violations(route_log.read_text(errors="replace"))}
         print(f"flow: {figures['route_violations']} violations after detailed routing", flush=True)
+        metrics = logs / "6_report.json"
+        if not metrics.is_file():
+            raise BenchError(f"flow: missing {metrics}")
+        figures["logic_cells"] = parse_cell_count(metrics.read_text())
+        print(f"flow: {figures['logic_cells']} cells without fill", flush=True)
         for corner in ("slow", "fast"):
             setup, hold, earliest, latest = corner_timing(folder, work, corner, costs)
             figures[f"setup_slack_{corner}_ns"] = setup
@@ -395,7 +416,7 @@ def main():
     print("flow: CPU seconds " + ", ".join(f"{step} {spent:.0f}" for step, spent in costs.items()))
     print(f"flow: total {sum(costs.values()):.0f} CPU s")
     print(f"activity source: {source}")
-    lines = [f"{name} = {figures[name]:.4f}" if name != "route_violations" else f"{name} = {figures[name]}"
+    lines = [f"{name} = {figures[name]}" if isinstance(figures[name], int) else f"{name} = {figures[name]:.4f}"
              for name in FIGURES]
     (folder / "results.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)

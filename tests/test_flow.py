@@ -71,6 +71,21 @@ def test_route_without_count_fails():
         flow.parse_route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+# cells without fill from the report metrics
+def test_cell_count_without_fill():
+    print("flow: cell count, fill taken off")
+    text = '{"finish__design__instance__count": 45591, "finish__design__instance__count__class:fill_cell": 36175}'
+    assert flow.parse_cell_count(text) == 9416
+
+
+@pytest.mark.parametrize("text", ["{", '{"finish__design__instance__count": 45591}',
+                                  '{"finish__design__instance__count": 100, '
+                                  '"finish__design__instance__count__class:fill_cell": 200}'])
+def test_cell_count_garbled_or_missing_fails(text):
+    with pytest.raises(flow.BenchError):
+        flow.parse_cell_count(text)
+
+
 # power report in watts, figure in mW
 def test_power_in_milliwatts():
     assert flow.parse_power(read("power.rpt")) == pytest.approx(8.602403, rel=1e-6)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 RTL = [
+    "rtl/clock_gate.sv",
     "rtl/crossing.sv",
     "rtl/mash.sv",
     "rtl/reg_block.sv",

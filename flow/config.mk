@@ -8,9 +8,12 @@ export DESIGN_NICKNAME = tonal_sweep_logic
 export PLATFORM        = ihp-sg13g2
 
 # sources, in the order of rtl/logic.mk
-export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/,rtl/crossing.sv rtl/mash.sv rtl/reg_block.sv \
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/,rtl/clock_gate.sv rtl/crossing.sv rtl/mash.sv rtl/reg_block.sv \
   rtl/band_search.sv rtl/lock_detect.sv rtl/ssc_profile.sv rtl/sequencer.sv rtl/tonal_sweep_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
+
+# clock gates as the kit's latch cell
+export VERILOG_DEFINES = -DKIT_CLOCK_GATE
 export SDC_FILE = $(FLOW_DIR)/tonal_sweep_logic.sdc
 
 # The flow unsets SDC_FILE before clock tree synthesis, and the timing

@@ -94,6 +94,7 @@ module band_search #(
   logic [WIDTH-1:0] fast_error, slow_error, chosen_error;
   logic [2:0]       chosen_band;
   logic             measured_fast;
+  logic             search_clk;
 
   assign measured_fast = measured >= TARGET;
   assign fast_error = fast_count - TARGET;
@@ -112,7 +113,10 @@ module band_search #(
 
   assign busy = state == SETTLING || state == COUNTING || state == DECIDING;
 
-  always_ff @(posedge clk or posedge reset) begin
+  // clock the search only while it runs or starts
+  clock_gate search_gate (.clk, .enable(state != IDLE || start), .gated_clk(search_clk));
+
+  always_ff @(posedge search_clk or posedge reset) begin
     if (reset) begin
       state        <= IDLE;
       band         <= 3'd4;

@@ -79,13 +79,23 @@ module setting_crossing #(
   logic [WIDTH-1:0] held;
   logic request, acknowledge_synced;
   logic request_synced, taken;
+  logic load, take;
+  logic source_gated_clk, destination_gated_clk;
+
+  // The word registers clock only when they load, since a setting is
+  // written rarely and both sides otherwise hold it on every edge.
+  assign load = request == acknowledge_synced && source_data != held;
+  assign take = request_synced != taken;
+
+  clock_gate source_gate (.clk(source_clk), .enable(load), .gated_clk(source_gated_clk));
+  clock_gate destination_gate (.clk(destination_clk), .enable(take), .gated_clk(destination_gated_clk));
 
   // source side
-  always_ff @(posedge source_clk or posedge source_reset) begin
+  always_ff @(posedge source_gated_clk or posedge source_reset) begin
     if (source_reset) begin
       held    <= reset_value;
       request <= 1'b0;
-    end else if (request == acknowledge_synced && source_data != held) begin
+    end else begin
       held    <= source_data;
       request <= ~request;
     end
@@ -102,11 +112,11 @@ module setting_crossing #(
     .in(request), .out(request_synced)
   );
 
-  always_ff @(posedge destination_clk or posedge destination_reset) begin
+  always_ff @(posedge destination_gated_clk or posedge destination_reset) begin
     if (destination_reset) begin
       taken            <= 1'b0;
       destination_data <= reset_value;
-    end else if (request_synced != taken) begin
+    end else begin
       taken            <= request_synced;
       destination_data <= held;
     end

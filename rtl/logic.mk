@@ -1,7 +1,7 @@
 # Loop logic builds
 
 LOGIC_BUILD   := build/logic
-LOGIC_RTL     := rtl/crossing.sv rtl/mash.sv rtl/reg_block.sv rtl/band_search.sv rtl/lock_detect.sv \
+LOGIC_RTL     := rtl/clock_gate.sv rtl/crossing.sv rtl/mash.sv rtl/reg_block.sv rtl/band_search.sv rtl/lock_detect.sv \
                  rtl/ssc_profile.sv rtl/sequencer.sv rtl/tonal_sweep_logic.sv
 LOGIC_SOURCES := $(LOGIC_RTL) model/loop_logic.sv
 LOGIC_BENCH   := tests/logic/logic_tb.sv

@@ -33,8 +33,7 @@ module reg_block (
   output logic [11:0] ssc_half,
   output logic [4:0]  trim,
   output logic        cancel,
-  output logic [24:0] fraction_static,
-  output logic [24:0] fraction_cal
+  output logic [20:0] depth
 );
 
   localparam logic [7:0] CTRL   = 8'h00;
@@ -49,29 +48,37 @@ module reg_block (
 
   logic        lost_lock;
   logic        ref_lost_last, lock_last;
-  logic [31:0] depth, depth_written;
+  logic        settings_clk;
+  logic [31:0] strap_depth, depth_written;
   logic [32:0] offset_nfrac_written, offset_ssc_written;
   logic        nfrac_allowed, ssc_allowed;
 
-  // depth of the triangle, current and proposed
-  assign depth         = ssc_step * ssc_half;
+  // Store the depth with the SSC write that sets it. SSC is refused while
+  // the loop is enabled, so one multiplier on the write data serves both
+  // limit checks and the calibration fraction, and nothing multiplies in
+  // the fdiv domain. An accepted depth is within the limit, so 21 bits hold it.
+  assign strap_depth   = strap_ssc[19:0] * strap_ssc[31:20];
   assign depth_written = bus_write_data[19:0] * bus_write_data[31:20];
-  assign offset_nfrac_written = {9'd0, bus_write_data[23:0]} + {1'b0, depth};
+  assign offset_nfrac_written = {9'd0, bus_write_data[23:0]} + {12'd0, depth};
   assign offset_ssc_written   = {9'd0, nfrac} + {1'b0, depth_written};
   assign nfrac_allowed = offset_nfrac_written <= {1'b0, OFFSET_LIMIT};
   assign ssc_allowed   = offset_ssc_written <= {1'b0, OFFSET_LIMIT};
 
+  // clock the settings only on a write
+  clock_gate settings_gate (.clk, .enable(bus_write), .gated_clk(settings_clk));
+
   // writable registers
-  always_ff @(posedge clk or posedge reset) begin
+  always_ff @(posedge settings_clk or posedge reset) begin
     if (reset) begin
       ctrl          <= strap_ctrl;
       override_band <= strap_band;
       nfrac         <= strap_nfrac;
       ssc_step      <= strap_ssc[19:0];
       ssc_half      <= strap_ssc[31:20];
+      depth         <= strap_depth[20:0];
       trim          <= strap_qnc[4:0];
       cancel        <= strap_qnc[8];
-    end else if (bus_write) begin
+    end else begin
       case (bus_address)
         CTRL: ctrl <= bus_write_data[4:0];
         BAND: override_band <= bus_write_data[2:0];
@@ -79,6 +86,7 @@ module reg_block (
         SSC: if (ssc_allowed && !ctrl[0]) begin
           ssc_step <= bus_write_data[19:0];
           ssc_half <= bus_write_data[31:20];
+          depth    <= depth_written[20:0];
         end
         QNC: begin
           trim   <= bus_write_data[4:0];
@@ -104,10 +112,6 @@ module reg_block (
         lost_lock <= 1'b0;
     end
   end
-
-  // fractions of M - 13 for the modulator
-  assign fraction_static = 25'h1000000 - {1'b0, nfrac};
-  assign fraction_cal    = 25'h1000000 - {1'b0, nfrac} - {depth[25:1]};
 
   // read back
   always_comb begin

@@ -7,7 +7,7 @@ module ssc_profile (
   input  logic        allowed,
   input  logic        calibrating,
   input  logic [24:0] fraction_static,
-  input  logic [24:0] fraction_cal,
+  input  logic [19:0] half_depth,
   input  logic [24:0] reset_fraction,
   input  logic [19:0] ssc_step,
   input  logic [11:0] ssc_half,
@@ -15,7 +15,9 @@ module ssc_profile (
   output logic        running
 );
 
-  logic [31:0] offset;
+  // The register block keeps NFRAC plus the depth within 1174405, so the
+  // offset never needs more than 21 bits.
+  logic [20:0] offset;
   logic [19:0] step;
   logic [11:0] half, count;
   logic        rising;
@@ -50,7 +52,7 @@ module ssc_profile (
         half    <= ssc_half;
       end
     end else begin
-      offset <= rising ? offset - {12'd0, step} : offset + {12'd0, step};
+      offset <= rising ? offset - {1'b0, step} : offset + {1'b0, step};
       count  <= count + 1'b1;
       if (count == half - 1'b1) begin
         count  <= '0;
@@ -64,14 +66,12 @@ module ssc_profile (
     end
   end
 
-  // fraction one cycle ahead of the modulator
+  // fraction one cycle ahead of the modulator, half the depth down while calibrating
   always_ff @(posedge clk or posedge reset) begin
     if (reset)
       fraction <= reset_fraction;
-    else if (calibrating)
-      fraction <= fraction_cal;
     else
-      fraction <= fraction_static - offset[24:0];
+      fraction <= fraction_static - {4'd0, calibrating ? {1'b0, half_depth} : offset};
   end
 
 endmodule

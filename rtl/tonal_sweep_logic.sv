@@ -35,7 +35,7 @@ module tonal_sweep_core #(
 );
 
   localparam int COUNT_WIDTH = 10;
-  localparam int FDIV_WIDTH = 89;
+  localparam int FDIV_WIDTH = 80;
 
   logic bus_reset, ref_reset, fdiv_reset;
 
@@ -47,7 +47,7 @@ module tonal_sweep_core #(
   logic [11:0] ssc_half;
   logic [4:0]  trim;
   logic        cancel;
-  logic [24:0] fraction_static, fraction_cal;
+  logic [20:0] depth;
 
   // strap values of the derived settings
   logic        preset_start;
@@ -69,7 +69,9 @@ module tonal_sweep_core #(
   // fdiv domain
   logic [COUNT_WIDTH-1:0] gray;
   logic [FDIV_WIDTH-1:0]  fdiv_settings;
-  logic [24:0] fdiv_fraction_static, fdiv_fraction_cal, fraction;
+  logic [20:0] fdiv_nfrac;
+  logic [19:0] fdiv_half_depth;
+  logic [24:0] fdiv_fraction_static, fraction;
   logic [19:0] fdiv_ssc_step;
   logic [11:0] fdiv_ssc_half;
   logic [4:0]  fdiv_trim;
@@ -100,8 +102,7 @@ module tonal_sweep_core #(
     .status_lock(bus_lock), .status_cal_done(bus_cal_done), .status_cal_fail(bus_cal_fail),
     .status_band(bus_band), .status_ref_lost(bus_ref_lost),
     .lock_lost_event(bus_lost_toggle != bus_lost_toggle_last),
-    .ctrl, .override_band, .nfrac, .ssc_step, .ssc_half, .trim, .cancel,
-    .fraction_static, .fraction_cal
+    .ctrl, .override_band, .nfrac, .ssc_step, .ssc_half, .trim, .cancel, .depth
   );
 
   // settings into the reference domain
@@ -112,17 +113,19 @@ module tonal_sweep_core #(
     .destination_data({ref_ctrl, ref_override_band})
   );
 
-  // settings into the fdiv domain
+  // Settings into the fdiv domain. NFRAC and the depth cross at 21 bits,
+  // which the register block's limit of 1174405 on their sum allows.
   setting_crossing #(.WIDTH(FDIV_WIDTH)) fdiv_settings_crossing (
     .source_clk(bus_clk), .source_reset(bus_reset),
-    .source_data({fraction_static, fraction_cal, ssc_step, ssc_half, trim, cancel, ctrl[1]}),
+    .source_data({nfrac[20:0], depth[20:1], ssc_step, ssc_half, trim, cancel, ctrl[1]}),
     .destination_clk(fdiv), .destination_reset(fdiv_reset),
-    .reset_value({strap_fraction_static, strap_fraction_cal, strap_ssc[19:0], strap_ssc[31:20],
+    .reset_value({strap_nfrac[20:0], strap_depth[20:1], strap_ssc[19:0], strap_ssc[31:20],
                   strap_qnc[4:0], strap_qnc[8], strap_ctrl[1]}),
     .destination_data(fdiv_settings)
   );
-  assign {fdiv_fraction_static, fdiv_fraction_cal, fdiv_ssc_step, fdiv_ssc_half,
+  assign {fdiv_nfrac, fdiv_half_depth, fdiv_ssc_step, fdiv_ssc_half,
           fdiv_trim, fdiv_cancel, fdiv_ssc_en} = fdiv_settings;
+  assign fdiv_fraction_static = 25'h1000000 - {4'd0, fdiv_nfrac};
 
   // fdiv count into the reference domain
   gray_counter #(.WIDTH(COUNT_WIDTH)) fdiv_counter (.clk(fdiv), .reset(fdiv_reset), .gray);
@@ -191,7 +194,7 @@ module tonal_sweep_core #(
   ssc_profile triangle (
     .clk(fdiv), .reset(fdiv_reset), .ssc_en(fdiv_ssc_en), .allowed(triangle_allowed),
     .calibrating(fdiv_calibrating),
-    .fraction_static(fdiv_fraction_static), .fraction_cal(fdiv_fraction_cal),
+    .fraction_static(fdiv_fraction_static), .half_depth(fdiv_half_depth),
     .reset_fraction(preset_start ? strap_fraction_static : strap_fraction_cal),
     .ssc_step(fdiv_ssc_step), .ssc_half(fdiv_ssc_half),
     .fraction, .running(spreading)

@@ -1313,6 +1313,55 @@ module logic_tb;
     common_checks("reference loss while spreading");
   endtask
 
+  // The reference domain normally sees the loss, or the detector's loss of
+  // lock, and withdraws the triangle's permission before the watchdog
+  // releases ref_lost. Only with its synchroniser output and the detector
+  // flag forced does the fdiv domain's own latch alone hold the triangle.
+  task automatic case_reference_loss_unseen();
+    int taken, released_at, stray, restarted;
+    begin_case("reference loss that the reference domain never sees");
+    restart(5'h00, 3'd4, 24'd0, DEFAULT_SSC, 0.0);
+    bus_write_word(CTRL, 32'h01);
+    wait_lock(4000, taken);
+    bus_write_word(CTRL, 32'h03);
+    ref_cycles(1500);
+    check("spreading before the stop", taken >= 0 && dut.spreading,
+          $sformatf("lock after %0d cycles, running %b", taken, dut.spreading));
+    force dut.ref_lost_in_ref = 1'b0;
+    outside_value = 1'b0;
+    outside_forced = 1'b1;
+    ref_running = 1'b0;
+    repeat (200) @(posedge fdiv);
+    #1;
+    check("triangle cleared without the reference", ref_lost && !dut.spreading,
+          $sformatf("ref_lost %b running %b", ref_lost, dut.spreading));
+    ref_running = 1'b1;
+    released_at = -1;
+    for (int i = 0; i < 400; i++) begin
+      @(posedge fdiv);
+      if (!ref_lost) begin
+        released_at = i;
+        break;
+      end
+    end
+    stray = 0;
+    restarted = 0;
+    for (int i = 0; i < 100; i++) begin
+      @(posedge fdiv);
+      #1;
+      if (dut.fraction != dut.fdiv_fraction_static) stray++;
+      if (dut.spreading) restarted++;
+    end
+    check("watchdog released with the permission still given", released_at >= 0 && dut.fdiv_spread_allowed,
+          $sformatf("released %0d fdiv cycles after the return, permission %b", released_at,
+                    dut.fdiv_spread_allowed));
+    check("triangle held at the top after the release", stray == 0 && restarted == 0,
+          $sformatf("%0d edges off the top, %0d edges running in 100", stray, restarted));
+    release dut.ref_lost_in_ref;
+    outside_forced = 1'b0;
+    common_checks("reference loss unseen");
+  endtask
+
   // ---------------------------------------------------------------- run
 
   real values [5] = '{0.93, 1.0, 0.965, 0.5, 1.5};
@@ -1343,6 +1392,7 @@ module logic_tb;
     case_bringup_order();
     case_recalibration_spreading();
     case_reference_loss_spreading();
+    case_reference_loss_unseen();
     // stop every clock, so the run ends on this line
     ref_running = 1'b0;
     divider_running = 1'b0;

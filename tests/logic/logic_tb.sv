@@ -1327,7 +1327,7 @@ module logic_tb;
     ref_cycles(1500);
     check("spreading before the stop", taken >= 0 && dut.spreading,
           $sformatf("lock after %0d cycles, running %b", taken, dut.spreading));
-    force dut.ref_lost_in_ref = 1'b0;
+    force dut.ref_lost_to_ref.out = 1'b0;
     outside_value = 1'b0;
     outside_forced = 1'b1;
     ref_running = 1'b0;
@@ -1357,7 +1357,7 @@ module logic_tb;
                     dut.fdiv_spread_allowed));
     check("triangle held at the top after the release", stray == 0 && restarted == 0,
           $sformatf("%0d edges off the top, %0d edges running in 100", stray, restarted));
-    release dut.ref_lost_in_ref;
+    release dut.ref_lost_to_ref.out;
     outside_forced = 1'b0;
     common_checks("reference loss unseen");
   endtask

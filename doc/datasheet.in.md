@@ -146,7 +146,7 @@ Every figure in the tables below comes from run {{run}} of `signoff run`, which 
 
 The figures are grouped by their source. Transistor figures come from benches that simulate the drawn `div2_cml` from its extracted netlist (capacitance only) and every other block from its schematic in `circuits/`. At slow and fast the settling run puts a behavioural oscillator and dividers, fitted to their benches at the corner, around the transistor detector, pump, filter and bias, to keep each run within 30 CPU minutes, and the ten-cycle transistor runs show the count and the sign of the correction there. Model figures come from the fitted loop model, whose parameters are measured from the blocks at the same corner in the same run. Random jitter is an estimate, because ngspice's devices are silent in a transient. The noise budget adds VCO noise from its impulse sensitivity, `.noise` of the pump, bias and filter, the DAC's standing charge from `.noise` of the pump in its strobe state at code 0 weighted by the strobe's duty, and the MASH residue after cancellation, folded by the up/down ratio of the detector's short pulses. Logic figures come from the RTL in Verilator and Icarus, and from the C++ bring-up code on the Verilated logic. Routed logic figures come from the logic through the kit's stock OpenROAD flow.
 
-The routed logic rows are not run in CI, because the flow takes about 16 CPU minutes and CI's budget has no room for it, so they show as not measured below. One hand run of `benches/flow.py` on 2026-12-21 20:15 UTC (routed logic, 9,432 cells without fill, stock flow, slow and fast Liberty with a 5% derate) gave a worst setup slack of 0.397 ns at slow and 0.757 ns at fast, a worst hold slack of 0.205 ns at slow and 0.021 ns at fast, no violation after detailed routing, and 10.86 mW of logic power at typical, 125 MHz, locked and spreading. The DAC pins are timed from the `fdiv` pin to change between 0.4 and 2.0 ns after its rising edge. In that run they changed 0.471 to 0.548 ns after it at fast and 1.061 to 1.231 ns at slow, and the fast hold slack is theirs.
+The routed logic rows come from the bench `flow`, which runs `benches/flow.py` once in every sign-off run: the stock flow on slow and fast Liberty, timing at each of them with a 5% derate, and power at typical, 125 MHz, locked and spreading. The DAC pins are timed from the `fdiv` pin to change between 0.4 and 2.0 ns after its rising edge, and the bench prints their earliest and latest change at each corner.
 
 {{figures tonal_sweep}}
 

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. The reference and bus domains release their reset on their own second clock edge, and the `fdiv` domain on the first falling `fdiv` edge, so that the modulator steps on the first rising edge after it.
+The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. Registers that only load now and then (the written settings, both words of each handshake and the band search) sit behind the kit's latch clock gate, so that in lock their clocks stand still. The reference and bus domains release their reset on their own second clock edge, and the `fdiv` domain on the first falling `fdiv` edge, so that the modulator steps on the first rising edge after it.
 
 | File | Modules |
 |---|---|
@@ -12,6 +12,7 @@ The loop logic closes the fractional-N loop and brings it up. It is synthesisabl
 | `mash.sv` | `mash` |
 | `reg_block.sv` | `reg_block` |
 | `crossing.sv` | `reset_sync`, `bit_sync`, `setting_crossing` |
+| `clock_gate.sv` | `clock_gate`, a latch and an AND gate in simulation and `sg13g2_lgcp_1` in the flow, which defines `KIT_CLOCK_GATE` |
 
 ## Ports of `tonal_sweep_logic`
 
@@ -37,7 +38,7 @@ The reference input is named `ref_clk`, because `ref` is a SystemVerilog keyword
 
 ## Registers
 
-Writes take effect on the `bus_clk` edge that sees `bus_write`. Reads need no strobe. The limit check below multiplies the step by the half period within the write's bus cycle, which is why `bus_clk` is held to 50 MHz.
+Writes take effect on the `bus_clk` edge that sees `bus_write`. Reads need no strobe. The limit check below multiplies the step by the half period within the write's bus cycle, which is why `bus_clk` is held to 50 MHz. The register block stores that product, the depth, with the SSC write. Since SSC is refused while the loop is enabled, the depth is constant whenever the loop runs, and no multiplier acts in the `fdiv` domain. The `fdiv` domain receives NFRAC at 21 bits and half the depth at 20 bits, which the limit below allows, in one 80-bit handshake word with the step, the half period, the trim, the cancellation enable and `ssc_en`. The reset values of NFRAC and SSC, strapped in `tonal_sweep_core`, must keep within the same limit, because nothing checks them.
 
 | Address | Register | Fields | Default |
 |---|---|---|---|
@@ -78,6 +79,34 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 
 `model/loop_logic.sv` wraps `tonal_sweep_core` for d_cosim with din[3:0] = {outside, ref, fdiv, reset} and dout[15:0] = {band, clk_en, cal, dac, m}, and `bus_clk` tied to the reference. It reads `logic_setup.mem` from the run folder, one 64-bit hex word a line, {ref_cycle[23:0], address[7:0], data[31:0]}, with underscores and `//` comments allowed, ending at an all-ones word or the end of the file. Lines at reference cycle 0 set the registers' reset values, so they are in force from reset in every domain; they are not checked against the NFRAC limit. Later lines are written over the bus in file order once that many reference cycles have passed since reset. The register block refuses an SSC line written while CTRL's `enable` is set, so you give SSC at cycle 0 or before the line that enables the loop. You put the file in the ngspice run folder beside the object; without it the object prints a message and aborts ngspice. Give the d_cosim instance a `delay` at least as long as the transient's largest time step. With a shorter delay, ngspice's d_cosim can lose an output change made at a reference edge when a divider edge follows within a few picoseconds, and the object never sends that bit again until it changes. `tests/logic/preset_setup.mem` starts in band 4 at N = 27.86 with spreading off, and `tests/logic/cold_setup.mem` enables a cold start with spreading at cycle 1.
 
+## Size and power
+
+The routed logic is judged by the bench `flow` (`benches/flow.py`), which runs the kit's stock OpenROAD flow with `flow/config.mk`, times the result at the slow and fast corners and takes its power at typical from a simulation of the locked, spreading loop (`flow/power_tb.sv`). The plan budgets 3 mW for the logic. The table gives the routed size, the power and the flow's CPU time before and after the changes above, which stored the depth at the SSC write, narrowed the triangle's offset to 21 bits and the `fdiv` settings word from 89 to 80 bits, and put clock gates on the settings registers, both sides of each handshake and the band search.
+
+| Run | RTL | Cells without fill | Logic power (mW) | Flow CPU (s) |
+|---|---|---|---|---|
+| `python3 benches/flow.py`, 2026-12-21 20:15 UTC | before the triangle's 4 us wait | 9,432 | 10.86 | 988 |
+| `SIGNOFF_DIR=build/runs/flow-before python3 benches/flow.py`, 2026-12-22 01:01 UTC | commit ae73c20, before the changes | 9,416 | 10.89 | 547 |
+| `SIGNOFF_DIR=build/runs/flow-after1 python3 benches/flow.py`, 2026-12-22 01:09 UTC | the changes, as in commit b82bf4e | 7,336 | 7.44 | 461 |
+| `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC | the same | 7,336 | 7.44 | 484 |
+
+The sign-off run of the bench gave these figures for the changed logic (`signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC, routed logic):
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst setup slack, slow, 5% derate (ns) | at least 0 | 0.383 |
+| Worst hold slack, slow, 5% derate (ns) | at least 0 | 0.199 |
+| Worst setup slack, fast, 5% derate (ns) | at least 0 | 0.752 |
+| Worst hold slack, fast, 5% derate (ns) | at least 0 | 0.055 |
+| Violations after detailed routing | 0 | 0 |
+| Logic power at typical, locked and spreading (mW) | plan budget 3 | 7.44 |
+| DAC pins' change after the `fdiv` edge at fast (ns) | 0.4 to 2.0 | 0.506 to 0.586 |
+| DAC pins' change after the `fdiv` edge at slow (ns) | 0.4 to 2.0 | 1.149 to 1.331 |
+
+The two runs before the changes differ in CPU time by almost a factor of 2 on nearly the same RTL, because the machine was loaded differently, so compare CPU times only between runs of the same hour. Detailed routing is most of it (434 and 364 s in the two runs of 01:01 and 01:09). The flow runs OpenROAD with two threads (`NUM_CORES = 2` in `flow/config.mk`), so the bench takes two cores while it routes.
+
+The logic is still over its 3 mW budget. A report of every instance's power from the 01:09 run, taken by hand with `report_power -instances`, puts about 2.8 mW in the MASH, whose two 24-bit accumulators and trim multiplier switch on every `fdiv` edge, and about 2.4 mW in the clock tree of the registers that run in lock (the MASH, the triangle, the sequencer, the lock detector and the Gray counter and its sample). The trim multiplier stays, because it scales the second stage's residue, which changes on every edge, so no value taken at the QNC write can replace it. In lock the gated registers draw almost nothing: the 168 cells of the `fdiv` settings handshake take 0.017 mW.
+
 ## Building and testing
 
 | Command | What it does |
@@ -88,14 +117,15 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 | `make logic-synth` | synthesises `tonal_sweep_logic` with yosys and its slang front end |
 | `python3 benches/logic.py` | the sign-off bench: builds both benches in its run folder and prints `failures`, `cases` and `reset_unknown_outputs` |
 
-The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on (the triangle held at its top until 4 us of lock), band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits (with the search fraction at NFRAC 405) and SSC refused while enabled, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift. Three cases follow the bring-up code's order and the mode changes while spreading. The first enables the loop, polls STATUS for lock and then sets `ssc_en`, and checks that SSC is refused, that the triangle starts at its top 4.0 to 4.1 us after the lock pin rises, and that its mean is the calibration fraction. The second lets the oscillator drift 4% while spreading with `recal_on_loss`, and the third stops the reference for about 3.6 us while spreading. Both check that from the loss to the restart the fraction is only the top or the calibration fraction, and that the triangle restarts at its top 4.0 to 4.1 us after the renewed lock. Every cold start also checks the fraction at each `fdiv` edge of the search windows against NFRAC plus half the depth, computed from the registers. STATUS is polled once a bus cycle, up to 8 polls, wherever a check follows a change, because it reaches the bus through two-flop synchronisers.
+The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (mean modulus, range, code formula with three trims, code tracking and first-order shaping of its truncation, the divider latency, no idle pattern at F = 1.0 with a dither on each stage) and closes the loop around `tonal_sweep_core` with a behavioural VCO (eight bands 2.5% apart, 145 MHz/V), a divider that counts the moduli and, like the transistor divider, makes one edge inside the logic's reset, a phase-frequency detector with a 1.2 ns window, and a proportional and integral pump that `cal` holds at vmid. Its cases are cold start, search with the VCO 2.5% high and low, search between two near neighbours (windows of 242, 254 and 260 counts, as at the slow corner, with spreading on), preset start, the moduli and codes from the first edge after reset (each interval commanded, phase less the code's phase within 0.07 input periods), preset start with spreading strapped on (the triangle held at its top until 4 us of lock), band override, the exact lock and loss counts, spreading on and off across the triangle's top at F = 1.0, the NFRAC and depth limits (with the search fraction at NFRAC 405) and SSC refused while enabled, the reference stopped in lock and during calibration, `fdiv` stopped, calibration out of reach and timed out, and recalibration after drift. Three cases follow the bring-up code's order and the mode changes while spreading. The first enables the loop, polls STATUS for lock and then sets `ssc_en`, and checks that SSC is refused, that the triangle starts at its top 4.0 to 4.1 us after the lock pin rises, and that its mean is the calibration fraction. The second lets the oscillator drift 4% while spreading with `recal_on_loss`, and the third stops the reference for about 3.6 us while spreading. Both check that from the loss to the restart the fraction is only the top or the calibration fraction, and that the triangle restarts at its top 4.0 to 4.1 us after the renewed lock. In normal timing the reference domain sees a lost reference, or the detector's loss of lock, and withdraws the triangle's permission before the watchdog releases `ref_lost`, so none of those cases needs the latch that keeps the triangle cleared in the `fdiv` domain. The last case therefore forces the reference domain's copy of `ref_lost` and the detector flag low, stops and restores the reference, and checks that the triangle stays at its top for 100 `fdiv` cycles after the release while the permission is still given. With the latch removed, the triangle runs again on every one of those cycles. Every cold start also checks the fraction at each `fdiv` edge of the search windows against NFRAC plus half the depth, computed from the registers. STATUS is polled once a bus cycle, up to 8 polls, wherever a check follows a change, because it reaches the bus through two-flop synchronisers.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks | 0 of 251, in 19 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 00:56 UTC, Verilator 5.046 |
+| Failed checks | 0 of 257, in 20 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 01:38 UTC, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 10 | same run, Icarus 13.0 |
 | Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
 | Triangle start after the lock pin rises | 4.040 to 4.048 us in the four cases that time it | same run |
-| CPU time of the bench | 41 s with the bring-up run, most of it the Verilator builds | same run |
-| Same bench in Icarus | 0 of 251 failed, 41 s of CPU | `make logic-bench`, 2026-12-22 00:56 UTC, Icarus 13.0 |
-| Cells after `synth -top tonal_sweep_logic` | 6727 generic cells, 717 of them flip-flops | `make logic-synth`, 2026-12-22 00:53 UTC, yosys 0.69 |
+| CPU time of the bench | 45 s with the bring-up run, most of it the Verilator builds | same run |
+| Same bench in Icarus | 0 of 257 failed | `make logic-bench`, 2026-12-22 01:37 UTC, Icarus 13.0 |
+| Cells after `synth -top tonal_sweep_logic` | 5101 generic cells, 712 of them flip-flops and 8 the clock gates' latches (6727 and 717 flip-flops before the changes, `make logic-synth`, 2026-12-22 00:53 UTC) | `make logic-synth`, 2026-12-22 01:36 UTC, yosys 0.69 |
+| Routed cells without fill, logic power, flow CPU | 7,336, 7.44 mW, 484 s | `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC |

@@ -155,3 +155,38 @@ def test_check_setup_clean_passes():
 def test_check_setup_findings_fail():
     with pytest.raises(flow.BenchError, match="unconstrained"):
         flow.parse_check_setup(read("check_setup_unconstrained.rpt"))
+
+
+# a failed step or a missing result ends the bench with an error
+def test_failed_step_raises(tmp_path):
+    print("flow: a step that exits non-zero")
+    with pytest.raises(flow.BenchError, match="exit code 1"):
+        flow.run("failing step", ["false"], tmp_path / "step.log")
+
+
+def test_missing_flow_home_fails(tmp_path, monkeypatch):
+    print("flow: no FLOW_HOME, bench exits 1")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main() == 1
+
+
+def test_flow_without_results_fails(tmp_path, monkeypatch):
+    print("flow: every make step passes but writes nothing")
+    flow_home = tmp_path / "flow_home"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("%:\n\t@true\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    with pytest.raises(flow.BenchError, match="missing result"):
+        flow.run_flow(tmp_path / "run", {})
+
+
+def test_main_reports_missing_result_as_failure(tmp_path, monkeypatch):
+    print("flow: missing result, bench exits 1 and prints no figure")
+    flow_home = tmp_path / "flow_home"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("%:\n\t@true\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert flow.main() == 1
+    assert not (tmp_path / "run" / "results.txt").exists()

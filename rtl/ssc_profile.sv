@@ -22,8 +22,24 @@ module ssc_profile (
   logic [11:0] half, count;
   logic        rising;
   logic        spread_wanted;
+  logic        load_profile, profile_clk;
 
   assign spread_wanted = ssc_en && allowed && ssc_half != 12'd0;
+
+  // clock the step and half period only where the triangle takes them
+  assign load_profile = allowed && (running ? rising && count == half - 1'b1 : spread_wanted);
+
+  clock_gate profile_gate (.clk, .enable(load_profile), .gated_clk(profile_clk));
+
+  always_ff @(posedge profile_clk or posedge reset) begin
+    if (reset) begin
+      step <= '0;
+      half <= '0;
+    end else begin
+      step <= ssc_step;
+      half <= ssc_half;
+    end
+  end
 
   // The triangle starts and ends at its top, zero offset, and takes a new
   // step and half period only there, so it always returns exactly to zero.
@@ -34,8 +50,6 @@ module ssc_profile (
       running <= 1'b0;
       rising  <= 1'b0;
       offset  <= '0;
-      step    <= '0;
-      half    <= '0;
       count   <= '0;
     end else if (!allowed) begin
       running <= 1'b0;
@@ -46,22 +60,14 @@ module ssc_profile (
       offset <= '0;
       count  <= '0;
       rising <= 1'b0;
-      if (spread_wanted) begin
-        running <= 1'b1;
-        step    <= ssc_step;
-        half    <= ssc_half;
-      end
+      if (spread_wanted) running <= 1'b1;
     end else begin
       offset <= rising ? offset - {1'b0, step} : offset + {1'b0, step};
       count  <= count + 1'b1;
       if (count == half - 1'b1) begin
         count  <= '0;
         rising <= !rising;
-        if (rising) begin
-          running <= spread_wanted;
-          step    <= ssc_step;
-          half    <= ssc_half;
-        end
+        if (rising) running <= spread_wanted;
       end
     end
   end

@@ -262,12 +262,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Logic at 11.06 mW against 3 mW, with ungated registers and multipliers on the ``fdiv`` path.
      - misses a plan budget
      - Store what the depth implies, gate idle domains.
-     - The depth is stored with the SSC write, the triangle's offset is 21 bits, the ``fdiv`` settings word 80 bits, and the settings registers, both handshake words and the band search are clock-gated: 7.44 mW and 7,336 cells against 10.89 mW and 9,416 (bench ``flow``, 2026-12-22 01:29 UTC, and a hand run of the flow at 01:01 UTC). Still over 3 mW, listed as ``logic_power_budget``. The MASH's trim multiplier stays, because it scales a residue that changes on every edge.
+     - The depth is stored with the SSC write, the triangle's offset is 21 bits, the ``fdiv`` settings word 80 bits, and the settings registers, both handshake words, the band search and the triangle's step and half period are clock-gated: 7.32 mW and 7,333 cells against 10.89 mW and 9,416 (bench ``flow``, 2026-12-22 01:40 UTC, and a hand run of the flow at 01:01 UTC). Still over 3 mW, listed as ``logic_power_budget``. The MASH's trim multiplier stays, because it scales a residue that changes on every edge.
    * - M17
      - CI at 200.6 CPU minutes before the flow and the model fault.
      - blocks the product
      - Spur balance from one linearised step; fit only what each run uses.
-     - The spur bench balances by one step from a first run as long as the measured one, which saved nothing at slow (761 against 746 CPU s, hand runs) because that run replaces the old search's shorter one; the loop bench at slow and fast fits only the bands its runs use (132 against 55 CPU s a fit); the pump bench runs its outer control voltages on 14 of its 26 code slots. CI: CI-2312 took 141 CPU minutes and 33 minutes of wall time with the pump bench and the DAC fault in it, against 200.6 and 42 before. The flow is now the bench ``flow`` in CI, at 484 CPU s (``signoff sim``, 2026-12-22 01:29 UTC) on two threads; no whole CI run has been made with it.
+     - The spur bench balances by one step from a first run as long as the measured one, which saved nothing at slow (761 against 746 CPU s, hand runs) because that run replaces the old search's shorter one; the loop bench at slow and fast fits only the bands its runs use (132 against 55 CPU s a fit); the pump bench runs its outer control voltages on 14 of its 26 code slots. CI: CI-2312 took 141 CPU minutes and 33 minutes of wall time with the pump bench and the DAC fault in it, against 200.6 and 42 before. The flow is now the bench ``flow`` in CI, at 471 CPU s (``signoff sim``, 2026-12-22 01:40 UTC) on two threads; no whole CI run has been made with it.
    * - M18
      - Records said two DAC designs were kept on branches.
      - honesty of records

@@ -41,8 +41,8 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | as above |
 | Model against transistors on the 300 ps step (%) | at most 20 | **21.00** | | | model and the tt whole transistor run |
 | Analog power, both supplies (mW) | at most 90 with the logic | 23.0 | | | schematic, last 32 cycles of the settling run, output gated |
-| Logic power (mW) | at most 90 with the analog | 7.44 | | | routed logic, bench `flow`, `signoff sim signoff/tonal_sweep.toml flow` (2026-12-22 01:29 UTC), before CI ran it |
-| Logic bench failures, cases | 0, at least 6 | 0 failures, 20 cases | | | logic, Verilator, `signoff sim signoff/tonal_sweep.toml logic` (2026-12-22 01:38 UTC) |
+| Logic power (mW) | at most 90 with the analog | 7.32 | | | routed logic, bench `flow`, `signoff sim signoff/tonal_sweep.toml flow` (2026-12-22 01:40 UTC), before CI ran it |
+| Logic bench failures, cases | 0, at least 6 | 0 failures, 20 cases | | | logic, Verilator, `signoff sim signoff/tonal_sweep.toml logic` (2026-12-22 01:55 UTC) |
 | Bring-up code failures | 0 | 0 | | | C++ bring-up on the Verilated logic, behavioural loop |
 | Unknown outputs after reset | 0 | 0 of 10 | | | logic, Icarus |
 
@@ -104,7 +104,7 @@ The benches run side by side, one core each, and the tt loop bench runs its sett
 | `model` | 307 | 433 (noise budget included) | 257 |
 | `loop` | 1,437 (settling run 839 for 420 ns, 11.5 ms a step) | 948 (behavioural settling run 410) | 1,007 |
 | `logic` (no corner, bring-up included) | 29 | | |
-| `flow` (no corner, not in CI-2312; `signoff sim`, 2026-12-22 01:29 UTC) | 484 | | |
+| `flow` (no corner, not in CI-2312; `signoff sim`, 2026-12-22 01:40 UTC) | 471 | | |
 | faults of the loop configuration (logic, converter, DAC bit 1) | 445 s of wall time | | |
 
 The largest single simulation is the tt settling run, 839 s of CPU, under the 30-minute limit for one run. CI-2312 (2026-12-21 23:12, commit 513b136, clean clone, empty HOME) took 1,952 s (33 minutes) of wall time on 8 cores and 8,485 s (141 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it, the build, the tests, both configurations and the three faults of the loop configuration included. On 2 cores the same work takes about 71 minutes of wall time at best, within CI's 120. The run before it on the same pump, from 22:28 on commit b06fdbe, took 2,114 s and 9,040 s (151 minutes) and ended SIGNOFF FAIL on the model's band-edge case at tt and on the model's agreement, which the two failure notes "Band-edge case at tt never raised clk_en" and "Model agreement over its limit with the rebuilt pump" record.
@@ -193,8 +193,8 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 | `bandwidth_low`, `bandwidth_high` | 0.468 MHz at slow, 2.283 MHz at fast | met since the VCO rework |
 | `power_analog`, `lock_transistor_typical`, `model_agreement`, and the tt values of `lock_transistor_count`, `lock_transistor_sign`, `lock_settled`, `lock_settled_drift` | no value: the tt loop bench passed its 60-minute limit on the loaded machine | met in CI, see the results table |
 | `bringup_failures` | no bench yet | met |
-| `power_logic`, `setup_slack_slow`, `hold_slack_slow`, `setup_slack_fast`, `hold_slack_fast`, `route_violations` | no bench yet | met by the bench `flow` in `signoff sim` (2026-12-22 01:29 UTC), now declared for CI (about 8 CPU minutes) |
-| goal `total_power_mw` | no logic power | about 30.4 mW, the analog 23.0 mW of CI-2312 and the logic 7.44 mW of that `signoff sim` |
+| `power_logic`, `setup_slack_slow`, `hold_slack_slow`, `setup_slack_fast`, `hold_slack_fast`, `route_violations` | no bench yet | met by the bench `flow` in `signoff sim` (2026-12-22 01:40 UTC), now declared for CI (about 8 CPU minutes) |
+| goal `total_power_mw` | no logic power | about 30.3 mW, the analog 23.0 mW of CI-2312 and the logic 7.32 mW of that `signoff sim` |
 | every other row | met | met |
 
 That release run predates the rebuilt DAC, and it was not run again. By the rows of the last CI run, what stands between the IP and SIGNOFF PASS is the tracking row's band-edge case, the pump's own rows listed in `signoff/pending`, and the open items of `signoff/pending` that have no row of their own.
@@ -297,12 +297,12 @@ The bring-up code in `bringup/bringup.cpp` starts the loop over the register bus
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
-| Worst setup slack (ns) | at least 0 | 0.383 | 0.752 |
-| Worst hold slack (ns) | at least 0 | 0.199 | 0.055 |
+| Worst setup slack (ns) | at least 0 | 0.351 | 0.763 |
+| Worst hold slack (ns) | at least 0 | 0.194 | 0.051 |
 | Violations after detailed routing | 0 | 0 | |
-| Logic power at typical, 125 MHz, locked and spreading (mW) | at most 90 with the analog | 7.44 | |
+| Logic power at typical, 125 MHz, locked and spreading (mW) | at most 90 with the analog | 7.32 | |
 
-These figures come from `signoff sim signoff/tonal_sweep.toml flow` on 2026-12-22 at 01:29 UTC (two threads, OpenROAD 26Q2, yosys 0.69), on the routed logic of 7,336 cells without fill. The run cost 484 CPU seconds, 383 of them in routing. The flow is the sign-off bench `flow` (no corner), so CI runs it in every `signoff run` of `signoff/tonal_sweep.toml`. CI-2312 took 141 CPU minutes before the flow was declared, so about 149 are expected with it, within CI's 200. OpenROAD runs with two threads (`NUM_CORES = 2` in `flow/config.mk`), so the bench takes two of CI's cores while it routes. The logic's power is over the plan's 3 mW budget, which `signoff/pending` lists as `logic_power_budget`, and `rtl/README.md` gives the size and power before and after the latest cut.
+These figures come from `signoff sim signoff/tonal_sweep.toml flow` on 2026-12-22 at 01:40 UTC on commit fef694f (two threads, OpenROAD 26Q2, yosys 0.69), on the routed logic of 7,333 cells without fill. The run cost 471 CPU seconds. The flow is the sign-off bench `flow` (no corner), so CI runs it in every `signoff run` of `signoff/tonal_sweep.toml`. CI-2312 took 141 CPU minutes before the flow was declared, so about 149 are expected with it, within CI's 200. OpenROAD runs with two threads (`NUM_CORES = 2` in `flow/config.mk`), so the bench takes two of CI's cores while it routes. The logic's power is over the plan's 3 mW budget, which `signoff/pending` lists as `logic_power_budget`, and `rtl/README.md` gives the size and power before and after the latest cut.
 
 The first whole run (2026-12-21 10:11 UTC, 8,959 cells) cost about 35 CPU minutes, because detailed routing started from about 2,500 violations and ripped up the whole chip twice. Global routing now keeps most of Metal2 and Metal3 free, every cell is placed with one site of space on each side, synthesis prefers Brent-Kung adders, and global placement is driven by wirelength alone (`doc/failures/flow-route-cost.md`).
 

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. Registers that only load now and then (the written settings, both words of each handshake and the band search) sit behind the kit's latch clock gate, so that in lock their clocks stand still. The reference and bus domains release their reset on their own second clock edge, and the `fdiv` domain on the first falling `fdiv` edge, so that the modulator steps on the first rising edge after it.
+The loop logic closes the fractional-N loop and brings it up. It is synthesisable SystemVerilog in three clock domains. The MASH 1-1, the spreading triangle and the DAC code run on `fdiv` and are computed one divider cycle ahead. The sequencer, the band search and the lock detector run on the reference. The register block runs on `bus_clk`, so STATUS stays readable when the reference stops. Settings reach the other domains through toggle handshakes that hold each word until it has been taken, and single bits through two-flop synchronisers. Registers that only load now and then (the written settings, both words of each handshake, the band search and the triangle's step and half period) sit behind the kit's latch clock gate, so that in lock their clocks stand still. The reference and bus domains release their reset on their own second clock edge, and the `fdiv` domain on the first falling `fdiv` edge, so that the modulator steps on the first rising edge after it.
 
 | File | Modules |
 |---|---|
@@ -81,7 +81,7 @@ The `fdiv` watchdog counts reference cycles without a change of the sampled Gray
 
 ## Size and power
 
-The routed logic is judged by the bench `flow` (`benches/flow.py`), which runs the kit's stock OpenROAD flow with `flow/config.mk`, times the result at the slow and fast corners and takes its power at typical from a simulation of the locked, spreading loop (`flow/power_tb.sv`). The plan budgets 3 mW for the logic. The table gives the routed size, the power and the flow's CPU time before and after the changes above, which stored the depth at the SSC write, narrowed the triangle's offset to 21 bits and the `fdiv` settings word from 89 to 80 bits, and put clock gates on the settings registers, both sides of each handshake and the band search.
+The routed logic is judged by the bench `flow` (`benches/flow.py`), which runs the kit's stock OpenROAD flow with `flow/config.mk`, times the result at the slow and fast corners and takes its power at typical from a simulation of the locked, spreading loop (`flow/power_tb.sv`). The plan budgets 3 mW for the logic. The table gives the routed size, the power and the flow's CPU time before and after the changes above, which stored the depth at the SSC write, narrowed the triangle's offset to 21 bits and the `fdiv` settings word from 89 to 80 bits, and put clock gates on the settings registers, both sides of each handshake and the band search, and then on the triangle's step and half period.
 
 | Run | RTL | Cells without fill | Logic power (mW) | Flow CPU (s) |
 |---|---|---|---|---|
@@ -89,19 +89,20 @@ The routed logic is judged by the bench `flow` (`benches/flow.py`), which runs t
 | `SIGNOFF_DIR=build/runs/flow-before python3 benches/flow.py`, 2026-12-22 01:01 UTC | commit ae73c20, before the changes | 9,416 | 10.89 | 547 |
 | `SIGNOFF_DIR=build/runs/flow-after1 python3 benches/flow.py`, 2026-12-22 01:09 UTC | the changes, as in commit b82bf4e | 7,336 | 7.44 | 461 |
 | `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC | the same | 7,336 | 7.44 | 484 |
+| `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:40 UTC | commit fef694f, the triangle's step and half period gated too | 7,333 | 7.32 | 471 |
 
-The sign-off run of the bench gave these figures for the changed logic (`signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC, routed logic):
+The sign-off run of the bench gave these figures for the changed logic (`signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:40 UTC, commit fef694f, routed logic):
 
 | Figure | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow, 5% derate (ns) | at least 0 | 0.383 |
-| Worst hold slack, slow, 5% derate (ns) | at least 0 | 0.199 |
-| Worst setup slack, fast, 5% derate (ns) | at least 0 | 0.752 |
-| Worst hold slack, fast, 5% derate (ns) | at least 0 | 0.055 |
+| Worst setup slack, slow, 5% derate (ns) | at least 0 | 0.351 |
+| Worst hold slack, slow, 5% derate (ns) | at least 0 | 0.194 |
+| Worst setup slack, fast, 5% derate (ns) | at least 0 | 0.763 |
+| Worst hold slack, fast, 5% derate (ns) | at least 0 | 0.051 |
 | Violations after detailed routing | 0 | 0 |
-| Logic power at typical, locked and spreading (mW) | plan budget 3 | 7.44 |
-| DAC pins' change after the `fdiv` edge at fast (ns) | 0.4 to 2.0 | 0.506 to 0.586 |
-| DAC pins' change after the `fdiv` edge at slow (ns) | 0.4 to 2.0 | 1.149 to 1.331 |
+| Logic power at typical, locked and spreading (mW) | plan budget 3 | 7.32 |
+| DAC pins' change after the `fdiv` edge at fast (ns) | 0.4 to 2.0 | 0.542 to 0.640 |
+| DAC pins' change after the `fdiv` edge at slow (ns) | 0.4 to 2.0 | 1.231 to 1.449 |
 
 The two runs before the changes differ in CPU time by almost a factor of 2 on nearly the same RTL, because the machine was loaded differently, so compare CPU times only between runs of the same hour. Detailed routing is most of it (434 and 364 s in the two runs of 01:01 and 01:09). The flow runs OpenROAD with two threads (`NUM_CORES = 2` in `flow/config.mk`), so the bench takes two cores while it routes.
 
@@ -121,11 +122,12 @@ The bench `tests/logic/logic_tb.sv` checks the MASH alone over five fractions (m
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks | 0 of 257, in 20 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 01:38 UTC, Verilator 5.046 |
+| Failed checks | 0 of 257, in 20 cases | `signoff sim signoff/tonal_sweep.toml logic`, 2026-12-22 01:55 UTC, commit fef694f, Verilator 5.046 |
 | Outputs unknown after reset | 0 of 10 | same run, Icarus 13.0 |
 | Lock time from enable, cold start | 8.20 us | same run, behavioural loop |
 | Triangle start after the lock pin rises | 4.040 to 4.048 us in the four cases that time it | same run |
-| CPU time of the bench | 45 s with the bring-up run, most of it the Verilator builds | same run |
-| Same bench in Icarus | 0 of 257 failed | `make logic-bench`, 2026-12-22 01:37 UTC, Icarus 13.0 |
-| Cells after `synth -top tonal_sweep_logic` | 5101 generic cells, 712 of them flip-flops and 8 the clock gates' latches (6727 and 717 flip-flops before the changes, `make logic-synth`, 2026-12-22 00:53 UTC) | `make logic-synth`, 2026-12-22 01:36 UTC, yosys 0.69 |
-| Routed cells without fill, logic power, flow CPU | 7,336, 7.44 mW, 484 s | `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:29 UTC |
+| CPU time of the bench | 50 s with the bring-up run, most of it the Verilator builds | same run |
+| Same bench in Icarus | 0 of 257 failed | `make logic-bench`, 2026-12-22 01:55 UTC, Icarus 13.0 |
+| Cells after `synth -top tonal_sweep_logic` | 5112 generic cells, 712 of them flip-flops and 9 the clock gates' latches (6727 and 717 flip-flops before the changes, `make logic-synth`, 2026-12-22 00:53 UTC) | `make logic-synth`, 2026-12-22 01:56 UTC, yosys 0.69 |
+| Ten-cycle transistor runs at tt with this logic, lead and lag | 0 count errors, 0 wrong-signed corrections, 656 CPU s | `python3 benches/loop.py --bench loop --corner tt --short-only --parallel 2 --folder build/runs/logic-short`, 2026-12-22 01:46 UTC, commit fef694f |
+| Routed cells without fill, logic power, flow CPU | 7,333, 7.32 mW, 471 s | `signoff sim signoff/tonal_sweep.toml flow`, 2026-12-22 01:40 UTC |

@@ -113,8 +113,8 @@ module tonal_sweep_core #(
     .destination_data({ref_ctrl, ref_override_band})
   );
 
-  // Settings into the fdiv domain. NFRAC and the depth cross at 21 bits,
-  // which the register block's limit of 1174405 on their sum allows.
+  // Settings into the fdiv domain. NFRAC crosses at 21 bits and half the
+  // depth at 20, which the register block's limit of 1174405 on their sum allows.
   setting_crossing #(.WIDTH(FDIV_WIDTH)) fdiv_settings_crossing (
     .source_clk(bus_clk), .source_reset(bus_reset),
     .source_data({nfrac[20:0], depth[20:1], ssc_step, ssc_half, trim, cancel, ctrl[1]}),

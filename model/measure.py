@@ -7,6 +7,7 @@ HALF_PERIOD_CYCLES = 2000
 DEPTH_STEP = 587
 FRACTION = 2**24
 TOP_MODULUS = 14
+FILTER_HZ = 200e3
 
 
 class MeasureError(Exception):
@@ -98,6 +99,52 @@ def tracking(starts, window, frequency, top_hz, depth, period, top_time):
     error = (np.asarray(frequency, dtype=float) - commanded) / commanded * 1e6
     worst = int(np.argmax(np.abs(error)))
     return float(abs(error[worst])), float(np.asarray(starts)[worst]), error
+
+
+def lowpass(samples, sample_hz, corner_hz=FILTER_HZ, level=None):
+    """Fourth-order Butterworth low-pass (bilinear, corner prewarped), started settled at level (the first sample if none)."""
+    samples = np.asarray(samples, dtype=float)
+    _finite("filter input", samples)
+    if samples.size == 0 or not 0 < corner_hz < sample_hz / 2:
+        raise MeasureError(f"a low-pass at {corner_hz:.3g} Hz needs samples faster than {2 * corner_hz:.3g} Hz")
+    warped = np.tan(np.pi * corner_hz / sample_hz)
+    start = samples[0] if level is None else float(level)
+    output = samples
+    for quality in (1 / (2 * np.cos(np.pi / 8)), 1 / (2 * np.cos(3 * np.pi / 8))):
+        norm = 1 / (1 + warped / quality + warped**2)
+        b0 = warped**2 * norm
+        b1, b2 = 2 * b0, b0
+        a1 = 2 * (warped**2 - 1) * norm
+        a2 = (1 - warped / quality + warped**2) * norm
+        # transposed direct form II, states settled at the starting level
+        state2 = (b2 - a2) * start
+        state1 = (b1 - a1) * start + state2
+        filtered = np.empty_like(output)
+        for index, value in enumerate(output):
+            result = b0 * value + state1
+            state1 = b1 * value - a1 * result + state2
+            state2 = b2 * value - a2 * result
+            filtered[index] = result
+        output = filtered
+    return output
+
+
+def filtered_tracking(starts, window, frequency, commanded, sample_hz=REFERENCE_HZ, corner_hz=FILTER_HZ):
+    """Largest deviation from the commanded frequency after the low-pass, in ppm, and where.
+
+    The error is filtered rather than the frequency, so the commanded triangle's own corners are
+    not counted as deviation. The filter starts settled at the error's mean over its first
+    1 / corner_hz, because starting on one sample would carry that sample's fast ripple in as a
+    slow error.
+    """
+    commanded = np.asarray(commanded, dtype=float)
+    error = (np.asarray(frequency, dtype=float) - commanded) / commanded * 1e6
+    lead = max(1, int(round(sample_hz / corner_hz)))
+    if error.size < 2 * lead:
+        raise MeasureError(f"{error.size} samples, too few for a low-pass at {corner_hz:.3g} Hz")
+    filtered = lowpass(error, sample_hz, corner_hz, float(np.mean(error[:lead])))
+    worst = int(np.argmax(np.abs(filtered)))
+    return float(abs(filtered[worst])), float(np.asarray(starts)[worst] + window / 2)
 
 
 def lock_edge(times, levels, after):

@@ -136,3 +136,32 @@ def test_event_listing_read_and_refused(tmp_path):
         loop_model.read_events(listing)
     with pytest.raises(loop_model.ModelError):
         loop_model.read_events(tmp_path / "missing.txt")
+
+
+def test_lowpass_corner_and_slope():
+    print("measure: fourth-order low-pass at 200 kHz, sampled at 125 MHz")
+    rate = 125e6
+    time = np.arange(0, 200e-6, 1 / rate)
+    for tone, gain in ((10e3, 1.0), (200e3, 2**-0.5), (2e6, 1e-4)):
+        passed = measure.lowpass(np.sin(2 * np.pi * tone * time), rate)
+        tail = passed[time > 100e-6]
+        assert np.max(np.abs(tail)) == pytest.approx(gain, rel=0.03)
+    assert measure.lowpass(np.full(100, 42.0), rate) == pytest.approx(np.full(100, 42.0), rel=0, abs=1e-9)
+
+
+def test_lowpass_refuses_a_corner_past_half_the_rate():
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass(np.zeros(10), 125e6, 70e6)
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass(np.array([0.0, np.nan]), 125e6)
+
+
+def test_filtered_tracking_of_a_held_step():
+    print("measure: 50 ppm step of frequency error, filtered")
+    starts = np.arange(0, 40e-6, 8e-9)
+    commanded = np.full(starts.size, 3.5e9)
+    frequency = commanded * (1 + 50e-6 * (starts >= 10e-6))
+    worst, at = measure.filtered_tracking(starts, 8e-9, frequency, commanded)
+    # a fourth-order Butterworth overshoots a step by about 10.8%
+    assert worst == pytest.approx(55.4, abs=0.3)
+    assert 10e-6 < at < 20e-6

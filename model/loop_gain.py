@@ -5,12 +5,14 @@ import re
 import numpy as np
 
 from benches.ngspice import values
+from model import oscillator
 
 REFERENCE_HZ = 125e6
 DELAY_S = 0.5 / REFERENCE_HZ
 DIVISIONS = (28.0, 27.86)
 WINDOW = 0.019
 WINDOW_POINTS = 7
+SPAN_POINTS = 25
 BANDS = 8
 START_HZ = 1e4
 STOP_HZ = 1e9
@@ -93,12 +95,32 @@ def kvco_at(control, hertz, points):
 
 
 def window_points(fit, band, points=WINDOW_POINTS):
-    """Control voltages across one band's lock window, with the band's Kvco at each.
-
-    A knee of the tuning curve inside the window is listed twice, once with the slope on each side.
-    """
+    """Control voltages across one band's lock window, with the band's Kvco at each."""
     control, hertz = tuning_curve(fit, band)
     low, high, centre = lock_window(control, hertz, float(fit["vmid_v"]))
+    voltages, kvco = _points(control, hertz, low, high, points)
+    return voltages, kvco, centre
+
+
+def span_points(fit, band, low, high, points=SPAN_POINTS):
+    """Control voltages from low to high, a range a model case visited, with Kvco at each.
+
+    Kvco is the slope of the curve the model loop runs on (oscillator.hermite), not of the
+    straight segments between the fitted points, because the case's loop ran on that curve.
+    """
+    control, hertz = tuning_curve(fit, band)
+    if not control[0] - 1e-6 <= low <= high <= control[-1] + 1e-6:
+        raise LoopError(f"band {band}: {low:.3f} to {high:.3f} V is not inside its tuning curve")
+    if np.any(np.diff(hertz) <= 0):
+        raise LoopError(f"tuning curve of band {band} does not rise with control voltage")
+    voltages = np.linspace(low, high, points)
+    step = 1e-3
+    kvco = (oscillator.hermite(control, hertz, voltages + step) - oscillator.hermite(control, hertz, voltages - step)) / (2 * step)
+    return voltages, kvco
+
+
+def _points(control, hertz, low, high, points):
+    """Evenly spread points and their slopes; a knee of the curve inside is listed twice, once with the slope on each side."""
     voltages = np.linspace(low, high, points)
     kvco = kvco_at(control, hertz, voltages)
     knees = control[(control > low) & (control < high)]
@@ -107,7 +129,7 @@ def window_points(fit, band, points=WINDOW_POINTS):
         index = int(np.nonzero(control == knee)[0][0])
         voltages = np.concatenate([voltages, [knee, knee]])
         kvco = np.concatenate([kvco, slopes[index - 1:index + 1]])
-    return voltages, kvco, centre
+    return voltages, kvco
 
 
 def pump_current(fit):
@@ -121,12 +143,13 @@ def pump_current(fit):
     return (up + down) / 2 * 1e-6
 
 
-def filter_deck(voltages, noise=False, nodeset=None, bias_file=None):
+def filter_deck(voltages, noise=False, nodeset=None, bias_file=None, temperature=None):
     """Loop filter into the VCO's control input, one AC run for each control voltage.
 
     With noise set, each point also gets the open-circuit noise density at vctrl, the pump output
     seen as the test current source. A nodeset {node: V} starts every operating point there, and a
-    bias file name makes the first point write its node voltages to that file.
+    bias file name makes the first point write its node voltages to that file. A temperature
+    replaces the corner's.
     """
     runs = []
     for index, control in enumerate(voltages):
@@ -140,7 +163,8 @@ def filter_deck(voltages, noise=False, nodeset=None, bias_file=None):
         runs.append(f"echo \"filter: point {index + 1} of {len(voltages)}\"")
     body = "\n".join(runs)
     presets = "\n".join(f".nodeset v({node})={level:.6g}" for node, level in sorted((nodeset or {}).items()))
-    return f"""
+    override = f".temp {temperature}" if temperature is not None else ""
+    return f"""{override}
 * supplies, band 0
 * The band bank sits on the tank side of its coupling capacitors, so the band does not change the load on vctrl.
 vavdd avdd 0 {{avdd}}
@@ -207,10 +231,10 @@ def read_nodeset(path):
     return levels
 
 
-def bias_nodeset(context, control, name="filter-bias"):
+def bias_nodeset(context, control, name="filter-bias", temperature=None):
     """Node voltages at one control voltage, for presetting the other points' operating points."""
     (context.folder / "bias.ic").unlink(missing_ok=True)
-    text, seconds = context.run(name, "loop filter bias point", filter_deck([control], bias_file="bias.ic"),
+    text, seconds = context.run(name, "loop filter bias point", filter_deck([control], bias_file="bias.ic", temperature=temperature),
                                 minutes=POINT_MINUTES)
     check_levels(text, [control])
     print(f"loop gain: bias point at {control:.3f} V took {seconds:.1f} s of CPU")
@@ -228,10 +252,10 @@ def read_impedance(path):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
-def filter_impedance(context, voltages, name="filter"):
+def filter_impedance(context, voltages, name="filter", temperature=None):
     """Transimpedance from pump output to vctrl at each control voltage."""
-    nodeset = bias_nodeset(context, float(voltages[len(voltages) // 2]))
-    text, seconds = context.run(name, "loop filter transimpedance", filter_deck(voltages, nodeset=nodeset),
+    nodeset = bias_nodeset(context, float(voltages[len(voltages) // 2]), f"{name}-bias", temperature)
+    text, seconds = context.run(name, "loop filter transimpedance", filter_deck(voltages, nodeset=nodeset, temperature=temperature),
                                 minutes=FILTER_MINUTES)
     print(f"loop gain: filter runs took {seconds:.1f} s of CPU")
     check_levels(text, voltages)
@@ -279,45 +303,89 @@ def band_margins(frequency, impedances, kvcos, icp_a, divisions=DIVISIONS):
     return results
 
 
-def run(context, fit):
-    """Least and greatest bandwidth and least margin over every band's lock window."""
+def run(context, fit, spans=(), apart=()):
+    """Least and greatest bandwidth and least margin over every band's lock window and every span given.
+
+    A span is a range of control voltage that a model case visited: {"case", "band", "low_v",
+    "high_v", "fit", "temp"}, where fit holds the tuning curve the case ran on and temp the
+    temperature it ran at. The spans in apart are measured and printed on their own, outside the
+    rows' figures.
+    """
     icp = pump_current(fit)
     own = context.child("loop-gain")
+    corner = float(fit["temp"])
     windows = {band: window_points(fit, band) for band in range(BANDS)}
-    grid = control_grid(min(w[0].min() for w in windows.values()), max(w[0].max() for w in windows.values()))
-    print(f"loop gain: filter runs at {len(grid)} control voltages, {grid[0]:.2f} to {grid[-1]:.2f} V")
-    frequency, impedances = filter_impedance(own, grid)
+    outside = {span["case"] for span in apart}
+    ranges = {}
+    for span in [*spans, *apart]:
+        voltages, kvcos = span_points(span["fit"], span["band"], span["low_v"], span["high_v"])
+        ranges[span["case"]] = (span, voltages, kvcos)
+
+    # filter runs, one grid at each temperature
+    needed = {corner: [v for voltages, _, _ in windows.values() for v in voltages]}
+    for span, voltages, _ in ranges.values():
+        needed.setdefault(float(span["temp"]), []).extend(voltages)
+    filters = {}
+    for temperature, voltages in needed.items():
+        grid = control_grid(min(voltages), max(voltages))
+        tag = "" if temperature == corner else f"-{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+        print(f"loop gain: filter runs at {temperature:.0f} C, {len(grid)} control voltages, {grid[0]:.2f} to {grid[-1]:.2f} V")
+        frequency, impedances = filter_impedance(own, grid, f"filter{tag}", None if temperature == corner else temperature)
+        filters[temperature] = (grid, frequency, impedances)
     context.cpu_seconds += own.cpu_seconds
+
+    def margins(voltages, kvcos, temperature):
+        grid, frequency, impedances = filters[temperature]
+        impedance = [impedance_at(grid, impedances, v) for v in voltages]
+        results = band_margins(frequency, impedance, kvcos, icp)
+        return {"bw_mhz": [unity / 1e6 for unity, _ in results], "pm_deg": [margin for _, margin in results],
+                "kvco_mhz_per_v": kvcos / 1e6}
 
     per_band = {}
     for band, (voltages, kvcos, _) in windows.items():
-        window_impedances = [impedance_at(grid, impedances, v) for v in voltages]
-        results = band_margins(frequency, window_impedances, kvcos, icp)
-        per_band[band] = {"bw_mhz": [unity / 1e6 for unity, _ in results], "pm_deg": [margin for _, margin in results],
-                          "kvco_mhz_per_v": kvcos / 1e6}
+        per_band[band] = margins(voltages, kvcos, corner)
         print(f"loop gain: band {band}, {voltages.min():.3f} to {voltages.max():.3f} V, Kvco {kvcos.min() / 1e6:.1f} "
               f"to {kvcos.max() / 1e6:.1f} MHz/V, {min(per_band[band]['bw_mhz']):.3f} to "
               f"{max(per_band[band]['bw_mhz']):.3f} MHz, {min(per_band[band]['pm_deg']):.1f} deg")
-    figures = summarise(per_band)
+    per_case = {}
+    for case, (span, voltages, kvcos) in ranges.items():
+        per_case[case] = margins(voltages, kvcos, float(span["temp"]))
+        print(f"loop gain: case {case}{' (outside the rows)' if case in outside else ''}, band {span['band']} at "
+              f"{float(span['temp']):.0f} C, {span['low_v']:.3f} to {span['high_v']:.3f} V, Kvco {kvcos.min() / 1e6:.1f} "
+              f"to {kvcos.max() / 1e6:.1f} MHz/V, {min(per_case[case]['bw_mhz']):.3f} to "
+              f"{max(per_case[case]['bw_mhz']):.3f} MHz, {min(per_case[case]['pm_deg']):.1f} deg")
+    in_rows = {case: rows for case, rows in per_case.items() if case not in outside}
+    figures = summarise(per_band, in_rows)
+    for case, rows in per_case.items():
+        if case not in in_rows:
+            figures[f"{case}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
+            figures[f"{case}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
+            figures[f"{case}_pm_min_deg"] = float(min(rows["pm_deg"]))
     figures["icp_ua"] = icp * 1e6
     figures["detector_delay_ns"] = DELAY_S * 1e9
     figures["loop_gain_cpu_s"] = own.cpu_seconds
     return figures
 
 
-def summarise(per_band):
-    """Worst figures over every band, then each band's own."""
+def summarise(per_band, per_case=None):
+    """Worst figures over every band's window and every case's span, then each band's and case's own."""
+    per_case = per_case or {}
     if not per_band:
         raise LoopError("no band to summarise")
-    figures = {"bw_min_mhz": min(min(b["bw_mhz"]) for b in per_band.values()),
-               "bw_max_mhz": max(max(b["bw_mhz"]) for b in per_band.values()),
-               "pm_min_deg": min(min(b["pm_deg"]) for b in per_band.values())}
+    every = [*per_band.values(), *per_case.values()]
+    figures = {"bw_min_mhz": min(min(b["bw_mhz"]) for b in every),
+               "bw_max_mhz": max(max(b["bw_mhz"]) for b in every),
+               "pm_min_deg": min(min(b["pm_deg"]) for b in every)}
     for band, rows in per_band.items():
         figures[f"band{band}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
         figures[f"band{band}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
         figures[f"band{band}_pm_min_deg"] = float(min(rows["pm_deg"]))
         figures[f"band{band}_kvco_min_mhz_per_v"] = float(min(rows["kvco_mhz_per_v"]))
         figures[f"band{band}_kvco_max_mhz_per_v"] = float(max(rows["kvco_mhz_per_v"]))
+    for case, rows in per_case.items():
+        figures[f"{case}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
+        figures[f"{case}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
+        figures[f"{case}_pm_min_deg"] = float(min(rows["pm_deg"]))
     return figures
 
 

@@ -116,6 +116,35 @@ def test_worst_over_bands_in_both_orders():
         assert figures["pm_min_deg"] == 55.0
 
 
+def test_span_points_cover_a_visited_range():
+    print("loop gain: a case's range across the knee of a two-slope curve")
+    fit = linear_fit((100e6, 180e6))
+    voltages, kvco = loop_gain.span_points(fit, 2, 0.8, 1.6)
+    assert voltages.min() == pytest.approx(0.8)
+    assert voltages.max() == pytest.approx(1.6)
+    assert kvco[0] == pytest.approx(100e6, rel=1e-6)
+    assert kvco[-1] == pytest.approx(180e6, rel=1e-6)
+    # the model's curve rounds the knee, so the slope there lies between the two, within 1%
+    assert kvco.min() > 0.99 * 100e6 and kvco.max() < 1.01 * 180e6
+    _, below = loop_gain.span_points(fit, 2, 0.6, 1.0)
+    assert below == pytest.approx(np.full(below.size, 100e6), rel=1e-6)
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.span_points(linear_fit(), 2, 0.3, 1.0)
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.span_points(linear_fit(), 2, 1.2, 1.1)
+
+
+def test_worst_over_bands_and_cases():
+    window = {"bw_mhz": [1.2, 1.6], "pm_deg": [61.0, 62.0], "kvco_mhz_per_v": np.array([140.0])}
+    case = {"bw_mhz": [0.95, 1.3], "pm_deg": [59.0, 60.0], "kvco_mhz_per_v": np.array([110.0])}
+    figures = loop_gain.summarise({0: window}, {"edge": case})
+    assert figures["bw_min_mhz"] == 0.95
+    assert figures["bw_max_mhz"] == 1.6
+    assert figures["pm_min_deg"] == 59.0
+    assert figures["edge_bw_min_mhz"] == 0.95
+    assert loop_gain.summarise({0: window})["bw_min_mhz"] == 1.2
+
+
 def test_missing_or_garbled_fit_fails():
     fit = linear_fit()
     del fit["vco"]["2"]

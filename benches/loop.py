@@ -868,10 +868,10 @@ def agreement(transistor, model_residual, phase_error):
 
 # benches
 
-def model_bench(context):
+def model_bench(context, parallel=1):
     import model.bench
 
-    figures = model.bench.run(context)
+    figures = model.bench.run(context, parallel)
     if not figures:
         raise ngspice.SimulationError("the model bench returned no figures")
     return figures
@@ -999,7 +999,7 @@ def main():
     for cell, path in replace.items():
         print(f"loop: cell {cell} from {path}")
     print(f"loop: bench {args.bench}, corner {context.corner}, avdd {context.avdd} V, vdd {context.vdd} V")
-    figures = model_bench(context) if args.bench == "model" else loop_bench(context, args)
+    figures = model_bench(context, args.parallel) if args.bench == "model" else loop_bench(context, args)
     for name, seconds in context.runs:
         print(f"loop: run {name} took {seconds:.1f} s of CPU")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

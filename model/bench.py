@@ -2,11 +2,13 @@
 
 import importlib
 import json
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model import fit as fitting
-from model import loop_model, measure, oscillator
+from model import loop_gain, loop_model, measure, oscillator
 
 REFERENCE_PERIOD = loop_model.REFERENCE_PERIOD
 TRIANGLE_PERIOD = 2 * measure.HALF_PERIOD_CYCLES * REFERENCE_PERIOD
@@ -32,6 +34,11 @@ DRIFT_STOP = 36e-6
 DRIFT_POINTS = (0.4, 0.8, 1.1, 1.35, 1.6, 2.1)
 DRIFT_TEMPERATURES = {"slow": [(125.0, -40.0)], "fast": [(-40.0, 125.0)], "tt": [(-40.0, 125.0), (125.0, -40.0)]}
 
+# Cases whose tracking and lock losses make the rows. The foot case runs a band on the varactor's
+# foot, where calibration and drift never take the loop, so its figures are printed apart.
+ROW_CASES = ("cold", "edge", "drift")
+FOOT = "foot"
+
 
 class Loop:
     """Model loop runs at one corner from one fit record."""
@@ -40,6 +47,8 @@ class Loop:
         self.context = context
         self.fit = fit
         self.cpu = {}
+        self.curves = {}
+        self._lock = threading.Lock()
 
     def simulate(self, name, writes, stop, fit=None, bands=None, temperature=None, start_ic=None,
                  reference_start=REFERENCE_PERIOD, phase0=0.0, reset=1e-9, events=loop_model.EVENTS, divider_reset=None,
@@ -54,12 +63,27 @@ class Loop:
                                divider_reset_end=divider_reset, divider=divider)
         print(f"model: {name}, {stop * 1e6:.1f} us")
         _, seconds = child.run(name, f"Model loop, {name}", body, minutes=20)
-        self.context.cpu_seconds += seconds
-        self.cpu[name] = seconds
+        with self._lock:
+            self.context.cpu_seconds += seconds
+            self.cpu[name] = seconds
         probes = loop_model.read_raw(child.folder / f"{name}.raw", loop_model.PROBES)
         events = {node: loop_model.read_events(child.folder / f"{name}_{node}.txt") for node in events}
         print(f"model: {name} took {seconds:.1f} CPU s")
         return probes, events, seconds
+
+    def curve(self, band, temperature, name):
+        """Tuning curve of one band at one temperature, the corner's own from the fit, others measured once."""
+        if temperature == self.fit["temp"]:
+            return self.fit["vco"][str(band)]
+        key = (int(band), float(temperature))
+        with self._lock:
+            if key in self.curves:
+                return self.curves[key]
+        curves, _, _ = fitting.tuning_curves(self.context.child(name), bands=[band], controls=DRIFT_POINTS,
+                                             temperature=temperature, name=name)
+        with self._lock:
+            self.curves[key] = curves[str(band)]
+        return curves[str(band)]
 
 
 def enable_time(cycle, reference_start=REFERENCE_PERIOD):
@@ -81,6 +105,15 @@ def frequency_samples(probes, start, stop, reference_start=REFERENCE_PERIOD, cyc
     return starts, window, measure.window_frequency(probes["time"], cycles, starts, window)
 
 
+def filtered_figure(probes, start, stop, shape, top_hz, depth):
+    """Tracking through the serial-link tests' low-pass, from one-cycle frequency samples; for information."""
+    starts, window, frequency = frequency_samples(probes, start, stop, cycles=1)
+    offsets = (np.arange(8) + 0.5) / 8 * window
+    commanded = top_hz * (1 - depth * np.mean([shape(starts + offset) for offset in offsets], axis=0))
+    worst, _ = measure.filtered_tracking(starts, window, frequency, commanded)
+    return worst
+
+
 def triangle_tracking(probes, start, stop, offset=0):
     """Spread depth and tracking over [start, stop), the commanded triangle placed by least squares."""
     starts, window, frequency = frequency_samples(probes, start, stop)
@@ -91,8 +124,11 @@ def triangle_tracking(probes, start, stop, offset=0):
     worst, at, _ = measure.tracking(starts, window, frequency, top_hz, depth, TRIANGLE_PERIOD, top_time)
     short = frequency_samples(probes, start, stop, cycles=SHORT_WINDOW_CYCLES)
     short_worst, _, _ = measure.tracking(*short, top_hz, depth, TRIANGLE_PERIOD, top_time)
+    filtered = filtered_figure(probes, start, stop, lambda instants: measure.triangle(instants, top_time, TRIANGLE_PERIOD),
+                               top_hz, depth)
     return {"depth_pct": fitted_depth * 100, "top_ppm": (fitted_top / top_hz - 1) * 1e6, "track_ppm": worst,
-            "track_short_ppm": short_worst, "worst_at_us": at * 1e6, "top_time_us": top_time * 1e6}
+            "track_short_ppm": short_worst, "track_filtered_ppm": filtered, "worst_at_us": at * 1e6,
+            "top_time_us": top_time * 1e6}
 
 
 def lock_figures(events, after):
@@ -100,6 +136,22 @@ def lock_figures(events, after):
     times, levels = events["clk_en_d"]
     locked, glitches = measure.lock_edge(times, levels, after)
     return locked, glitches, measure.falls_after(times, levels, locked)
+
+
+def locked_span(probes, locked, stop):
+    """Least and greatest control voltage from lock to the end of the run."""
+    keep = (probes["time"] >= locked) & (probes["time"] <= stop)
+    if not np.any(keep):
+        raise measure.MeasureError(f"no control voltage after lock at {locked * 1e6:.2f} us")
+    vctrl = probes["v(vctrl)"][keep]
+    return float(vctrl.min()), float(vctrl.max())
+
+
+def span(case, band, probes, locked, stop, fit, temperature):
+    """Control range a case visited in lock, with the curve and temperature it ran at, for the loop gain."""
+    low, high = locked_span(probes, locked, stop)
+    print(f"model: {case} visited {low:.3f} to {high:.3f} V in lock, band {band}")
+    return {"case": case, "band": band, "low_v": low, "high_v": high, "fit": fit, "temp": temperature}
 
 
 def case_cold(loop):
@@ -113,17 +165,19 @@ def case_cold(loop):
     except measure.MeasureError as error:
         calibrating = events["cal_d"][1][-1]
         print(f"model: cold start never locked ({error}); band {band}, cal {'held high' if calibrating else 'low'} at the end")
-        return {"cold_locked": 0, "cold_band": band, "cold_cal_held": int(calibrating)}
+        return {"cold_locked": 0, "cold_band": band, "cold_cal_held": int(calibrating), "cold_lost_lock": 1}, []
     start = locked + SETTLE
     if COLD_STOP - start < TRIANGLE_PERIOD:
         raise measure.MeasureError(f"lock at {locked * 1e6:.2f} us leaves less than a whole triangle before {COLD_STOP * 1e6:.0f} us")
     tracked = triangle_tracking(probes, start, COLD_STOP)
     print(f"model: cold start locked in band {band} after {(locked - enabled) * 1e6:.2f} us, "
           f"{glitches} clk_en glitches, depth {tracked['depth_pct']:.4f} %, tracking {tracked['track_ppm']:.1f} ppm "
-          f"(worst at {tracked['worst_at_us']:.2f} us)")
-    return {"cold_locked": 1, "lock_time_us": (locked - enabled) * 1e6, "clk_en_glitches": glitches, "cold_lost_lock": losses,
-            "cold_band": band, "cold_depth_pct": tracked["depth_pct"], "cold_track_ppm": tracked["track_ppm"],
-            "cold_track_4cycle_ppm": tracked["track_short_ppm"], "cold_top_ppm": tracked["top_ppm"]}
+          f"(worst at {tracked['worst_at_us']:.2f} us), {tracked['track_filtered_ppm']:.1f} ppm through the low-pass")
+    figures = {"cold_locked": 1, "lock_time_us": (locked - enabled) * 1e6, "clk_en_glitches": glitches, "cold_lost_lock": losses,
+               "cold_band": band, "cold_depth_pct": tracked["depth_pct"], "cold_track_ppm": tracked["track_ppm"],
+               "cold_track_4cycle_ppm": tracked["track_short_ppm"], "cold_track_filtered_ppm": tracked["track_filtered_ppm"],
+               "cold_top_ppm": tracked["top_ppm"]}
+    return figures, [span("cold", band, probes, locked, COLD_STOP, loop.fit, loop.fit["temp"])]
 
 
 def band_range(fit, band):
@@ -131,7 +185,7 @@ def band_range(fit, band):
     return curve["ghz"][0] * 1e9, curve["ghz"][-1] * 1e9
 
 
-def edge_band(fit):
+def foot_band(fit):
     """Band whose low end lies closest under the triangle's bottom while the whole triangle fits."""
     top = measure.commanded_top_hz()
     bottom = top * (1 - measure.commanded_depth())
@@ -172,7 +226,8 @@ def spread_switch_tracking(probes, start, stop, off_time, on_time, offset=0):
     commanded = top_hz * (1 - depth * np.mean([shape(starts + offset) for offset in offsets], axis=0))
     error = (frequency - commanded) / commanded * 1e6
     worst = int(np.argmax(np.abs(error)))
-    return {"track_ppm": float(abs(error[worst])), "worst_at_us": starts[worst] * 1e6,
+    filtered = filtered_figure(probes, start, stop, shape, top_hz, depth)
+    return {"track_ppm": float(abs(error[worst])), "worst_at_us": starts[worst] * 1e6, "track_filtered_ppm": filtered,
             "held_from_us": held_from * 1e6, "restart_us": restart * 1e6}
 
 
@@ -186,25 +241,33 @@ def _restart_time(starts, window, frequency, top_hz, depth, on_time):
     return float(candidates[int(np.argmin(errors))])
 
 
-def case_edge(loop):
-    """Triangle's bottom near a band's low end, spreading switched off and on again at the end."""
-    band = edge_band(loop.fit)
+def switched_run(loop, name, band, fit=None):
+    """Preset run in one band, spreading switched off at 30 us (it stops at the next top) and on again at 34 us."""
     writes = preset_writes(band) + [(SPREAD_OFF_CYCLE, 0x00, ENABLE | OVERRIDE | PRESET),
                                     (SPREAD_ON_CYCLE, 0x00, ENABLE | OVERRIDE | PRESET | SPREAD)]
-    probes, events, _ = loop.simulate("edge", writes, EDGE_STOP, start_ic=None)
-    locked, glitches, losses = lock_figures(events, 0.0)
-    off_time = enable_time(SPREAD_OFF_CYCLE)
-    on_time = enable_time(SPREAD_ON_CYCLE)
-    tracked = spread_switch_tracking(probes, locked + SETTLE, EDGE_STOP, off_time, on_time)
+    probes, events, _ = loop.simulate(name, writes, EDGE_STOP, fit=fit, bands=None if fit is None else [band])
+    locked, _, losses = lock_figures(events, 0.0)
+    tracked = spread_switch_tracking(probes, locked + SETTLE, EDGE_STOP, enable_time(SPREAD_OFF_CYCLE),
+                                     enable_time(SPREAD_ON_CYCLE))
+    print(f"model: {name} in band {band}, locked at {locked * 1e6:.2f} us, spread held from {tracked['held_from_us']:.2f} us "
+          f"and restarted at {tracked['restart_us']:.2f} us, tracking {tracked['track_ppm']:.1f} ppm (worst at "
+          f"{tracked['worst_at_us']:.2f} us), {tracked['track_filtered_ppm']:.1f} ppm through the low-pass")
+    return probes, locked, losses, tracked
+
+
+def case_foot(loop):
+    """Triangle's bottom near a band's low end, on the varactor's foot; printed apart from the rows."""
+    band = foot_band(loop.fit)
     bottom = measure.commanded_top_hz() * (1 - measure.commanded_depth())
     curve = loop.fit["vco"][str(band)]
     bottom_v = float(np.interp(bottom / 1e9, curve["ghz"], curve["vctrl_v"]))
-    print(f"model: band edge in band {band} (triangle bottom at {bottom_v:.3f} V), locked at {locked * 1e6:.2f} us, "
-          f"spread held from {tracked['held_from_us']:.2f} us and restarted at {tracked['restart_us']:.2f} us, "
-          f"tracking {tracked['track_ppm']:.1f} ppm (worst at {tracked['worst_at_us']:.2f} us)")
-    return {"edge_band": band, "edge_bottom_vctrl_v": bottom_v, "edge_track_ppm": tracked["track_ppm"],
-            "edge_lost_lock": losses, "edge_lock_us": locked * 1e6, "edge_held_from_us": tracked["held_from_us"],
-            "edge_restart_us": tracked["restart_us"]}
+    print(f"model: foot case in band {band}, triangle bottom at {bottom_v:.3f} V")
+    probes, locked, losses, tracked = switched_run(loop, FOOT, band)
+    figures = {"foot_band": band, "foot_bottom_vctrl_v": bottom_v, "foot_track_ppm": tracked["track_ppm"],
+               "foot_track_filtered_ppm": tracked["track_filtered_ppm"], "foot_lost_lock": losses,
+               "foot_lock_us": locked * 1e6, "foot_held_from_us": tracked["held_from_us"],
+               "foot_restart_us": tracked["restart_us"]}
+    return figures, [span(FOOT, band, probes, locked, EDGE_STOP, loop.fit, loop.fit["temp"])]
 
 
 def nearest_band(fit):
@@ -231,28 +294,98 @@ def calibration_band(context, fit, near, temperature, name):
     return chosen
 
 
-def case_drift(loop, calibrated, hot_or_cold, tag):
-    """Band kept from calibration at one temperature, spreading run at the other."""
-    curves, _, vmid = fitting.tuning_curves(loop.context, bands=[calibrated], controls=DRIFT_POINTS, temperature=hot_or_cold,
+def curve_voltage(curve, hertz):
+    """Control voltage at which a curve, as the model evaluates it, gives hertz."""
+    control = np.linspace(curve["vctrl_v"][0], curve["vctrl_v"][-1], 4001)
+    tank = oscillator.hermite(curve["vctrl_v"], np.asarray(curve["ghz"]) * 1e9, control)
+    if np.any(np.diff(tank) <= 0) or not tank[0] <= hertz <= tank[-1]:
+        raise measure.MeasureError(f"the curve does not reach {hertz / 1e9:.4f} GHz monotonically")
+    return float(np.interp(hertz, tank, control))
+
+
+def case_drift(loop, calibrated, calibrate_at, run_at, tag):
+    """Band kept from calibration at one temperature, spreading run at the other.
+
+    The drift is the run's mean control voltage less the voltage at which the band gives the
+    spread's mean frequency at the calibration temperature.
+    """
+    name = f"drift-{tag}"
+    curves, _, vmid = fitting.tuning_curves(loop.context, bands=[calibrated], controls=DRIFT_POINTS, temperature=run_at,
                                             name=f"oscillator-{tag}")
-    fit = dict(loop.fit) | {"vco": dict(loop.fit["vco"]) | curves, "temp": hot_or_cold, "vmid_v": vmid}
-    probes, events, _ = loop.simulate(f"drift-{tag}", preset_writes(calibrated), DRIFT_STOP, fit=fit, bands=[calibrated],
-                                      temperature=hot_or_cold)
+    with loop._lock:
+        loop.curves.setdefault((int(calibrated), float(run_at)), curves[str(calibrated)])
+    fit = dict(loop.fit) | {"vco": dict(loop.fit["vco"]) | curves, "temp": run_at, "vmid_v": vmid}
+    probes, events, _ = loop.simulate(name, preset_writes(calibrated), DRIFT_STOP, fit=fit, bands=[calibrated],
+                                      temperature=run_at)
     try:
         locked, _, losses = lock_figures(events, 0.0)
     except measure.MeasureError as error:
         print(f"model: drift {tag} never locked ({error})")
-        return {f"drift_{tag}_track_ppm": LOST_LOCK_PPM, f"drift_{tag}_lost_lock": 1}
+        return {f"drift_{tag}_track_ppm": LOST_LOCK_PPM, f"drift_{tag}_lost_lock": 1}, []
     if DRIFT_STOP - locked - SETTLE < TRIANGLE_PERIOD:
         raise measure.MeasureError(f"drift {tag}: lock at {locked * 1e6:.2f} us leaves less than a whole triangle")
-    tracked = triangle_tracking(probes, locked + SETTLE, DRIFT_STOP)
-    curve = curves[str(calibrated)]
+    start = locked + SETTLE
+    tracked = triangle_tracking(probes, start, DRIFT_STOP)
     mean_hz = measure.commanded_top_hz() * (1 - measure.commanded_depth() / 2)
-    lock_v = float(np.interp(mean_hz / 1e9, curve["ghz"], curve["vctrl_v"]))
-    print(f"model: drift {tag}, band {calibrated} at {hot_or_cold:.0f} C, mean point {lock_v:.3f} V, "
-          f"tracking {tracked['track_ppm']:.1f} ppm, {losses} lock losses")
-    return {f"drift_{tag}_track_ppm": tracked["track_ppm"], f"drift_{tag}_lost_lock": losses, f"drift_{tag}_vctrl_v": lock_v,
-            f"drift_{tag}_depth_pct": tracked["depth_pct"]}
+    lock_v = float(np.interp(mean_hz / 1e9, curves[str(calibrated)]["ghz"], curves[str(calibrated)]["vctrl_v"]))
+    calibration_v = curve_voltage(loop.curve(calibrated, calibrate_at, f"oscillator-band{calibrated}-{tag}"), mean_hz)
+    keep = probes["time"] >= start
+    run_v = float(np.mean(probes["v(vctrl)"][keep]))
+    print(f"model: drift {tag}, band {calibrated} at {run_at:.0f} C, mean point {lock_v:.3f} V, run's mean {run_v:.3f} V "
+          f"against {calibration_v:.3f} V at calibration, tracking {tracked['track_ppm']:.1f} ppm, "
+          f"{tracked['track_filtered_ppm']:.1f} ppm through the low-pass, {losses} lock losses")
+    figures = {f"drift_{tag}_track_ppm": tracked["track_ppm"], f"drift_{tag}_track_filtered_ppm": tracked["track_filtered_ppm"],
+               f"drift_{tag}_lost_lock": losses, f"drift_{tag}_vctrl_v": lock_v, f"drift_{tag}_run_vctrl_v": run_v,
+               f"drift_{tag}_moved_mv": (run_v - calibration_v) * 1e3, f"drift_{tag}_depth_pct": tracked["depth_pct"]}
+    return figures, [span(name, calibrated, probes, locked, DRIFT_STOP, fit, run_at)]
+
+
+def edge_placement(curve, vmid, drift_v, window=loop_gain.WINDOW):
+    """Where the triangle sits at the lock window's end moved out by the drift, at each end.
+
+    The window holds the whole triangle, so at the low end its bottom sits on the window's end
+    and at the high end its top. Returns {end: (scale, low_v, high_v, least Kvco in Hz/V)},
+    scale being the factor on the band's frequencies that puts the triangle there.
+    """
+    control, hertz = loop_gain.tuning_curve({"vco": {"0": curve}}, 0)
+    low, high, _ = loop_gain.lock_window(control, hertz, vmid, window)
+    top = measure.commanded_top_hz()
+    bottom = top * (1 - measure.commanded_depth())
+    dense = np.linspace(control[0], control[-1], 4001)
+    tank = oscillator.hermite(control, hertz, dense)
+    if np.any(np.diff(tank) <= 0):
+        raise measure.MeasureError("the band's curve does not rise over the control range")
+    placements = {}
+    for end, anchor, anchor_hz in (("low", low - drift_v, bottom), ("high", high + drift_v, top)):
+        if not control[0] <= anchor <= control[-1]:
+            raise measure.MeasureError(f"the window's {end} end moved by the drift, {anchor:.3f} V, leaves the control range")
+        scale = anchor_hz / float(np.interp(anchor, dense, tank))
+        ends = [float(np.interp(hz, scale * tank, dense)) for hz in (bottom, top)]
+        inside = (dense >= ends[0]) & (dense <= ends[1])
+        slope = np.gradient(scale * tank, dense)[inside]
+        placements[end] = (scale, ends[0], ends[1], float(slope.min()))
+    return placements
+
+
+def case_edge(loop, band, drift_v):
+    """The band calibration picks, its frequencies scaled so that the triangle sits at the end of the lock
+    window moved out by the largest drift, at the end where Kvco is least."""
+    curve = loop.fit["vco"][str(band)]
+    placements = edge_placement(curve, float(loop.fit["vmid_v"]), drift_v)
+    for end, (scale, low, high, kvco) in placements.items():
+        print(f"model: edge at the window's {end} end plus {drift_v * 1e3:.0f} mV of drift: band {band} scaled by "
+              f"{scale:.4f}, triangle {low:.3f} to {high:.3f} V, least Kvco {kvco / 1e6:.1f} MHz/V")
+    end = min(placements, key=lambda key: placements[key][3])
+    scale, low, high, kvco = placements[end]
+    scaled = {"vctrl_v": list(curve["vctrl_v"]), "ghz": [ghz * scale for ghz in curve["ghz"]]}
+    fit = dict(loop.fit) | {"vco": dict(loop.fit["vco"]) | {str(band): scaled}}
+    probes, locked, losses, tracked = switched_run(loop, "edge", band, fit)
+    figures = {"edge_band": band, "edge_end_high": int(end == "high"), "edge_scale": scale, "edge_drift_mv": drift_v * 1e3,
+               "edge_low_vctrl_v": low, "edge_high_vctrl_v": high, "edge_kvco_min_mhz_per_v": kvco / 1e6,
+               "edge_track_ppm": tracked["track_ppm"], "edge_track_filtered_ppm": tracked["track_filtered_ppm"],
+               "edge_lost_lock": losses, "edge_lock_us": locked * 1e6, "edge_held_from_us": tracked["held_from_us"],
+               "edge_restart_us": tracked["restart_us"]}
+    return figures, [span("edge", band, probes, locked, EDGE_STOP, fit, loop.fit["temp"])]
 
 
 def _optional(name, context, fit):
@@ -270,40 +403,84 @@ def _optional(name, context, fit):
     return found
 
 
-def run(context):
-    """Fit at the context's corner, every model case, and the loop-gain and noise rows."""
-    fit = fitting.measure(context)
-    loop = Loop(context, fit)
-    figures = {}
-    figures |= case_cold(loop)
-    figures |= case_edge(loop)
-
+def drift_plan(context, fit, cold_band):
+    """(band, calibration temperature, run temperature, tag) of each drift case at the corner."""
     pairs = DRIFT_TEMPERATURES.get(context.corner)
     if pairs is None:
         raise measure.MeasureError(f"no drift temperatures for corner {context.corner}")
     expected = nearest_band(fit)
-    figures["search_expected_band"] = expected
+    plan = []
     for calibrate_at, run_at in pairs:
         tag = f"{calibrate_at:+.0f}c_to_{run_at:+.0f}c".replace("+", "p").replace("-", "m")
         if calibrate_at == fit["temp"]:
-            calibrated = figures["cold_band"] if figures["cold_locked"] else expected
+            calibrated = expected if cold_band is None else cold_band
         else:
             calibrated = calibration_band(context, fit, expected, calibrate_at, f"calibration-{tag}")
-        figures |= case_drift(loop, calibrated, run_at, tag)
+        plan.append((calibrated, calibrate_at, run_at, tag))
+    return expected, plan
 
-    tracks = [value for name, value in figures.items() if name.endswith("_track_ppm")]
-    losses = sum(value for name, value in figures.items() if name.endswith("_lost_lock"))
-    figures["track_error_ppm"] = max(tracks) if losses == 0 else LOST_LOCK_PPM
-    figures["lost_lock_count"] = losses
+
+def row_figures(figures):
+    """Tracking and lock losses over the cases of the rows, the foot case left out."""
+    tracks = {name: value for name, value in figures.items() if name.endswith("_track_ppm") and name.startswith(ROW_CASES)}
+    filtered = [value for name, value in figures.items() if name.endswith("_track_filtered_ppm") and name.startswith(ROW_CASES)]
+    losses = sum(value for name, value in figures.items() if name.endswith("_lost_lock") and name.startswith(ROW_CASES))
+    if not tracks:
+        raise measure.MeasureError("no case gave a tracking figure")
+    worst = max(tracks, key=tracks.get)
+    print(f"model: worst tracking {tracks[worst]:.1f} ppm ({worst}), {losses} lock losses over the rows' cases")
+    return {"track_error_ppm": tracks[worst] if losses == 0 else LOST_LOCK_PPM, "lost_lock_count": losses,
+            "track_filtered_ppm": max(filtered) if filtered else LOST_LOCK_PPM}
+
+
+def run(context, parallel=1):
+    """Fit at the context's corner, every model case, and the loop-gain and noise rows.
+
+    Every case runs on the pool, so no more than parallel simulations run at once.
+    """
+    fit = fitting.measure(context)
+    loop = Loop(context, fit)
+    figures = {}
+    spans = []
+    apart = []
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+        cold = pool.submit(case_cold, loop)
+        foot = pool.submit(case_foot, loop)
+        found, visited = cold.result()
+        figures |= found
+        spans += visited
+
+        expected, plan = pool.submit(drift_plan, context, fit, figures["cold_band"] if figures["cold_locked"] else None).result()
+        figures["search_expected_band"] = expected
+        drifts = [pool.submit(case_drift, loop, *case) for case in plan]
+        for drift in drifts:
+            found, visited = drift.result()
+            figures |= found
+            spans += visited
+        moved = [abs(value) for name, value in figures.items() if name.startswith("drift_") and name.endswith("_moved_mv")]
+        if not moved:
+            raise measure.MeasureError("no drift case gave its drift, so the edge case has no place")
+        band = figures["cold_band"] if figures["cold_locked"] else expected
+        found, visited = pool.submit(case_edge, loop, band, max(moved) / 1e3).result()
+        figures |= found
+        spans += visited
+
+        found, visited = foot.result()
+        figures |= found
+        apart += visited
+
+    figures |= row_figures(figures)
     depths = [value for name, value in figures.items() if name.endswith("_depth_pct") and name.startswith(("cold", "drift"))]
     if depths:
         figures["spread_depth_pct"] = figures.get("cold_depth_pct", depths[0])
 
-    figures |= _optional("loop_gain", context, fit)
+    figures |= loop_gain.run(context, fit, spans, apart)
     if context.corner == "slow":
         figures |= _optional("noise_budget", context, fit)
     for name, seconds in loop.cpu.items():
         figures[f"cpu_{name.replace('-', '_')}_s"] = seconds
+    print(f"model: foot case {figures['foot_track_ppm']:.1f} ppm ({figures['foot_track_filtered_ppm']:.1f} through the "
+          f"low-pass), {figures['foot_bw_min_mhz']:.3f} to {figures['foot_bw_max_mhz']:.3f} MHz, printed apart from the rows")
     (context.folder / "model_figures.json").write_text(json.dumps(figures, indent=1))
     return figures
 

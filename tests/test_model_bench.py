@@ -74,13 +74,80 @@ def fit_with_bands(low_ghz):
     return {"vco": {str(band): {"vctrl_v": [0.4, 2.1], "ghz": [low, low + 0.2]} for band, low in enumerate(low_ghz)}}
 
 
-def test_edge_band_is_the_highest_low_end_that_holds_the_triangle():
+def test_foot_band_is_the_highest_low_end_that_holds_the_triangle():
     lows = [3.70, 3.60, 3.51, 3.45, 3.37, 3.30, 3.24, 3.18]
-    assert bench.edge_band(fit_with_bands(lows)) == 3
+    assert bench.foot_band(fit_with_bands(lows)) == 3
     lows[3], lows[4] = 3.37, 3.45
-    assert bench.edge_band(fit_with_bands(lows)) == 4
+    assert bench.foot_band(fit_with_bands(lows)) == 4
     with pytest.raises(measure.MeasureError):
-        bench.edge_band(fit_with_bands([3.9] * 8))
+        bench.foot_band(fit_with_bands([3.9] * 8))
+
+
+def two_slope_curve(knee=1.25, low_slope=100e6, high_slope=200e6, at_knee=3.5e9):
+    control = np.round(np.arange(0.4, 2.101, 0.05), 3)
+    hertz = at_knee + np.where(control < knee, low_slope * (control - knee), high_slope * (control - knee))
+    return {"vctrl_v": control.tolist(), "ghz": (hertz / 1e9).tolist()}
+
+
+def test_edge_sits_at_the_window_end_moved_out_by_the_drift():
+    print("bench: straight band, 145 MHz/V, 3.5 GHz at vmid 1.25 V, 50 mV of drift")
+    curve = two_slope_curve(low_slope=145e6, high_slope=145e6)
+    placed = bench.edge_placement(curve, 1.25, 0.05)
+    half = 0.019 * 3.5e9 / 145e6
+    scale, low, high, kvco = placed["low"]
+    assert low == pytest.approx(1.25 - half - 0.05, abs=2e-3)
+    assert scale * (3.5e9 + 145e6 * (low - 1.25)) == pytest.approx(TOP * (1 - DEPTH), rel=1e-5)
+    assert (high - low) * 145e6 * scale == pytest.approx(TOP * DEPTH, rel=0.01)
+    assert kvco == pytest.approx(145e6 * scale, rel=1e-3)
+    scale, low, high, _ = placed["high"]
+    assert high == pytest.approx(1.25 + half + 0.05, abs=2e-3)
+    assert scale * (3.5e9 + 145e6 * (high - 1.25)) == pytest.approx(TOP, rel=1e-5)
+
+
+def test_edge_takes_the_end_with_the_least_kvco():
+    for low_slope, high_slope, flatter in ((120e6, 200e6, "low"), (200e6, 120e6, "high")):
+        placed = bench.edge_placement(two_slope_curve(low_slope=low_slope, high_slope=high_slope), 1.25, 0.02)
+        assert min(placed, key=lambda end: placed[end][3]) == flatter
+
+
+def test_edge_off_the_control_range_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.edge_placement(two_slope_curve(), 1.25, 0.6)
+
+
+def test_rows_leave_the_foot_case_out():
+    figures = {"cold_track_ppm": 70.0, "edge_track_ppm": 92.0, "drift_p125c_to_m40c_track_ppm": 80.0,
+               "foot_track_ppm": 118.0, "cold_track_filtered_ppm": 20.0, "edge_track_filtered_ppm": 31.0,
+               "foot_track_filtered_ppm": 60.0, "cold_lost_lock": 0, "edge_lost_lock": 0, "foot_lost_lock": 2}
+    found = bench.row_figures(figures)
+    assert found["track_error_ppm"] == 92.0
+    assert found["track_filtered_ppm"] == 31.0
+    assert found["lost_lock_count"] == 0
+    figures["drift_p125c_to_m40c_lost_lock"] = 1
+    assert bench.row_figures(figures)["track_error_ppm"] == bench.LOST_LOCK_PPM
+    with pytest.raises(measure.MeasureError):
+        bench.row_figures({"foot_track_ppm": 118.0})
+
+
+def test_locked_span_starts_at_lock():
+    time = np.arange(0, 10e-6, 1e-9)
+    vctrl = np.where(time < 3e-6, 1.25, 0.85 + 0.02 * np.sin(2 * np.pi * time / 2e-6))
+    low, high = bench.locked_span({"time": time, "v(vctrl)": vctrl}, 3e-6, 10e-6)
+    assert low == pytest.approx(0.83, abs=1e-4)
+    assert high == pytest.approx(0.87, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        bench.locked_span({"time": time, "v(vctrl)": vctrl}, 11e-6, 12e-6)
+
+
+def test_filtered_figure_sees_a_slow_error_and_not_a_fast_one():
+    print("bench: 60 ppm error at 20 kHz, then 60 ppm at 5 MHz, through the 200 kHz low-pass")
+    top_time = 2.4e-6
+    clean = lambda t: TOP * (1 - DEPTH * measure.triangle(t, top_time, PERIOD))  # noqa: E731
+    shape = lambda t: measure.triangle(t, top_time, PERIOD)  # noqa: E731
+    slow = probes_from(lambda t: clean(t) * (1 + 60e-6 * np.sin(2 * np.pi * 20e3 * t)), 46e-6)
+    assert bench.filtered_figure(slow, 5e-6, 46e-6, shape, TOP, DEPTH) == pytest.approx(60, abs=3)
+    fast = probes_from(lambda t: clean(t) * (1 + 60e-6 * np.sin(2 * np.pi * 5e6 * t)), 46e-6)
+    assert bench.filtered_figure(fast, 5e-6, 46e-6, shape, TOP, DEPTH) < 1
 
 
 def test_lock_voltage_of_a_fitted_band():

@@ -34,8 +34,9 @@ DRIFT_STOP = 36e-6
 DRIFT_POINTS = (0.4, 0.8, 1.1, 1.35, 1.6, 2.1)
 DRIFT_TEMPERATURES = {"slow": [(125.0, -40.0)], "fast": [(-40.0, 125.0)], "tt": [(-40.0, 125.0), (125.0, -40.0)]}
 
-# Cases whose tracking and lock losses make the rows. The foot case runs a band on the varactor's
-# foot, where calibration and drift never take the loop, so its figures are printed apart.
+# Cases whose tracking and lock losses make the rows. The foot case joins them only where its
+# triangle lies inside its band's lock window moved out by the drift; below that, on the
+# varactor's foot, calibration and drift never take the loop, and its figures are printed apart.
 ROW_CASES = ("cold", "edge", "drift")
 FOOT = "foot"
 
@@ -420,11 +421,19 @@ def drift_plan(context, fit, cold_band):
     return expected, plan
 
 
-def row_figures(figures):
-    """Tracking and lock losses over the cases of the rows, the foot case left out."""
-    tracks = {name: value for name, value in figures.items() if name.endswith("_track_ppm") and name.startswith(ROW_CASES)}
-    filtered = [value for name, value in figures.items() if name.endswith("_track_filtered_ppm") and name.startswith(ROW_CASES)]
-    losses = sum(value for name, value in figures.items() if name.endswith("_lost_lock") and name.startswith(ROW_CASES))
+def foot_reachable(fit, band, bottom_v, drift_v):
+    """Whether the foot case's triangle bottom lies inside its band's lock window moved out by the drift."""
+    control, hertz = loop_gain.tuning_curve(fit, band)
+    low, _, _ = loop_gain.lock_window(control, hertz, float(fit["vmid_v"]))
+    return bottom_v >= low - drift_v
+
+
+def row_figures(figures, cases=ROW_CASES):
+    """Tracking and lock losses over the cases of the rows."""
+    cases = tuple(cases)
+    tracks = {name: value for name, value in figures.items() if name.endswith("_track_ppm") and name.startswith(cases)}
+    filtered = [value for name, value in figures.items() if name.endswith("_track_filtered_ppm") and name.startswith(cases)]
+    losses = sum(value for name, value in figures.items() if name.endswith("_lost_lock") and name.startswith(cases))
     if not tracks:
         raise measure.MeasureError("no case gave a tracking figure")
     worst = max(tracks, key=tracks.get)
@@ -467,9 +476,17 @@ def run(context, parallel=1):
 
         found, visited = foot.result()
         figures |= found
-        apart += visited
+        reachable = foot_reachable(fit, found["foot_band"], found["foot_bottom_vctrl_v"], max(moved) / 1e3)
+        figures["foot_in_rows"] = int(reachable)
+        print(f"model: the foot case's bottom at {found['foot_bottom_vctrl_v']:.3f} V lies "
+              f"{'inside' if reachable else 'below'} band {found['foot_band']}'s lock window moved out by the drift, "
+              f"so it {'joins' if reachable else 'stays apart from'} the rows")
+        if reachable:
+            spans += visited
+        else:
+            apart += visited
 
-    figures |= row_figures(figures)
+    figures |= row_figures(figures, ROW_CASES + ((FOOT,) if reachable else ()))
     depths = [value for name, value in figures.items() if name.endswith("_depth_pct") and name.startswith(("cold", "drift"))]
     if depths:
         figures["spread_depth_pct"] = figures.get("cold_depth_pct", depths[0])
@@ -480,7 +497,8 @@ def run(context, parallel=1):
     for name, seconds in loop.cpu.items():
         figures[f"cpu_{name.replace('-', '_')}_s"] = seconds
     print(f"model: foot case {figures['foot_track_ppm']:.1f} ppm ({figures['foot_track_filtered_ppm']:.1f} through the "
-          f"low-pass), {figures['foot_bw_min_mhz']:.3f} to {figures['foot_bw_max_mhz']:.3f} MHz, printed apart from the rows")
+          f"low-pass), {figures['foot_bw_min_mhz']:.3f} to {figures['foot_bw_max_mhz']:.3f} MHz, "
+          f"{'in' if reachable else 'apart from'} the rows")
     (context.folder / "model_figures.json").write_text(json.dumps(figures, indent=1))
     return figures
 

@@ -129,6 +129,17 @@ def test_rows_leave_the_foot_case_out():
         bench.row_figures({"foot_track_ppm": 118.0})
 
 
+def test_foot_joins_the_rows_only_inside_the_window_and_drift():
+    print("bench: straight band, window 0.79 to 1.71 V, 50 mV of drift")
+    fit = {"vmid_v": 1.25, "vco": {"1": two_slope_curve(low_slope=145e6, high_slope=145e6)}}
+    low = 1.25 - 0.019 * 3.5e9 / 145e6
+    assert bench.foot_reachable(fit, 1, low - 0.04, 0.05)
+    assert not bench.foot_reachable(fit, 1, low - 0.06, 0.05)
+    figures = {"cold_track_ppm": 70.0, "foot_track_ppm": 118.0, "cold_lost_lock": 0, "foot_lost_lock": 0}
+    assert bench.row_figures(figures)["track_error_ppm"] == 70.0
+    assert bench.row_figures(figures, bench.ROW_CASES + (bench.FOOT,))["track_error_ppm"] == 118.0
+
+
 def test_locked_span_starts_at_lock():
     time = np.arange(0, 10e-6, 1e-9)
     vctrl = np.where(time < 3e-6, 1.25, 0.85 + 0.02 * np.sin(2 * np.pi * time / 2e-6))

@@ -15,29 +15,42 @@ TRIANGLE_PERIOD = 2 * measure.HALF_PERIOD_CYCLES * REFERENCE_PERIOD
 NOMINAL_HZ = 3.5e9
 WINDOW_CYCLES = 8
 SHORT_WINDOW_CYCLES = 4
-SETTLE = 1.5e-6
 LOST_LOCK_PPM = 1e6
-ENABLE_CYCLE = 1
+FIRST_CYCLE = 1
+ENABLE_CYCLE = 2
 
-# CTRL bits
+# registers and CTRL bits
+CTRL = 0x00
+BAND = 0x04
+SSC = 0x0C
+SSC_WORD = measure.HALF_PERIOD_CYCLES << 20 | measure.DEPTH_STEP
 ENABLE = 0x01
 SPREAD = 0x02
 OVERRIDE = 0x04
+RECAL = 0x08
 PRESET = 0x10
+
+# The logic starts the triangle at its top once lock has held 4 us. Its start is looked for from
+# half a microsecond before that, so a start that comes early is found too.
+SPREAD_HOLD = 4e-6
+START_SEARCH = 3e-6
 
 # run lengths
 COLD_STOP = 46e-6
-EDGE_STOP = 41e-6
+EDGE_STOP = 48e-6
 SPREAD_OFF_CYCLE = 3750
-SPREAD_ON_CYCLE = 4250
-DRIFT_STOP = 36e-6
+SPREAD_ON_CYCLE = 5000
+DRIFT_STOP = 40e-6
+RECAL_STEP = 20e-6
+RECAL_SHIFT = 3.5e-9
+RECAL_STOP = 58e-6
 DRIFT_POINTS = (0.4, 0.8, 1.1, 1.35, 1.6, 2.1)
 DRIFT_TEMPERATURES = {"slow": [(125.0, -40.0)], "fast": [(-40.0, 125.0)], "tt": [(-40.0, 125.0), (125.0, -40.0)]}
 
 # Cases whose tracking and lock losses make the rows. The foot case joins them only where its
 # triangle lies inside its band's lock window moved out by the drift; below that, on the
 # varactor's foot, calibration and drift never take the loop, and its figures are printed apart.
-ROW_CASES = ("cold", "edge", "drift")
+ROW_CASES = ("cold", "edge", "drift", "recal")
 FOOT = "foot"
 
 
@@ -53,7 +66,7 @@ class Loop:
 
     def simulate(self, name, writes, stop, fit=None, bands=None, temperature=None, start_ic=None,
                  reference_start=REFERENCE_PERIOD, phase0=0.0, reset=1e-9, events=loop_model.EVENTS, divider_reset=None,
-                 divider_start=None):
+                 divider_start=None, shift=None):
         """One model loop run; returns the probes, the event listings and the CPU seconds."""
         fit = fit or self.fit
         child = self.context.child(name)
@@ -61,7 +74,7 @@ class Loop:
         text = oscillator.subcircuit(fit, child.folder, bands=bands, nominal=NOMINAL_HZ, digital=True, phase0=phase0)
         body = loop_model.deck(fit, child.folder, writes, stop, text, start_ic=start_ic, temperature=temperature,
                                reference_start=reference_start, name=name, reset_end=reset, events=events,
-                               divider_reset_end=divider_reset, divider=divider)
+                               divider_reset_end=divider_reset, divider=divider, shift=shift)
         print(f"model: {name}, {stop * 1e6:.1f} us")
         _, seconds = child.run(name, f"Model loop, {name}", body, minutes=20)
         with self._lock:
@@ -132,6 +145,13 @@ def triangle_tracking(probes, start, stop, offset=0):
             "top_time_us": top_time * 1e6}
 
 
+def triangle_start(probes, locked, stop):
+    """Time at which the triangle leaves its top after lock, from its first falling part."""
+    after = locked + SPREAD_HOLD - 0.5e-6
+    starts, window, frequency = frequency_samples(probes, after, min(stop, after + START_SEARCH + 10e-6))
+    return _restart_time(starts, window, frequency, measure.commanded_top_hz(), measure.commanded_depth(), after, START_SEARCH)
+
+
 def lock_figures(events, after):
     """Lock time, glitches before it and lock losses after it, from clk_en."""
     times, levels = events["clk_en_d"]
@@ -156,8 +176,8 @@ def span(case, band, probes, locked, stop, fit, temperature):
 
 
 def case_cold(loop):
-    """Cold start with band search and spreading, then one whole triangle in lock."""
-    writes = [(ENABLE_CYCLE, 0x00, ENABLE | SPREAD)]
+    """Cold start with band search, SSC written before the enable, then one whole triangle from its start."""
+    writes = [(FIRST_CYCLE, SSC, SSC_WORD), (ENABLE_CYCLE, CTRL, ENABLE | SPREAD)]
     probes, events, _ = loop.simulate("cold", writes, COLD_STOP)
     enabled = enable_time(ENABLE_CYCLE)
     band = final_band(events)
@@ -167,18 +187,56 @@ def case_cold(loop):
         calibrating = events["cal_d"][1][-1]
         print(f"model: cold start never locked ({error}); band {band}, cal {'held high' if calibrating else 'low'} at the end")
         return {"cold_locked": 0, "cold_band": band, "cold_cal_held": int(calibrating), "cold_lost_lock": 1}, []
-    start = locked + SETTLE
+    start = triangle_start(probes, locked, COLD_STOP)
     if COLD_STOP - start < TRIANGLE_PERIOD:
-        raise measure.MeasureError(f"lock at {locked * 1e6:.2f} us leaves less than a whole triangle before {COLD_STOP * 1e6:.0f} us")
+        raise measure.MeasureError(f"a triangle from {start * 1e6:.2f} us is not whole before {COLD_STOP * 1e6:.0f} us")
     tracked = triangle_tracking(probes, start, COLD_STOP)
     print(f"model: cold start locked in band {band} after {(locked - enabled) * 1e6:.2f} us, "
-          f"{glitches} clk_en glitches, depth {tracked['depth_pct']:.4f} %, tracking {tracked['track_ppm']:.1f} ppm "
+          f"{glitches} clk_en glitches, triangle from {(start - locked) * 1e6:.2f} us after lock, depth "
+          f"{tracked['depth_pct']:.4f} %, tracking {tracked['track_ppm']:.1f} ppm "
           f"(worst at {tracked['worst_at_us']:.2f} us), {tracked['track_filtered_ppm']:.1f} ppm through the low-pass")
     figures = {"cold_locked": 1, "lock_time_us": (locked - enabled) * 1e6, "clk_en_glitches": glitches, "cold_lost_lock": losses,
+               "cold_spread_after_lock_us": (start - locked) * 1e6,
                "cold_band": band, "cold_depth_pct": tracked["depth_pct"], "cold_track_ppm": tracked["track_ppm"],
                "cold_track_4cycle_ppm": tracked["track_short_ppm"], "cold_track_filtered_ppm": tracked["track_filtered_ppm"],
                "cold_top_ppm": tracked["top_ppm"]}
     return figures, [span("cold", band, probes, locked, COLD_STOP, loop.fit, loop.fit["temp"])]
+
+
+def recalibration(events, step):
+    """Lock before the step and the band it held; fails unless the step lost lock and started a recalibration."""
+    times, levels = events["clk_en_d"]
+    first, _ = measure.lock_edge(times[times < step], levels[times < step], enable_time(ENABLE_CYCLE))
+    if measure.falls_after(times, levels, step) == 0:
+        raise measure.MeasureError(f"the step of the reference at {step * 1e6:.1f} us did not lose lock")
+    if not np.any(loop_model.rising(*events["cal_d"]) > step):
+        raise measure.MeasureError("the lost lock did not start a recalibration")
+    band = sum(int(loop_model.level_at(*events[f"band{bit}_d"], step)[0]) << bit for bit in range(3))
+    return first, band
+
+
+def case_recal(loop):
+    """Cold start with spreading and recalibration on loss; a step of the reference's phase in mid-triangle loses lock."""
+    writes = [(FIRST_CYCLE, SSC, SSC_WORD), (ENABLE_CYCLE, CTRL, ENABLE | SPREAD | RECAL)]
+    probes, events, _ = loop.simulate("recal", writes, RECAL_STOP, shift=(RECAL_STEP, RECAL_SHIFT))
+    first, before = recalibration(events, RECAL_STEP)
+    try:
+        relocked, glitches, losses = lock_figures(events, RECAL_STEP)
+    except measure.MeasureError as error:
+        print(f"model: recal never locked again ({error})")
+        return {"recal_track_ppm": LOST_LOCK_PPM, "recal_lost_lock": 1}, []
+    band = final_band(events)
+    start = triangle_start(probes, relocked, RECAL_STOP)
+    tracked = triangle_tracking(probes, start, RECAL_STOP)
+    print(f"model: recal locked at {first * 1e6:.2f} us in band {before}, lost lock on the step at {RECAL_STEP * 1e6:.1f} us, "
+          f"recalibrated to band {band} and locked again {(relocked - RECAL_STEP) * 1e6:.2f} us after it with {glitches} clk_en "
+          f"glitches, triangle from {(start - relocked) * 1e6:.2f} us after lock, tracking {tracked['track_ppm']:.1f} ppm "
+          f"(worst at {tracked['worst_at_us']:.2f} us), {tracked['track_filtered_ppm']:.1f} ppm through the low-pass")
+    figures = {"recal_band_before": before, "recal_band": band, "recal_relock_us": (relocked - RECAL_STEP) * 1e6,
+               "recal_glitches": glitches, "recal_spread_after_lock_us": (start - relocked) * 1e6,
+               "recal_track_ppm": tracked["track_ppm"], "recal_track_filtered_ppm": tracked["track_filtered_ppm"],
+               "recal_lost_lock": losses}
+    return figures, [span("recal", band, probes, relocked, RECAL_STOP, loop.fit, loop.fit["temp"])]
 
 
 def band_range(fit, band):
@@ -197,14 +255,15 @@ def foot_band(fit):
 
 
 def preset_writes(band, spread=True):
-    """Straps that start acquisition in the band, and spreading written on the first bus cycle.
+    """Straps that start acquisition in the band with SSC set, and spreading switched on over the bus.
 
-    A strapped ssc_en with preset never let the logic declare lock (clk_en stayed low for 3 us
-    with the phase error inside the window), so spreading goes on over the bus.
+    The logic refuses SSC writes while it is enabled, and a preset start is enabled from reset, so
+    SSC is a strap too. A strapped ssc_en with preset never let the logic declare lock (clk_en
+    stayed low for 3 us with the phase error inside the window), so spreading goes on over the bus.
     """
-    writes = [(0, 0x00, ENABLE | OVERRIDE | PRESET), (0, 0x04, band)]
+    writes = [(0, CTRL, ENABLE | OVERRIDE | PRESET), (0, BAND, band), (0, SSC, SSC_WORD)]
     if spread:
-        writes.append((ENABLE_CYCLE, 0x00, ENABLE | OVERRIDE | PRESET | SPREAD))
+        writes.append((FIRST_CYCLE, CTRL, ENABLE | OVERRIDE | PRESET | SPREAD))
     return writes
 
 
@@ -217,7 +276,7 @@ def spread_switch_tracking(probes, start, stop, off_time, on_time, offset=0):
     top_time = measure.align_triangle(starts[first], window, frequency[first], top_hz, depth, TRIANGLE_PERIOD, REFERENCE_PERIOD)
     held_from = top_time + np.ceil((off_time - top_time) / TRIANGLE_PERIOD) * TRIANGLE_PERIOD
     later = starts >= on_time
-    restart = _restart_time(starts[later], window, frequency[later], top_hz, depth, on_time)
+    restart = _restart_time(starts[later], window, frequency[later], top_hz, depth, on_time, SPREAD_HOLD + 1e-6)
 
     def shape(instants):
         falling = np.where(instants < held_from, measure.triangle(instants, top_time, TRIANGLE_PERIOD), 0.0)
@@ -232,9 +291,9 @@ def spread_switch_tracking(probes, start, stop, off_time, on_time, offset=0):
             "held_from_us": held_from * 1e6, "restart_us": restart * 1e6}
 
 
-def _restart_time(starts, window, frequency, top_hz, depth, on_time):
+def _restart_time(starts, window, frequency, top_hz, depth, on_time, search=START_SEARCH):
     """Start of the restarted triangle, from its first falling part."""
-    candidates = np.arange(on_time, on_time + 2e-6, REFERENCE_PERIOD)
+    candidates = np.arange(on_time, on_time + search, REFERENCE_PERIOD)
     errors = []
     for candidate in candidates:
         shape = np.where(starts >= candidate, measure.windowed_triangle(starts, window, candidate, TRIANGLE_PERIOD), 0.0)
@@ -243,14 +302,16 @@ def _restart_time(starts, window, frequency, top_hz, depth, on_time):
 
 
 def switched_run(loop, name, band, fit=None):
-    """Preset run in one band, spreading switched off at 30 us (it stops at the next top) and on again at 34 us."""
-    writes = preset_writes(band) + [(SPREAD_OFF_CYCLE, 0x00, ENABLE | OVERRIDE | PRESET),
-                                    (SPREAD_ON_CYCLE, 0x00, ENABLE | OVERRIDE | PRESET | SPREAD)]
+    """Preset run in one band, spreading switched off at 30 us (it stops at the next top) and on again at 40 us."""
+    writes = preset_writes(band) + [(SPREAD_OFF_CYCLE, CTRL, ENABLE | OVERRIDE | PRESET),
+                                    (SPREAD_ON_CYCLE, CTRL, ENABLE | OVERRIDE | PRESET | SPREAD)]
     probes, events, _ = loop.simulate(name, writes, EDGE_STOP, fit=fit, bands=None if fit is None else [band])
     locked, _, losses = lock_figures(events, 0.0)
-    tracked = spread_switch_tracking(probes, locked + SETTLE, EDGE_STOP, enable_time(SPREAD_OFF_CYCLE),
-                                     enable_time(SPREAD_ON_CYCLE))
-    print(f"model: {name} in band {band}, locked at {locked * 1e6:.2f} us, spread held from {tracked['held_from_us']:.2f} us "
+    start = triangle_start(probes, locked, EDGE_STOP)
+    tracked = spread_switch_tracking(probes, start, EDGE_STOP, enable_time(SPREAD_OFF_CYCLE), enable_time(SPREAD_ON_CYCLE))
+    tracked["start_us"] = start * 1e6
+    print(f"model: {name} in band {band}, locked at {locked * 1e6:.2f} us, triangle from {start * 1e6:.2f} us, "
+          f"spread held from {tracked['held_from_us']:.2f} us "
           f"and restarted at {tracked['restart_us']:.2f} us, tracking {tracked['track_ppm']:.1f} ppm (worst at "
           f"{tracked['worst_at_us']:.2f} us), {tracked['track_filtered_ppm']:.1f} ppm through the low-pass")
     return probes, locked, losses, tracked
@@ -323,9 +384,9 @@ def case_drift(loop, calibrated, calibrate_at, run_at, tag):
     except measure.MeasureError as error:
         print(f"model: drift {tag} never locked ({error})")
         return {f"drift_{tag}_track_ppm": LOST_LOCK_PPM, f"drift_{tag}_lost_lock": 1}, []
-    if DRIFT_STOP - locked - SETTLE < TRIANGLE_PERIOD:
-        raise measure.MeasureError(f"drift {tag}: lock at {locked * 1e6:.2f} us leaves less than a whole triangle")
-    start = locked + SETTLE
+    start = triangle_start(probes, locked, DRIFT_STOP)
+    if DRIFT_STOP - start < TRIANGLE_PERIOD:
+        raise measure.MeasureError(f"drift {tag}: a triangle from {start * 1e6:.2f} us is not whole")
     tracked = triangle_tracking(probes, start, DRIFT_STOP)
     mean_hz = measure.commanded_top_hz() * (1 - measure.commanded_depth() / 2)
     lock_v = float(np.interp(mean_hz / 1e9, curves[str(calibrated)]["ghz"], curves[str(calibrated)]["vctrl_v"]))
@@ -455,6 +516,7 @@ def run(context, parallel=1):
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
         cold = pool.submit(case_cold, loop)
         foot = pool.submit(case_foot, loop)
+        recal = pool.submit(case_recal, loop)
         found, visited = cold.result()
         figures |= found
         spans += visited
@@ -471,6 +533,10 @@ def run(context, parallel=1):
             raise measure.MeasureError("no drift case gave its drift, so the edge case has no place")
         band = figures["cold_band"] if figures["cold_locked"] else expected
         found, visited = pool.submit(case_edge, loop, band, max(moved) / 1e3).result()
+        figures |= found
+        spans += visited
+
+        found, visited = recal.result()
         figures |= found
         spans += visited
 

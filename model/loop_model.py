@@ -60,12 +60,14 @@ def prepare(folder, start=None):
 
 
 def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=None, reference_start=REFERENCE_PERIOD,
-         name="loop", reset_end=1e-9, events=EVENTS, divider_reset_end=None, divider="divider_model.vvp", clear=None):
+         name="loop", reset_end=1e-9, events=EVENTS, divider_reset_end=None, divider="divider_model.vvp", clear=None,
+         shift=None):
     """Model loop text for Context.run; writes logic_setup.mem and reference.txt into folder.
 
     writes is a list of (ref_cycle, address, data). start_ic presets the filter's nodes (in, zero,
     vctrl) as {node: volts}; without it they start at vmid. clear adds one reference pulse at that
-    instant, before the periodic reference.
+    instant, before the periodic reference. shift (instant, seconds) delays every reference edge
+    from that instant on, a step of the reference's phase.
     """
     folder = Path(folder)
     (folder / "logic_setup.mem").write_text("".join(register_word(*write) + "\n" for write in writes) + "FFFFFFFFFFFFFFFF\n")
@@ -88,7 +90,7 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
     pins = " ".join(f"dac{bit}" for bit in bits)
     pin_sum = " + ".join(f"v(dac{bit})*{1 << bit}" for bit in bits)
     listings = "\n".join(f"eprint {node} > {name}_{node}.txt" for node in events)
-    (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end, clear))
+    (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end, clear, shift))
     return f"""{override}
 .param icp_up={icp_up:.6g} icp_down={icp_down:.6g} lsb={lsb:.6g}
 .param gain_positive={fit["dac_gain_positive"]:.6g} gain_negative={fit["dac_gain_negative"]:.6g}
@@ -180,12 +182,14 @@ quit
 """
 
 
-def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None, clear=None):
-    """d_source table of the reference (first rising edge at start, and one pulse at clear where
-    given), the logic's reset and the divider's."""
+def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None, clear=None, shift=None):
+    """d_source table of the reference (first rising edge at start, one pulse at clear and a phase
+    step at shift where given), the logic's reset and the divider's."""
     divider_reset_end = reset_end if divider_reset_end is None else divider_reset_end
     if min(reset_end, divider_reset_end, start) <= 0:
         raise ModelError("the reference and the resets must start after time zero")
+    if shift is not None and not (shift[0] > start and 0 < shift[1] < REFERENCE_PERIOD / 2):
+        raise ModelError("a phase step must come after the reference starts and delay it by under half a period")
     changes = {}
     if clear is not None:
         if not 0 < clear < start - REFERENCE_PERIOD / 2:
@@ -194,8 +198,9 @@ def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None, clear=
         changes.setdefault(clear + REFERENCE_PERIOD / 2, []).append(("ref", 0))
     edge = start
     while edge < stop + REFERENCE_PERIOD:
-        changes.setdefault(edge, []).append(("ref", 1))
-        changes.setdefault(edge + REFERENCE_PERIOD / 2, []).append(("ref", 0))
+        moved = edge + (shift[1] if shift is not None and edge >= shift[0] else 0.0)
+        changes.setdefault(moved, []).append(("ref", 1))
+        changes.setdefault(moved + REFERENCE_PERIOD / 2, []).append(("ref", 0))
         edge += REFERENCE_PERIOD
     changes.setdefault(reset_end, []).append(("reset", 0))
     changes.setdefault(divider_reset_end, []).append(("divider", 0))

@@ -181,6 +181,16 @@ def test_reference_events_are_in_time_order_with_the_reset():
         loop_model.reference_events(0.5e-9, 30e-9, 0.0)
 
 
+def test_reference_phase_step_delays_the_later_edges():
+    print("bench: reference from 8 ns, 3.5 ns later from 30 ns on")
+    lines = loop_model.reference_events(8e-9, 60e-9, 1e-9, shift=(30e-9, 3.5e-9)).splitlines()
+    rising = [float(line.split()[0]) for line in lines if line.split()[1] == "1s"]
+    assert rising[:5] == pytest.approx([8e-9, 16e-9, 24e-9, 35.5e-9, 43.5e-9], rel=0, abs=1e-15)
+    for shift in ((4e-9, 1e-9), (30e-9, 4e-9), (30e-9, 0.0)):
+        with pytest.raises(loop_model.ModelError):
+            loop_model.reference_events(8e-9, 60e-9, 1e-9, shift=shift)
+
+
 def test_raw_file_read_and_refused(tmp_path):
     header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
               "Variables:\n\t0\ttime\ttime\n\t1\tv(vctrl)\tvoltage\nBinary:\n")
@@ -197,22 +207,32 @@ def test_raw_file_read_and_refused(tmp_path):
         loop_model.read_raw(raw, ["v(in)"])
 
 
-def run_with_cases(monkeypatch, tmp_path, cold, edge, drifts, lost=(0, 0, 0, 0)):
+def run_with_cases(monkeypatch, tmp_path, cold, edge, drifts, lost=(0, 0, 0, 0), recal=70.0, foot=118.0, foot_inside=False):
     """The bench's run at tt with every case replaced by the figures given."""
     monkeypatch.setattr(bench.fitting, "measure", lambda context: {"temp": 27.0})
-    monkeypatch.setattr(bench, "case_cold", lambda loop: {
+    monkeypatch.setattr(bench, "case_cold", lambda loop: ({
         "cold_locked": 1, "cold_band": 4, "lock_time_us": 8.01, "cold_depth_pct": 0.501, "cold_track_ppm": cold,
-        "cold_track_4cycle_ppm": 150.0, "cold_lost_lock": lost[0]})
-    monkeypatch.setattr(bench, "case_edge", lambda loop: {"edge_track_ppm": edge, "edge_lost_lock": lost[1]})
+        "cold_track_4cycle_ppm": 150.0, "cold_track_filtered_ppm": 20.0, "cold_lost_lock": lost[0]}, []))
+    monkeypatch.setattr(bench, "case_edge", lambda loop, band, drift_v: (
+        {"edge_track_ppm": edge, "edge_track_filtered_ppm": 21.0, "edge_lost_lock": lost[1]}, []))
+    monkeypatch.setattr(bench, "case_recal", lambda loop: (
+        {"recal_track_ppm": recal, "recal_track_filtered_ppm": 19.0, "recal_lost_lock": 0}, []))
+    monkeypatch.setattr(bench, "case_foot", lambda loop: (
+        {"foot_band": 1, "foot_bottom_vctrl_v": 0.45, "foot_track_ppm": foot, "foot_track_filtered_ppm": 45.0,
+         "foot_lost_lock": 0}, []))
+    monkeypatch.setattr(bench, "foot_reachable", lambda fit, band, bottom_v, drift_v: foot_inside)
     monkeypatch.setattr(bench, "nearest_band", lambda fit: 4)
     monkeypatch.setattr(bench, "calibration_band", lambda context, fit, near, temperature, name: 4)
     tracks = iter(zip(drifts, lost[2:]))
 
-    def case_drift(loop, calibrated, run_at, tag):
+    def case_drift(loop, calibrated, calibrate_at, run_at, tag):
         track, losses = next(tracks)
-        return {f"drift_{tag}_track_ppm": track, f"drift_{tag}_lost_lock": losses, f"drift_{tag}_depth_pct": 0.49}
+        return {f"drift_{tag}_track_ppm": track, f"drift_{tag}_track_filtered_ppm": 18.0, f"drift_{tag}_lost_lock": losses,
+                f"drift_{tag}_depth_pct": 0.49, f"drift_{tag}_moved_mv": 40.0}, []
 
     monkeypatch.setattr(bench, "case_drift", case_drift)
+    monkeypatch.setattr(bench.loop_gain, "run", lambda context, fit, spans, apart: {
+        "bw_min_mhz": 1.3, "bw_max_mhz": 2.0, "pm_min_deg": 63.0, "foot_bw_min_mhz": 0.65, "foot_bw_max_mhz": 1.05})
     monkeypatch.setattr(bench, "_optional", lambda name, context, fit: {})
     context = type("Context", (), {"corner": "tt", "folder": tmp_path})()
     return bench.run(context)
@@ -240,3 +260,61 @@ def test_tracking_row_of_a_lost_lock(monkeypatch, tmp_path):
     assert figures["lost_lock_count"] == 1
     figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0), lost=(1, 0, 0, 0))
     assert figures["track_error_ppm"] == 1e6
+
+
+def test_tracking_row_leaves_the_foot_out_below_the_window(monkeypatch, tmp_path):
+    print("model bench: a foot case of 118 ppm below its band's window leaves the row at 92 ppm")
+    figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0))
+    assert figures["track_error_ppm"] == 92.0
+    assert figures["foot_in_rows"] == 0
+    assert figures["foot_track_ppm"] == 118.0
+    figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0), foot_inside=True)
+    assert figures["track_error_ppm"] == 118.0
+    assert figures["foot_in_rows"] == 1
+
+
+def test_tracking_row_holds_the_recalibration_case(monkeypatch, tmp_path):
+    figures = run_with_cases(monkeypatch, tmp_path, 85.4, 92.0, (70.0, 60.0), recal=104.0)
+    assert figures["track_error_ppm"] == 104.0
+    assert figures["track_filtered_ppm"] == 21.0
+
+
+def test_triangle_start_found_after_the_hold():
+    print("bench: lock at 1.2 us, top held until 5.3 us, triangle from there")
+    locked, begin = 1.2e-6, 5.3e-6
+    shape = lambda t: np.where(t < begin, 0.0, measure.triangle(t, begin, PERIOD))  # noqa: E731
+    probes = probes_from(lambda t: TOP * (1 - DEPTH * shape(t)), 20e-6)
+    assert bench.triangle_start(probes, locked, 20e-6) == pytest.approx(begin, rel=0, abs=10e-9)
+    found = bench.triangle_tracking(probes_from(lambda t: TOP * (1 - DEPTH * shape(t)), 46e-6), begin, 46e-6)
+    assert found["track_ppm"] < 5
+    assert found["top_time_us"] == pytest.approx(begin * 1e6, abs=0.02)
+
+
+def test_preset_writes_strap_ssc_before_the_enable():
+    writes = bench.preset_writes(3)
+    straps = {address: data for cycle, address, data in writes if cycle == 0}
+    assert straps[bench.SSC] == 2000 << 20 | 587
+    assert straps[bench.CTRL] & bench.ENABLE
+    assert all(address != bench.SSC for cycle, address, _ in writes if cycle > 0)
+
+
+def listing(*changes):
+    return np.array([instant for instant, _ in changes]), np.array([level for _, level in changes])
+
+
+def test_recalibration_seen_after_the_step():
+    print("bench: lock at 8.03 us in band 3, lost at 20.05 us with cal raised, locked again at 27.06 us")
+    events = {"clk_en_d": listing((0.0, 0), (8.029e-6, 1), (20.049e-6, 0), (27.057e-6, 1)),
+              "cal_d": listing((0.0, 0), (1e-9, 1), (7.477e-6, 0), (20.049e-6, 1), (26.433e-6, 0)),
+              "band0_d": listing((0.0, 0), (5.349e-6, 1), (20.065e-6, 0), (24.305e-6, 1)),
+              "band1_d": listing((0.0, 0), (3.229e-6, 1), (20.065e-6, 0), (22.185e-6, 1)),
+              "band2_d": listing((0.0, 0), (3.229e-6, 0), (20.065e-6, 1), (22.185e-6, 0))}
+    first, band = bench.recalibration(events, 20e-6)
+    assert first == pytest.approx(8.029e-6, rel=0, abs=1e-12)
+    assert band == 3
+    held = dict(events, cal_d=listing((0.0, 0), (1e-9, 1), (7.477e-6, 0)))
+    with pytest.raises(measure.MeasureError):
+        bench.recalibration(held, 20e-6)
+    kept = dict(events, clk_en_d=listing((0.0, 0), (8.029e-6, 1)))
+    with pytest.raises(measure.MeasureError):
+        bench.recalibration(kept, 20e-6)

@@ -358,9 +358,10 @@ def run(context, fit, spans=(), apart=()):
     figures = summarise(per_band, in_rows)
     for case, rows in per_case.items():
         if case not in in_rows:
-            figures[f"{case}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
-            figures[f"{case}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
-            figures[f"{case}_pm_min_deg"] = float(min(rows["pm_deg"]))
+            key = case.replace("-", "_")
+            figures[f"{key}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
+            figures[f"{key}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
+            figures[f"{key}_pm_min_deg"] = float(min(rows["pm_deg"]))
     figures["icp_ua"] = icp * 1e6
     figures["detector_delay_ns"] = DELAY_S * 1e9
     figures["loop_gain_cpu_s"] = own.cpu_seconds
@@ -383,9 +384,10 @@ def summarise(per_band, per_case=None):
         figures[f"band{band}_kvco_min_mhz_per_v"] = float(min(rows["kvco_mhz_per_v"]))
         figures[f"band{band}_kvco_max_mhz_per_v"] = float(max(rows["kvco_mhz_per_v"]))
     for case, rows in per_case.items():
-        figures[f"{case}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
-        figures[f"{case}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
-        figures[f"{case}_pm_min_deg"] = float(min(rows["pm_deg"]))
+        key = case.replace("-", "_")
+        figures[f"{key}_bw_min_mhz"] = float(min(rows["bw_mhz"]))
+        figures[f"{key}_bw_max_mhz"] = float(max(rows["bw_mhz"]))
+        figures[f"{key}_pm_min_deg"] = float(min(rows["pm_deg"]))
     return figures
 
 

@@ -137,11 +137,12 @@ def test_span_points_cover_a_visited_range():
 def test_worst_over_bands_and_cases():
     window = {"bw_mhz": [1.2, 1.6], "pm_deg": [61.0, 62.0], "kvco_mhz_per_v": np.array([140.0])}
     case = {"bw_mhz": [0.95, 1.3], "pm_deg": [59.0, 60.0], "kvco_mhz_per_v": np.array([110.0])}
-    figures = loop_gain.summarise({0: window}, {"edge": case})
+    figures = loop_gain.summarise({0: window}, {"edge": case, "drift-m40c_to_p125c": window})
     assert figures["bw_min_mhz"] == 0.95
     assert figures["bw_max_mhz"] == 1.6
     assert figures["pm_min_deg"] == 59.0
     assert figures["edge_bw_min_mhz"] == 0.95
+    assert figures["drift_m40c_to_p125c_bw_max_mhz"] == 1.6
     assert loop_gain.summarise({0: window})["bw_min_mhz"] == 1.2
 
 

@@ -35,8 +35,8 @@ PRESET = 0x10
 SPREAD_HOLD = 4e-6
 START_SEARCH = 3e-6
 
-# run lengths
-COLD_STOP = 46e-6
+# run lengths; the cold start leaves room for a lock at the 20 us limit, the 4 us hold and one whole triangle
+COLD_STOP = 57e-6
 EDGE_STOP = 48e-6
 SPREAD_OFF_CYCLE = 3750
 SPREAD_ON_CYCLE = 5000

@@ -114,7 +114,9 @@ def frequency_samples(probes, start, stop, reference_start=REFERENCE_PERIOD, cyc
     """Tank frequency averaged over a number of reference cycles, one sample a reference edge."""
     window = cycles * REFERENCE_PERIOD
     first = reference_start + np.ceil((start - reference_start) / REFERENCE_PERIOD) * REFERENCE_PERIOD
-    starts = np.arange(first, stop - window, REFERENCE_PERIOD)
+    # The count is taken explicitly, because a float arange can end on stop - window itself.
+    count = int(np.floor((stop - window - first) / REFERENCE_PERIOD - 1e-6)) + 1
+    starts = first + REFERENCE_PERIOD * np.arange(max(count, 0))
     cycles = NOMINAL_HZ * probes["time"] + probes["v(xosc.phase)"]
     return starts, window, measure.window_frequency(probes["time"], cycles, starts, window)
 

@@ -318,3 +318,14 @@ def test_recalibration_seen_after_the_step():
     kept = dict(events, clk_en_d=listing((0.0, 0), (8.029e-6, 1)))
     with pytest.raises(measure.MeasureError):
         bench.recalibration(kept, 20e-6)
+
+
+def test_frequency_windows_end_inside_the_run():
+    print("bench: windows from 14.273 us to a run that ends at 57 us")
+    probes = probes_from(lambda t: np.full(t.size, TOP), 57e-6 + 1e-9)
+    probes = {name: column[probes["time"] <= 57e-6] for name, column in probes.items()}
+    for cycles in (1, 4, 8):
+        starts, window, frequency = bench.frequency_samples(probes, 14.27305e-6, 57e-6, cycles=cycles)
+        assert starts[-1] + window < 57e-6
+        assert starts[-1] + window > 57e-6 - 8.5e-9
+        assert frequency == pytest.approx(np.full(frequency.size, TOP), rel=1e-9)

@@ -216,7 +216,7 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 
 | Command | What it does |
 |---|---|
-| `make model-loop CORNER=slow` | the model bench: block runs, fit, cold start, spreading, band-edge and drift cases, loop gain, and at slow the noise budget |
+| `make model-loop CORNER=slow` | the model bench: block runs, fit, cold start, recalibration, drift, lock-window edge and varactor-foot cases, loop gain over every band's window and every case's control range, and at slow the noise budget |
 | `make layout` | the drawn `div2_cml`, `build/gds/div2_cml.gds`, from `layout/div2_cml.py` |
 | `make divider-long CORNER=slow` | the divider bench with 200 output cycles in every case on the extracted netlist (about 30 CPU minutes a corner) |
 | `make settle` | the whole transistor settling run from 1 ns for 1.3 us at tt; one ngspice run of about 66 CPU minutes, over the 30 minutes allowed for a single run, so it has not been run and stands in `signoff/pending` |

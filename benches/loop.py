@@ -772,7 +772,7 @@ def model_simulate(context, fit, name, stop, band, start_ic, reference_start, cl
     from model import loop_model, oscillator
 
     child = context.child(name)
-    divider = loop_model.prepare(child.folder, model.bench.STEP_DIVIDER_START)
+    divider = loop_model.prepare(child.folder, model.bench.STEP_DIVIDER_START, reset_strobe=True)
     text = oscillator.subcircuit(fit, child.folder, bands=[band], nominal=model.bench.NOMINAL_HZ, digital=True)
     body = loop_model.deck(fit, child.folder, register_writes(band), stop, text, start_ic=start_ic,
                            reference_start=reference_start, name=name, reset_end=model.bench.STEP_RESET,

@@ -3,7 +3,8 @@
 `timescale 1ps / 1ps
 
 module divider_model #(
-  parameter logic [4:0] START = 5'd13
+  parameter logic [4:0] START = 5'd13,
+  parameter logic       RESET_STROBE = 1'b0
 ) (
   input  logic [6:0] din,
   output logic [1:0] dout
@@ -27,7 +28,7 @@ module divider_model #(
       count   <= START;
       elapsed <= 5'd8;
       fdiv    <= 1'b0;
-      strobe  <= 1'b0;
+      strobe  <= RESET_STROBE;
     end else begin
       count   <= count_next;
       elapsed <= elapsed_next;

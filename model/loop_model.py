@@ -35,10 +35,11 @@ def register_word(cycle, address, data):
     return f"{cycle:06X}_{address:02X}_{data:08X}"
 
 
-def prepare(folder, start=None):
+def prepare(folder, start=None, reset_strobe=False):
     """Logic object and divider stand-in in the run folder; returns the divider's .vvp name.
 
-    start overrides the divider's first count after its reset (the module's START).
+    start overrides the divider's first count after its reset (the module's START), and
+    reset_strobe holds the strobe high through the reset, as the transistor divider powers up.
     """
     folder = Path(folder)
     if not LOGIC.is_file():
@@ -46,12 +47,13 @@ def prepare(folder, start=None):
     link = folder / "loop_logic.so"
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
-    name = "divider_model.vvp" if start is None else f"divider_model_{start}.vvp"
+    name = "divider_model" + ("" if start is None else f"_{start}") + ("_strobe" if reset_strobe else "") + ".vvp"
     target = folder / name
     if not target.is_file() or target.stat().st_mtime < DIVIDER_SOURCE.stat().st_mtime:
         if shutil.which("iverilog") is None:
             raise ModelError("iverilog is not on the PATH")
         options = [] if start is None else [f"-Pdivider_model.START={start}"]
+        options += ["-Pdivider_model.RESET_STROBE=1"] if reset_strobe else []
         done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(target), str(DIVIDER_SOURCE)], timeout=300,
                               capture_output=True, text=True)
         if done.returncode != 0:
@@ -85,7 +87,8 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
     reset_extra = fit["reset_charge_fc"] * 1e-15 - (icp_up - icp_down) * reset
     probes = " ".join(PROBES)
     bits = range(DAC_BITS - 1, -1, -1)
-    dac_gates = "\n".join(f"agate{bit} [dac{bit}_d strobe_d] dac{bit}_g gate" for bit in reversed(bits))
+    dac_gates = "\n".join(f"alatch{bit} dac{bit}_d strobe_open zero zero dac{bit}_q dac{bit}_qb code_latch\n"
+                          f"agate{bit} [dac{bit}_q strobe_d] dac{bit}_g gate" for bit in reversed(bits))
     gated = " ".join(f"dac{bit}_g" for bit in bits)
     pins = " ".join(f"dac{bit}" for bit in bits)
     pin_sum = " + ".join(f"v(dac{bit})*{1 << bit}" for bit in bits)
@@ -132,7 +135,10 @@ asample late_d pulse_end_d zero zero late_flag late_flag_b detector_flop
 afall ref_d ref_fall_d detector_inverter
 aretime late_flag ref_fall_d zero zero outside_d outside_b detector_flop
 
-* DAC code gated by the strobe, so the pump's inputs change on the strobe's edges only
+* DAC code latched while the strobe is high and gated by it, so the pump's inputs change on the strobe's edges only
+* The pump's own latch holds the code it had when the strobe rose. The transistor divider powers up
+* with its strobe high, so the pump holds the pins' power-up word, all low, until that strobe ends.
+astrobe strobe_d strobe_open detector_inverter
 {dac_gates}
 
 * analog levels for the pump and the oscillator's band inputs
@@ -164,6 +170,7 @@ xfilter in vctrl 0 loop_filter
 .model detector_or d_or rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 .model detector_inverter d_inverter rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 .model gate d_and rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
+.model code_latch d_dlatch data_delay={GATE_DELAY} enable_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} ic=0
 .model halve d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 .model reset_buffer d_buffer rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 .model window_buffer d_buffer rise_delay={window:.6g} fall_delay={window:.6g}

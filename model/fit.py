@@ -35,8 +35,14 @@ PUMP_SLOT = 4e-9
 PUMP_START = 2e-9
 # Each DAC code has a code 0 slot on either side, whose mean is its baseline, because the balance loop
 # still drifts after the held pulses and moves the DAC's fixed source with it.
+# The pulses from 0.5 ns on give the currents. The short ones give the time over which a pulse's
+# lead charge builds: a pulse of width w carries Icp w plus a lead charge beyond the reset's own,
+# which rises as 1 - exp(-w / lead time) and stays once the pulse ends.
 PUMP_ROWS = ((0, 0, None), (1.0, 0, None), (0.5, 0, None), (0, 1.0, None), (0, 0.5, None), (0, 0, None),
+             (0.05, 0, None), (0.15, 0, None), (0, 0.05, None), (0, 0.15, None),
              (0, 0, 0), (0, 0, 16), (0, 0, 0), (0, 0, -16), (0, 0, 0))
+FULL_WIDTH = 0.5
+LEAD_TIMES = np.geomspace(1e-12, 1e-9, 601)
 
 
 class FitError(Exception):
@@ -417,7 +423,7 @@ def detector_fit(wave, vdd, rows=DETECTOR_ROWS):
 
 
 def pump_fit(wave, rows=PUMP_ROWS):
-    """Pump currents, reset charge and DAC gain from the pump run's waveform.
+    """Pump currents, reset charge, lead charges and DAC gain from the pump run's waveform.
 
     Charge into the held control node counts positive, so an up pulse gives positive charge and a
     positive DAC code, a sink, negative charge.
@@ -427,20 +433,37 @@ def pump_fit(wave, rows=PUMP_ROWS):
     charge = cycle_charges(time, wave["i(econtrol)"], starts, PUMP_SLOT)
     idle = charge[0]
 
-    def slope(column):
-        chosen = [k for k, row in enumerate(rows) if row[column] and row[2] is None]
+    def line(column):
+        chosen = [k for k, row in enumerate(rows) if row[column] >= FULL_WIDTH and row[2] is None]
         if len(chosen) < 2:
-            raise FitError("the pump run needs two pulse widths on each side")
+            raise FitError(f"the pump run needs two pulse widths of {FULL_WIDTH} ns or more on each side")
         widths = np.array([rows[k][column] for k in chosen]) * 1e-9
-        return float(np.polyfit(widths, charge[chosen] - idle, 1)[0])
+        slope, intercept = np.polyfit(widths, charge[chosen] - idle, 1)
+        return float(slope), float(intercept)
 
-    icp_up = slope(0)
-    icp_down = -slope(1)
+    (icp_up, up_intercept), (down_slope, down_intercept) = line(0), line(1)
+    icp_down = -down_slope
     if icp_up <= 0 or icp_down <= 0:
         raise FitError(f"pump currents of the wrong sign: up {icp_up * 1e6:.1f} uA, down {icp_down * 1e6:.1f} uA")
     both = [k for k, row in enumerate(rows) if k > 0 and tuple(row) == (0, 0, None)]
     if not both:
         raise FitError("the pump run has no reset-only slot")
+    reset_charge = float(np.mean(charge[both]) - idle)
+
+    def lead(column, current, intercept):
+        """Lead charge of a full pulse and the time it builds over, from the short pulses."""
+        full = intercept - reset_charge
+        short = [k for k, row in enumerate(rows) if 0 < row[column] < FULL_WIDTH and row[2] is None]
+        if not short:
+            raise FitError(f"the pump run needs a pulse shorter than {FULL_WIDTH} ns on each side")
+        widths = np.array([rows[k][column] for k in short]) * 1e-9
+        found = charge[short] - idle - current * widths - reset_charge
+        shapes = 1 - np.exp(-widths[None, :] / LEAD_TIMES[:, None])
+        errors = np.sum((full * shapes - found[None, :]) ** 2, axis=1)
+        return full, float(LEAD_TIMES[int(np.argmin(errors))])
+
+    up_lead, up_lead_time = lead(0, icp_up, up_intercept)
+    down_lead, down_lead_time = lead(1, -icp_down, down_intercept)
     lsb = (icp_up + icp_down) / 2 / 16 * INPUT_PERIOD
     coded = [(k, row[2]) for k, row in enumerate(rows) if row[2] is not None]
     codes = np.array([code for _, code in coded], dtype=float)
@@ -468,7 +491,11 @@ def pump_fit(wave, rows=PUMP_ROWS):
     return {
         "icp_up_ua": icp_up * 1e6,
         "icp_down_ua": icp_down * 1e6,
-        "reset_charge_fc": float(np.mean(charge[both]) - idle) * 1e15,
+        "reset_charge_fc": reset_charge * 1e15,
+        "up_lead_fc": up_lead * 1e15,
+        "up_lead_ps": up_lead_time * 1e12,
+        "down_lead_fc": down_lead * 1e15,
+        "down_lead_ps": down_lead_time * 1e12,
         "dac_gain": float(gain),
         "dac_offset_lsb": intercept,
         "dac_codes": {str(int(code)): float(value) for code, value in zip(codes, lsbs)},
@@ -501,6 +528,8 @@ def measure(context, bands=range(BANDS)):
     (context.folder / "fit.json").write_text(json.dumps(record, indent=1))
     print(f"fit: vmid {vmid:.4f} V, up {record['icp_up_ua']:.1f} uA, down {record['icp_down_ua']:.1f} uA, "
           f"DAC gain {record['dac_gain']:.3f}, detector delay {record['pfd_delay_ps']:.0f} ps")
+    print(f"fit: lead charge up {record['up_lead_fc']:+.2f} fC over {record['up_lead_ps']:.0f} ps, "
+          f"down {record['down_lead_fc']:+.2f} fC over {record['down_lead_ps']:.0f} ps")
     return record
 
 

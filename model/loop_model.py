@@ -19,6 +19,7 @@ DIVIDER_DELAY = 20e-12
 GATE_DELAY = 1e-12
 BRIDGE_EDGE = 20e-12
 PRESET_OHMS = 2e3
+LEAD_FALL = 100e-12
 MAX_STEP = 1e-9
 PROBES = ["v(xosc.phase)", "v(vctrl)"]
 EVENTS = ["fdiv_d", "clk_en_d", "cal_d", "band0_d", "band1_d", "band2_d"]
@@ -99,6 +100,8 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
 .param gain_positive={fit["dac_gain_positive"]:.6g} gain_negative={fit["dac_gain_negative"]:.6g}
 .param dac_offset={fit["dac_offset_lsb"]:.6g} vmid={fit["vmid_v"]:.6g} preset_ohms={PRESET_OHMS}
 .param reset_current={reset_extra / reset:.6g}
+.param up_lead={fit["up_lead_fc"] * 1e-15:.6g} up_lead_time={fit["up_lead_ps"] * 1e-12:.6g}
+.param down_lead={fit["down_lead_fc"] * 1e-15:.6g} down_lead_time={fit["down_lead_ps"] * 1e-12:.6g}
 
 vdvdd dvdd 0 {{vdd}}
 
@@ -149,12 +152,23 @@ aout [up_d dn_d strobe_d {gated} cal_d band0_d band1_d band2_d]
 * strobe itself. The code is then zero between strobes and follows the strobe through its edges.
 bcode dac_code 0 v = ({pin_sum} - {DAC_OFFSET} * v(strobe)) / {{vdd}}
 
-* pump: up and down currents, the reset's own charge while both are on, DAC charge on the
-* strobe with the gain of the code's sign, and the vmid preset while cal is high
+* pump: up and down currents, the reset's own charge while both are on, the lead charge of the
+* side that leads, DAC charge on the strobe with the gain of the code's sign, and the vmid preset
+* while cal is high
 bpump 0 in i = (1 - v(cal)/{{vdd}}) * (
 +   icp_up * v(up)/{{vdd}} - icp_down * v(dn)/{{vdd}} + reset_current * v(up)/{{vdd}} * v(dn)/{{vdd}}
++   + up_lead / up_lead_time * max(v(up_leads) - v(up_built), 0) + down_lead / down_lead_time * max(v(down_leads) - v(down_built), 0)
 +   - lsb * (v(strobe)/{{vdd}} * dac_offset + v(dac_code) * (v(dac_code) >= 0 ? gain_positive : gain_negative)))
 +   + v(cal)/{{vdd}} * (vmid - v(in)) / preset_ohms
+
+* lead charge, delivered while the share built so far rises toward 1 over the lead time
+* The share falls back within LEAD_FALL once the side stops leading, so each pulse builds its own.
+bup_leads up_leads 0 v = v(up)/{{vdd}} * (1 - v(dn)/{{vdd}})
+bdown_leads down_leads 0 v = v(dn)/{{vdd}} * (1 - v(up)/{{vdd}})
+bup_built 0 up_built i = 1e-12 * (v(up_leads) - v(up_built)) / (v(up_leads) > v(up_built) ? up_lead_time : {LEAD_FALL})
+cup_built up_built 0 1p
+bdown_built 0 down_built i = 1e-12 * (v(down_leads) - v(down_built)) / (v(down_leads) > v(down_built) ? down_lead_time : {LEAD_FALL})
+cdown_built down_built 0 1p
 
 * loop filter on the kit's devices
 xfilter in vctrl 0 loop_filter

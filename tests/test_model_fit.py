@@ -20,8 +20,8 @@ def square(time, pulses):
     return level
 
 
-def pump_wave(up_current, down_current, gain_positive, gain_negative, reset=175e-12):
-    """Held-node current of an ideal pump driven as the pump run drives it."""
+def pump_wave(up_current, down_current, gain_positive, gain_negative, reset=175e-12, leads=((0, 1e-10), (0, 1e-10))):
+    """Held-node current of a pump driven as the pump run drives it, with (charge, time) leads for up and down."""
     pulses = fit.pump_pulses(reset)
     stop = fit.PUMP_START + len(fit.PUMP_ROWS) * fit.PUMP_SLOT
     time = np.arange(0, stop, GRID)
@@ -29,7 +29,13 @@ def pump_wave(up_current, down_current, gain_positive, gain_negative, reset=175e
     strobe = square(time, pulses["strobe"])
     lsb = (up_current + down_current) / 2 / 16
     dac = strobe * code * lsb * np.where(code < 0, gain_negative, gain_positive)
-    current = up_current * square(time, pulses["up"]) - down_current * square(time, pulses["dn"]) - dac
+    up, down = square(time, pulses["up"]), square(time, pulses["dn"])
+    current = up_current * up - down_current * down - dac
+    for leading, (charge, lead_time) in zip((up * (1 - down), down * (1 - up)), leads):
+        share = np.zeros_like(time)
+        for k in range(1, len(time)):
+            share[k] = share[k - 1] + GRID * (leading[k] - share[k - 1]) / lead_time if leading[k] else 0.0
+        current += charge / lead_time * np.clip(leading - share, 0, None) * (leading > 0)
     return {"time": time, "i(econtrol)": current, "v(vmid)": np.full_like(time, 1.25)}, reset
 
 
@@ -43,6 +49,19 @@ def test_pump_fit_known_currents_and_gains():
     assert found["dac_gain_negative"] == pytest.approx(1.1, rel=0.01)
     assert found["dac_codes"]["-16"] == pytest.approx(-17.6, rel=0.01)
     assert found["reset_charge_fc"] == pytest.approx(-20e-6 * reset * 1e15, abs=0.1)
+
+
+def test_pump_fit_lead_charges():
+    print("fit: a pulse leading up carries 10 fC more over 100 ps, leading down 4 fC less over 35 ps")
+    wave, _ = pump_wave(250e-6, 250e-6, 1.0, 1.0, leads=((10e-15, 100e-12), (-4e-15, 35e-12)))
+    found = fit.pump_fit(wave)
+    assert found["icp_up_ua"] == pytest.approx(250, rel=5e-3)
+    assert found["up_lead_fc"] == pytest.approx(10, abs=0.6)
+    assert found["up_lead_ps"] == pytest.approx(100, abs=10)
+    assert found["down_lead_fc"] == pytest.approx(-4, abs=0.6)
+    assert found["down_lead_ps"] == pytest.approx(35, abs=5)
+    plain = fit.pump_fit(pump_wave(250e-6, 250e-6, 1.0, 1.0)[0])
+    assert abs(plain["up_lead_fc"]) < 0.3 and abs(plain["down_lead_fc"]) < 0.3
 
 
 def test_pump_pins_carry_the_unit_count():

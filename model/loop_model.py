@@ -19,7 +19,7 @@ DIVIDER_DELAY = 20e-12
 GATE_DELAY = 1e-12
 BRIDGE_EDGE = 20e-12
 PRESET_OHMS = 2e3
-LEAD_FALL = 100e-12
+LEAD_STEPS = (1, 3, 5)
 MAX_STEP = 1e-9
 PROBES = ["v(xosc.phase)", "v(vctrl)"]
 EVENTS = ["fdiv_d", "clk_en_d", "cal_d", "band0_d", "band1_d", "band2_d"]
@@ -94,14 +94,13 @@ def deck(fit, folder, writes, stop, oscillator_text, start_ic=None, temperature=
     pins = " ".join(f"dac{bit}" for bit in bits)
     pin_sum = " + ".join(f"v(dac{bit})*{1 << bit}" for bit in bits)
     listings = "\n".join(f"eprint {node} > {name}_{node}.txt" for node in events)
+    lead_gates, lead_current, lead_nodes = lead_segments(fit)
     (folder / "reference.txt").write_text(reference_events(reference_start, stop, reset_end, divider_reset_end, clear, shift))
     return f"""{override}
 .param icp_up={icp_up:.6g} icp_down={icp_down:.6g} lsb={lsb:.6g}
 .param gain_positive={fit["dac_gain_positive"]:.6g} gain_negative={fit["dac_gain_negative"]:.6g}
 .param dac_offset={fit["dac_offset_lsb"]:.6g} vmid={fit["vmid_v"]:.6g} preset_ohms={PRESET_OHMS}
 .param reset_current={reset_extra / reset:.6g}
-.param up_lead={fit["up_lead_fc"] * 1e-15:.6g} up_lead_time={fit["up_lead_ps"] * 1e-12:.6g}
-.param down_lead={fit["down_lead_fc"] * 1e-15:.6g} down_lead_time={fit["down_lead_ps"] * 1e-12:.6g}
 
 vdvdd dvdd 0 {{vdd}}
 
@@ -138,6 +137,11 @@ asample late_d pulse_end_d zero zero late_flag late_flag_b detector_flop
 afall ref_d ref_fall_d detector_inverter
 aretime late_flag ref_fall_d zero zero outside_d outside_b detector_flop
 
+* lead charge, in constant-current segments that follow 1 - exp(-t / lead time)
+* A state node that built the charge over the lead time made ngspice back up its time step, which
+* the divider's cosimulation cannot follow, so the segments come from delayed digital copies.
+{lead_gates}
+
 * DAC code latched while the strobe is high and gated by it, so the pump's inputs change on the strobe's edges only
 * The pump's own latch holds the code it had when the strobe rose. The transistor divider powers up
 * with its strobe high, so the pump holds the pins' power-up word, all low, until that strobe ends.
@@ -145,8 +149,8 @@ astrobe strobe_d strobe_open detector_inverter
 {dac_gates}
 
 * analog levels for the pump and the oscillator's band inputs
-aout [up_d dn_d strobe_d {gated} cal_d band0_d band1_d band2_d]
-+ [up dn strobe {pins} cal band0 band1 band2] bridge_out
+aout [up_d dn_d strobe_d {gated} cal_d band0_d band1_d band2_d {'_d '.join(lead_nodes)}_d]
++ [up dn strobe {pins} cal band0 band1 band2 {' '.join(lead_nodes)}] bridge_out
 
 * The gated pins are all low outside the strobe, so the offset is taken off in proportion to the
 * strobe itself. The code is then zero between strobes and follows the strobe through its edges.
@@ -157,18 +161,10 @@ bcode dac_code 0 v = ({pin_sum} - {DAC_OFFSET} * v(strobe)) / {{vdd}}
 * while cal is high
 bpump 0 in i = (1 - v(cal)/{{vdd}}) * (
 +   icp_up * v(up)/{{vdd}} - icp_down * v(dn)/{{vdd}} + reset_current * v(up)/{{vdd}} * v(dn)/{{vdd}}
-+   + up_lead / up_lead_time * max(v(up_leads) - v(up_built), 0) + down_lead / down_lead_time * max(v(down_leads) - v(down_built), 0)
++   + {lead_current}
 +   - lsb * (v(strobe)/{{vdd}} * dac_offset + v(dac_code) * (v(dac_code) >= 0 ? gain_positive : gain_negative)))
 +   + v(cal)/{{vdd}} * (vmid - v(in)) / preset_ohms
 
-* lead charge, delivered while the share built so far rises toward 1 over the lead time
-* The share falls back within LEAD_FALL once the side stops leading, so each pulse builds its own.
-bup_leads up_leads 0 v = v(up)/{{vdd}} * (1 - v(dn)/{{vdd}})
-bdown_leads down_leads 0 v = v(dn)/{{vdd}} * (1 - v(up)/{{vdd}})
-bup_built 0 up_built i = 1e-12 * (v(up_leads) - v(up_built)) / (v(up_leads) > v(up_built) ? up_lead_time : {LEAD_FALL})
-cup_built up_built 0 1p
-bdown_built 0 down_built i = 1e-12 * (v(down_leads) - v(down_built)) / (v(down_leads) > v(down_built) ? down_lead_time : {LEAD_FALL})
-cdown_built down_built 0 1p
 
 * loop filter on the kit's devices
 xfilter in vctrl 0 loop_filter
@@ -201,6 +197,34 @@ write {name}.raw {probes}
 quit
 .endc
 """
+
+
+def lead_segments(fit):
+    """Digital gates, pump current text and analog node names of the lead charge of each side.
+
+    Side s leads while its flop is set and the other's is clear. Segment k runs from LEAD_STEPS[k-1]
+    to LEAD_STEPS[k] lead times into the lead and carries the exponential's share there at a
+    constant current, the last one the rest of the charge.
+    """
+    gates, terms, nodes = [], [], []
+    for side, other in (("up", "dnb"), ("down", "upb")):
+        charge = fit[f"{side}_lead_fc"] * 1e-15
+        lead_time = fit[f"{side}_lead_ps"] * 1e-12
+        flop = "up" if side == "up" else "dn"
+        gates.append(f"a{side}_lead0 [{flop}_d {other}_d] {side}_lead0_d gate")
+        nodes.append(f"{side}_lead0")
+        bounds = [0, *LEAD_STEPS]
+        shares = [np.exp(-a) - np.exp(-b) for a, b in zip(bounds[:-1], bounds[1:])]
+        shares[-1] = np.exp(-bounds[-2])
+        for k, step in enumerate(LEAD_STEPS):
+            gates.append(f"a{side}_late{step} {side}_lead0_d {side}_late{step}_d {side}_lead_delay{step}\n"
+                         f"a{side}_lead{step} [{side}_lead0_d {side}_late{step}_d] {side}_lead{step}_d gate\n"
+                         f".model {side}_lead_delay{step} d_buffer rise_delay={step * lead_time:.6g} fall_delay={GATE_DELAY}")
+            nodes.append(f"{side}_lead{step}")
+            rate = charge * shares[k] / ((step - bounds[k]) * lead_time)
+            start = f"{side}_lead{bounds[k]}"
+            terms.append(f"{rate:.6g} * (v({start}) - v({side}_lead{step}))/{{vdd}}")
+    return "\n".join(gates), " + ".join(terms), nodes
 
 
 def reference_events(start, stop, reset_end=1e-9, divider_reset_end=None, clear=None, shift=None):

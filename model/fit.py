@@ -33,11 +33,11 @@ EDGE = 30e-12
 # pump run, one 4 ns slot a row: (up width, down width, DAC code), widths in ns
 PUMP_SLOT = 4e-9
 PUMP_START = 2e-9
-# Each DAC code has a code 0 slot on either side, whose mean is its baseline, because the balance loop
-# still drifts after the held pulses and moves the DAC's fixed source with it.
 # The pulses from 0.5 ns on give the currents. The short ones give the time over which a pulse's
 # lead charge builds: a pulse of width w carries Icp w plus a lead charge beyond the reset's own,
 # which rises as 1 - exp(-w / lead time) and stays once the pulse ends.
+# Each DAC code has a code 0 slot on either side, whose mean is its baseline, because the balance loop
+# still drifts after the held pulses and moves the DAC's fixed source with it.
 PUMP_ROWS = ((0, 0, None), (1.0, 0, None), (0.5, 0, None), (0, 1.0, None), (0, 0.5, None), (0, 0, None),
              (0.05, 0, None), (0.15, 0, None), (0, 0.05, None), (0, 0.15, None),
              (0, 0, 0), (0, 0, 16), (0, 0, 0), (0, 0, -16), (0, 0, 0))

@@ -165,7 +165,6 @@ bpump 0 in i = (1 - v(cal)/{{vdd}}) * (
 +   - lsb * (v(strobe)/{{vdd}} * dac_offset + v(dac_code) * (v(dac_code) >= 0 ? gain_positive : gain_negative)))
 +   + v(cal)/{{vdd}} * (vmid - v(in)) / preset_ohms
 
-
 * loop filter on the kit's devices
 xfilter in vctrl 0 loop_filter
 
@@ -202,7 +201,7 @@ quit
 def lead_segments(fit):
     """Digital gates, pump current text and analog node names of the lead charge of each side.
 
-    Side s leads while its flop is set and the other's is clear. Segment k runs from LEAD_STEPS[k-1]
+    A side leads while its flop is set and the other's is clear. Segment k runs from LEAD_STEPS[k-1]
     to LEAD_STEPS[k] lead times into the lead and carries the exponential's share there at a
     constant current, the last one the rest of the charge.
     """

@@ -10,7 +10,7 @@ The model closes the loop in ngspice around behavioural stand-ins that take thei
 | First divider | XSPICE `adc_bridge` and `d_fdiv` divide-by-2 | none |
 | Multi-modulus divider | `divider_model.sv` in Icarus through d_cosim, counting both edges of clk_div / 2 | none |
 | Detector | XSPICE flip-flops with the fitted delays and reset time, and a lock-window flag retimed on the falling reference | detector run, reference through 50 ohm and the pad |
-| Pump and DAC | B-source: up and down currents, the extra charge of the reset overlap, DAC charge per code and sign during the strobe, vmid preset while `cal` is high | pump run with the bias block, vctrl held at vmid |
+| Pump and DAC | B-source: up and down currents, the extra charge of the reset overlap, the lead charge of the side that leads, DAC charge per code and sign during the strobe with the code latched while the strobe is high, vmid preset while `cal` is high | pump run with the bias block, vctrl held at vmid |
 | Loop filter | `loop_filter` on the kit's rppd and cap_cmim, at the corner | the cell itself |
 | Logic | `build/logic/loop_logic.so` (Verilator) through d_cosim, register writes from `logic_setup.mem` | the RTL |
 
@@ -24,10 +24,11 @@ The Verilog-A tank bounds the time step so that a time point lands just after ev
 |---|---|
 | `vco` | per band, `vctrl_v` and `ghz` at 0.4, 0.7, 0.95, 1.15, 1.35, 1.55, 1.8 and 2.1 V |
 | `vmid_v` | bias block's mid-rail output |
-| `icp_up_ua`, `icp_down_ua` | slopes of pump charge against pulse width (0.5 and 1 ns) |
+| `icp_up_ua`, `icp_down_ua` | slopes of pump charge against pulse width (0.5 and 1 ns), and their intercepts less the reset charge give the lead charges |
 | `dac_gain`, `dac_gain_positive`, `dac_gain_negative` | DAC charge per code in units of Icp/16 times the divider input period, over all codes and each sign |
 | `dac_offset_lsb` | DAC charge at code 0, sink positive |
 | `reset_charge_fc` | charge of one aligned cycle, up and down on for the reset time |
+| `up_lead_fc`, `up_lead_ps`, `down_lead_fc`, `down_lead_ps` | charge of a pulse beyond its width times the current and the reset's charge, for a full pulse, and the time constant over which it builds (from the 50 and 150 ps pulses) |
 | `varactor_pf` | small-signal load on vctrl at vmid (band 4) |
 | `pfd_delay_ps`, `pfd_fdiv_delay_ps`, `pfd_reset_ps`, `pfd_window_ps` | reference and divider to output delays, reset time, lock window (0.3 ns resolution) |
 
@@ -55,7 +56,7 @@ Bandwidth and margin come from `model.loop_gain`, and at the slow corner the ran
 
 The noise budget weights the pump's `.noise` in each state by that state's share of the reference period. The strobe state at code 0, 20 sink units against the fixed 20-unit source, less the idle state and less their bias shares, is the DAC's standing charge and has its own line (`rj_dac_ps`) beside the pump's. The up and down currents keep the mean of the held currents at the lock point but take their ratio from the short-pulse pump fit, because the detector's pulses in lock are under a nanosecond. `updown_mismatch_pct` is that ratio and `updown_mismatch_held_pct` the held one.
 
-`model.bench.step_response` runs the model from the transistor settling run's start for the comparison in the `loop` bench. The band and the filter's three node voltages are preset (moved together to the fitted band's own lock voltage), N is 27.86 with spreading off, and the reference is placed from the first divider edge after the logic's reset so that this edge comes late by the given phase error. The phase error less the MASH phase is measured with `benches.loop.cycles`, the transistor run's own code.
+`model.bench.step_response` runs the model from the transistor settling run's start for the comparison in the `loop` bench. The band and the filter's three node voltages are preset (moved together to the fitted band's own lock voltage), N is 27.86 with spreading off, and the reference is placed from the first divider edge after the logic's reset so that this edge comes late by the given phase error. The divider stand-in holds its strobe high through its reset, as the transistor divider powers up, so the pump takes the pins' power-up word, code -20, until the power-up edge, which lifts the filter by about 0.35 pC as it does on transistors. The phase error less the MASH phase is measured with `benches.loop.cycles`, the transistor run's own code.
 
 ## Results
 

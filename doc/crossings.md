@@ -45,7 +45,7 @@ A bench that crashes, stops on an error line or leaves a figure unprinted is rec
 
 ## Results
 
-Every figure below is a schematic figure from `benches/crossings.py`, run on 2026-12-21 in `build/runs/crossings`, with the extracted `div2_cml` wherever a bench holds it (`vco`, `divider`, `div2`, `divider_chain`). The Run row gives the UTC start of the bench's run that day. Corner columns marked CI-0620 come from that `signoff run`, on the same netlists. Bold figures miss their budget. A budget given at typical (power) is judged at tt only. Kvco is held to its 165 MHz/V design value within 20%.
+Every figure below is a schematic figure, with the extracted `div2_cml` wherever a bench holds it (`vco`, `divider`, `div2`, `divider_chain`). Unless a section names other runs, it comes from `benches/crossings.py`, run on 2026-12-21 in `build/runs/crossings`, and the Run row gives the UTC start of the bench's run that day. The charge pump, the detector and the multi-modulus divider were run again on 2026-12-22 with the route loads of `circuits/wires.spice` in their benches, and their sections name those runs. Corner columns marked CI-0620 come from that `signoff run`, on the same netlists. Bold figures miss their budget. A budget given at typical (power) is judged at tt only. Kvco is held to its 165 MHz/V design value within 20%.
 
 ### VCO
 
@@ -67,32 +67,49 @@ Every crossing covers 3.42 to 3.58 GHz, and overlap never falls under 74%. Kvco 
 
 ### Charge pump
 
-The pump was rebuilt after the first crossing runs (the K = 20 offset-binary DAC with make-before-break shifters, `doc/failures/charge_pump-dac-make-before-break.md`), and its bench now measures at vctrl 0.4, 0.8, 1.25, 1.7 and 2.1 V with the DAC code changed 0.4 ns after fdiv. These figures are from `benches/run_deck.sh` on the schematic, 2026-12-21, in `build/runs/pump/v14-CROSSING` (corners included), with the logic's default trim taken as 18. Bold figures miss the plan's target. The pump in `circuits/` has since dropped 12 bit inverters (the NANDs take the latch's held node); at tt, slow, fast and fast_hot its figures moved by 0.06% or less (`build/runs/pump/v15-*`), and the other crossings were not run again. These runs took all 26 code slots at every level; the bench now runs only the first 14 (codes 0, ±1, ±17 and ±4) at levels other than 1.25 V, to save CPU in CI, so the gain and split figures at the crossings cover more codes than the bench in CI does.
+These figures come from the schematic pump with the route loads of `circuits/wires.spice` and the detector's doubled output drivers, on 2026-12-22. The crossings are runs of `python3 benches/crossings.py --benches charge_pump`: `slow_cold` alone first with `--crossings slow_cold --jobs 1` (01:51 UTC, 392 CPU s), then the other three with `--crossings slow_cold,fast_hot,slow_fast_passives,fast_slow_passives --benches charge_pump,pfd,mmd --jobs 2 --keep` (01:59 to 02:20 UTC, the pump's runs until 02:12). The corners are `signoff sim signoff/tonal_sweep.toml pump --corner C` (tt 01:51, slow 02:20, fast 02:28 UTC). The Run row gives each run's UTC start.
+
+The figure in brackets is the one it replaces, from `benches/run_deck.sh` on 2026-12-21 (`build/runs/pump/v14-CROSSING`, corners included). Those runs had no route loads, the detector's earlier drivers, the 12 bit inverters that the pump has since dropped, and all 26 code slots at every level. The bench now runs the first 14 code slots (codes 0, ±1, ±17 and ±4) at levels other than 1.25 V, so the gain and split figures cover fewer codes than the earlier ones. Bold figures miss the plan's target.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| vctrl levels without a transient | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Up current at 1.25 V (uA) | 250 at tt | 252.1 | 227.3 | 280.7 | 233.0 | 272.5 | 280.2 | 229.2 |
-| Down current at 1.25 V (uA) | 250 at tt | 251.2 | 226.2 | 279.2 | 230.6 | 272.0 | 278.4 | 228.2 |
-| Up/down mismatch at 0.4 V (%) | within 2 | -0.6 | -0.4 | -1.2 | 0.4 | -0.9 | -0.5 | -1.4 |
-| Up/down mismatch at 2.1 V (%) | within 2 | 1.3 | **2.4** | 1.6 | **2.1** | **2.3** | **3.0** | 1.5 |
-| Greatest up/down mismatch (%) | within 2 | 1.3 | **2.4** | 1.6 | **2.1** | **2.3** | **3.0** | 1.5 |
-| pgate from the nearer rail, least (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.88 | 0.62 | 0.74 | 0.76 |
-| Greatest idle current into vctrl (nA) | under 10 | 5.6 | **15.8** | 3.6 | **10.8** | 6.5 | **25.2** | 2.0 |
-| Greatest reset charge (fC) | within 6 | **7.0** | **11.8** | **6.8** | **13.8** | **11.3** | **9.5** | **8.0** |
-| Greatest code 0 offset (LSB) | within 0.5 | 0.37 | **0.90** | **1.40** | **1.20** | **0.72** | **0.80** | **1.69** |
-| Least DAC gain |  | 0.981 | 0.953 | 0.968 | 0.969 | 0.982 | 0.943 | 0.956 |
-| Greatest DAC gain |  | 1.004 | 0.973 | 1.009 | 0.994 | 1.003 | 0.964 | 1.012 |
-| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.97 | 2.12 | 2.49 | 0.96 | 1.89 | **3.39** | 2.74 |
-| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.66 | 3.22 | 2.17 | 1.61 | 1.53 | 4.20 | 2.93 |
-| DAC positive against negative codes (%) | within 1 | 0.26 | 0.36 | 0.23 | 0.63 | 0.36 | 0.45 | 0.40 |
-| DAC small against large codes (%) | within 1 | 0.05 | 0.06 | 0.04 | 0.06 | 0.17 | 0.14 | 0.04 |
-| Wrong-signed DAC codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Icp after 16 strobes of code 17 (%) |  | -2.1 | -1.4 | -2.5 | -2.3 | -1.8 | -1.9 | -2.2 |
-| Latch opens after strobe falls (ps) | at least 350 | 796 | 1119 | 563 | 1152 | 660 | 982 | 666 |
-| Run (UTC) | | 21:13 | 21:13 | 21:13 | 21:26 | 21:13 | 21:26 | 21:26 |
+| vctrl levels without a transient | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Up current at 1.25 V (uA) | 250 at tt | 252.1 (252.1) | 227.2 (227.3) | 280.6 (280.7) | 232.9 (233.0) | 272.4 (272.5) | 280.0 (280.2) | 229.1 (229.2) |
+| Down current at 1.25 V (uA) | 250 at tt | 251.2 (251.2) | 226.1 (226.2) | 279.2 (279.2) | 230.5 (230.6) | 272.0 (272.0) | 278.4 (278.4) | 228.2 (228.2) |
+| Up/down mismatch at 0.4 V (%) | within 2 | -0.61 (-0.6) | -0.45 (-0.4) | -1.20 (-1.2) | 0.34 (0.4) | -0.95 (-0.9) | -0.56 (-0.5) | -1.38 (-1.4) |
+| Up/down mismatch at 2.1 V (%) | within 2 | 1.26 (1.3) | **2.40** (2.4) | 1.60 (1.6) | **2.05** (2.1) | **2.34** (2.3) | **2.98** (3.0) | 1.47 (1.5) |
+| Greatest up/down mismatch (%) | within 2 | 1.26 (1.3) | **2.40** (2.4) | 1.60 (1.6) | **2.05** (2.1) | **2.34** (2.3) | **2.98** (3.0) | 1.47 (1.5) |
+| pgate from the nearer rail, least (V) | at least 0.2 | 0.77 (0.77) | 0.71 (0.71) | 0.78 (0.78) | 0.88 (0.88) | 0.62 (0.62) | 0.74 (0.74) | 0.76 (0.76) |
+| Greatest idle current into vctrl (nA) | under 10 | 6.0 (5.6) | **16.0** (15.8) | 4.4 (3.6) | **11.4** (10.8) | 7.0 (6.5) | **25.9** (25.2) | 2.4 (2.0) |
+| Greatest reset charge (fC) | within 6 | **7.6** (7.0) | **15.3** (11.8) | **7.5** (6.8) | **13.2** (13.8) | **15.0** (11.3) | **13.3** (9.5) | **8.2** (8.0) |
+| Greatest code 0 offset (LSB) | within 0.5 | 0.41 (0.37) | **0.86** (0.90) | **1.38** (1.40) | **1.18** (1.20) | **0.74** (0.72) | **0.77** (0.80) | **1.66** (1.69) |
+| Least DAC gain |  | 0.975 (0.981) | 0.936 (0.953) | 0.963 (0.968) | 0.953 (0.969) | 0.982 (0.982) | 0.926 (0.943) | 0.954 (0.956) |
+| Greatest DAC gain |  | 0.998 (1.004) | 0.956 (0.973) | 1.008 (1.009) | 0.980 (0.994) | 1.002 (1.003) | 0.948 (0.964) | 1.009 (1.012) |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 (1.97) | **3.85** (2.12) | 2.35 (2.49) | 2.23 (0.96) | 1.78 (1.89) | **5.10** (3.39) | 2.49 (2.74) |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 (1.66) | 4.96 (3.22) | 2.15 (2.17) | 3.19 (1.61) | 1.37 (1.53) | 5.97 (4.20) | 3.14 (2.93) |
+| DAC positive against negative codes (%) | within 1 | 0.30 (0.26) | 0.48 (0.36) | 0.28 (0.23) | 0.83 (0.63) | 0.51 (0.36) | 0.60 (0.45) | 0.36 (0.40) |
+| DAC small against large codes (%) | within 1 | 0.08 (0.05) | 0.14 (0.06) | 0.14 (0.04) | 0.14 (0.06) | 0.18 (0.17) | 0.21 (0.14) | 0.10 (0.04) |
+| Wrong-signed DAC codes | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Icp after 16 strobes of code 17 (%) |  | -2.1 (-2.1) | -1.4 (-1.4) | -2.6 (-2.5) | -2.3 (-2.3) | -1.8 (-1.8) | -1.9 (-1.9) | -2.3 (-2.2) |
+| Latch opens after strobe falls (ps) | at least 350 | 800 (796) | 1125 (1119) | 565 (563) | 1159 (1152) | 663 (660) | 987 (982) | 669 (666) |
+| Run (UTC) | | 01:51 (21:13) | 02:20 (21:13) | 02:28 (21:13) | 01:51 (21:26) | 01:59 (21:13) | 01:59 (21:26) | 02:05 (21:26) |
 
-Every level runs at every crossing, with the bench's `rshunt` and gmin options. The DAC holds its gain within 3.4% of trim 18 over the lock window and both splits within 0.63% everywhere, and no code has the wrong sign; slow transistors with fast passives give the least gain (0.943 to 0.964), 3.4% from the trim over the window. Up against down stays within 1.5% up to 1.7 V at every corner and crossing and grows at 2.1 V, to 3.0% with slow transistors and fast passives, where the base pump gave -42% (M3): pgate stays 0.62 V or more from a rail everywhere. The hot leakage of M4 is gone (fast_hot: 6.5 nA at worst, against 4.07 uA at 2.1 V before); the idle current that remains at the slow-transistor crossings (10.8 nA slow_cold, 25.2 nA slow_fast_passives, 15.8 nA slow) is 10.8 nA even at -40 C, where the junctions hardly leak, falls from 13.3 to 10.5 nA between the code 0 cycles 8 and 9 of the slow run, and reads 10.2 to 11.5 nA at slow and 0.8 V in windows that open 0.8 to 1.4 ns later (`build/runs/pump/diag6-slow`), so it looks like the pump still settling 16 ns after its start more than leakage; it was not traced further. The reset charge and the code 0 offset miss at every crossing, because both follow vctrl through the up and fixed switches' late turn-on at low vctrl; their worst are 13.8 fC (slow_cold) and 1.69 LSB (fast_slow_passives). The earlier table, on the base pump, is in the git history of this file (commit 1d2924b).
+Every level runs at every corner and crossing, with the bench's `rshunt` and gmin options. The currents, the up/down mismatch, `pgate`, the latch timing and the Icp shift moved by at most 0.2 uA, 0.1 points of mismatch and 7 ps. Two figures moved further.
+
+- The reset charge rose by 0.2 to 3.8 fC everywhere but `slow_cold`, where it fell by 0.6 fC. The greatest now lies at vctrl 2.1 V at every setting, with 15.3 fC at slow and 15.0 fC at `fast_hot`.
+- The DAC's gain fell by 1.4 to 1.8% at the three settings with slow transistors and by 0.6% or less elsewhere. Over the lock window that takes the gain from 2.12 to 3.85% of trim 18 at slow, which is a new miss, and from 3.39 to 5.10% at `slow_fast_passives`. Both ends of the gain range fell together, which fewer code slots would not do, and the pump without its 12 inverters moved by 0.06% or less at slow in the runs this file recorded before. The route loads on the strobe and DAC pins and the new detector drivers are therefore the likely cause, but this was not traced.
+
+| Setting | Budgets missed |
+|---|---|
+| tt | reset charge 7.6 fC |
+| slow | mismatch 2.40% at 2.1 V, idle current 16.0 nA, reset charge 15.3 fC, code 0 offset 0.86 LSB, DAC gain 3.85% from trim 18 over the lock window |
+| fast | reset charge 7.5 fC, code 0 offset 1.38 LSB |
+| `slow_cold` | mismatch 2.05% at 2.1 V, idle current 11.4 nA, reset charge 13.2 fC, code 0 offset 1.18 LSB |
+| `fast_hot` | mismatch 2.34% at 2.1 V, reset charge 15.0 fC, code 0 offset 0.74 LSB |
+| `slow_fast_passives` | mismatch 2.98% at 2.1 V, idle current 25.9 nA, reset charge 13.3 fC, code 0 offset 0.77 LSB, DAC gain 5.10% from trim 18 over the lock window |
+| `fast_slow_passives` | reset charge 8.2 fC, code 0 offset 1.66 LSB |
+
+The gain at the ends of the control range (within 8%), both splits and the signs of the codes are met everywhere. The idle current at the slow-transistor settings is 11.4 nA even at -40 C. In the earlier slow run it fell from cycle to cycle, so it looks like the pump still settling after its start more than leakage (`build/runs/pump/diag6-slow`), and it was not traced further. The earlier table, on the base pump, is in the git history of this file (commit 1d2924b).
 
 ### First divider
 
@@ -151,25 +168,31 @@ The `divider_chain` bench finds no operating point at tt or at any crossing, so 
 
 ### Multi-modulus divider
 
-| Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
-|---|---|---|---|---|---|---|---|---|
-| Count errors, 30 intervals | 0 | 0 | 0 | 0 | **30** | 0 | 0 | 0 |
-| Strobe width (ps) | 571 | 567 | 564 | 567 | crash | 569 | 564 | 567 |
-| Strobe end to fdiv (ps) |  | -40 | -55 | -30 | crash | -36 | -55 | -30 |
-| fdiv delay from the clock (ps) |  | 170 | 235 | 128 | crash | 160 | 235 | 128 |
-| Power (mW) | 2.5 at tt | 0.34 | 0.30 | 0.39 | crash | 0.33 | 0.30 | 0.39 |
-| Run (UTC) | | 09:10 | 09:14 | 09:18 | 09:10, **crash** | 10:00 | 10:02 | 10:04 |
+The divider's bench now carries the route loads of `circuits/wires.spice` on its clock, `fdiv`, `strobe` and modulus nets, and `.options rshunt=1e12`. It was run again on 2026-12-22 with `python3 benches/crossings.py`, at the crossings in the run of 01:59 to 02:20 UTC named under Charge pump, at slow with `--crossings slow --benches mmd --jobs 1 --no-mend` (02:20 UTC), and at tt and fast in the corner run named under Phase-frequency detector. The figure in brackets is the one it replaces, from 2026-12-21 at the time in brackets, without the route loads or the shunt. The `slow_cold` figures in brackets are from the plain run that crashed then. Its mended run that day (10:08 UTC) counted all 30 intervals right, with a 562 ps strobe ending 55 ps before `fdiv`, an `fdiv` delay of 228 ps and 0.30 mW.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| Count errors, 30 intervals | 0 |  |  |  | 0 |  |  |  |
-| Strobe width (ps) | 571 |  |  |  | 562 |  |  |  |
-| Strobe end to fdiv (ps) |  |  |  |  | -55 |  |  |  |
-| fdiv delay from the clock (ps) |  |  |  |  | 228 |  |  |  |
-| Power (mW) | 2.5 at tt |  |  |  | 0.30 |  |  |  |
-| Run (UTC) | |  |  |  | 10:08 |  |  |  |
+| Intervals checked | | 31 | 0 | 31 | 30 | 31 | 0 | 31 |
+| Count errors | 0 | 0 (0) | **crash** (0) | 0 (0) | 0 (30) | 0 (0) | **crash** (0) | 0 (0) |
+| Strobe width (ps) | 571 | 567 (567) | crash (564) | 567 (567) | 564 (crash) | 570 (569) | crash (564) | 567 (567) |
+| Strobe end to fdiv (ps) |  | -30 (-40) | crash (-55) | -22 (-30) | -41 (crash) | -27 (-36) | crash (-55) | -22 (-30) |
+| fdiv delay from the clock (ps) |  | 202 (170) | crash (235) | 150 (128) | 268 (crash) | 189 (160) | crash (235) | 150 (128) |
+| Power (mW) | 2.5 at tt | 0.36 (0.34) | crash (0.30) | 0.41 (0.39) | 0.31 (crash) | 0.34 (0.33) | crash (0.30) | 0.41 (0.39) |
+| Run (UTC) | | 02:27 (09:10) | 02:20 (09:14) | 02:30 (09:18) | 02:13 (09:10, crash) | 02:13 (10:00) | 02:15 (10:02) | 02:15 (10:04) |
 
-With slow models at -40 C the `mmd` bench returns NaN on every node in its operating point and stops (`doc/failures/crossings-mmd-cold-operating-point.md`). With the shunt it counts all 30 intervals right. At every other crossing it counts right, and the strobe stays within 2% of one input period.
+With slow transistors at 125 C the bench now finds no operating point, at the slow corner and at `slow_fast_passives` alike, and the script's mended run at `slow_fast_passives` fails the same way, since the deck already holds the shunt (`doc/failures/crossings-mmd-slow-hot-operating-point.md`). These two settings therefore miss the count budget because no interval was checked. Hand copies of the bench without the shunt ran at both and counted every interval right:
+
+| Figure | slow, no shunt | `slow_fast_passives`, no shunt |
+|---|---|---|
+| Intervals checked | 31 | 31 |
+| Count errors | 0 | 0 |
+| Strobe width (ps) | 565 | 565 |
+| Strobe end to fdiv (ps) | -40 | -40 |
+| fdiv delay from the clock (ps) | 280 | 280 |
+| Power (mW) | 0.31 | 0.31 |
+| Run (UTC), CPU s | 02:35, 142 | 02:37, 140 |
+
+These are `ngspice -b mmd.sp` on the script's deck with the shunt taken out of its options line, in `build/runs/crossings/diag/mmd-noshunt`. With the shunt in the deck, `slow_cold` now runs and counts every interval right. At every setting that ran, the strobe stays within 2% of one input period. With the route loads the divider's output comes 22 to 45 ps later from the clock than before, and the strobe's end moves 7 to 15 ps nearer the `fdiv` edge (the slow figures compared from the hand copy, `slow_cold` from the mended run of 2026-12-21).
 
 ### Output buffer
 
@@ -184,17 +207,19 @@ With slow models at -40 C the `mmd` bench returns NaN on every node in its opera
 
 ### Phase-frequency detector
 
+The detector's output inverters were doubled for their routes (`doc/failures/pfd-output-drive-route.md`), and its bench now carries the route loads, so it was run again on 2026-12-22 with `python3 benches/crossings.py`, at the crossings in the run of 01:59 to 02:20 UTC named under Charge pump, and at the corners with `--crossings tt,slow,fast --benches pfd,mmd --jobs 1 --keep --no-mend` from 02:21 UTC. The figure in brackets is the one it replaces, from the runs of 2026-12-21 at the time in brackets.
+
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| Net width for a 30 ps lead (ps) | at least 15 | 29.9 | 47.1 | 22.4 | 41.4 | 31.8 | 47.1 | 22.4 |
-| Net width for a 30 ps lag (ps) | at most -15 | -38.8 | -22.4 | -45.2 | -26.5 | -38.5 | -22.4 | -45.2 |
-| Reset pulse, up (ps) |  | 176 | 255 | 123 | 245 | 157 | 255 | 123 |
-| Largest offset not flagged (ns) | at least 0.6 | 1.3 | 1.3 | 1.0 | 1.3 | 1.0 | 1.3 | 1.3 |
-| Least offset flagged (ns) |  | 2.0 | 2.0 | 1.3 | 2.0 | 1.3 | 1.3 | 2.0 |
-| Power (mW) | 0.5 at tt | 0.065 | 0.058 | 0.073 | 0.058 | 0.060 | 0.058 | 0.073 |
-| Run (UTC) | | 10:17 | 10:19 | 10:19 | 09:07 | 10:07 | 10:09 | 10:09 |
+| Net width for a 30 ps lead (ps) | at least 15 | 30.1 (29.9) | 46.7 (47.1) | 23.7 (22.4) | 40.7 (41.4) | 33.4 (31.8) | 46.7 (47.1) | 23.7 (22.4) |
+| Net width for a 30 ps lag (ps) | at most -15 | -42.1 (-38.8) | -26.7 (-22.4) | -47.5 (-45.2) | -30.6 (-26.5) | -41.7 (-38.5) | -26.7 (-22.4) | -47.5 (-45.2) |
+| Reset pulse, up (ps) |  | 179 (176) | 257 (255) | 124 (123) | 249 (245) | 157 (157) | 257 (255) | 124 (123) |
+| Largest offset not flagged (ns) | at least 0.6 | 1.3 (1.3) | 1.3 (1.3) | 1.0 (1.0) | 1.3 (1.3) | 1.0 (1.0) | 1.3 (1.3) | 1.3 (1.3) |
+| Least offset flagged (ns) |  | 2.0 (2.0) | 2.0 (2.0) | 1.3 (1.3) | 2.0 (2.0) | 1.3 (1.3) | 1.3 (1.3) | 2.0 (2.0) |
+| Power (mW) | 0.5 at tt | 0.089 (0.065) | 0.079 (0.058) | 0.100 (0.073) | 0.079 (0.058) | 0.082 (0.060) | 0.079 (0.058) | 0.100 (0.073) |
+| Run (UTC) | | 02:21 (10:17) | 02:23 (10:19) | 02:25 (10:19) | 02:06 (09:07) | 02:07 (10:07) | 02:09 (10:09) | 02:11 (10:09) |
 
-The net width follows a 30 ps offset in both directions at every crossing, so no dead zone opens. The lock-window flag stays low up to at least 1.0 ns of offset everywhere, above the 571 ps that the MASH puts on the detector.
+The net width follows a 30 ps offset in both directions at every corner and crossing, so no dead zone opens. The lag side now reads 2 to 5 ps wider than before and the lead side moved by 1.6 ps or less, and the up reset pulse moved by 4 ps or less. The lock-window flag stays low up to at least 1.0 ns of offset everywhere, above the 571 ps that the MASH puts on the detector. The power at tt rose from 0.065 to 0.089 mW with the larger drivers, within its 0.5 mW budget. The detector meets every budget at every corner and crossing. Its results do not depend on the passives' corner, so the crossings that share the MOS corner and temperature of a corner give the same figures.
 
 ### Bias
 
@@ -228,18 +253,18 @@ The filter's values follow only the passives' corner and the junction temperatur
 
 ## Misses and runs that failed
 
-The crashes below were met with the decks as they were before the mends: `benches/mmd.sp` and `benches/charge_pump.sp` now carry `.options rshunt=1e12`, and `benches/divider_chain.sp` carries `.nodeset v(out)=0` with the same shunt. The `_rshunt` rows are the mended runs, made by the script.
+The `charge_pump` and `mmd` rows come from the runs of 2026-12-22 named in their sections, and the detector misses nothing there. The other rows come from the runs of 2026-12-21, and their crashes were met with the decks as they were before the mends: `benches/mmd.sp` and `benches/charge_pump.sp` now carry `.options rshunt=1e12`, and `benches/divider_chain.sp` carries `.nodeset v(out)=0` with the same shunt. The `_rshunt` rows are the mended runs, made by the script. The pump's rows at tt, slow and fast come from `signoff sim` and name the bench's figures as the script does.
 
-| Block | Bench | Crossing | Failed run, and figures that miss their budget |
+| Block | Bench | Setting | Failed run, and figures that miss their budget |
 |---|---|---|---|
 | `vco` | `vco` | slow_cold | `kvco_lock_max_mhz_per_v` 201.4 (reworked VCO; the earlier one missed at fast_hot, 110.6, and fast_slow_passives, 198.9) |
-| `charge_pump` | `charge_pump` | tt | `dac_wrong_sign` 1, `dac_gain_spread_pct` 163.2, `dac_split_sign_pct` 43.37, `dac_split_size_pct` 51.92 |
-| `charge_pump` | `charge_pump` | slow | `mismatch_max_pct` 3.72, `mismatch_vc210_pct` -2.765, `mismatch_vc040_pct` -3.72, `dac_gain_spread_pct` 81.75, `dac_split_sign_pct` 75.12, `dac_split_size_pct` 40.12 |
-| `charge_pump` | `charge_pump` | fast | crash (Error: Transient op failed, timestep too small) |
-| `charge_pump` | `charge_pump` | slow_cold | error (Error: Transient op failed, timestep too small), `failed_levels` 1, `dac_gain_spread_pct` 60.16, `dac_split_sign_pct` 52.05, `dac_split_size_pct` 36.38 |
-| `charge_pump` | `charge_pump` | fast_hot | `dac_wrong_sign` 3, `dac_gain_spread_pct` 2218, `dac_split_sign_pct` 62.13, `dac_split_size_pct` 147.6 |
-| `charge_pump` | `charge_pump` | slow_fast_passives | `mismatch_max_pct` 42.14, `mismatch_vc210_pct` -42.14, `mismatch_vc040_pct` -18.56, `dac_gain_spread_pct` 84.72, `dac_split_sign_pct` 112.2, `dac_split_size_pct` 54.77 |
-| `charge_pump` | `charge_pump` | fast_slow_passives | crash (Error: Transient op failed, timestep too small) |
+| `charge_pump` | `charge_pump` | tt (signoff sim) | `reset_charge_max_fc` 7.585 |
+| `charge_pump` | `charge_pump` | slow (signoff sim) | `mismatch_max_pct` 2.400, `mismatch_vc210_pct` 2.400, `leak_max_na` 16.00, `reset_charge_max_fc` 15.29, `dac_zero_offset_max_lsb` 0.8646, `dac_gain_error_window_pct` 3.850 |
+| `charge_pump` | `charge_pump` | fast (signoff sim) | `reset_charge_max_fc` 7.488, `dac_zero_offset_max_lsb` 1.378 |
+| `charge_pump` | `charge_pump` | slow_cold | `mismatch_max_pct` 2.046, `mismatch_vc210_pct` 2.046, `leak_max_na` 11.35, `reset_charge_max_fc` 13.17, `dac_zero_offset_max_lsb` 1.180 |
+| `charge_pump` | `charge_pump` | fast_hot | `mismatch_max_pct` 2.344, `mismatch_vc210_pct` 2.344, `reset_charge_max_fc` 15.00, `dac_zero_offset_max_lsb` 0.7378 |
+| `charge_pump` | `charge_pump` | slow_fast_passives | `mismatch_max_pct` 2.979, `mismatch_vc210_pct` 2.979, `leak_max_na` 25.91, `reset_charge_max_fc` 13.27, `dac_zero_offset_max_lsb` 0.7717, `dac_gain_error_window_pct` 5.099 |
+| `charge_pump` | `charge_pump` | fast_slow_passives | `reset_charge_max_fc` 8.178, `dac_zero_offset_max_lsb` 1.660 |
 | `div2_cml` | `divider` | slow_cold | `out_duty_max_pct` 55.49 (57.35 on the earlier VCO; 50.81 since the converter's rework, see Converter duty cycle) |
 | `div2_cml` | `div2` | slow_cold | `min_swing_mv` none up to 330 |
 | `cml2cmos` | `divider_chain` | tt | crash (Error: Transient op failed, timestep too small) |
@@ -247,32 +272,30 @@ The crashes below were met with the decks as they were before the mends: `benche
 | `cml2cmos` | `divider_chain` | fast_hot | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain` | slow_fast_passives | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain` | fast_slow_passives | crash (Error: Transient op failed, timestep too small) |
-| `mmd` | `mmd` | slow_cold | crash (Error: Transient op failed, timestep too small) |
+| `mmd` | `mmd` | slow | crash (Error: Transient op failed, timestep too small) |
+| `mmd` | `mmd` | slow_fast_passives | crash (Error: Transient op failed, timestep too small) |
+| `mmd` | `mmd_rshunt` | slow_fast_passives | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain_rshunt` | tt | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain_rshunt` | slow | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain_rshunt` | fast | crash (Error: Transient op failed, timestep too small) |
 | `cml2cmos` | `divider_chain_rshunt` | slow_cold | error (Error: argument out of range for divide), `edge_errors` 2010, `duty_max_pct` 92.44 |
-| `charge_pump` | `charge_pump_rshunt` | fast | `dac_wrong_sign` 1, `dac_gain_spread_pct` 102.7, `dac_split_sign_pct` 28.76, `dac_split_size_pct` 54.03 |
-| `charge_pump` | `charge_pump_rshunt` | slow_cold | `dac_gain_spread_pct` 63.61, `dac_split_sign_pct` 56.88, `dac_split_size_pct` 36.38 |
-| `charge_pump` | `charge_pump_rshunt` | fast_slow_passives | `mismatch_max_pct` 2.327, `mismatch_vc040_pct` -2.327, `dac_wrong_sign` 1, `dac_gain_spread_pct` 146.4, `dac_split_sign_pct` 27.53, `dac_split_size_pct` 79.78 |
 
 ## Cost
 
-CPU seconds of each run on the shared 8-core machine, one thread each. Without `divider_chain` a crossing costs 14 to 19 CPU minutes, and the mended runs add up to 7 more, so `make crossings` takes about 80 CPU minutes, or about 30 minutes on three cores. The crashed `divider_chain` runs cost 5 to 7 minutes each, and the one that ran, at `slow_cold` with the shunt, took 2,608 CPU seconds (43 minutes).
+CPU seconds of each bench's latest run on the shared 8-core machine, one thread each: the pump, detector and divider from 2026-12-22 (the pump at tt, slow and fast from `signoff sim`, as user time), the others from 2026-12-21. The pump bench now costs 368 to 506 CPU s a run, against 111 to 205 s in the first crossing runs on the base pump, and the detector and the multi-modulus divider cost 110 to 178 s where they run. Without `divider_chain` a crossing costs 17 to 21 CPU minutes, so `make crossings` takes about 76 CPU minutes, or about 25 minutes on three cores. The crashed `divider_chain` runs cost 5 to 7 minutes each, and the one that ran, at `slow_cold` with the shunt, took 2,608 CPU seconds (43 minutes). No pump run failed on 2026-12-22, so the script made no mended pump run.
 
 | Bench | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|
 | `vco` |  |  |  | 241 | 216 | 216 | 214 |
-| `charge_pump` | 175 | 172 | 111 | 169 | 205 | 200 | 137 |
+| `charge_pump` | 368 | 506 | 395 | 392 | 374 | 384 | 437 |
 | `divider` |  |  |  | 231 | 185 | 257 | 278 |
 | `div2` |  |  |  | 7 | 31 | 30 | 45 |
 | `divider_chain` | 349 |  |  | 327 | 395 | 446 | 440 |
-| `mmd` | 236 | 244 | 209 | 5 | 238 | 244 | 261 |
+| `mmd` | 178 | 6 | 162 | 154 | 160 | 4 | 149 |
 | `out_buffer` | 7 | 5 | 7 | 8 | 6 | 6 | 6 |
-| `pfd` | 150 | 168 | 148 | 170 | 147 | 165 | 168 |
+| `pfd` | 139 | 120 | 122 | 110 | 111 | 126 | 117 |
 | `bias` | 8 | 10 | 8 | 8 | 8 | 8 | 10 |
 | `loop_filter` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| `mmd_rshunt` |  |  |  | 233 |  |  |  |
+| `mmd_rshunt` |  |  |  |  |  | 4 |  |
 | `divider_chain_rshunt` | 275 | 392 | 486 | 2608 |  |  |  |
-| `charge_pump_rshunt` |  |  | 178 | 190 |  |  | 208 |
-| total | 1200 | 992 | 1146 | 4196 | 1431 | 1573 | 1767 |
+| total | 1324 | 1039 | 1180 | 4086 | 1486 | 1481 | 1696 |

@@ -197,12 +197,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Up shifter with slow transistors and fast passives: its starved tail put the on level at 1.35 V, ``pgate`` railed and up/down reached -42%.
      - misses a budget at a crossing
      - Shifters pull their on level to about 0.1 V with an nmos against an rppd load, and their off level sits at avdd; the speed-up capacitors were removed, because their step turned both switches off at once ("Charge pump shifters with clamped levels broke before make through their speed-up capacitors").
-     - ``pump`` bench prints ``pgate`` headroom, at least 0.62 V from a rail at every corner and crossing. Up/down still misses 2% at vctrl 2.1 V at slow and at the slow-transistor crossings (2.1 to 3.0%), listed as ``pump_mismatch``.
+     - ``pump`` bench prints ``pgate`` headroom, at least 0.62 V from a rail at every corner and crossing. Up/down still misses 2% at vctrl 2.1 V at slow and at three crossings (2.05 to 2.98%, route loads included), listed as ``pump_mismatch``.
    * - M4
      - Hot leakage: 4.25 uA into ``vctrl`` through the off up switch fast and hot.
      - margin
      - Off levels at avdd; the preset buffer reaches ``vctrl`` through a pass gate.
-     - ``pump`` bench prints the idle current: 6.5 nA at ``fast_hot``; 15.8 nA at slow and 25.2 nA at ``slow_fast_passives`` (pump bench by hand), which falls from cycle to cycle and was not traced, listed as ``pump_leakage``.
+     - ``pump`` bench prints the idle current: 7.0 nA at ``fast_hot``; 16.0 nA at slow and 25.9 nA at ``slow_fast_passives`` (pump bench by hand with the route loads, 2026-12-22), which falls from cycle to cycle and was not traced, listed as ``pump_leakage``.
    * - M5
      - Down sink and DAC cells on one gate line, so Icp followed the code history.
      - margin
@@ -277,12 +277,12 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - Tracking budget: each percent of DAC gain error costs 3 to 4 ppm in the 8-cycle window.
      - misses a binding row
      - DAC gain within 3% of one default trim over the lock window and splits within 1%.
-     - ``pump`` rows ``pump_dac_gain_window`` and the two splits at three corners: in the clean-clone run CI-2312 the gain stays within 1.98, 2.13 and 2.56% of trim 18 over 0.8 to 1.7 V at tt, slow and fast, the splits within 0.43% by sign and 0.16% by size, and no code has the wrong sign. A background trim was not needed at the three corners; ``slow_fast_passives`` gives 3.39% (pump bench by hand).
+     - ``pump`` rows ``pump_dac_gain_window`` and the two splits at three corners: in the clean-clone run CI-2312 the gain stays within 1.98, 2.13 and 2.56% of trim 18 over 0.8 to 1.7 V at tt, slow and fast, the splits within 0.43% by sign and 0.16% by size, and no code has the wrong sign. A background trim was not needed at the three corners then. With the route loads the gain at slow falls by about 1.7%, to 3.85% from trim 18, and ``slow_fast_passives`` gives 5.10% (pump bench by hand, 2026-12-22), listed as ``pump_dac_gain_window``.
    * - M20
      - A 2 LSB code-0 offset alone was 71 ps, over the 50 ps offset budget.
      - misses locked rows
      - Code 0 within 0.5 LSB with the fixed source on the units' own line; reset within 6 fC.
-     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: code 0 at most 0.37, 0.90 and 1.40 LSB and reset charge 7.0, 11.8 and 6.8 fC at tt, slow and fast (CI-2312), listed; the tt whole transistor run settles at 23.7 ps.
+     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: code 0 at most 0.37, 0.90 and 1.40 LSB and reset charge 7.0, 11.8 and 6.8 fC at tt, slow and fast (CI-2312), and 0.41, 0.86 and 1.38 LSB and 7.6, 15.3 and 7.5 fC with the route loads (``signoff sim`` by hand, 2026-12-22), listed; the tt whole transistor run settles at 23.7 ps.
    * - M21
      - Calibration and the triangle against lock after a mode change.
      - misses a binding row after a mode change

@@ -66,19 +66,19 @@ The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench
 
 The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0` to `dac5` with the unit count u = code + 20, and in each strobe u units of one nmos kind sink from `vctrl` while the other 63 - u sink from the dummy node, so every unit switches in every cycle and no gate edge depends on the code. A 20-unit source, mirrored from a replica on the units' own gate line and switched from their own strobe lines, gives the 20 units back, with its off side on the dummy node. The MASH's codes stay within -17 to 17 at the largest trim, so u stays within 3 to 37. The down sink and the units have separate gate lines, the level shifters pull their on level to about 0.1 V against an rppd load and leave their off level at avdd, and a latch on the pins stays closed from the strobe's rise until at least 0.35 ns after its fall, so a code may change 0.4 ns after `fdiv`. The logic's default trim is 18, where the DAC's gain sits over the corners. The pump has 215 PSP instances, against 190 in the offset-binary design of commit 86f96c6 on which it is built.
 
-The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. The gain and both splits are met at every corner and crossing but one (slow transistors with fast passives put the gain 3.39% from the trim over the lock window), while the reset charge and the code 0 offset move with `vctrl` by up to 21 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
+The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. Both splits are met at every corner and crossing. With the route loads the gain over the lock window misses at two settings with slow transistors, 3.85% from the trim at the slow corner and 5.10% with fast passives, while the reset charge and the code 0 offset move with `vctrl` by up to 17 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
 
-| Pump target (pump bench, schematic; tt by hand 2026-12-22 01:00 UTC with the route loads, slow and fast CI-2312) | Target | tt | slow | fast | Worst at the crossings (hand runs, `doc/crossings.md`) |
+| Pump target (pump bench, schematic, with the route loads; `signoff sim` by hand 2026-12-22, tt 01:51, slow 02:20, fast 02:28 UTC) | Target | tt | slow | fast | Worst at the crossings (hand runs of 2026-12-22, `doc/crossings.md`) |
 |---|---|---|---|---|---|
-| Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.43** | 1.59 | **3.0** (slow transistors, fast passives, 2.1 V) |
+| Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.40** | 1.60 | **2.98** (slow transistors, fast passives, 2.1 V) |
 | `pgate` from the nearer rail (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.62 |
-| Idle current into vctrl (nA) | under 10 | 6.0 | **15.7** | 3.6 | **25.2** (slow transistors, fast passives); 6.5 fast and hot |
-| Reset charge (fC) | within 6 | **7.6** | **11.8** | **6.8** | **13.8** (slow and cold) |
-| Code 0 offset (LSB) | within 0.5 | 0.41 | **0.90** | **1.40** | **1.69** (fast transistors, slow passives) |
-| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 | 2.13 | 2.56 | **3.39** (slow transistors, fast passives) |
-| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 | 3.28 | 2.22 | 4.20 |
-| Positive against negative codes (%) | within 1 | 0.30 | 0.43 | 0.31 | 0.63 |
-| Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.16 | 0.17 |
+| Idle current into vctrl (nA) | under 10 | 6.0 | **16.0** | 4.4 | **25.9** (slow transistors, fast passives); 7.0 fast and hot |
+| Reset charge (fC) | within 6 | **7.6** | **15.3** | **7.5** | **15.0** (fast and hot) |
+| Code 0 offset (LSB) | within 0.5 | 0.41 | **0.86** | **1.38** | **1.66** (fast transistors, slow passives) |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 | **3.85** | 2.35 | **5.10** (slow transistors, fast passives) |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 | 4.96 | 2.15 | 5.97 |
+| Positive against negative codes (%) | within 1 | 0.30 | 0.48 | 0.28 | 0.83 |
+| Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.14 | 0.21 |
 | Wrong-signed codes | 0 | 0 | 0 | 0 | 0 |
 
 The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (CI-2312, schematic pump, extracted `div2_cml`):

@@ -94,7 +94,7 @@ The figure in brackets is the one it replaces, from `benches/run_deck.sh` on 202
 | Latch opens after strobe falls (ps) | at least 350 | 800 (796) | 1125 (1119) | 565 (563) | 1159 (1152) | 663 (660) | 987 (982) | 669 (666) |
 | Run (UTC) | | 01:51 (21:13) | 02:20 (21:13) | 02:28 (21:13) | 01:51 (21:26) | 01:59 (21:13) | 01:59 (21:26) | 02:05 (21:26) |
 
-Every level runs at every corner and crossing, with the bench's `rshunt` and gmin options. The currents, the up/down mismatch, `pgate`, the latch timing and the Icp shift moved by at most 0.2 uA, 0.1 points of mismatch and 7 ps. Two figures moved further.
+Every level runs at every corner and crossing, with the bench's `rshunt` and gmin options. The currents, the up/down mismatch, `pgate`, the latch timing and the Icp shift moved by at most 0.2 uA, 0.1 points of mismatch and 7 ps, and the idle current rose by 0.2 to 0.8 nA. The reset charge and the DAC's gain moved further.
 
 - The reset charge rose by 0.2 to 3.8 fC everywhere but `slow_cold`, where it fell by 0.6 fC. The greatest now lies at vctrl 2.1 V at every setting, with 15.3 fC at slow and 15.0 fC at `fast_hot`.
 - The DAC's gain fell by 1.4 to 1.8% at the three settings with slow transistors and by 0.6% or less elsewhere. Over the lock window that takes the gain from 2.12 to 3.85% of trim 18 at slow, which is a new miss, and from 3.39 to 5.10% at `slow_fast_passives`. Both ends of the gain range fell together, which fewer code slots would not do, and the pump without its 12 inverters moved by 0.06% or less at slow in the runs this file recorded before. The route loads on the strobe and DAC pins and the new detector drivers are therefore the likely cause, but this was not traced.

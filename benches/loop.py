@@ -48,6 +48,14 @@ STARTUP = 2e-9
 EARLIEST_REFERENCE = 0.1e-9
 LOCK_RUN = 40e-9
 PARALLEL_RUNS = 3
+# The stand-in's outputs change this long after each clock edge: the halving flop and d_cosim.
+STAND_IN_DELAY = 21e-12
+MMD_DECK = ngspice.ROOT / "benches" / "mmd.sp"
+MMD_FIGURES = ("input_period_ps", "fdiv_delay_ps", "strobe_width_ps", "strobe_to_fdiv_ps", "fdiv_rise_ps", "fdiv_fall_ps",
+               "strobe_rise_ps", "strobe_fall_ps")
+# net charge a cycle that the balance run may leave, 12 ps of phase at 250 uA
+BALANCE_CHARGE = 3e-15
+STATIC_OFFSET_BUDGET = 50e-12
 # The band pins stay low until the logic drives them and then hold band 4 until the band write
 # lands, so the behavioural oscillator keeps the measured curves of bands 0 and 4 for its start.
 START_BANDS = (0, 4)
@@ -67,6 +75,7 @@ DAC_GAIN = (112 + QNC_TRIM) / 128
 
 # loop filter and pump as designed, for the preset of the filter's capacitors
 PUMP_CURRENT = 250e-6
+SLOW_MODES = 2
 FILTER = {"r1": 7.0e3, "c1": 85e-12, "c2": 1.05e-12, "r3": 2.0e3, "c3": 1.56e-12}
 
 LOGIC = ngspice.ROOT / "build" / "logic"
@@ -249,28 +258,30 @@ def loop_matrix(kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
 
 
 def filter_preset(lock_v, phase_error, kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
-    """Filter voltage that gives a start with this phase error no part in the loop's slow mode.
+    """Capacitor voltages that start the loop with this phase error and no part in its slow modes.
 
-    A start with every capacitor at the lock voltage excites the mode near the zero, whose slow
-    tail outlasts the run. C1 is lowered instead by about the charge the correction will bring.
-    C2 and C3 are preset with C1, because they share its voltage through R1 within a few
-    nanoseconds, long before the reference's first edge. A positive phase error means the divider
-    is late.
+    A start with every capacitor at the lock voltage excites the mode near the zero, whose tail
+    outlasts the run, and the loop's dominant mode swings the last cycles through the balance point.
+    C1, C2 and C3 are preset apart instead, so that the phase error's share of the two slowest modes
+    is cancelled, with the smallest offsets that do it. A positive phase error means the divider is
+    late.
     """
     if kvco_hz_per_v <= 0 or pump_current <= 0:
         raise edges.MeasureError("the preset needs a positive oscillator gain and pump current")
     matrix = loop_matrix(kvco_hz_per_v, pump_current, filter_values)
     rates, vectors = np.linalg.eig(matrix)
     left = np.linalg.inv(vectors)
-    zero = 1 / (filter_values["r1"] * filter_values["c1"])
-    slow = np.abs(rates) < 3 * zero
-    # slow modes' share of the phase error, from the error and from a common filter offset
-    from_error = left[slow] @ np.array([phase_error, 0, 0, 0]) * vectors[0, slow]
-    from_filter = left[slow] @ np.array([0, 1.0, 1.0, 1.0]) * vectors[0, slow]
-    error_parts = np.concatenate([from_error.real, from_error.imag])
-    filter_parts = np.concatenate([from_filter.real, from_filter.imag])
-    offset = -float(error_parts @ filter_parts / (filter_parts @ filter_parts))
-    return {"zero": lock_v + offset, "in": lock_v + offset, "vctrl": lock_v + offset}
+    slow = np.argsort(np.abs(rates))[:SLOW_MODES]
+
+    # slow modes' share from the error and from each capacitor
+    from_error = left[slow, 0] * phase_error
+    from_filter = left[slow, 1:]
+    system = np.vstack([from_filter.real, from_filter.imag])
+    target = -np.concatenate([from_error.real, from_error.imag])
+    offsets = np.linalg.lstsq(system, target, rcond=None)[0]
+    if np.max(np.abs(system @ offsets - target)) > 1e-6 * np.max(np.abs(target)):
+        raise edges.MeasureError("the filter preset can't cancel the loop's slow modes")
+    return {"zero": lock_v + offsets[0], "in": lock_v + offsets[1], "vctrl": lock_v + offsets[2]}
 
 
 # operating point aid
@@ -285,8 +296,8 @@ def code_zero_sources():
 def dac_pin_delay(fdiv_bridged=True):
     """Buffers that bring the logic's DAC outputs to the pins edges.DAC_PIN_TIME after the fdiv pin.
 
-    Both times are taken at half the supply. Every other output keeps LOGIC_DELAY. In the
-    transistor loop fdiv reaches the logic through an input bridge; in the behavioural loop the
+    Both times are taken at half the supply. Every other output keeps LOGIC_DELAY. Both loops
+    take fdiv into the logic from its pin through an input bridge; without fdiv_bridged the
     divider's event drives the logic and, through an output bridge like the DAC's, the fdiv pin.
     """
     lead = FDIV_BRIDGE_DELAY + OUT_BRIDGE_EDGE / 2 if fdiv_bridged else 0.0
@@ -364,10 +375,15 @@ def run_reference(start, reference_start, stop):
     return reference_source(clear, reference_start, stop)
 
 
-def loop_deck(start, reference_start, stop, preset, name, aid=""):
-    """The whole loop with the logic in d_cosim, the band and codes from the logic."""
+def loop_deck(start, reference_start, stop, preset, name, aid="", clock_enabled=False):
+    """The whole loop with the logic in d_cosim, the band and codes from the logic.
+
+    With clock_enabled the output buffer runs, its clk_en held high as the logic holds it in lock.
+    """
     probes = " ".join(PROBES.values())
     reference = run_reference(start, reference_start, stop)
+    clk_en = "clk_en_logic" if clock_enabled else "clk_en"
+    held = "* output enabled, as in lock\nvclken clk_en 0 {vdd}" if clock_enabled else ""
     return f"""
 .include circuits/tonal_sweep.spice
 
@@ -394,9 +410,10 @@ ain [outside ref_in fdiv reset_source] [outside_d ref_d fdiv_d reset_d] bridge_i
 alogic [outside_d ref_d fdiv_d reset_d]
 + [band2_d band1_d band0_d clk_en_d cal_d dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l m4_d m3_d m2_d m1_d m0_d] logic
 aout [band2_d band1_d band0_d clk_en_d cal_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
-+ [band2 band1 band0 clk_en cal dac5 dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
++ [band2 band1 band0 {clk_en} cal dac5 dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
 .model logic d_cosim simulation="./loop_logic.so" delay={LOGIC_DELAY * 1e12:.0f}p
 {dac_pin_delay()}
+{held}
 * Every XSPICE delay is set, because the defaults are 1 ns.
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p fall_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={OUT_BRIDGE_EDGE * 1e12:.0f}p t_fall={OUT_BRIDGE_EDGE * 1e12:.0f}p
@@ -424,13 +441,13 @@ quit
 """
 
 
-def loop_run(context, start, name, reference_start, stop, preset):
+def loop_run(context, start, name, reference_start, stop, preset, clock_enabled=False):
     """Run the transistor loop and return its waveform under the measurement's names."""
     write_logic_setup(context.folder, register_writes(start.band))
     link_logic(context.folder)
     print(f"loop: {name} started, {stop * 1e9:.1f} ns")
     aid = pump_nodesets(context, preset["vctrl"], "xts.", f"{name}-pump")
-    _, seconds = context.run(name, f"loop, {name}", loop_deck(start, reference_start, stop, preset, name, aid))
+    _, seconds = context.run(name, f"loop, {name}", loop_deck(start, reference_start, stop, preset, name, aid, clock_enabled))
     print(f"loop: {name} done, {seconds:.0f} s of CPU")
     wave = edges.read_waveform(context.folder / f"{name}.txt", list(PROBES.values()))
     return {"time": wave["time"], **{key: wave[probe] for key, probe in PROBES.items()}}, seconds
@@ -446,7 +463,59 @@ BEHAVIOURAL_PROBES = {
 }
 
 
-def behavioural_deck(oscillator_text, reference, stop, preset, name, aid="", divider="divider_model.vvp"):
+def divider_edges(context):
+    """The mmd bench at the corner, for the divider stand-in's edges."""
+    lines = MMD_DECK.read_text().splitlines()[1:]
+    body = "\n".join(line for line in lines
+                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+    child = context.child("mmd")
+    print("loop: mmd bench for the divider stand-in's edges started")
+    text, seconds = child.run("mmd", "mmd bench, edges for the divider stand-in", body, minutes=20)
+    found = ngspice.values(text)
+    missing = [name for name in ("count_errors", *MMD_FIGURES) if name not in found]
+    if missing:
+        raise edges.MeasureError(f"the mmd bench printed no {', '.join(missing)}")
+    if found["count_errors"] != 0:
+        raise edges.MeasureError(f"the mmd bench counted {found['count_errors']:.0f} errors")
+    figures = {name: found[name] for name in MMD_FIGURES}
+    print("loop: mmd edges " + ", ".join(f"{name} {value:.1f}" for name, value in figures.items()))
+    return figures | {"cpu_s": seconds}
+
+
+def stand_in_edges(divider):
+    """Buffers and bridges that put the stand-in's fdiv and strobe where the mmd bench puts them.
+
+    Times are at half the supply from the input period's clock edge. The strobe falls
+    strobe_to_fdiv before fdiv rises and rises one strobe width earlier. A bridge ramps from rail
+    to rail, so its ramp is a 10 to 90% time over 0.8, and its pin crosses half the supply half a
+    ramp after the bridge starts.
+    """
+    period = divider["input_period_ps"] * 1e-12
+    fdiv = divider["fdiv_delay_ps"] * 1e-12
+    strobe_fall = fdiv - divider["strobe_to_fdiv_ps"] * 1e-12
+    strobe_rise = strobe_fall + period - divider["strobe_width_ps"] * 1e-12
+    ramps = {name: divider[f"{name}_ps"] * 1e-12 / 0.8 for name in ("fdiv_rise", "fdiv_fall", "strobe_rise", "strobe_fall")}
+    delays = {
+        "fdiv_rise": fdiv - STAND_IN_DELAY - ramps["fdiv_rise"] / 2,
+        "fdiv_fall": fdiv - STAND_IN_DELAY - ramps["fdiv_fall"] / 2,
+        "strobe_rise": strobe_rise - STAND_IN_DELAY - ramps["strobe_rise"] / 2,
+        "strobe_fall": strobe_fall - STAND_IN_DELAY - ramps["strobe_fall"] / 2,
+    }
+    short = [name for name, delay in delays.items() if not 0 < delay < period]
+    if short:
+        raise edges.MeasureError(f"the mmd bench's {', '.join(short)} edge can't be placed after the stand-in's own delay")
+    ps = {name: value * 1e12 for name, value in (delays | {f"{name}_ramp": ramp for name, ramp in ramps.items()}).items()}
+    return f"""afdivdelay fdiv_d fdiv_b fdiv_delay
+astrobedelay strobe_d strobe_b strobe_delay
+.model fdiv_delay d_buffer rise_delay={ps['fdiv_rise']:.1f}p fall_delay={ps['fdiv_fall']:.1f}p
+.model strobe_delay d_buffer rise_delay={ps['strobe_rise']:.1f}p fall_delay={ps['strobe_fall']:.1f}p
+afdivpin [fdiv_b] [fdiv] fdiv_bridge
+astrobepin [strobe_b] [strobe] strobe_bridge
+.model fdiv_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={ps['fdiv_rise_ramp']:.1f}p t_fall={ps['fdiv_fall_ramp']:.1f}p
+.model strobe_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={ps['strobe_rise_ramp']:.1f}p t_fall={ps['strobe_fall_ramp']:.1f}p"""
+
+
+def behavioural_deck(oscillator_text, reference, stop, preset, name, aid="", divider="divider_model.vvp", divider_edges_text=""):
     """Transistor bias, detector, pump and filter around the fitted oscillator and the divider stand-in."""
     probes = " ".join(BEHAVIOURAL_PROBES.values())
     return f"""
@@ -469,13 +538,13 @@ xdivload ib_div ib_div 0 0 npn13G2 Nx=1
 xosc vctrl band0 band1 band2 clk_d dvdd 0 oscillator_model
 aclock [clk_d] [clock] bridge_out
 
-* divider stand-in, counting both edges of clk_div / 2, out of reset before the logic
+* divider stand-in, counting both edges of clk_div / 2, out of reset before the logic, edges from the mmd bench
 vdivreset divider_reset_source 0 pwl(0 {{vdd}} {DIVIDER_RESET_END:.4g} {{vdd}} {DIVIDER_RESET_END + 50e-12:.4g} 0)
 adivreset [divider_reset_source] [divider_reset_d] bridge_in
 ahalf clk_d half_d halve
 ammd [divider_reset_d half_d m4_d m3_d m2_d m1_d m0_d] [fdiv_d strobe_d] divider
 .model divider d_cosim simulation="ivlng" sim_args=["{divider}"] delay=20p irreversible=2
-adivider [fdiv_d strobe_d] [fdiv strobe] bridge_out
+{divider_edges_text}
 
 * detector, pump and filter on transistors
 xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
@@ -484,13 +553,14 @@ xlf vcp vctrl 0 loop_filter
 
 * logic, reset for its first nanosecond, registers from logic_setup.mem
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
-ain [outside ref_in reset_source] [outside_d ref_d reset_d] bridge_in
-alogic [outside_d ref_d fdiv_d reset_d]
+* The logic takes fdiv from its pin, as on the chip.
+ain [outside ref_in fdiv reset_source] [outside_d ref_d fdiv_pin_d reset_d] bridge_in
+alogic [outside_d ref_d fdiv_pin_d reset_d]
 + [band2_d band1_d band0_d clk_en_d cal_d dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l m4_d m3_d m2_d m1_d m0_d] logic
 aout [band2_d band1_d band0_d cal_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d m4_d m3_d m2_d m1_d m0_d]
 + [band2 band1 band0 cal dac5 dac4 dac3 dac2 dac1 dac0 m4 m3 m2 m1 m0] bridge_out
 .model logic d_cosim simulation="./loop_logic.so" delay={LOGIC_DELAY * 1e12:.0f}p
-{dac_pin_delay(fdiv_bridged=False)}
+{dac_pin_delay()}
 * Every XSPICE delay is set, because the defaults are 1 ns.
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p fall_delay={FDIV_BRIDGE_DELAY * 1e12:.0f}p
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={OUT_BRIDGE_EDGE * 1e12:.0f}p t_fall={OUT_BRIDGE_EDGE * 1e12:.0f}p
@@ -523,7 +593,8 @@ def behavioural_run(context, start, name, reference_begin, stop, preset):
     print(f"loop: {name} started, {stop * 1e9:.1f} ns, oscillator and dividers behavioural")
     aid = pump_nodesets(context, preset["vctrl"], "", f"{name}-pump")
     reference = run_reference(start, reference_begin, stop)
-    body = behavioural_deck(start.extra["oscillator"], reference, stop, preset, name, aid, divider)
+    body = behavioural_deck(start.extra["oscillator"], reference, stop, preset, name, aid, divider,
+                            stand_in_edges(start.extra["divider_edges"]))
     _, seconds = context.run(name, f"loop with behavioural oscillator and dividers, {name}", body)
     print(f"loop: {name} done, {seconds:.0f} s of CPU")
     wave = edges.read_waveform(context.folder / f"{name}.txt", list(BEHAVIOURAL_PROBES.values()))
@@ -743,11 +814,20 @@ def start_preset(start, phase_error, plain=False):
     return filter_preset(start.lock_v, phase_error, start.kvco_hz_per_v)
 
 
+def write_cycles(path, found):
+    """Phase error of each cycle of a settling run, for its plot."""
+    table = np.column_stack([np.arange(len(found["residual"])), (found["reference"] + found["detector"]) * 1e6,
+                             found["residual"] * 1e12, found["detector"] * 1e12])
+    np.savetxt(path, table, fmt=["%d", "%.6f", "%.3f", "%.3f"],
+               header="cycle, divider edge (us), phase error less the MASH phase (ps), at the detector (ps)")
+
+
 def settling(context, start, length=SETTLE_TIME, phase_error=PHASE_ERROR, plain=False, runner=None, name="settle"):
     preset = start_preset(start, phase_error, plain)
     print(f"loop: {name} preset C1 {preset['zero']:.4f} V, C2 {preset['in']:.4f} V, C3 {preset['vctrl']:.4f} V")
     wave, seconds = (runner or loop_run)(context, start, name, reference_start(start, phase_error), length, preset)
     figures, found = settle_figures(wave, context.vdd, context.avdd, begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    write_cycles(context.folder / f"{name}_cycles.txt", found)
     steps = int(round(length / STEP))
     figures |= {"settle_cpu_s": seconds, "settle_ms_per_step": seconds / steps * 1e3}
     if found["modulator_start"] != 0:
@@ -759,11 +839,15 @@ def settling(context, start, length=SETTLE_TIME, phase_error=PHASE_ERROR, plain=
 
 def behavioural_settling(context, start, length, phase_error):
     """Prerun and settling run with the fitted oscillator and the divider stand-in."""
+    divider = start.extra["divider_edges"]
+    if hasattr(divider, "result"):
+        start.extra["divider_edges"] = divider = divider.result()
     start = find_first_edge(context, start, behavioural_run, "behavioural-prerun", start_preset(start, phase_error))
     figures, _ = settling(context, start, length, phase_error, runner=behavioural_run, name="behavioural-settle")
     keep = ("initial_phase_error_ps", "settle_phase_error_ps", "settle_phase_error_signed_ps", "settle_drift_ps", "settle_flatness_ps",
             "settle_residual_rms_ps", "settle_count_errors", "settle_cpu_s", "settle_ms_per_step", "settle_cycles")
-    return {name: figures[name] for name in keep} | {"behavioural_prerun_cpu_s": start.prerun_cpu_s}
+    return ({name: figures[name] for name in keep} | {"behavioural_prerun_cpu_s": start.prerun_cpu_s}
+            | {f"mmd_{name}": value for name, value in divider.items()})
 
 
 def model_simulate(context, fit, name, stop, band, start_ic, reference_start, clear=None):
@@ -853,6 +937,42 @@ def short_run(context, start, phase_error, name):
     return figures
 
 
+def balance_run(context, start, balance_s, icp_a):
+    """Ten cycles from the settling run's balance point with the output running.
+
+    The filter starts at the lock voltage and clk_en is held open, so the run also gives the
+    analog power in lock. A cycle's charge is icp times its residual plus the pump's own offset,
+    so the transistors' zero-charge point lies the mean charge over icp from the mean residual.
+    """
+    preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
+    begin = reference_start(start, balance_s)
+    stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
+    wave, seconds = loop_run(context, start, "balance", begin, stop, preset, clock_enabled=True)
+    figures, found = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
+                                       begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    charges = np.asarray(figures["cycle_charges"], dtype=float)
+    net = float(np.mean(charges))
+    offset = float(np.mean(figures["cycle_residual"])) - net / icp_a
+    reference = found["reference"]
+    power = edges.mean_power(wave["time"], [wave["iavdd"], wave["idvdd"]], [context.avdd, context.vdd],
+                             reference[1], reference[-1])
+    print(f"loop: balance: started {figures['start_ps']:.1f} ps late, charge a cycle "
+          + " ".join(f"{charge * 1e15:+.2f}" for charge in charges) + f" fC, mean {net * 1e15:+.2f} fC")
+    print(f"loop: balance: static offset on transistors {offset * 1e12:+.1f} ps (plan's budget "
+          f"{STATIC_OFFSET_BUDGET * 1e12:.0f} ps), analog power {power * 1e3:.2f} mW with the output running")
+    return {
+        "balance_start_ps": figures["start_ps"],
+        "balance_charge_fc": net * 1e15,
+        "balance_charge_max_fc": abs(net) * 1e15,
+        "balance_count_errors": figures["count_errors"],
+        "balance_cycles": figures["cycles"],
+        "static_offset_ps": offset * 1e12,
+        "static_offset_max_ps": abs(offset) * 1e12,
+        "analog_power_mw": power * 1e3,
+        "balance_cpu_s": seconds,
+    }
+
+
 def agreement(transistor, model_residual, phase_error):
     """100 x the largest model-transistor difference over the cycles, over the initial phase error."""
     transistor = np.asarray(transistor, dtype=float)
@@ -924,9 +1044,11 @@ def loop_bench(context, args):
         if not whole and not args.short_only:
             from model import oscillator
 
+            mmd = pool.submit(divider_edges, context)
             behavioural_start = fitted_start(fit, band)
             behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, *START_BANDS],
                                                                           digital=True)
+            behavioural_start.extra["divider_edges"] = mmd
             behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
                                       args.phase_error)
 
@@ -949,6 +1071,7 @@ def loop_bench(context, args):
                   f"pump {left['icp_a'] * 1e6:.1f} uA from the fit")
         if settle:
             found_figures, found = settle.result()
+            found_figures["settle_power_gated_mw"] = found_figures.pop("analog_power_mw")
             figures |= found_figures
             figures["lock_phase_error_ps"] = figures["settle_phase_error_ps"]
             figures["settle_run_behavioural"] = 0
@@ -960,6 +1083,12 @@ def loop_bench(context, args):
             figures |= behavioural.result()
             figures["settle_run_behavioural"] = 1
             print("loop: the settling figures at this corner come from the run with the oscillator and dividers behavioural")
+        if (settle or behavioural) and not args.settle_only:
+            icp = figures.get("charge_left_icp_ua", PUMP_CURRENT * 1e6) * 1e-6
+            balance = balance_run(context, start, figures["settle_phase_error_signed_ps"] * 1e-12, icp)
+            figures |= balance
+            figures["count_errors"] += balance["balance_count_errors"]
+            figures["count_cycles"] += balance["balance_cycles"]
     return figures
 
 

@@ -91,22 +91,23 @@ let threshold = vdd_level / 2
 meas tran clock_a when v(clk)=$&threshold rise=10
 meas tran clock_b when v(clk)=$&threshold rise=20
 let period = (clock_b - clock_a) / 10
+let input_period_ps = period * 1e12
+echo "input_period_ps = $&input_period_ps"
 
-* find the fdiv rising edges
+* find the fdiv rising edges, up to the last one
+meas tran final_edge when v(fdiv)=$&threshold rise=last
 let edges = vector(600)
 let crossing = 0
 let count = 0
 let k = 1
-let last = 0
 while k < 600
   meas tran crossing when v(fdiv)=$&threshold rise=$&k
-  if crossing <= last
-    break
-  end
   let edges[count] = crossing
-  let last = crossing
   let count = count + 1
   let k = k + 1
+  if crossing >= final_edge
+    break
+  end
 end
 echo "mmd: $&count fdiv edges"
 
@@ -158,6 +159,26 @@ let look_from = edge_a - 400p
 meas tran clk_edge when v(clk)=$&threshold rise=1 from=$&look_from
 let fdiv_delay_ps = (edge_a - clk_edge) * 1e12
 echo "fdiv_delay_ps = $&fdiv_delay_ps"
+
+* edge times at the pins, 10 to 90%, for the loop's divider stand-in
+let low = vdd_level * 0.1
+let high = vdd_level * 0.9
+meas tran fdiv_low when v(fdiv)=$&low rise=1 from=$&look_from
+meas tran fdiv_high when v(fdiv)=$&high rise=1 from=$&look_from
+meas tran fdiv_fall_high when v(fdiv)=$&high fall=1 from=$&edge_a
+meas tran fdiv_fall_low when v(fdiv)=$&low fall=1 from=$&edge_a
+meas tran strobe_low when v(strobe)=$&low rise=1 from=$&edge_a
+meas tran strobe_high when v(strobe)=$&high rise=1 from=$&edge_a
+meas tran strobe_fall_high when v(strobe)=$&high fall=1 from=strobe_rise
+meas tran strobe_fall_low when v(strobe)=$&low fall=1 from=strobe_rise
+let fdiv_rise_ps = (fdiv_high - fdiv_low) * 1e12
+let fdiv_fall_ps = (fdiv_fall_low - fdiv_fall_high) * 1e12
+let strobe_rise_ps = (strobe_high - strobe_low) * 1e12
+let strobe_fall_ps = (strobe_fall_low - strobe_fall_high) * 1e12
+echo "fdiv_rise_ps = $&fdiv_rise_ps"
+echo "fdiv_fall_ps = $&fdiv_fall_ps"
+echo "strobe_rise_ps = $&strobe_rise_ps"
+echo "strobe_fall_ps = $&strobe_fall_ps"
 
 * power of the divider alone
 let first = edges[3]

@@ -285,22 +285,32 @@ def _response(matrix, state, times):
 
 @pytest.mark.parametrize("error", [300e-12, -300e-12])
 def test_filter_preset(error):
-    print(f"loop: preset from {error * 1e12:.0f} ps leaves the slow mode out")
-    lock, gain = 1.26, 150e6
+    print(f"loop: preset from {error * 1e12:.0f} ps leaves the two slow modes out")
+    lock, gain = 1.26, 140e6
     preset = loop.filter_preset(lock, error, gain)
-    assert preset["zero"] == preset["in"] == preset["vctrl"]
-    # about 15 mV below lock for a late divider at 150 MHz/V, the charge of the correction on C1
-    assert preset["zero"] - lock == pytest.approx(-15.15e-3 * error / 300e-12, abs=0.3e-3)
+
+    # C1 a little below lock, C2 and C3 well above for a late divider
+    offsets_mv = {node: (value - lock) * 1e3 * 300e-12 / error for node, value in preset.items()}
+    assert offsets_mv["zero"] == pytest.approx(-11.2, abs=0.2)
+    assert offsets_mv["in"] == pytest.approx(181.0, abs=1.0)
+    assert offsets_mv["vctrl"] == pytest.approx(340.9, abs=1.0)
+
+    # slow modes carry no part of the start
     matrix = loop.loop_matrix(gain)
     rates, vectors = np.linalg.eig(matrix)
-    slowest = np.argmin(np.abs(rates))
+    left = np.linalg.inv(vectors)
     state = np.array([error, preset["zero"] - lock, preset["in"] - lock, preset["vctrl"] - lock])
-    assert abs((np.linalg.inv(vectors)[slowest] @ state) * vectors[0, slowest]) < 1e-4 * abs(error)
+    for mode in np.argsort(np.abs(rates))[:2]:
+        assert abs(left[mode] @ state * vectors[0, mode]) * 1e12 < 1e-3
     plain = np.array([error, 0, 0, 0])
-    assert abs((np.linalg.inv(vectors)[slowest] @ plain) * vectors[0, slowest]) > 0.1 * abs(error)
-    # a start with the filter at lock leaves more error late in the run
-    times = np.array([550e-9, 650e-9])
-    assert np.all(np.abs(_response(matrix, state, times)[:, 0]) < np.abs(_response(matrix, plain, times)[:, 0]))
+    assert abs(left[np.argmin(np.abs(rates))] @ plain * vectors[0, np.argmin(np.abs(rates))]) > 0.1 * abs(error)
+
+    # last 32 cycles before 420 ns flat within 0.5 ps, unlike a start at lock
+    times = 420e-9 - 8e-9 * np.arange(32)
+    preset_ps = _response(matrix, state, times)[:, 0] * 1e12
+    plain_ps = _response(matrix, plain, times)[:, 0] * 1e12
+    assert np.ptp(preset_ps) < 0.5
+    assert np.ptp(plain_ps) > 10
 
 
 def test_agreement():

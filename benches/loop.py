@@ -51,6 +51,7 @@ PARALLEL_RUNS = 3
 # The stand-in's outputs change this long after each clock edge: the halving flop and d_cosim.
 STAND_IN_DELAY = 21e-12
 MMD_DECK = ngspice.ROOT / "benches" / "mmd.sp"
+FILTER_DECK = ngspice.ROOT / "benches" / "loop_filter.sp"
 MMD_FIGURES = ("input_period_ps", "fdiv_delay_ps", "strobe_width_ps", "strobe_to_fdiv_ps", "fdiv_rise_ps", "fdiv_fall_ps",
                "strobe_rise_ps", "strobe_fall_ps")
 # net charge a cycle that the balance run may leave, 12 ps of phase at 250 uA
@@ -465,21 +466,11 @@ BEHAVIOURAL_PROBES = {
 
 def divider_edges(context):
     """The mmd bench at the corner, for the divider stand-in's edges."""
-    lines = MMD_DECK.read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines
-                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
-    child = context.child("mmd")
-    print("loop: mmd bench for the divider stand-in's edges started")
-    text, seconds = child.run("mmd", "mmd bench, edges for the divider stand-in", body, minutes=20)
-    found = ngspice.values(text)
-    missing = [name for name in ("count_errors", *MMD_FIGURES) if name not in found]
-    if missing:
-        raise edges.MeasureError(f"the mmd bench printed no {', '.join(missing)}")
-    if found["count_errors"] != 0:
-        raise edges.MeasureError(f"the mmd bench counted {found['count_errors']:.0f} errors")
-    figures = {name: found[name] for name in MMD_FIGURES}
-    print("loop: mmd edges " + ", ".join(f"{name} {value:.1f}" for name, value in figures.items()))
-    return figures | {"cpu_s": seconds}
+    found, seconds = bench_figures(context, MMD_DECK, "mmd", ("count_errors", *MMD_FIGURES))
+    if found.pop("count_errors") != 0:
+        raise edges.MeasureError("the mmd bench counted divide errors")
+    print("loop: mmd edges " + ", ".join(f"{name} {value:.1f}" for name, value in found.items()))
+    return found | {"cpu_s": seconds}
 
 
 def stand_in_edges(divider):
@@ -809,9 +800,40 @@ def reference_start(start, phase_error):
 
 
 def start_preset(start, phase_error, plain=False):
+    """Preset for a start phase_error late, from the corner's filter and around its balance point.
+
+    The loop settles to its balance point, not to zero, so the preset cancels the slow modes of
+    the start's distance from that point, where the ten-cycle runs have given it.
+    """
     if plain:
         return {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
-    return filter_preset(start.lock_v, phase_error, start.kvco_hz_per_v)
+    values = start.extra.get("filter_values", FILTER)
+    balance = start.extra.get("balance_s", 0.0)
+    return filter_preset(start.lock_v, phase_error - balance, start.kvco_hz_per_v, filter_values=values)
+
+
+def bench_figures(context, deck, name, figures):
+    """One block bench deck at the corner, its cell from the run's netlist; returns the figures named."""
+    lines = deck.read_text().splitlines()[1:]
+    body = "\n".join(line for line in lines
+                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+    child = context.child(name)
+    print(f"loop: {name} bench at the corner started")
+    text, seconds = child.run(name, f"{name} bench at the corner, for the loop bench", body, minutes=20)
+    found = ngspice.values(text)
+    missing = [figure for figure in figures if figure not in found]
+    if missing:
+        raise edges.MeasureError(f"the {name} bench printed no {', '.join(missing)}")
+    return {figure: found[figure] for figure in figures}, seconds
+
+
+def corner_filter(context):
+    """R1, C1, C2, R3 and C3 with the varactor's load, from the loop filter bench at the corner."""
+    found, _ = bench_figures(context, FILTER_DECK, "loop_filter", ("r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"))
+    values = {"r1": found["r1_kohm"] * 1e3, "c1": found["c1_pf"] * 1e-12, "c2": found["c2_pf"] * 1e-12,
+              "r3": found["r3_kohm"] * 1e3, "c3": found["c3_pf"] * 1e-12}
+    print("loop: filter at the corner " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
+    return values
 
 
 def write_cycles(path, found):
@@ -1026,6 +1048,7 @@ def loop_bench(context, args):
         else:
             fit, band = oscillator_fit(context)
             start = fitted_start(fit, band)
+        start.extra["filter_values"] = corner_filter(context)
         prerun_preset = start_preset(start, args.phase_error, args.plain_start) if whole and not args.short_only else None
         start = find_first_edge(context, start, preset=prerun_preset)
         figures |= {"lock_band": start.band, "lock_vctrl_v": start.lock_v, "vmid_v": start.vmid_v,
@@ -1049,8 +1072,7 @@ def loop_bench(context, args):
             behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, *START_BANDS],
                                                                           digital=True)
             behavioural_start.extra["divider_edges"] = mmd
-            behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
-                                      args.phase_error)
+            behavioural_start.extra["filter_values"] = start.extra["filter_values"]
 
         if not args.settle_only:
             results = {name: run.result() for name, run in short.items()}
@@ -1069,6 +1091,15 @@ def loop_bench(context, args):
                         "charge_left_icp_ua": left["icp_a"] * 1e6}
             print(f"loop: charge left a cycle {left['offset_lsb']:+.3f} LSB {left['slope_lsb']:+.4f} LSB a code step, "
                   f"pump {left['icp_a'] * 1e6:.1f} uA from the fit")
+
+        # behavioural settling about the transistors' balance point
+        if not whole and not args.short_only:
+            balance = -left["offset_lsb"] * INPUT_PERIOD / 16 if not args.settle_only else 0.0
+            behavioural_start.extra["balance_s"] = balance
+            figures["preset_balance_ps"] = balance * 1e12
+            print(f"loop: behavioural settling preset about {balance * 1e12:+.1f} ps")
+            behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
+                                      args.phase_error)
         if settle:
             found_figures, found = settle.result()
             found_figures["settle_power_gated_mw"] = found_figures.pop("analog_power_mw")

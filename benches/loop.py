@@ -538,9 +538,25 @@ ammd [divider_reset_d half_d m4_d m3_d m2_d m1_d m0_d] [fdiv_d strobe_d] divider
 {divider_edges_text}
 
 * detector, pump and filter on transistors
-xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd
+xpfd ref_in fdiv up upb dn dnb outside dvdd 0 pfd logic_route={{wire_reference}}
 xcp up upb dn dnb dac0 dac1 dac2 dac3 dac4 dac5 strobe cal vcp ib_cp vmid avdd dvdd 0 charge_pump
 xlf vcp vctrl 0 loop_filter
+
+* routes as at the top level
+.include circuits/wires.spice
+cw_fdiv fdiv 0 {{wire_fdiv}}
+cw_strobe strobe 0 {{wire_strobe}}
+cw_up up 0 {{wire_detector}}
+cw_upb upb 0 {{wire_detector}}
+cw_dn dn 0 {{wire_detector}}
+cw_dnb dnb 0 {{wire_detector}}
+cw_ref_in ref_in 0 {{wire_reference_in}}
+cw_outside outside 0 {{wire_outside}}
+{"".join(f"cw_dac{bit} dac{bit} 0 {{wire_dac}}" + chr(10) for bit in range(edges.DAC_BITS))}cw_cal cal 0 {{wire_dac}}
+cw_vcp vcp 0 {{wire_pump_out}}
+cw_vctrl vctrl 0 {{wire_control}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_vmid vmid 0 {{wire_vmid}}
 
 * logic, reset for its first nanosecond, registers from logic_setup.mem
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
@@ -814,9 +830,9 @@ def start_preset(start, phase_error, plain=False):
 
 def bench_figures(context, deck, name, figures):
     """One block bench deck at the corner, its cell from the run's netlist; returns the figures named."""
+    cells = tuple(f".include circuits/{cell}.spice" for cell in ngspice.CELLS)
     lines = deck.read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines
-                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+    body = "\n".join(line for line in lines if not line.lower().startswith(cells) and line.strip().lower() != ".end")
     child = context.child(name)
     print(f"loop: {name} bench at the corner started")
     text, seconds = child.run(name, f"{name} bench at the corner, for the loop bench", body, minutes=20)

@@ -642,6 +642,9 @@ def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, **change
     monkeypatch.setattr(loop, "settling", lambda *arguments: settle)
     monkeypatch.setattr(loop, "measured_fit", lambda context, band: {})
     monkeypatch.setattr(loop, "model_step", lambda context, fit, start, length, error: model)
+    monkeypatch.setattr(loop, "corner_filter", lambda context: dict(loop.FILTER))
+    monkeypatch.setattr(loop, "balance_run", lambda context, start, balance, icp: {"balance_count_errors": 0, "balance_cycles": 10,
+                                                                                    "analog_power_mw": 24.0})
     values = {"parallel": 1, "phase_error": 300e-12, "plain_start": False, "short_only": True, "settle_only": False,
               "settle": None, "no_model": False}
     context = type("Context", (), {"corner": "tt", "folder": tmp_path})()
@@ -675,9 +678,32 @@ def test_agreement_row_from_the_settling_run(monkeypatch, tmp_path):
     model = transistor[:50].copy()
     model[0] += 45e-12
     model[30] -= 9e-12
-    settle = ({"settle_phase_error_ps": 23.7, "settle_drift_ps": 2.1}, {"residual": transistor})
+    settle = ({"settle_phase_error_ps": 23.7, "settle_drift_ps": 2.1, "analog_power_mw": 23.0}, {"residual": transistor})
     figures = fake_bench(monkeypatch, tmp_path, {}, settle=settle, model=model, short_only=False, settle_only=True)
     assert figures["step_agreement_pct"] == pytest.approx(15.0, rel=1e-9)
     assert figures["step_cycles_compared"] == 50
     assert figures["lock_phase_error_ps"] == 23.7
     assert figures["settle_run_behavioural"] == 0
+
+
+def test_balance_run_offset_and_power(monkeypatch):
+    print("loop: the balance run's zero-charge point is its mean residual less its mean charge over icp")
+    start = loop.Start(band=3, lock_v=1.26, vmid_v=1.25, kvco_hz_per_v=150e6, first_edge_s=9e-9)
+    residual = np.array([62, 58, 61, 59, 60, 63, 57, 60, 61, 59]) * 1e-12
+    charges = np.array([-1.0, -3.0, -2.5, -2.0, -2.3, -2.6, -2.1, -2.4, -2.2, -2.9]) * 1e-15
+    time = np.linspace(0, 100e-9, 1001)
+    reference = 10e-9 + 8e-9 * np.arange(11)
+    wave = {"time": time, "iavdd": np.full_like(time, -8e-3), "idvdd": np.full_like(time, -2e-3)}
+    figures = {"cycle_charges": charges, "cycle_residual": residual, "start_ps": 62.0, "count_errors": 0, "cycles": 10}
+    monkeypatch.setattr(loop, "reference_start", lambda start, error: 1e-9)
+    monkeypatch.setattr(loop, "loop_run", lambda *arguments, **options: (wave, 5.0))
+    monkeypatch.setattr(loop, "short_run_figures", lambda *arguments, **options: (figures, {"reference": reference}))
+    context = type("Context", (), {"vdd": 1.2, "avdd": 2.5})()
+    found = loop.balance_run(context, start, 60e-12, 250e-6)
+
+    # mean charge -2.3 fC, mean residual 60 ps, 9.2 ps more at 250 uA
+    assert found["balance_charge_fc"] == pytest.approx(-2.3, abs=1e-9)
+    assert found["balance_charge_max_fc"] == pytest.approx(2.3, abs=1e-9)
+    assert found["static_offset_ps"] == pytest.approx(69.2, abs=1e-6)
+    assert found["static_offset_max_ps"] == pytest.approx(69.2, abs=1e-6)
+    assert found["analog_power_mw"] == pytest.approx(2.5 * 8 + 1.2 * 2, abs=1e-9)

@@ -1,6 +1,7 @@
 """Closed loop on transistors, and the behavioural model's bench."""
 
 import argparse
+import copy
 import re
 import resource
 import sys
@@ -76,7 +77,6 @@ DAC_GAIN = (112 + QNC_TRIM) / 128
 
 # loop filter and pump as designed, for the preset of the filter's capacitors
 PUMP_CURRENT = 250e-6
-SLOW_MODES = 2
 FILTER = {"r1": 7.0e3, "c1": 85e-12, "c2": 1.05e-12, "r3": 2.0e3, "c3": 1.56e-12}
 
 LOGIC = ngspice.ROOT / "build" / "logic"
@@ -259,30 +259,29 @@ def loop_matrix(kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
 
 
 def filter_preset(lock_v, phase_error, kvco_hz_per_v, pump_current=PUMP_CURRENT, filter_values=FILTER):
-    """Capacitor voltages that start the loop with this phase error and no part in its slow modes.
+    """Filter voltage that gives a start with this phase error no part in the loop's slow mode.
 
-    A start with every capacitor at the lock voltage excites the mode near the zero, whose tail
-    outlasts the run, and the loop's dominant mode swings the last cycles through the balance point.
-    C1, C2 and C3 are preset apart instead, so that the phase error's share of the two slowest modes
-    is cancelled, with the smallest offsets that do it. A positive phase error means the divider is
-    late.
+    A start with every capacitor at the lock voltage excites the mode near the zero, whose slow
+    tail outlasts the run. C1 is lowered instead by about the charge the correction will bring.
+    C2 and C3 are preset with C1, because they share its voltage through R1 within a few
+    nanoseconds, long before the reference's first edge. A positive phase error means the divider
+    is late.
     """
     if kvco_hz_per_v <= 0 or pump_current <= 0:
         raise edges.MeasureError("the preset needs a positive oscillator gain and pump current")
     matrix = loop_matrix(kvco_hz_per_v, pump_current, filter_values)
     rates, vectors = np.linalg.eig(matrix)
     left = np.linalg.inv(vectors)
-    slow = np.argsort(np.abs(rates))[:SLOW_MODES]
+    zero = 1 / (filter_values["r1"] * filter_values["c1"])
+    slow = np.abs(rates) < 3 * zero
 
-    # slow modes' share from the error and from each capacitor
-    from_error = left[slow, 0] * phase_error
-    from_filter = left[slow, 1:]
-    system = np.vstack([from_filter.real, from_filter.imag])
-    target = -np.concatenate([from_error.real, from_error.imag])
-    offsets = np.linalg.lstsq(system, target, rcond=None)[0]
-    if np.max(np.abs(system @ offsets - target)) > 1e-6 * np.max(np.abs(target)):
-        raise edges.MeasureError("the filter preset can't cancel the loop's slow modes")
-    return {"zero": lock_v + offsets[0], "in": lock_v + offsets[1], "vctrl": lock_v + offsets[2]}
+    # slow modes' share of the phase error, from the error and from a common filter offset
+    from_error = left[slow] @ np.array([phase_error, 0, 0, 0]) * vectors[0, slow]
+    from_filter = left[slow] @ np.array([0, 1.0, 1.0, 1.0]) * vectors[0, slow]
+    error_parts = np.concatenate([from_error.real, from_error.imag])
+    filter_parts = np.concatenate([from_filter.real, from_filter.imag])
+    offset = -float(error_parts @ filter_parts / (filter_parts @ filter_parts))
+    return {"zero": lock_v + offset, "in": lock_v + offset, "vctrl": lock_v + offset}
 
 
 # operating point aid
@@ -1065,21 +1064,28 @@ def loop_bench(context, args):
             fit, band = oscillator_fit(context)
             start = fitted_start(fit, band)
         start.extra["filter_values"] = corner_filter(context)
-        prerun_preset = start_preset(start, args.phase_error, args.plain_start) if whole and not args.short_only else None
-        start = find_first_edge(context, start, preset=prerun_preset)
+        # first edges with the settling run's preset and with the filter at lock
+        settle_start = None
+        if whole and not args.short_only:
+            preset = start_preset(start, args.phase_error, args.plain_start)
+            settle_start = find_first_edge(context, copy.deepcopy(start), name="prerun-settle", preset=preset)
+        if not args.settle_only:
+            start = find_first_edge(context, start)
+        else:
+            start = settle_start
         figures |= {"lock_band": start.band, "lock_vctrl_v": start.lock_v, "vmid_v": start.vmid_v,
                     "kvco_mhz_per_v": start.kvco_hz_per_v / 1e6}
 
         settle = step = behavioural = None
         whole_length = args.settle or WHOLE_SETTLE_TIME
         if whole and not args.short_only:
-            settle = pool.submit(settling, context, start, whole_length, args.phase_error, args.plain_start)
+            settle = pool.submit(settling, context, settle_start, whole_length, args.phase_error, args.plain_start)
         if not args.settle_only:
             short = {name: pool.submit(short_run, context, start, error, name)
                      for name, error in (("lead", -PHASE_ERROR), ("lag", PHASE_ERROR))}
         if whole and not args.short_only and not args.plain_start and not args.no_model:
             fit = pool.submit(measured_fit, context, start.band)
-            step = pool.submit(model_step, context, fit, start, whole_length, args.phase_error)
+            step = pool.submit(model_step, context, fit, settle_start, whole_length, args.phase_error)
         if not whole and not args.short_only:
             from model import oscillator
 

@@ -284,33 +284,111 @@ def _response(matrix, state, times):
 
 
 @pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_short_run_right_sign(error):
+    print(f"loop: ten cycles from {error * 1e12:.0f} ps that shrink, vctrl moving the right way")
+    residual = error * np.exp(-np.arange(11) / 8)
+    lock = 1.26
+
+    def vctrl(time):
+        return lock + np.sign(error) * 0.05 * (time > 12e-9)
+
+    wave, _, _ = loop_wave(residual, vctrl=vctrl)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert figures["reasons"] == []
+    assert figures["count_errors"] == 0
+    assert figures["reference_start_ps"] == pytest.approx(error * 1e12, abs=3)
+    assert figures["modulator_start_edge"] == 0
+    assert figures["start_ps"] == pytest.approx(residual[0] * 1e12, abs=3)
+    assert figures["vctrl_change_mv"] == pytest.approx(np.sign(error) * 50, abs=0.5)
+    # a negative oscillator gain makes the same vctrl move wrong
+    figures, _ = loop.short_run_figures(wave, VDD, lock, -1.0)
+    assert len(figures["reasons"]) == 1
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_short_run_wrong_sign(error):
+    print(f"loop: ten cycles from {error * 1e12:.0f} ps that grow, vctrl moving the wrong way")
+    residual = error * np.exp(np.arange(11) / 20)
+    lock = 1.26
+
+    def vctrl(time):
+        return lock - np.sign(error) * 0.05 * (time > 12e-9)
+
+    wave, _, _ = loop_wave(residual, vctrl=vctrl)
+    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
+    assert len(figures["reasons"]) == 2
+
+
+def test_correction_known_answers():
+    print("loop: sign measure of a correction, each way")
+    assert edges.correction_errors([300e-12, 150e-12], 1.26, 1.30) == []
+    assert edges.correction_errors([-300e-12, -150e-12], 1.26, 1.22) == []
+    assert len(edges.correction_errors([300e-12, 150e-12], 1.26, 1.22)) == 1
+    assert len(edges.correction_errors([-300e-12, -150e-12], 1.26, 1.30)) == 1
+    assert len(edges.correction_errors([300e-12, 450e-12], 1.26, 1.30)) == 1
+    assert len(edges.correction_errors([300e-12, -250e-12], 1.26, 1.30)) == 0
+    assert len(edges.correction_errors([300e-12, -650e-12], 1.26, 1.30)) == 1
+    with pytest.raises(edges.MeasureError):
+        edges.correction_errors([300e-12], 1.26, 1.30)
+    with pytest.raises(edges.MeasureError):
+        edges.correction_errors([300e-12, np.nan], 1.26, 1.30)
+
+
+@pytest.mark.parametrize("at_vmid, band", [
+    ({3: 3.5630, 4: 3.4804, 5: 3.4057}, 4),
+    ({5: 3.4057, 4: 3.4804, 3: 3.5630}, 4),
+    ({3: 3.4900, 4: 3.4100}, 3),
+    ({4: 3.4100, 3: 3.4900}, 3),
+    ({0: 3.5000, 1: 3.4650}, 1),
+    ({1: 3.4650, 0: 3.5000}, 1),
+])
+def test_band_choice(at_vmid, band):
+    print(f"loop: band nearest 3.4825 GHz of {at_vmid}")
+    assert loop.choose_band(at_vmid) == band
+
+
+@pytest.mark.parametrize("at_vmid", [{}, {0: float("nan"), 1: 3.48}, {0: 0.0}])
+def test_band_choice_garbled(at_vmid):
+    print(f"loop: no band from {at_vmid}")
+    with pytest.raises(edges.MeasureError):
+        loop.choose_band(at_vmid)
+
+
+def test_lock_voltage():
+    print("loop: lock voltage and gain from two points")
+    control, gain = loop.lock_voltage([(1.20, 3.470), (1.30, 3.490)])
+    assert control == pytest.approx(1.2625)
+    assert gain == pytest.approx(200e6)
+    control, gain = loop.lock_voltage([(1.30, 3.490), (1.20, 3.470)])
+    assert control == pytest.approx(1.2625)
+    with pytest.raises(edges.MeasureError):
+        loop.lock_voltage([(1.2, 3.47), (1.2, 3.49)])
+
+
+def _response(matrix, state, times):
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, state)
+    return np.array([(vectors @ (weights * np.exp(rates * instant))).real for instant in times])
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
 def test_filter_preset(error):
-    print(f"loop: preset from {error * 1e12:.0f} ps leaves the two slow modes out")
-    lock, gain = 1.26, 140e6
+    print(f"loop: preset from {error * 1e12:.0f} ps leaves the slow mode out")
+    lock, gain = 1.26, 150e6
     preset = loop.filter_preset(lock, error, gain)
-
-    # C1 a little below lock, C2 and C3 well above for a late divider
-    offsets_mv = {node: (value - lock) * 1e3 * 300e-12 / error for node, value in preset.items()}
-    assert offsets_mv["zero"] == pytest.approx(-11.2, abs=0.2)
-    assert offsets_mv["in"] == pytest.approx(181.0, abs=1.0)
-    assert offsets_mv["vctrl"] == pytest.approx(340.9, abs=1.0)
-
-    # slow modes carry no part of the start
+    assert preset["zero"] == preset["in"] == preset["vctrl"]
+    # about 15 mV below lock for a late divider at 150 MHz/V, the charge of the correction on C1
+    assert preset["zero"] - lock == pytest.approx(-15.15e-3 * error / 300e-12, abs=0.3e-3)
     matrix = loop.loop_matrix(gain)
     rates, vectors = np.linalg.eig(matrix)
-    left = np.linalg.inv(vectors)
+    slowest = np.argmin(np.abs(rates))
     state = np.array([error, preset["zero"] - lock, preset["in"] - lock, preset["vctrl"] - lock])
-    for mode in np.argsort(np.abs(rates))[:2]:
-        assert abs(left[mode] @ state * vectors[0, mode]) * 1e12 < 1e-3
+    assert abs((np.linalg.inv(vectors)[slowest] @ state) * vectors[0, slowest]) < 1e-4 * abs(error)
     plain = np.array([error, 0, 0, 0])
-    assert abs(left[np.argmin(np.abs(rates))] @ plain * vectors[0, np.argmin(np.abs(rates))]) > 0.1 * abs(error)
-
-    # last 32 cycles before 420 ns flat within 0.5 ps, unlike a start at lock
-    times = 420e-9 - 8e-9 * np.arange(32)
-    preset_ps = _response(matrix, state, times)[:, 0] * 1e12
-    plain_ps = _response(matrix, plain, times)[:, 0] * 1e12
-    assert np.ptp(preset_ps) < 0.5
-    assert np.ptp(plain_ps) > 10
+    assert abs((np.linalg.inv(vectors)[slowest] @ plain) * vectors[0, slowest]) > 0.1 * abs(error)
+    # a start with the filter at lock leaves more error late in the run
+    times = np.array([550e-9, 650e-9])
+    assert np.all(np.abs(_response(matrix, state, times)[:, 0]) < np.abs(_response(matrix, plain, times)[:, 0]))
 
 
 def test_agreement():
@@ -637,7 +715,7 @@ def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, **change
     start = loop.Start(band=3, lock_v=1.26, vmid_v=1.25, kvco_hz_per_v=150e6)
     monkeypatch.setattr(loop, "link_logic", lambda folder: None)
     monkeypatch.setattr(loop, "calibrate", lambda context, pool: start)
-    monkeypatch.setattr(loop, "find_first_edge", lambda context, start, preset=None: start)
+    monkeypatch.setattr(loop, "find_first_edge", lambda context, start, **options: start)
     monkeypatch.setattr(loop, "short_run", lambda context, start, error, name: results[name])
     monkeypatch.setattr(loop, "settling", lambda *arguments: settle)
     monkeypatch.setattr(loop, "measured_fit", lambda context, band: {})

@@ -1,8 +1,9 @@
 * Multi-modulus divider testbench
 .include circuits/mmd.spice
 .include circuits/wires.spice
-* A 1e12 ohm shunt on every node gives the dynamic nodes an operating point with slow models at -40 C.
-.options method=trap rshunt=1e12
+* A 1e10 ohm shunt on every node, as in the loop decks, gives the dynamic nodes an operating point at
+* every corner with the route loads on; 1e12 ohm lost it at slow. It leaks 12 pA at 1.2 V.
+.options method=trap rshunt=1e10
 
 .param period=571.43p edge=40p
 

@@ -157,6 +157,7 @@ def oscillator_deck(band, control, stop, name):
     """Tank, first divider and converter alone, with the loop's time step."""
     levels = band_levels(band)
     return f"""
+.include circuits/wires.spice
 vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 venable enable 0 {{vdd}}
@@ -173,6 +174,18 @@ xconv div_p div_n clk_div dvdd 0 cml2cmos
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
 * the output buffer and divider inputs on clk_div, estimated
 cload clk_div 0 15f
+
+* routes as at the top level
+cw_tank_p tank_p 0 {{wire_tank}}
+cw_tank_n tank_n 0 {{wire_tank}}
+cw_div_p div_p 0 {{wire_divider}}
+cw_div_n div_n 0 {{wire_divider}}
+cw_clk_div clk_div 0 {{wire_clock}}
+cw_vctrl vctrl 0 {{wire_control}}
+cw_ib_cp ib_cp 0 {{wire_bias_pump}}
+cw_ib_vco ib_vco 0 {{wire_bias_vco}}
+cw_ib_div ib_div 0 {{wire_bias_divider}}
+cw_vmid vmid 0 {{wire_vmid}}
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}
 .options method=trap
 .tran {STEP} {stop} 0 {STEP}

@@ -15,3 +15,7 @@ The route capacitors are open at DC and should not move the operating point itse
 Whole hand runs of the bench without the shunt, at slow (02:35 UTC, 142 CPU s) and at `slow_fast_passives` (02:37 UTC, 140 CPU s), found their operating point and counted all 31 intervals right, with a 565 ps strobe, an `fdiv` delay of 280 ps and 0.31 mW (`build/runs/crossings/diag/mmd-noshunt`). The divider works at 125 C, so the failure lies in the bench's start and not in the counting.
 
 The shunt was added for the cold crossing (`doc/failures/crossings-mmd-cold-operating-point.md`), where without it the bench has no operating point at -40 C, so removing it is not a fix. A static path on each storage node of the divider, which that note names as the other fix, may serve both temperatures (a nodeset taken from a run with the shunt did not help in `doc/failures/mmd-dc-dynamic-nodes.md`). No circuit was changed here.
+
+## Fix
+
+The bench's shunt is now 1e10 ohm, the value the loop decks use, instead of 1e12 ohm. With it the bench finds its operating point and counts all 31 intervals right at slow and at `slow_fast_passives` (`benches/run_deck.sh`, 2026-12-22 02:50 UTC, 565 ps strobe, `fdiv` delay 280 ps), and at `slow_cold` (02:29 UTC). The shunt leaks 12 pA at 1.2 V from each node, which moves no edge the bench measures.

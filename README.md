@@ -92,6 +92,23 @@ The ten-cycle runs also fit each cycle's net charge, taken from the charge store
 The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
 
 
+### Long settling run
+
+`make settle` ran once by hand on commit 7d20015 (before the route loads), from 00:25 to 01:26 UTC on 2026-12-22, beside other jobs on the machine. It starts the whole transistor loop at tt with the divider 1 ns late and every filter node at the lock voltage, and runs 1.3 us (162 reference cycles). It ended without error.
+
+| Figure | Value |
+|---|---|
+| Phase error at the first edge (ps) | 998.9 |
+| Mean phase error, last 32 cycles (ps) | -3.2 |
+| Drift between their halves (ps) | 6.4 |
+| Flatness, four 8-cycle means (ps) | 10.2 |
+| RMS phase error about the mean (ps) | 4.6 |
+| Count errors | 0 in 162 cycles |
+| Analog power, last 32 cycles, output running (mW) | 24.1 |
+| CPU of the settling run alone, and of the whole target (s) | 3,261 and 3,418 |
+
+The run settles about 20 ps below the 420 ns run of CI-2312 (23.7 ps) on the same commit, so the shorter run had not quite reached its balance point. The last 32 cycles start 0.9 us after the step, long after `clk_en` opened, so the power includes the output buffer.
+
 ### CPU time
 
 The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-2312 on 8 cores, as the benches print them (the `pump` and `vco` decks print ngspice's analysis time).
@@ -219,7 +236,7 @@ Other targets run one piece by hand. `CORNER` is `tt`, `slow` or `fast`.
 | `make model-loop CORNER=slow` | the model bench: block runs, fit, cold start, recalibration, drift, lock-window edge and varactor-foot cases, loop gain over every band's window and every case's control range, and at slow the noise budget |
 | `make layout` | the drawn `div2_cml`, `build/gds/div2_cml.gds`, from `layout/div2_cml.py` |
 | `make divider-long CORNER=slow` | the divider bench with 200 output cycles in every case on the extracted netlist (about 30 CPU minutes a corner) |
-| `make settle` | the whole transistor settling run from 1 ns for 1.3 us at tt; one ngspice run of about 66 CPU minutes, over the 30 minutes allowed for a single run, so it has not been run and stands in `signoff/pending` |
+| `make settle` | the whole transistor settling run from 1 ns for 1.3 us at tt, every filter node at the lock voltage; one ngspice run of about 55 CPU minutes, over the 30 minutes allowed for a run in CI, so it is run by hand (see Long settling run) |
 | `make blocks CORNER=tt` | every block bench at one corner |
 | `make logic-bench-verilator` | the self-checking logic bench, the reset test and the bring-up run |
 | `make logic-bringup` | the C++ bring-up code on the Verilated logic |

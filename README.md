@@ -107,7 +107,7 @@ The filter capacitances are taken at the loop bench's design values (C1 85 pF, C
 | Analog power, last 32 cycles, output running (mW) | 24.1 |
 | CPU of the settling run alone, and of the whole target (s) | 3,261 and 3,418 |
 
-The run settles about 20 ps below the 420 ns run of CI-2312 (23.7 ps) on the same commit, so the shorter run had not quite reached its balance point. The last 32 cycles start 0.9 us after the step, long after `clk_en` opened, so the power includes the output buffer.
+The run settles about 20 ps below the 420 ns run of CI-2312 (23.7 ps) on the same commit, so the shorter run had not quite reached its balance point. Its power over the last 32 cycles, 24.1 mW against 23.0 mW with the output gated in CI-2312, shows the output buffer running by then.
 
 ### CPU time
 

@@ -26,7 +26,7 @@ BANDS = 8
 LAST_CYCLES = 32
 PHASE_ERROR = 300e-12
 SHORT_CYCLES = 10
-SETTLE_TIME = 0.5e-6
+SETTLE_TIME = 0.6e-6
 # The whole transistor run at tt stops at 420 ns to stay within 30 CPU minutes; its last 32 cycles
 # then drift by 6.9 ps, against 6.6 ps at 500 ns (CI-1122's 500 ns run cut short by hand).
 WHOLE_SETTLE_TIME = 0.42e-6
@@ -55,8 +55,6 @@ MMD_DECK = ngspice.ROOT / "benches" / "mmd.sp"
 FILTER_DECK = ngspice.ROOT / "benches" / "loop_filter.sp"
 MMD_FIGURES = ("input_period_ps", "fdiv_delay_ps", "strobe_width_ps", "strobe_to_fdiv_ps", "fdiv_rise_ps", "fdiv_fall_ps",
                "strobe_rise_ps", "strobe_fall_ps")
-# net charge a cycle that the balance run may leave, 12 ps of phase at 250 uA
-BALANCE_CHARGE = 3e-15
 STATIC_OFFSET_BUDGET = 50e-12
 # The band pins stay low until the logic drives them and then hold band 4 until the band write
 # lands, so the behavioural oscillator keeps the measured curves of bands 0 and 4 for its start.
@@ -828,16 +826,11 @@ def reference_start(start, phase_error):
 
 
 def start_preset(start, phase_error, plain=False):
-    """Preset for a start phase_error late, from the corner's filter and around its balance point.
-
-    The loop settles to its balance point, not to zero, so the preset cancels the slow modes of
-    the start's distance from that point, where the ten-cycle runs have given it.
-    """
+    """Preset for a start phase_error late, from the corner's filter where the bench has measured it."""
     if plain:
         return {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
     values = start.extra.get("filter_values", FILTER)
-    balance = start.extra.get("balance_s", 0.0)
-    return filter_preset(start.lock_v, phase_error - balance, start.kvco_hz_per_v, filter_values=values)
+    return filter_preset(start.lock_v, phase_error, start.kvco_hz_per_v, filter_values=values)
 
 
 def bench_figures(context, deck, name, figures):
@@ -969,13 +962,19 @@ def model_step(context, fit_future, start, length, phase_error):
 
 
 def short_run(context, start, phase_error, name):
-    """Ten cycles from lock with the reference placed so that the first divider edge is phase_error late."""
+    """Ten cycles from lock with the reference placed so that the first divider edge is phase_error late.
+
+    clk_en is held open, so the output buffer runs as it does in lock.
+    """
     preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
     begin = reference_start(start, phase_error)
     stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
-    wave, seconds = loop_run(context, start, name, begin, stop, preset)
-    figures, _ = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
-                                   begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    wave, seconds = loop_run(context, start, name, begin, stop, preset, clock_enabled=True)
+    figures, found = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
+                                       begin=start.first_edge_s - REFERENCE_PERIOD / 2)
+    reference = found["reference"]
+    figures["power_mw"] = edges.mean_power(wave["time"], [wave["iavdd"], wave["idvdd"]], [context.avdd, context.vdd],
+                                           reference[1], reference[-1])
     if figures["modulator_start_edge"] != 0:
         raise edges.MeasureError(f"{name}: the moduli command the phase from divider edge {figures['modulator_start_edge']}, "
                                  "not from the first, so an interval ran on a held modulus")
@@ -987,39 +986,28 @@ def short_run(context, start, phase_error, name):
     return figures
 
 
-def balance_run(context, start, balance_s, icp_a):
-    """Ten cycles from the settling run's balance point with the output running.
+def balance_figures(left, balance, powers):
+    """Charge a cycle at the balance point, the zero-charge point and the power, from the ten-cycle runs.
 
-    The filter starts at the lock voltage and clk_en is held open, so the run also gives the
-    analog power in lock. A cycle's charge is icp times its residual plus the pump's own offset,
-    so the transistors' zero-charge point lies the mean charge over icp from the mean residual.
+    The charge fit gives each cycle's charge as icp times its residual plus an offset, so the
+    charge at the balance point is icp times the balance plus the offset, and the transistors'
+    zero-charge point lies at minus the offset over icp.
     """
-    preset = {"zero": start.lock_v, "in": start.lock_v, "vctrl": start.lock_v}
-    begin = reference_start(start, balance_s)
-    stop = start.first_edge_s + SHORT_CYCLES * REFERENCE_PERIOD + 1e-9
-    wave, seconds = loop_run(context, start, "balance", begin, stop, preset, clock_enabled=True)
-    figures, found = short_run_figures(wave, context.vdd, start.lock_v, np.sign(start.kvco_hz_per_v),
-                                       begin=start.first_edge_s - REFERENCE_PERIOD / 2)
-    charges = np.asarray(figures["cycle_charges"], dtype=float)
-    net = float(np.mean(charges))
-    offset = float(np.mean(figures["cycle_residual"])) - net / icp_a
-    reference = found["reference"]
-    power = edges.mean_power(wave["time"], [wave["iavdd"], wave["idvdd"]], [context.avdd, context.vdd],
-                             reference[1], reference[-1])
-    print(f"loop: balance: started {figures['start_ps']:.1f} ps late, charge a cycle "
-          + " ".join(f"{charge * 1e15:+.2f}" for charge in charges) + f" fC, mean {net * 1e15:+.2f} fC")
-    print(f"loop: balance: static offset on transistors {offset * 1e12:+.1f} ps (plan's budget "
-          f"{STATIC_OFFSET_BUDGET * 1e12:.0f} ps), analog power {power * 1e3:.2f} mW with the output running")
+    lsb = left["icp_a"] * INPUT_PERIOD / 16
+    offset = left["offset_lsb"] * lsb
+    charge = left["icp_a"] * balance + offset
+    zero_charge = -offset / left["icp_a"]
+    power = float(np.mean(powers))
+    print(f"loop: charge at the balance point {charge * 1e15:+.2f} fC a cycle, transistors' zero-charge point "
+          f"{zero_charge * 1e12:+.1f} ps (plan's budget {STATIC_OFFSET_BUDGET * 1e12:.0f} ps), analog power {power * 1e3:.2f} mW "
+          "with the output running")
     return {
-        "balance_start_ps": figures["start_ps"],
-        "balance_charge_fc": net * 1e15,
-        "balance_charge_max_fc": abs(net) * 1e15,
-        "balance_count_errors": figures["count_errors"],
-        "balance_cycles": figures["cycles"],
-        "static_offset_ps": offset * 1e12,
-        "static_offset_max_ps": abs(offset) * 1e12,
+        "balance_ps": balance * 1e12,
+        "balance_charge_fc": charge * 1e15,
+        "balance_charge_max_fc": abs(charge) * 1e15,
+        "static_offset_ps": zero_charge * 1e12,
+        "static_offset_max_ps": abs(zero_charge) * 1e12,
         "analog_power_mw": power * 1e3,
-        "balance_cpu_s": seconds,
     }
 
 
@@ -1093,23 +1081,44 @@ def loop_bench(context, args):
         whole_length = args.settle or WHOLE_SETTLE_TIME
         if whole and not args.short_only:
             settle = pool.submit(settling, context, settle_start, whole_length, args.phase_error, args.plain_start)
-        if not args.settle_only:
-            short = {name: pool.submit(short_run, context, start, error, name)
-                     for name, error in (("lead", -PHASE_ERROR), ("lag", PHASE_ERROR))}
         if whole and not args.short_only and not args.plain_start and not args.no_model:
             fit = pool.submit(measured_fit, context, start.band)
             step = pool.submit(model_step, context, fit, settle_start, whole_length, args.phase_error)
         if not whole and not args.short_only:
             from model import oscillator
 
-            mmd = pool.submit(divider_edges, context)
             behavioural_start = fitted_start(fit, band)
             behavioural_start.extra["oscillator"] = oscillator.subcircuit(fit, context.folder, bands=[band, *START_BANDS],
                                                                           digital=True)
-            behavioural_start.extra["divider_edges"] = mmd
+            behavioural_start.extra["divider_edges"] = pool.submit(divider_edges, context)
             behavioural_start.extra["filter_values"] = start.extra["filter_values"]
+            behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
+                                      args.phase_error)
 
+        # settled figures and the balance point
+        balance = 0.0
+        if settle:
+            found_figures, found = settle.result()
+            found_figures["settle_power_gated_mw"] = found_figures.pop("analog_power_mw")
+            figures |= found_figures
+            figures["lock_phase_error_ps"] = figures["settle_phase_error_ps"]
+            figures["settle_run_behavioural"] = 0
+            if step:
+                model_residual = step.result()
+                figures["step_agreement_pct"] = agreement(found["residual"], model_residual, args.phase_error)
+                figures["step_cycles_compared"] = min(len(found["residual"]), len(model_residual))
+        if behavioural:
+            figures |= behavioural.result()
+            figures["settle_run_behavioural"] = 1
+            print("loop: the settling figures at this corner come from the run with the oscillator and dividers behavioural")
+        if settle or behavioural:
+            balance = figures["settle_phase_error_signed_ps"] * 1e-12
+
+        # ten cycles on transistors either side of the balance point, output running
         if not args.settle_only:
+            print(f"loop: ten-cycle runs about {balance * 1e12:+.1f} ps")
+            short = {name: pool.submit(short_run, context, start, balance + error, name)
+                     for name, error in (("lead", -PHASE_ERROR), ("lag", PHASE_ERROR))}
             results = {name: run.result() for name, run in short.items()}
             figures |= {
                 "count_errors": sum(result["count_errors"] for result in results.values()),
@@ -1126,35 +1135,7 @@ def loop_bench(context, args):
                         "charge_left_icp_ua": left["icp_a"] * 1e6}
             print(f"loop: charge left a cycle {left['offset_lsb']:+.3f} LSB {left['slope_lsb']:+.4f} LSB a code step, "
                   f"pump {left['icp_a'] * 1e6:.1f} uA from the fit")
-
-        # behavioural settling about the transistors' balance point
-        if not whole and not args.short_only:
-            balance = -left["offset_lsb"] * INPUT_PERIOD / 16 if not args.settle_only else 0.0
-            behavioural_start.extra["balance_s"] = balance
-            figures["preset_balance_ps"] = balance * 1e12
-            print(f"loop: behavioural settling preset about {balance * 1e12:+.1f} ps")
-            behavioural = pool.submit(behavioural_settling, context, behavioural_start, args.settle or SETTLE_TIME,
-                                      args.phase_error)
-        if settle:
-            found_figures, found = settle.result()
-            found_figures["settle_power_gated_mw"] = found_figures.pop("analog_power_mw")
-            figures |= found_figures
-            figures["lock_phase_error_ps"] = figures["settle_phase_error_ps"]
-            figures["settle_run_behavioural"] = 0
-            if step:
-                model_residual = step.result()
-                figures["step_agreement_pct"] = agreement(found["residual"], model_residual, args.phase_error)
-                figures["step_cycles_compared"] = min(len(found["residual"]), len(model_residual))
-        if behavioural:
-            figures |= behavioural.result()
-            figures["settle_run_behavioural"] = 1
-            print("loop: the settling figures at this corner come from the run with the oscillator and dividers behavioural")
-        if (settle or behavioural) and not args.settle_only:
-            icp = figures.get("charge_left_icp_ua", PUMP_CURRENT * 1e6) * 1e-6
-            balance = balance_run(context, start, figures["settle_phase_error_signed_ps"] * 1e-12, icp)
-            figures |= balance
-            figures["count_errors"] += balance["balance_count_errors"]
-            figures["count_cycles"] += balance["balance_cycles"]
+            figures |= balance_figures(left, balance, [result["power_mw"] for result in results.values()])
     return figures
 
 

@@ -704,11 +704,11 @@ def ten_cycle_result(count_errors, reasons, codes):
     residual = np.array([300, 210, 140, 90, 55, 30, 18, 10, 6, 3]) * 1e-12
     lsb = 230e-6 * INPUT_PERIOD / 16
     return {"count_errors": count_errors, "reasons": reasons, "cycles": 10, "start_ps": 300.0, "end_ps": 3.0,
-            "vctrl_change_mv": 40.0, "cpu_s": 1.0, "cycle_residual": residual, "cycle_codes": np.array(codes),
+            "vctrl_change_mv": 40.0, "cpu_s": 1.0, "power_mw": 24e-3, "cycle_residual": residual, "cycle_codes": np.array(codes),
             "cycle_charges": 230e-6 * residual + 0.4 * lsb + 0.02 * lsb * np.array(codes)}
 
 
-def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, **changes):
+def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, short=None, **changes):
     """The loop bench at tt with every run replaced by the figures given."""
     import argparse
 
@@ -716,13 +716,11 @@ def fake_bench(monkeypatch, tmp_path, results, settle=None, model=None, **change
     monkeypatch.setattr(loop, "link_logic", lambda folder: None)
     monkeypatch.setattr(loop, "calibrate", lambda context, pool: start)
     monkeypatch.setattr(loop, "find_first_edge", lambda context, start, **options: start)
-    monkeypatch.setattr(loop, "short_run", lambda context, start, error, name: results[name])
+    monkeypatch.setattr(loop, "short_run", short or (lambda context, start, error, name: results[name]))
     monkeypatch.setattr(loop, "settling", lambda *arguments: settle)
     monkeypatch.setattr(loop, "measured_fit", lambda context, band: {})
     monkeypatch.setattr(loop, "model_step", lambda context, fit, start, length, error: model)
     monkeypatch.setattr(loop, "corner_filter", lambda context: dict(loop.FILTER))
-    monkeypatch.setattr(loop, "balance_run", lambda context, start, balance, icp: {"balance_count_errors": 0, "balance_cycles": 10,
-                                                                                    "analog_power_mw": 24.0})
     values = {"parallel": 1, "phase_error": 300e-12, "plain_start": False, "short_only": True, "settle_only": False,
               "settle": None, "no_model": False}
     context = type("Context", (), {"corner": "tt", "folder": tmp_path})()
@@ -756,7 +754,8 @@ def test_agreement_row_from_the_settling_run(monkeypatch, tmp_path):
     model = transistor[:50].copy()
     model[0] += 45e-12
     model[30] -= 9e-12
-    settle = ({"settle_phase_error_ps": 23.7, "settle_drift_ps": 2.1, "analog_power_mw": 23.0}, {"residual": transistor})
+    settle = ({"settle_phase_error_ps": 23.7, "settle_phase_error_signed_ps": 23.7, "settle_drift_ps": 2.1, "analog_power_mw": 23.0},
+              {"residual": transistor})
     figures = fake_bench(monkeypatch, tmp_path, {}, settle=settle, model=model, short_only=False, settle_only=True)
     assert figures["step_agreement_pct"] == pytest.approx(15.0, rel=1e-9)
     assert figures["step_cycles_compared"] == 50
@@ -764,24 +763,40 @@ def test_agreement_row_from_the_settling_run(monkeypatch, tmp_path):
     assert figures["settle_run_behavioural"] == 0
 
 
-def test_balance_run_offset_and_power(monkeypatch):
-    print("loop: the balance run's zero-charge point is its mean residual less its mean charge over icp")
-    start = loop.Start(band=3, lock_v=1.26, vmid_v=1.25, kvco_hz_per_v=150e6, first_edge_s=9e-9)
-    residual = np.array([62, 58, 61, 59, 60, 63, 57, 60, 61, 59]) * 1e-12
-    charges = np.array([-1.0, -3.0, -2.5, -2.0, -2.3, -2.6, -2.1, -2.4, -2.2, -2.9]) * 1e-15
-    time = np.linspace(0, 100e-9, 1001)
-    reference = 10e-9 + 8e-9 * np.arange(11)
-    wave = {"time": time, "iavdd": np.full_like(time, -8e-3), "idvdd": np.full_like(time, -2e-3)}
-    figures = {"cycle_charges": charges, "cycle_residual": residual, "start_ps": 62.0, "count_errors": 0, "cycles": 10}
-    monkeypatch.setattr(loop, "reference_start", lambda start, error: 1e-9)
-    monkeypatch.setattr(loop, "loop_run", lambda *arguments, **options: (wave, 5.0))
-    monkeypatch.setattr(loop, "short_run_figures", lambda *arguments, **options: (figures, {"reference": reference}))
-    context = type("Context", (), {"vdd": 1.2, "avdd": 2.5})()
-    found = loop.balance_run(context, start, 60e-12, 250e-6)
+def test_balance_figures_from_the_charge_fit():
+    print("loop: charge at the balance point and the zero-charge point come from the ten-cycle charge fit")
+    icp = 250e-6
+    lsb_fc = icp * INPUT_PERIOD / 16 * 1e15
+    left = {"icp_a": icp, "offset_lsb": -1.0, "slope_lsb": 0.1}
 
-    # mean charge -2.3 fC, mean residual 60 ps, 9.2 ps more at 250 uA
-    assert found["balance_charge_fc"] == pytest.approx(-2.3, abs=1e-9)
-    assert found["balance_charge_max_fc"] == pytest.approx(2.3, abs=1e-9)
-    assert found["static_offset_ps"] == pytest.approx(69.2, abs=1e-6)
-    assert found["static_offset_max_ps"] == pytest.approx(69.2, abs=1e-6)
-    assert found["analog_power_mw"] == pytest.approx(2.5 * 8 + 1.2 * 2, abs=1e-9)
+    # balance 40 ps: 10 fC from the pump, less one LSB
+    found = loop.balance_figures(left, 40e-12, [24e-3, 24.4e-3])
+    assert found["balance_charge_fc"] == pytest.approx(10.0 - lsb_fc, abs=1e-9)
+    assert found["balance_charge_max_fc"] == pytest.approx(abs(10.0 - lsb_fc), abs=1e-9)
+    assert found["static_offset_ps"] == pytest.approx(INPUT_PERIOD / 16 * 1e12, abs=1e-9)
+    assert found["static_offset_max_ps"] == pytest.approx(INPUT_PERIOD / 16 * 1e12, abs=1e-9)
+    assert found["analog_power_mw"] == pytest.approx(24.2, abs=1e-9)
+
+    # balance at the zero-charge point leaves no charge
+    found = loop.balance_figures(left, INPUT_PERIOD / 16, [24e-3])
+    assert found["balance_charge_fc"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ten_cycle_runs_start_about_the_balance_point(monkeypatch, tmp_path):
+    print("loop: the lead and lag runs start 300 ps either side of the settling run's balance point")
+    starts = {}
+    results = {"lead": ten_cycle_result(0, [], [-14, 2, 3, 5, -7, 11, -3, 8, -12, 0]),
+               "lag": ten_cycle_result(0, [], [6, -5, 1, -9, 4, 0, 13, -2, 7, -6])}
+
+    def short_run(context, start, error, name):
+        starts[name] = error * 1e12
+        return results[name]
+
+    transistor = 300e-12 * np.exp(-np.arange(60) / 10)
+    settle = ({"settle_phase_error_ps": 41.5, "settle_phase_error_signed_ps": -41.5, "settle_drift_ps": 2.1,
+               "analog_power_mw": 23.0}, {"residual": transistor})
+    figures = fake_bench(monkeypatch, tmp_path, results, settle=settle, model=transistor[:50], short=short_run,
+                         short_only=False)
+    assert starts["lead"] == pytest.approx(-341.5, abs=1e-6)
+    assert starts["lag"] == pytest.approx(258.5, abs=1e-6)
+    assert figures["balance_ps"] == pytest.approx(-41.5, abs=1e-6)

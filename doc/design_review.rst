@@ -217,22 +217,22 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - The divider stand-in's 50 ps strobe edges put the behavioural balance point 40 ps from the transistor one at slow.
      - margin on a locked row
      - Stand-in edges fitted at the corner; ten-cycle runs started at the behavioural balance point with their net charge printed.
-     - Still open.
+     - The divider stand-in takes the edges of the ``mmd`` bench at the corner (delays, 10 to 90% times and the strobe's place against ``fdiv``), run inside the ``loop`` bench, and the behavioural loop carries the route loads. The ten-cycle transistor runs start 300 ps either side of the settling run's balance point, and the charge fit of their cycles gives the charge at that point (project row ``lock_balance_charge``, 3 fC) and the transistors' zero-charge point (``lock_static_offset``, the plan's 50 ps): in CI-0335 the charge at the balance point is +7.34, +4.81 and +9.86 fC at tt, slow and fast (listed as ``lock_balance_charge``) and the zero-charge point -9.8, +40.7 and -25.3 ps, within the 50 ps budget.
    * - M8
      - The tt settling run's last 32 cycles went 115, 67 and back to 83 ps, and passed the drift row only because the path was V-shaped.
      - a locked row passed on a moving run
      - Locked row ``lock_settled_flat``: the four 8-cycle means within 20 ps.
-     - ``loop`` prints ``settle_flatness_ps`` at every corner: 2.4 ps at tt on transistors, 12.8 and 12.1 ps at slow and fast behavioural (CI-2312), so ``lock_settled_flat`` is met and not listed.
+     - ``loop`` prints ``settle_flatness_ps`` at every corner: 6.1 ps at tt on transistors, 9.5 and 9.4 ps at slow and fast behavioural (CI-0335), so ``lock_settled_flat`` is met.
    * - M9
      - Tracking: the DAC set the row, and the edge and drift cases started spreading at lock and were measured while the loop still settled.
      - misses a binding row
      - M1; spreading only after the loop has settled.
-     - M1 is in place (the band-edge case still gives 117.7 ppm at tt and 112.7 ppm at slow, 85.4 ppm at fast, CI-2312, listed); the sequencer's start of spreading is still open.
+     - The sequencer starts the triangle at its top after 4 us of lock and clears it on leaving lock (logic bench cases for the bring-up order, recalibration and a lost reference while spreading, 0 of 257 checks failed, ``signoff sim``, 2026-12-22 01:40 UTC); the model measures tracking from the triangle's start and prints the 200 kHz filtered figure beside the 8-cycle one. With the pump's lead charge in the model the row misses: 274.5, 402.5 and 321.3 ppm at tt, slow and fast in CI-0335, 12 to 29 ppm through the low-pass, listed with ``doc/failures/model-spread-tracking-lead-charge.md``.
    * - M10
      - The tt edge case ran on the varactor's foot at 0.62 MHz, where calibration and drift never take the loop.
      - coverage hole
      - Bandwidth rows over every visited control voltage; an edge case at the window end plus drift; the foot case as a listed miss.
-     - Still open.
+     - ``model`` computes bandwidth and margin over each case's control range and adds an edge case at the lock window's end plus the measured drift; the tt foot case is printed apart and listed as ``spread_tracking_foot`` (115.9 ppm at 0.652 MHz without the lead charge, hand run 2026-12-22 01:58 UTC); in CI-0335 the bandwidth over the visited voltages runs 1.31 to 2.07 MHz at tt, 0.84 to 2.10 MHz at slow and 1.48 to 2.11 MHz at fast, and the margin stays at 61.1 deg or more.
    * - M11
      - Folding in the noise budget took the up/down ratio from 10 ns held currents (0.23%) where the detector's pulses see 3.3%.
      - margin on a binding row
@@ -247,17 +247,17 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - The power figure had the output buffer gated.
      - figure 1.1 mW low
      - Power with ``clk_en`` open.
-     - Still open.
+     - The ten-cycle runs hold ``clk_en`` high with the output driving its 200 fF, and ``power_analog`` is their mean power: 24.22 mW at tt against 23.11 mW with the output gated in the settling run (CI-0335).
    * - M14
      - 23 approximate comparisons of small values could not fail, and 81 of 118 planted slips were caught.
      - honesty of figures
      - abs=0 or ps and fC units; known answers for every aggregate.
-     - Still open (the tests added with this pump use abs=0 or ps and fC).
+     - Every approximate comparison of a small value uses abs=0 or ps, fC and ppm; known-answer tests cover the tracking worst in every order, the ten-cycle counts with one planted error, the sampling of moduli and codes, the agreement's first cycle, the settled figures, and one bad input for each datasheet check. 81 slips planted in copies on 2026-12-22 were all caught, against 9 by the tests of commit 7d20015 (README, Tests).
    * - M15
      - The logic bench read STATUS one bus cycle early and could not see calibration without half the depth.
      - margin
      - Poll STATUS; check the fraction during the search windows.
-     - Still open.
+     - The logic bench polls STATUS up to 8 bus cycles, checks NFRAC plus half the depth at every ``fdiv`` edge of the search windows (also with NFRAC = 405), and the dead window restart is gone: 0 of 257 checks failed in 20 cases (``signoff sim signoff/tonal_sweep.toml logic``, 2026-12-22 01:40 UTC); planted RTL slips (calibration without half the depth, no 4 us wait, SSC writes not refused) each failed it by hand.
    * - M16
      - Logic at 11.06 mW against 3 mW, with ungated registers and multipliers on the ``fdiv`` path.
      - misses a plan budget
@@ -282,17 +282,17 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - A 2 LSB code-0 offset alone was 71 ps, over the 50 ps offset budget.
      - misses locked rows
      - Code 0 within 0.5 LSB with the fixed source on the units' own line; reset within 6 fC.
-     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: code 0 at most 0.37, 0.90 and 1.40 LSB and reset charge 7.0, 11.8 and 6.8 fC at tt, slow and fast (CI-2312), and 0.41, 0.86 and 1.38 LSB and 7.6, 15.3 and 7.5 fC with the route loads (``signoff sim`` by hand, 2026-12-22), listed; the tt whole transistor run settles at 23.7 ps.
+     - ``pump`` rows ``pump_dac_zero_offset`` and ``pump_reset_charge``: code 0 at most 0.37, 0.90 and 1.40 LSB and reset charge 7.0, 11.8 and 6.8 fC at tt, slow and fast (CI-2312), and 0.41, 0.86 and 1.38 LSB and 7.6, 15.3 and 7.5 fC with the route loads (``signoff sim`` by hand, 2026-12-22), listed; the tt whole transistor run settled at 23.7 ps in CI-2312 and at 18.4 ps in CI-0335, with the route loads.
    * - M21
      - Calibration and the triangle against lock after a mode change.
      - misses a binding row after a mode change
      - Calibrate at NFRAC plus half the depth always; restart the triangle only after 4 us of lock.
-     - Still open.
+     - Calibration runs at NFRAC plus half the depth with spreading on or off, SSC writes are refused while enabled, and the triangle restarts at its top 4 us after renewed lock: logic bench cases for each, and the model's recalibration case while spreading relocks 7.06, 6.95 and 7.50 us after the step at tt, slow and fast with the triangle back at its top 4.07 us after lock (hand runs, 2026-12-22 01:41 to 01:58 UTC).
    * - M22
      - The flat row would pass or fail with the machine's speed.
      - a locked row decided by machine speed
      - Preset all three filter capacitors; a fixed 420 ns run.
-     - Still open: the tt run stays 420 ns long with its three filter nodes preset to one voltage.
+     - The three-capacitor preset overshoots on the loop (tt on transistors 80.6 ps of flatness, ``doc/failures/loop-settling-three-capacitor-preset.md`` with its patch), so the tt run keeps one common offset, now from the loop filter bench at the corner, and a fixed 420 ns; the behavioural runs at slow and fast are 600 ns. In CI-0335 the tt run settles at 18.4 ps with 4.0 ps of drift and 6.1 ps of flatness, in 1,043 CPU s.
    * - M23
      - The DAC's standing charge as a noise source: 32 units gave 1.20 ps of pump noise at slow.
      - margin on a binding row

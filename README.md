@@ -14,53 +14,62 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-21 23:12 (run CI-2312, commit 513b136), unless its row names another run. The tt figures of the `vco`, `divider`, `spur` and `pump` rows come instead from hand runs with the estimated route loads of `circuits/wires.spice` on every net between blocks (see Route loads below), while their slow and fast figures are CI-2312's, without those loads. The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-22 03:35 (run CI-0335, commit 86f7f84), unless its row names another run. Every net between blocks carries its estimated route load (see Route loads below). The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 `doc/datasheet.md` tables every row of the specification at each corner, grouped by source (model, transistor with the extracted `div2_cml`, behavioural, logic), with its limit and the run that made it, and `doc/make_datasheet.py` writes it from a whole sign-off run. `doc/crossings.md` records every block's shortest bench at the four corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and passives against transistors), run once by hand, and each block budget missed there stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO coverage, low end (GHz) | at most 3.42 | 3.187 | 3.082 | 3.320 | schematic VCO, extracted `div2_cml` load, bench `vco`, tt by hand 2026-12-22 01:20 UTC |
-| VCO coverage, high end (GHz) | at least 3.58 | 3.792 | 3.655 | 3.958 | as above |
-| Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.6 | as above |
-| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **203** | 138 to **212** | 154 to 192 | as above, slow and fast CI-1223 (the VCO has not changed since) |
-| Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner, tt by hand 2026-12-22 01:23 UTC |
-| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.9 | -73.0 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur`, tt by hand 2026-12-22 01:36 UTC |
-| Lock time from enable (us) | at most 20 | 8.01 | 10.17 | 8.02 | model, cold start with band search |
-| Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.502 | 0.501 | model |
-| Spread tracking (ppm) | at most 100 | **117.7** | **112.7** | 85.4 | model, worst of the cold, band-edge and drift cases |
-| Least bandwidth (MHz) | at least 0.825 | 1.318 | 0.994 | 1.519 | model, every band's lock window |
-| Greatest bandwidth (MHz) | at most 2.175 | 2.074 | 1.914 | 2.116 | model |
-| Least phase margin (deg) | at least 50 | 63.1 | 62.3 | 64.3 | model |
-| Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 0.88 | | model and noise-budget estimate |
-| Settled phase error, last 32 cycles (ps) | at most 100 | 23.7 | 86.5 | 4.2 | tt whole transistor loop (420 ns), slow and fast behavioural (500 ns) |
-| Drift between the halves of those cycles (ps) | at most 20 | 2.1 | 7.3 | 7.5 | as above |
-| Flatness, spread of the four 8-cycle means (ps) | at most 20 | 2.3 | 12.5 | 12.1 | as above |
-| Lock phase error, whole transistor run (ps) | at most 100 | 23.7 | | | schematic, extracted `div2_cml` |
-| Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, extracted `div2_cml`, lead and lag runs |
+| VCO coverage, low end (GHz) | at most 3.42 | 3.187 | 3.078 | 3.315 | schematic VCO, extracted `div2_cml` load, bench `vco` |
+| VCO coverage, high end (GHz) | at least 3.58 | 3.792 | 3.648 | 3.949 | as above |
+| Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.5 | as above |
+| Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **203** | 145 to **211** | 153 to 191 | as above |
+| Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.4 | -69.1 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
+| Lock time from enable (us) | at most 20 | 8.09 | 10.17 | 8.37 | model, cold start with band search |
+| Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.501 | 0.501 | model |
+| Spread tracking (ppm) | at most 100 | **274.5** | **402.5** | **321.3** | model with the pump's lead charge, worst of the cold, recalibration, edge and drift cases (foot case apart) |
+| Least bandwidth (MHz) | at least 0.825 | 1.312 | 0.836 | 1.481 | model, every band's lock window and every control voltage a case visits |
+| Greatest bandwidth (MHz) | at most 2.175 | 2.067 | 2.103 | 2.108 | model |
+| Least phase margin (deg) | at least 50 | 63.2 | 61.1 | 64.4 | model |
+| Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 0.87 | | model and noise-budget estimate |
+| Settled phase error, last 32 cycles (ps) | at most 100 | 18.4 | 62.1 | 6.2 | tt whole transistor loop (420 ns), slow and fast behavioural (600 ns) |
+| Drift between the halves of those cycles (ps) | at most 20 | 4.0 | 6.5 | 5.3 | as above |
+| Flatness, spread of the four 8-cycle means (ps) | at most 20 | 6.1 | 9.5 | 9.4 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | 18.4 | | | schematic, extracted `div2_cml` |
+| Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, extracted `div2_cml`, runs 300 ps either side of the balance point |
 | Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | as above |
-| Model against transistors on the 300 ps step (%) | at most 20 | **21.00** | | | model and the tt whole transistor run |
-| Analog power, both supplies (mW) | at most 90 with the logic | 23.0 | | | schematic, last 32 cycles of the settling run, output gated |
-| Logic power (mW) | at most 90 with the analog | 7.32 | | | routed logic, bench `flow`, `signoff sim signoff/tonal_sweep.toml flow` (2026-12-22 01:40 UTC), before CI ran it |
-| Logic bench failures, cases | 0, at least 6 | 0 failures, 20 cases | | | logic, Verilator, `signoff sim signoff/tonal_sweep.toml logic` (2026-12-22 01:55 UTC) |
+| Charge a cycle at the balance point (fC, project row) | within 3 | **+7.34** | **+4.81** | **+9.86** | charge fit of those runs |
+| Zero-charge point on transistors (ps, plan's budget) | within 50 | -9.8 | +40.7 | -25.3 | as above |
+| Model against transistors on the 300 ps step (%) | at most 20 | 7.73 | | | model and the tt whole transistor run |
+| Analog power, both supplies (mW) | at most 90 with the logic | 24.22 | | | schematic, ten-cycle runs with `clk_en` open and the output driving 200 fF (23.11 mW gated in the settling run) |
+| Logic power (mW) | at most 90 with the analog | 7.32 | | | routed logic, bench `flow` |
+| Setup and hold slack, slow (ns) | at least 0 | +0.351, +0.194 | | | routed logic, bench `flow` |
+| Setup and hold slack, fast (ns) | at least 0 | +0.763, +0.051 | | | as above |
+| Route violations | 0 | 0 | | | as above |
+| Logic bench failures, cases | 0, at least 6 | 0 failures, 20 cases | | | logic, Verilator |
 | Bring-up code failures | 0 | 0 | | | C++ bring-up on the Verilated logic, behavioural loop |
-| Unknown outputs after reset | 0 | 0 of 10 | | | logic, Icarus |
+| Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
 Bold figures miss their limit. The jitter is an estimate, because ngspice's devices are silent in a transient: VCO noise comes from the impulse sensitivity of 48 charge kicks in one transient and `.noise` at 16 points of the cycle, the pump, bias and filter from `.noise`, the DAC's standing charge from `.noise` of the pump in its strobe state at code 0 weighted by the strobe's duty, and the MASH residue from the simulated charge of every DAC code run through the logic's modulator.
 
-The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor slice, because Kvco grows with the cube of the tank frequency and the wider step left band 0 at fast with twice the Kvco of band 7 at slow (`doc/failures/vco-bandwidth-band-step.md`). That moved the least bandwidth at slow from 0.468 to 0.960 MHz and the greatest at fast from 2.283 to 2.068 MHz (CI-0620 against CI-1223), so both bandwidth rows are met. Over the `vco` bench's own lock window, which is wider than the model's window of each band, Kvco now reaches 204 MHz/V at tt and 212 at slow, over the plan's 198, and that budget stands in `signoff/pending`.
+The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor slice, because Kvco grows with the cube of the tank frequency and the wider step left band 0 at fast with twice the Kvco of band 7 at slow (`doc/failures/vco-bandwidth-band-step.md`). That moved the least bandwidth at slow from 0.468 to 0.960 MHz and the greatest at fast from 2.283 to 2.068 MHz (CI-0620 against CI-1223), so both bandwidth rows are met. Over the `vco` bench's own lock window, which is wider than the model's window of each band, Kvco reaches 203 MHz/V at tt and 211 at slow in CI-0335, over the plan's 198, and that budget stands in `signoff/pending`.
 
-The logic now starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`). That took the tt settling drift from 26.1 ps (CI-1221) to 8.1 ps and the model's agreement from 33.4% to 10.4%.
+The logic starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`).
+
+The tracking row misses at every corner because the model now carries the pump's lead charge. A pulse whose up side leads carries about 10 fC more than its current times its width, and one whose down side leads 3.3 fC less (tt, pump fit with vctrl held), and the DAC cancels neither. The sign of each pulse follows the MASH's phase error, so the two charges put that sign pattern into the filter. The same model gives the 300 ps step within 7.7% of the transistors, against 21% without the lead charge and the divider's power-up strobe (`doc/failures/loop-model-agreement-rebuilt-pump.md`). Without the lead charge the tracking cases gave 74.6, 77.7 and 82.0 ppm (hand runs, 2026-12-22 02:00 UTC). The noise budget behind `jitter_rms` does not carry the lead charge, so its effect on the jitter has not been computed, and no transistor run with spreading checks the model's tracking figure (`doc/failures/model-spread-tracking-lead-charge.md`).
+
+The settling runs start 300 ps late with the filter's three nodes preset to one voltage, taken from the loop filter bench at the corner so that the start excites no part of the slow mode near the zero. The ten-cycle transistor runs then start 300 ps either side of the settling run's balance point, with `clk_en` held open so the output buffer runs as in lock, and a fit of their cycles' charge against phase gives the transistors' zero-charge point. It lies within the plan's 50 ps at every corner, but 21 to 31 ps from the settling run's balance point, so the charge a cycle at that point misses the project's 3 fC row. The divider stand-in of the behavioural runs takes its edges from the `mmd` bench at the corner, and the behavioural loop carries the route loads. A preset of the three capacitors apart, which the averaged linear loop settles within 0.4 ps, overshot on the loop and is kept as a patch beside its failure note (`doc/failures/loop-settling-three-capacitor-preset.md`).
 
 The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. A pulse run gives the pump's up and down currents, its charge at zero phase and the DAC's gain for each sign, and from them the offset that balances the measured cycles. A first run at that offset covers the same cycles as the measured run. Where its net charge exceeds 1 fC a cycle, one step with the pump's current as the slope gives the offset of the measured run, and the bench prints that run's own net charge as `n27p86_residual_charge_fc` and `n28_residual_charge_fc`. In a hand run of bench `spur` at slow (started 2026-12-21 20:32 UTC, extracted `div2_cml`, the other blocks schematic) the residual at N = 27.86 stayed within 0.9 fC a cycle in 9 of the 10 samples and was 3.1 fC in sample 10. At F = 1.0 the charge near the balance rises 1.5 to 2.5 times as fast as the pump current, so the step overshoots and left 1.0 to 9.3 fC in each of the 8 samples that stepped. Their spurs lie 0.5 dB or more below the N = 27.86 spur of the same sample, which sets `spur_dbc` (see the failure note "Spur balance stepped from a short first run"). The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
-![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Settling runs at tt, slow and fast](doc/plots/settling_corners.png)
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
-The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223 (the VCO has not changed since), the lock transient by `benches/plot_settle.py` from the tt whole transistor settling run of CI-2312, and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in CI-2312, with the DAC's standing charge as a source of its own; each plot names its run.
+The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223 (the VCO has not changed since), the settling runs by `benches/plot_settle.py` from the three corners' settling runs of CI-0335 (the last 32 cycles shaded, their 8-cycle means in red), and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in CI-2312, with the DAC's standing charge as a source of its own; each plot names its run.
 
 ### Cancellation DAC
 
@@ -68,7 +77,7 @@ The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0
 
 The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. Both splits are met at every corner and crossing. With the route loads the gain over the lock window misses at two settings with slow transistors, 3.85% from the trim at the slow corner and 5.10% with fast passives, while the reset charge and the code 0 offset move with `vctrl` by up to 17 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
 
-| Pump target (pump bench, schematic, with the route loads; `signoff sim` by hand 2026-12-22, tt 01:51, slow 02:20, fast 02:28 UTC) | Target | tt | slow | fast | Worst at the crossings (hand runs of 2026-12-22, `doc/crossings.md`) |
+| Pump target (pump bench, schematic, with the route loads, CI-0335) | Target | tt | slow | fast | Worst at the crossings (hand runs of 2026-12-22, `doc/crossings.md`) |
 |---|---|---|---|---|---|
 | Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.40** | 1.60 | **2.98** (slow transistors, fast passives, 2.1 V) |
 | `pgate` from the nearer rail (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.62 |
@@ -81,15 +90,15 @@ The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) d
 | Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.14 | 0.21 |
 | Wrong-signed codes | 0 | 0 | 0 | 0 | 0 |
 
-The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (CI-2312, schematic pump, extracted `div2_cml`):
+The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (CI-0335, schematic pump, extracted `div2_cml`, runs 300 ps either side of the balance point):
 
 | Corner | Offset (LSB) | Slope (LSB per code step) | Pump current from the fit (uA) |
 |---|---|---|---|
-| tt | +0.10 | +0.101 | 273 |
-| slow | -1.60 | +0.185 | 242 |
-| fast | +0.53 | +0.103 | 324 |
+| tt | +0.27 | +0.092 | 261 |
+| slow | -1.13 | +0.175 | 224 |
+| fast | +0.71 | +0.092 | 313 |
 
-The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
+The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The offset gives the zero-charge point in the results table. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
 
 
 ### Long settling run
@@ -111,20 +120,17 @@ The run settles about 20 ps below the 420 ns run of CI-2312 (23.7 ps) on the sam
 
 ### CPU time
 
-The benches run side by side, one core each, and the tt loop bench runs its settling run, its ten-cycle runs and the model beside each other. CPU seconds are from CI-2312 on 8 cores, as the benches print them (the `pump` and `vco` decks print ngspice's analysis time).
+The benches run side by side, one core each. The tt loop bench runs its settling run and the model's step response beside each other, and then its two ten-cycle runs, which start about the settling run's balance point. CPU seconds are from CI-0335 on 8 cores, as the benches print them (the `pump` deck prints ngspice's analysis time).
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | not printed (each corner ran about 4 minutes on one core in CI-1223) | | |
-| `pump` | 449 | 468 | 463 |
-| `spur`, 10 samples | 540 | 513 | 571 |
-| `model` | 307 | 433 (noise budget included) | 257 |
-| `loop` | 1,437 (settling run 839 for 420 ns, 11.5 ms a step) | 948 (behavioural settling run 410) | 1,007 |
-| `logic` (no corner, bring-up included) | 29 | | |
-| `flow` (no corner, not in CI-2312; `signoff sim`, 2026-12-22 01:40 UTC) | 471 | | |
-| faults of the loop configuration (logic, converter, DAC bit 1) | 445 s of wall time | | |
+| `pump` | 550 | 478 | 394 |
+| `model` | 717 | 1,000 (noise budget included) | 642 |
+| `loop` | 1,963 (settling run 1,043 for 420 ns) | 1,411 (behavioural settling run 573 for 600 ns) | 1,687 |
+| `flow` (no corner) | 471 by `signoff sim`, 2026-12-22 01:40 UTC | | |
+| faults of the loop configuration (logic, converter, DAC bit 1) | 630 s of wall time | | |
 
-The largest single simulation is the tt settling run, 839 s of CPU, under the 30-minute limit for one run. CI-2312 (2026-12-21 23:12, commit 513b136, clean clone, empty HOME) took 1,952 s (33 minutes) of wall time on 8 cores and 8,485 s (141 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it, the build, the tests, both configurations and the three faults of the loop configuration included. On 2 cores the same work takes about 71 minutes of wall time at best, within CI's 120. The run before it on the same pump, from 22:28 on commit b06fdbe, took 2,114 s and 9,040 s (151 minutes) and ended SIGNOFF FAIL on the model's band-edge case at tt and on the model's agreement, which the two failure notes "Band-edge case at tt never raised clk_en" and "Model agreement over its limit with the rebuilt pump" record.
+CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run.
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
 
@@ -201,20 +207,17 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 
 ## Release view
 
-`signoff run signoff/tonal_sweep.toml --release` ran once, on a clean clone of commit 9b3ba63 (before the flow, the bring-up code and the reworked VCO), from 08:56 to 10:28 on 2026-12-21, while five other design jobs loaded the machine. It ended SIGNOFF FAIL, as a release view must while anything is open. `signoff run signoff/div2_cml.toml --release` ended SIGNOFF PASS in the same clone.
+`signoff run signoff/tonal_sweep.toml --release` last ran on 2026-12-21 (clean clone of commit 9b3ba63, 08:56 to 10:28 UTC) and ended SIGNOFF FAIL, as a release view must while anything is open. It was not run again on the present design, because one whole run takes as long as CI-0335 and did not fit in the time left after it. By the rows of CI-0335, these stand between the IP and SIGNOFF PASS:
 
-| Row or item | In that release run | Now |
+| Row or item | CI-0335 | Why |
 |---|---|---|
-| `jitter_rms` | 4.10 ps at slow against 1.5 | met with the rebuilt DAC, see the results table |
-| `spread_tracking` | 478 ppm at slow against 100 | the DAC no longer sets it; the band-edge case still misses, see the results table |
-| `bandwidth_low`, `bandwidth_high` | 0.468 MHz at slow, 2.283 MHz at fast | met since the VCO rework |
-| `power_analog`, `lock_transistor_typical`, `model_agreement`, and the tt values of `lock_transistor_count`, `lock_transistor_sign`, `lock_settled`, `lock_settled_drift` | no value: the tt loop bench passed its 60-minute limit on the loaded machine | met in CI, see the results table |
-| `bringup_failures` | no bench yet | met |
-| `power_logic`, `setup_slack_slow`, `hold_slack_slow`, `setup_slack_fast`, `hold_slack_fast`, `route_violations` | no bench yet | met by the bench `flow` in `signoff sim` (2026-12-22 01:40 UTC), now declared for CI (about 8 CPU minutes) |
-| goal `total_power_mw` | no logic power | about 30.3 mW, the analog 23.0 mW of CI-2312 and the logic 7.32 mW of that `signoff sim` |
-| every other row | met | met |
+| `spread_tracking` | 274.5, 402.5 and 321.3 ppm against 100 | the pump's lead charge, which the DAC does not cancel |
+| `lock_balance_charge` (project row) | +7.34, +4.81 and +9.86 fC against 3 | the settling runs' balance points lie 21 to 31 ps from the transistors' zero-charge point |
+| `pump_mismatch`, `pump_leakage`, `pump_reset_charge`, `pump_dac_zero_offset`, `pump_dac_gain_window` (project rows) | 2.40%, 16.0 nA, 15.3 fC, 1.38 LSB, 3.85% at their worst corner | the pump's own targets, ten recorded attempts at the DAC |
+| open items without a row | `signoff/pending` | plan budgets (Kvco, drift window, swing, logic power), crossings, the tt foot case, CI's wall and CPU time |
+| every other row | met | |
 
-That release run predates the rebuilt DAC, and it was not run again. By the rows of the last CI run, what stands between the IP and SIGNOFF PASS is the tracking row's band-edge case, the pump's own rows listed in `signoff/pending`, and the open items of `signoff/pending` that have no row of their own.
+`signoff run signoff/div2_cml.toml` ended SIGNOFF PASS in CI-0335.
 
 ## Getting started
 

@@ -172,13 +172,13 @@ These binding rows were missed or not measured in {{run}}. The reason is the one
 
 The tuning curves come from the tt run of bench `vco` in CI-1223 (extracted `div2_cml` load, other blocks schematic), drawn by `benches/plot_tuning.py`. The grey band is the 3.42 to 3.58 GHz range that the bands must cover.
 
-![Lock transient at tt](plots/lock_transient_tt.png)
+![Settling runs at tt, slow and fast](plots/settling_corners.png)
 
-The lock transient is the tt whole transistor settling run of CI-1223 (extracted `div2_cml`, other blocks schematic), drawn by `benches/plot_settle.py`. It starts from a preset band and voltages with a 300 ps phase error.
+The settling runs are those of CI-0335: at tt the whole transistor loop (extracted `div2_cml`, other blocks schematic, 420 ns), at slow and fast the loop with the oscillator and dividers behavioural and fitted at the corner (600 ns). Each starts 300 ps late with the filter preset, and the grey span marks the last 32 cycles, whose four 8-cycle means the red lines show. The plot is drawn by `benches/plot_settle.py`.
 
 ![Phase noise by source at slow](plots/phase_noise_slow.png)
 
-The phase noise is a model estimate from the noise budget of the slow model bench in CI-1223 (extracted `div2_cml`, other blocks schematic), drawn by `model/plot_noise.py`. The MASH residue dominates it.
+The phase noise is a model estimate from the noise budget of the slow model bench in CI-2312, before the route loads (extracted `div2_cml`, other blocks schematic), drawn by `model/plot_noise.py`. The MASH residue dominates it.
 
 ![div2_cml layout](plots/div2_cml_layout.png)
 

@@ -192,7 +192,7 @@ The extracted netlist that signoff writes gives each HBT only its emitter count,
 
 ### Schematic against extracted
 
-Hand runs of `benches/divider.py` at tt, band 3 at vmid (`--extracted` for the second column). The schematic column is `circuits/div2_cml.spice` as it now stands (no wire estimates, no clock shunt capacitors), the last column the schematic before the layout, with its wire estimates and shunt capacitors.
+Hand runs of `benches/divider.py` at tt, band 3 at vmid (`--extracted` for the second column), on 2026-12-21 with the VCO as it stood before its band-step rework and before the route loads, so the coverage in this table is that VCO's (CI-0335 gives 3.187 to 3.792 GHz on the present one, see Results). The schematic column is `circuits/div2_cml.spice` as it now stands (no wire estimates, no clock shunt capacitors), the last column the schematic before the layout, with its wire estimates and shunt capacitors.
 
 | Figure | Schematic | Extracted | Schematic before the layout |
 |---|---|---|---|

@@ -258,20 +258,7 @@ xconv div_p div_n clk_div converter_dvdd 0 cml2cmos
 {load}
 
 * routes between the blocks
-cw_tank_p tank_p 0 {{wire_tank}}
-cw_tank_n tank_n 0 {{wire_tank}}
-cw_div_p div_p 0 {{wire_divider}}
-cw_div_n div_n 0 {{wire_divider}}
-cw_clk_div clk_div 0 {{wire_clock}}
-cw_vctrl vctrl 0 {{wire_control}}
-cw_band0 band0 0 {{wire_band}}
-cw_band1 band1 0 {{wire_band}}
-cw_band2 band2 0 {{wire_band}}
-cw_enable enable 0 {{wire_enable}}
-cw_ib_cp ibias_cp 0 {{wire_bias_pump}}
-cw_ib_vco ibias_vco 0 {{wire_bias_vco}}
-cw_ib_div ibias_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{ngspice.route_loads("tank_p", "tank_n", "div_p", "div_n", "clk_div", "vctrl", "band0", "band1", "band2", "enable", "ib_cp:ibias_cp", "ib_vco:ibias_vco", "ib_div:ibias_div", "vmid")}
 
 * start-up kick, the operating point solved with the tank held 40 mV apart
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}

@@ -174,16 +174,7 @@ xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
 cload clk_div 0 15f
 
 * routes as at the top level
-cw_tank_p tank_p 0 {{wire_tank}}
-cw_tank_n tank_n 0 {{wire_tank}}
-cw_div_p div_p 0 {{wire_divider}}
-cw_div_n div_n 0 {{wire_divider}}
-cw_clk_div clk_div 0 {{wire_clock}}
-cw_vctrl vctrl 0 {{wire_control}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_ib_vco ib_vco 0 {{wire_bias_vco}}
-cw_ib_div ib_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{ngspice.route_loads("tank_p", "tank_n", "div_p", "div_n", "clk_div", "vctrl", "ib_cp", "ib_vco", "ib_div", "vmid")}
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}
 .options method=trap
 .tran {STEP} {stop} 0 {STEP}
@@ -304,14 +295,14 @@ def code_zero_sources():
                      for bit in range(edges.DAC_BITS))
 
 
-def dac_pin_delay(fdiv_bridged=True):
+def dac_pin_delay():
     """Buffers that bring the logic's DAC outputs to the pins edges.DAC_PIN_TIME after the fdiv pin.
 
     Both times are taken at half the supply. Every other output keeps LOGIC_DELAY. Both loops
-    take fdiv into the logic from its pin through an input bridge; without fdiv_bridged the
-    divider's event drives the logic and, through an output bridge like the DAC's, the fdiv pin.
+    take fdiv into the logic from its pin through an input bridge, and the DAC pins leave through
+    output bridges.
     """
-    lead = FDIV_BRIDGE_DELAY + OUT_BRIDGE_EDGE / 2 if fdiv_bridged else 0.0
+    lead = FDIV_BRIDGE_DELAY + OUT_BRIDGE_EDGE / 2
     delay = edges.DAC_PIN_TIME - LOGIC_DELAY - lead
     if delay <= 0:
         raise edges.MeasureError(f"a DAC pin time of {edges.DAC_PIN_TIME * 1e12:.0f} ps is inside the logic's own delay")
@@ -554,19 +545,8 @@ xlf vcp vctrl 0 loop_filter
 
 * routes as at the top level
 .include circuits/wires.spice
-cw_fdiv fdiv 0 {{wire_fdiv}}
-cw_strobe strobe 0 {{wire_strobe}}
-cw_up up 0 {{wire_detector}}
-cw_upb upb 0 {{wire_detector}}
-cw_dn dn 0 {{wire_detector}}
-cw_dnb dnb 0 {{wire_detector}}
-cw_ref_in ref_in 0 {{wire_reference_in}}
-cw_outside outside 0 {{wire_outside}}
-{"".join(f"cw_dac{bit} dac{bit} 0 {{wire_dac}}" + chr(10) for bit in range(edges.DAC_BITS))}cw_cal cal 0 {{wire_dac}}
-cw_vcp vcp 0 {{wire_pump_out}}
-cw_vctrl vctrl 0 {{wire_control}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_vmid vmid 0 {{wire_vmid}}
+{ngspice.route_loads("fdiv", "strobe", "up", "upb", "dn", "dnb", "ref_in", "outside",
+                     *(f"dac{bit}" for bit in range(edges.DAC_BITS)), "cal", "vcp", "vctrl", "ib_cp", "vmid")}
 
 * logic, reset for its first nanosecond, registers from logic_setup.mem
 vreset reset_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)

@@ -119,6 +119,30 @@ def _parameter(text, name):
     return found[-1]
 
 
+# route load of each net between blocks, by its parameter in circuits/wires.spice
+ROUTES = {
+    "tank_p": "wire_tank", "tank_n": "wire_tank", "div_p": "wire_divider", "div_n": "wire_divider",
+    "clk_div": "wire_clock", "clk_out": "wire_output", "fdiv": "wire_fdiv", "strobe": "wire_strobe",
+    "up": "wire_detector", "upb": "wire_detector", "dn": "wire_detector", "dnb": "wire_detector",
+    "ref_in": "wire_reference_in", "outside": "wire_outside", "cal": "wire_dac",
+    **{f"dac{bit}": "wire_dac" for bit in range(6)}, **{f"m{bit}": "wire_modulus" for bit in range(5)},
+    **{f"band{bit}": "wire_band" for bit in range(3)}, "clk_en": "wire_clock_enable", "enable": "wire_enable",
+    "vcp": "wire_pump_out", "vctrl": "wire_control", "ib_cp": "wire_bias_pump", "vmid": "wire_vmid",
+    "ib_vco": "wire_bias_vco", "ib_div": "wire_bias_divider",
+}
+
+
+def route_loads(*nets):
+    """Route capacitors of a bench deck, one a net; 'net:node' puts a net's load on a node of another name."""
+    lines = []
+    for item in nets:
+        net, _, node = item.partition(":")
+        if net not in ROUTES:
+            raise SimulationError(f"no route load for net {net}")
+        lines.append(f"cw_{net} {node or net} 0 {{{ROUTES[net]}}}")
+    return "\n".join(lines)
+
+
 def values(text):
     """{name: value} of the 'name = number' lines that meas and print write."""
     found = {}

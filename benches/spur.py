@@ -381,25 +381,7 @@ xlf filter_in vctrl 0 loop_filter
 xvaractor vctrl 0 cap_cmim w={side:.3f}u l={side:.3f}u
 
 * routes between the blocks
-cw_ref_in ref_in 0 {{wire_reference_in}}
-cw_fdiv fdiv 0 {{wire_fdiv}}
-cw_strobe strobe 0 {{wire_strobe}}
-cw_outside outside 0 {{wire_outside}}
-cw_up up 0 {{wire_detector}}
-cw_upb upb 0 {{wire_detector}}
-cw_dn dn 0 {{wire_detector}}
-cw_dnb dnb 0 {{wire_detector}}
-cw_dac0 dac0 0 {{wire_dac}}
-cw_dac1 dac1 0 {{wire_dac}}
-cw_dac2 dac2 0 {{wire_dac}}
-cw_dac3 dac3 0 {{wire_dac}}
-cw_dac4 dac4 0 {{wire_dac}}
-cw_dac5 dac5 0 {{wire_dac}}
-cw_vcp vcp 0 {{wire_pump_out}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_ib_vco ib_vco 0 {{wire_bias_vco}}
-cw_ib_div ib_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{ngspice.route_loads("ref_in", "fdiv", "strobe", "outside", "up", "upb", "dn", "dnb", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5", "vcp", "ib_cp", "ib_vco", "ib_div", "vmid")}
 {HOLD if hold else ""}
 
 * preset filter at the lock point, detector idle
@@ -472,16 +454,7 @@ cload clk_div 0 15f
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
 
 * routes between the blocks, the control line's counted in the measured control load
-cw_tank_p tank_p 0 {{wire_tank}}
-cw_tank_n tank_n 0 {{wire_tank}}
-cw_div_p div_p 0 {{wire_divider}}
-cw_div_n div_n 0 {{wire_divider}}
-cw_clk_div clk_div 0 {{wire_clock}}
-cw_vctrl vctrl 0 {{wire_control}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_ib_vco ib_vco 0 {{wire_bias_vco}}
-cw_ib_div ib_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{ngspice.route_loads("tank_p", "tank_n", "div_p", "div_n", "clk_div", "vctrl", "ib_cp", "ib_vco", "ib_div", "vmid")}
 
 * start-up kick, 40 mV across the tank
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}

@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 from benches.edges import DAC_BITS, dac_word
+from benches.ngspice import route_loads
 
 REFERENCE_PERIOD = 8e-9
 DIVISION = 27.86
@@ -101,16 +102,7 @@ xconv div_p div_n clk_div dvdd 0 cml2cmos
 xcpload ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u
 
 * routes between the blocks, the control line's counted in the measured control load
-cw_tank_p tank_p 0 {{wire_tank}}
-cw_tank_n tank_n 0 {{wire_tank}}
-cw_div_p div_p 0 {{wire_divider}}
-cw_div_n div_n 0 {{wire_divider}}
-cw_clk_div clk_div 0 {{wire_clock}}
-cw_vctrl vctrl 0 {{wire_control}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_ib_vco ib_vco 0 {{wire_bias_vco}}
-cw_ib_div ib_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{route_loads("tank_p", "tank_n", "div_p", "div_n", "clk_div", "vctrl", "ib_cp", "ib_vco", "ib_div", "vmid")}
 
 * start-up kick, 40 mV across the tank
 .ic v(tank_p)={{avdd+0.02}} v(tank_n)={{avdd-0.02}}
@@ -246,21 +238,7 @@ xvcoload ib_vco ib_vco 0 0 npn13G2 Nx=1 selft=0
 xdivload ib_div ib_div 0 0 npn13G2 Nx=1 selft=0
 
 * routes between the blocks
-cw_up up 0 {{wire_detector}}
-cw_upb upb 0 {{wire_detector}}
-cw_dn dn 0 {{wire_detector}}
-cw_dnb dnb 0 {{wire_detector}}
-cw_strobe strobe 0 {{wire_strobe}}
-cw_dac0 dac0 0 {{wire_dac}}
-cw_dac1 dac1 0 {{wire_dac}}
-cw_dac2 dac2 0 {{wire_dac}}
-cw_dac3 dac3 0 {{wire_dac}}
-cw_dac4 dac4 0 {{wire_dac}}
-cw_dac5 dac5 0 {{wire_dac}}
-cw_ib_cp ib_cp 0 {{wire_bias_pump}}
-cw_ib_vco ib_vco 0 {{wire_bias_vco}}
-cw_ib_div ib_div 0 {{wire_bias_divider}}
-cw_vmid vmid 0 {{wire_vmid}}
+{route_loads("up", "upb", "dn", "dnb", "strobe", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5", "ib_cp", "ib_vco", "ib_div", "vmid")}
 
 * The operating point of the bias block with the pump behind it gives NaN without a shunt on
 * every node; 100 Gohm leaks under 1 nA in all.
@@ -306,13 +284,7 @@ cdnb dnb 0 20f
 coutside outside 0 5f
 
 * routes between the blocks
-cw_ref_in ref_in 0 {{wire_reference_in}}
-cw_fdiv fdiv 0 {{wire_fdiv}}
-cw_up up 0 {{wire_detector}}
-cw_upb upb 0 {{wire_detector}}
-cw_dn dn 0 {{wire_detector}}
-cw_dnb dnb 0 {{wire_detector}}
-cw_outside outside 0 {{wire_outside}}
+{route_loads("ref_in", "fdiv", "up", "upb", "dn", "dnb", "outside")}
 
 .options method=trap
 .control

@@ -284,94 +284,6 @@ def _response(matrix, state, times):
 
 
 @pytest.mark.parametrize("error", [300e-12, -300e-12])
-def test_short_run_right_sign(error):
-    print(f"loop: ten cycles from {error * 1e12:.0f} ps that shrink, vctrl moving the right way")
-    residual = error * np.exp(-np.arange(11) / 8)
-    lock = 1.26
-
-    def vctrl(time):
-        return lock + np.sign(error) * 0.05 * (time > 12e-9)
-
-    wave, _, _ = loop_wave(residual, vctrl=vctrl)
-    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
-    assert figures["reasons"] == []
-    assert figures["count_errors"] == 0
-    assert figures["reference_start_ps"] == pytest.approx(error * 1e12, abs=3)
-    assert figures["modulator_start_edge"] == 0
-    assert figures["start_ps"] == pytest.approx(residual[0] * 1e12, abs=3)
-    assert figures["vctrl_change_mv"] == pytest.approx(np.sign(error) * 50, abs=0.5)
-    # a negative oscillator gain makes the same vctrl move wrong
-    figures, _ = loop.short_run_figures(wave, VDD, lock, -1.0)
-    assert len(figures["reasons"]) == 1
-
-
-@pytest.mark.parametrize("error", [300e-12, -300e-12])
-def test_short_run_wrong_sign(error):
-    print(f"loop: ten cycles from {error * 1e12:.0f} ps that grow, vctrl moving the wrong way")
-    residual = error * np.exp(np.arange(11) / 20)
-    lock = 1.26
-
-    def vctrl(time):
-        return lock - np.sign(error) * 0.05 * (time > 12e-9)
-
-    wave, _, _ = loop_wave(residual, vctrl=vctrl)
-    figures, _ = loop.short_run_figures(wave, VDD, lock, 1.0)
-    assert len(figures["reasons"]) == 2
-
-
-def test_correction_known_answers():
-    print("loop: sign measure of a correction, each way")
-    assert edges.correction_errors([300e-12, 150e-12], 1.26, 1.30) == []
-    assert edges.correction_errors([-300e-12, -150e-12], 1.26, 1.22) == []
-    assert len(edges.correction_errors([300e-12, 150e-12], 1.26, 1.22)) == 1
-    assert len(edges.correction_errors([-300e-12, -150e-12], 1.26, 1.30)) == 1
-    assert len(edges.correction_errors([300e-12, 450e-12], 1.26, 1.30)) == 1
-    assert len(edges.correction_errors([300e-12, -250e-12], 1.26, 1.30)) == 0
-    assert len(edges.correction_errors([300e-12, -650e-12], 1.26, 1.30)) == 1
-    with pytest.raises(edges.MeasureError):
-        edges.correction_errors([300e-12], 1.26, 1.30)
-    with pytest.raises(edges.MeasureError):
-        edges.correction_errors([300e-12, np.nan], 1.26, 1.30)
-
-
-@pytest.mark.parametrize("at_vmid, band", [
-    ({3: 3.5630, 4: 3.4804, 5: 3.4057}, 4),
-    ({5: 3.4057, 4: 3.4804, 3: 3.5630}, 4),
-    ({3: 3.4900, 4: 3.4100}, 3),
-    ({4: 3.4100, 3: 3.4900}, 3),
-    ({0: 3.5000, 1: 3.4650}, 1),
-    ({1: 3.4650, 0: 3.5000}, 1),
-])
-def test_band_choice(at_vmid, band):
-    print(f"loop: band nearest 3.4825 GHz of {at_vmid}")
-    assert loop.choose_band(at_vmid) == band
-
-
-@pytest.mark.parametrize("at_vmid", [{}, {0: float("nan"), 1: 3.48}, {0: 0.0}])
-def test_band_choice_garbled(at_vmid):
-    print(f"loop: no band from {at_vmid}")
-    with pytest.raises(edges.MeasureError):
-        loop.choose_band(at_vmid)
-
-
-def test_lock_voltage():
-    print("loop: lock voltage and gain from two points")
-    control, gain = loop.lock_voltage([(1.20, 3.470), (1.30, 3.490)])
-    assert control == pytest.approx(1.2625)
-    assert gain == pytest.approx(200e6)
-    control, gain = loop.lock_voltage([(1.30, 3.490), (1.20, 3.470)])
-    assert control == pytest.approx(1.2625)
-    with pytest.raises(edges.MeasureError):
-        loop.lock_voltage([(1.2, 3.47), (1.2, 3.49)])
-
-
-def _response(matrix, state, times):
-    rates, vectors = np.linalg.eig(matrix)
-    weights = np.linalg.solve(vectors, state)
-    return np.array([(vectors @ (weights * np.exp(rates * instant))).real for instant in times])
-
-
-@pytest.mark.parametrize("error", [300e-12, -300e-12])
 def test_filter_preset(error):
     print(f"loop: preset from {error * 1e12:.0f} ps leaves the slow mode out")
     lock, gain = 1.26, 150e6
@@ -560,7 +472,6 @@ def test_dac_pins_reach_the_routed_time(monkeypatch):
     bridged = loop.dac_pin_delay()
     assert [f"adacdelay{bit} dac{bit}_l dac{bit}_d dac_delay" in bridged for bit in range(6)] == [True] * 6
     assert delay(bridged) * 1e12 == pytest.approx(470 - 300 - 1 - 25, abs=0.05)
-    assert delay(loop.dac_pin_delay(fdiv_bridged=False)) * 1e12 == pytest.approx(470 - 300, abs=0.05)
     monkeypatch.setattr(edges, "DAC_PIN_TIME", 0.3e-9)
     with pytest.raises(edges.MeasureError):
         loop.dac_pin_delay()
@@ -800,3 +711,17 @@ def test_ten_cycle_runs_start_about_the_balance_point(monkeypatch, tmp_path):
     assert starts["lead"] == pytest.approx(-341.5, abs=1e-6)
     assert starts["lag"] == pytest.approx(258.5, abs=1e-6)
     assert figures["balance_ps"] == pytest.approx(-41.5, abs=1e-6)
+
+
+def test_route_loads_name_the_wires_parameters():
+    print("ngspice: each net's route load takes its parameter from circuits/wires.spice")
+    from benches import ngspice
+
+    text = ngspice.route_loads("tank_p", "dac3", "ib_cp:ibias_cp")
+    assert text.split("\n") == ["cw_tank_p tank_p 0 {wire_tank}", "cw_dac3 dac3 0 {wire_dac}",
+                                "cw_ib_cp ibias_cp 0 {wire_bias_pump}"]
+    wires = (ngspice.ROOT / "circuits" / "wires.spice").read_text()
+    defined = set(re.findall(r"(?m)^\.param (wire_\w+)=", wires))
+    assert set(ngspice.ROUTES.values()) <= defined
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.route_loads("tank")

@@ -130,7 +130,7 @@ The benches run side by side, one core each. The tt loop bench runs its settling
 | `flow` (no corner) | 471 by `signoff sim`, 2026-12-22 01:40 UTC | | |
 | faults of the loop configuration (logic, converter, DAC bit 1) | 630 s of wall time | | |
 
-CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run.
+CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run, but the tt loop bench as a whole took 1,963 s, over 30 CPU minutes.
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
 

@@ -37,6 +37,8 @@ SEED = 0x5A3C71
 DEFAULT_TRIM = 18
 DAC_LSB_PER_PERIOD = 16
 SMOOTHING_BINS = 9
+# lead charge of the up and down sides (C) and the times they build over (s)
+NO_LEAD = (0.0, 1e-12, 0.0, 1e-12)
 
 
 class BudgetError(Exception):
@@ -659,10 +661,29 @@ def mash_phase(steps, fraction):
     return phase - (slope * index + intercept)
 
 
-def pump_charge(timing, up_a, down_a):
-    """Charge of a detector pulse of signed width, up for a late divider."""
-    timing = np.asarray(timing)
-    return np.where(timing > 0, up_a * timing, down_a * timing)
+def pump_charge(timing, up_a, down_a, lead):
+    """Charge of a detector pulse of signed width, up for a late divider.
+
+    The side that leads adds its lead charge, built as 1 - exp(-width / lead time).
+    """
+    up_c, up_s, down_c, down_s = lead
+    timing = np.asarray(timing, dtype=float)
+    width = np.abs(timing)
+    up = up_a * timing + up_c * (1 - np.exp(-width / up_s))
+    down = down_a * timing + down_c * (1 - np.exp(-width / down_s))
+    return np.where(timing > 0, up, down)
+
+
+def pump_lead(fit):
+    """Lead charges and build times of the up and down sides from the fit record, as NO_LEAD holds them."""
+    try:
+        lead = tuple(float(fit[f"{side}_lead_{unit}"]) * scale for side in ("up", "down")
+                     for unit, scale in (("fc", 1e-15), ("ps", 1e-12)))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"fit has no pump lead charge: {error}") from None
+    if not (np.all(np.isfinite(lead)) and lead[1] > 0 and lead[3] > 0):
+        raise BudgetError(f"pump lead charges and times {lead} are not finite or the times not positive")
+    return lead
 
 
 def dac_charge(codes, code_table, charge_table):
@@ -674,10 +695,10 @@ def dac_charge(codes, code_table, charge_table):
     return np.array([lookup[c] for c in np.asarray(codes).tolist()])
 
 
-def balance_offset(timing, up_a, down_a, other_c):
+def balance_offset(timing, up_a, down_a, lead, other_c):
     """Static timing offset at which the mean net charge per cycle is zero."""
     low, high = -2e-9, 2e-9
-    net = lambda offset: np.mean(pump_charge(timing + offset, up_a, down_a) - other_c)
+    net = lambda offset: np.mean(pump_charge(timing + offset, up_a, down_a, lead) - other_c)
     if net(low) > 0 or net(high) < 0:
         raise BudgetError("no static phase offset balances the pump")
     for _ in range(80):
@@ -689,12 +710,12 @@ def balance_offset(timing, up_a, down_a, other_c):
     return (low + high) / 2
 
 
-def residue_charge(timing, codes, up_a, down_a, code_table, charge_table, leak_a=0.0, cancel=True):
+def residue_charge(timing, codes, up_a, down_a, lead, code_table, charge_table, leak_a=0.0, cancel=True):
     """Net charge per cycle into the filter, at the offset that balances it."""
     other = dac_charge(codes, code_table, charge_table) if cancel else np.zeros(len(timing))
     other = other - leak_a / REFERENCE_HZ
-    offset = balance_offset(timing, up_a, down_a, other)
-    return pump_charge(timing + offset, up_a, down_a) - other, offset
+    offset = balance_offset(timing, up_a, down_a, lead, other)
+    return pump_charge(timing + offset, up_a, down_a, lead) - other, offset
 
 
 def sequence_density(samples, frequency, segment=1 << 14):
@@ -835,6 +856,7 @@ def read_fit(fit):
 def run(context, fit):
     """Random jitter at the output clock, 10 kHz to 20 MHz, N = 27.86, spread off (an estimate)."""
     icp = read_fit(fit)
+    lead = pump_lead(fit)
     parent, context = context, context.child("noise")
     band, control, kvco = loop_gain.lock_point(fit, TARGET_HZ)
     print(f"noise: lock point band {band} at {control:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
@@ -873,11 +895,15 @@ def run(context, fit):
     mean = (held_up + held_down) / 2
     up, down = short_pulse_currents(fit, mean)
     table = (charges["codes"], charges["charge_c"])
-    matched, _ = residue_charge(timing, codes, mean, mean, *table, leak_a=charges["idle_a"])
-    folded, offset = residue_charge(timing, codes, up, down, *table, leak_a=charges["idle_a"])
-    bare, _ = residue_charge(timing, codes, mean, mean, *table, leak_a=charges["idle_a"], cancel=False)
+    leak = charges["idle_a"]
+    matched, _ = residue_charge(timing, codes, mean, mean, lead, *table, leak_a=leak)
+    folded, offset = residue_charge(timing, codes, up, down, lead, *table, leak_a=leak)
+    bare, _ = residue_charge(timing, codes, mean, mean, lead, *table, leak_a=leak, cancel=False)
+    lead_free, _ = residue_charge(timing, codes, mean, mean, NO_LEAD, *table, leak_a=leak)
+    # The ideal DAC line keeps the pump's lead charge but has no standing charge at code 0, which is nearly
+    # all of idle_a, so its loop balances at another static offset than the matched line's.
     ideal_table = (charges["codes"], charges["codes"] * mean / DAC_LSB_PER_PERIOD * MMD_PERIOD_S)
-    ideal, _ = residue_charge(timing, codes, mean, mean, *ideal_table)
+    ideal, _ = residue_charge(timing, codes, mean, mean, lead, *ideal_table)
 
     # pump device noise, weighted by the time spent in each state
     reset = float(fit.get("pfd_reset_ps", RESET_S * 1e12)) * 1e-12
@@ -899,6 +925,7 @@ def run(context, fit):
     folded_density = sequence_density(folded, frequency) * current
     sources["folding"] = np.clip(folded_density - sources["mash"], 0, None)
     uncancelled = sequence_density(bare, frequency) * current
+    residue_jitter = lambda residue: jitter_s(frequency, sequence_density(residue, frequency) * current, carrier)
 
     jitters = {name: jitter_s(frequency, density, carrier) for name, density in sources.items()}
     total = total_jitter_s(jitters)
@@ -906,7 +933,9 @@ def run(context, fit):
     figures |= {f"rj_{name}_ps": j * 1e12 for name, j in jitters.items()}
     figures |= {
         "rj_uncancelled_mash_ps": jitter_s(frequency, uncancelled, carrier) * 1e12,
-        "rj_ideal_dac_mash_ps": jitter_s(frequency, sequence_density(ideal, frequency) * current, carrier) * 1e12,
+        "rj_ideal_dac_mash_ps": residue_jitter(ideal) * 1e12,
+        "rj_mash_lead_free_ps": residue_jitter(lead_free) * 1e12,
+        "noise_up_lead_fc": lead[0] * 1e15, "noise_down_lead_fc": lead[2] * 1e15,
         "noise_band": band, "noise_vctrl_v": control, "noise_kvco_mhz_per_v": kvco / 1e6,
         "noise_bw_mhz": bandwidth / 1e6, "noise_pm_deg": margin,
         "noise_carrier_ghz": carrier / 1e9,

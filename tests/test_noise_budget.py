@@ -147,21 +147,21 @@ def test_cancellation_leaves_the_truncation():
     timing = budget.mash_phase(steps, fraction) * budget.MMD_PERIOD_S
     table = np.arange(-31, 32)
     lsb = ICP / 16 * budget.MMD_PERIOD_S
-    residue, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb)
+    residue, _ = budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table, table * lsb)
     assert np.std(residue) == pytest.approx(lsb / np.sqrt(6), rel=0.05, abs=0)
-    bare, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb, cancel=False)
-    swapped, _ = budget.residue_charge(timing, codes, ICP, ICP, table, -table * lsb)
+    bare, _ = budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table, table * lsb, cancel=False)
+    swapped, _ = budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table, -table * lsb)
     assert np.std(swapped) == pytest.approx(2 * np.std(bare), rel=0.05, abs=0)
     with pytest.raises(budget.BudgetError):
-        budget.residue_charge(timing, codes, ICP, ICP, table[:40], table[:40] * lsb)
+        budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table[:40], table[:40] * lsb)
 
 
 def test_balance_offset_in_both_orders():
     print("noise: static offset that balances unequal up and down currents")
     timing = np.array([100e-12, -100e-12] * 50)
-    offset = budget.balance_offset(timing, 2.0, 1.0, np.zeros(len(timing)))
+    offset = budget.balance_offset(timing, 2.0, 1.0, budget.NO_LEAD, np.zeros(len(timing)))
     assert offset == pytest.approx(-100e-12 / 3, rel=1e-6, abs=0)
-    offset = budget.balance_offset(timing, 1.0, 2.0, np.zeros(len(timing)))
+    offset = budget.balance_offset(timing, 1.0, 2.0, budget.NO_LEAD, np.zeros(len(timing)))
     assert offset == pytest.approx(100e-12 / 3, rel=1e-6, abs=0)
 
 
@@ -172,9 +172,56 @@ def test_mismatch_folds_noise_down():
     table = np.arange(-31, 32)
     lsb = ICP / 16 * budget.MMD_PERIOD_S
     frequency = np.logspace(4.5, 6, 10)
-    matched, _ = budget.residue_charge(timing, codes, ICP, ICP, table, table * lsb)
-    folded, _ = budget.residue_charge(timing, codes, 1.05 * ICP, 0.95 * ICP, table, table * lsb)
+    matched, _ = budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table, table * lsb)
+    folded, _ = budget.residue_charge(timing, codes, 1.05 * ICP, 0.95 * ICP, budget.NO_LEAD, table, table * lsb)
     assert np.mean(budget.sequence_density(folded, frequency)) > 10 * np.mean(budget.sequence_density(matched, frequency))
+
+
+def test_pump_charge_without_lead_is_current_times_width():
+    timing = np.random.default_rng(5).uniform(-1e-9, 1e-9, 1000)
+    plain = np.where(timing > 0, 254e-6 * timing, 246e-6 * timing)
+    for lead in (budget.NO_LEAD, (0.0, 84e-12, 0.0, 19e-12)):
+        assert np.array_equal(budget.pump_charge(timing, 254e-6, 246e-6, lead), plain)
+
+
+def test_pump_charge_with_lead():
+    print("noise: 100 and 200 uA, +10 fC over 100 ps up and -4 fC over 20 ps down")
+    lead = (10e-15, 100e-12, -4e-15, 20e-12)
+    timing = np.array([100, 50, 1000, 0, -20, -1000]) * 1e-12
+    charge = budget.pump_charge(timing, 100e-6, 200e-6, lead) * 1e15
+    expected = [10 + 10 * (1 - np.exp(-1)), 5 + 10 * (1 - np.exp(-0.5)), 100 + 10 * (1 - np.exp(-10)), 0.0,
+                -4 - 4 * (1 - np.exp(-1)), -204.0]
+    assert charge == pytest.approx(expected, abs=1e-9)
+    assert charge == pytest.approx([16.3212056, 8.9346934, 109.9995460, 0.0, -6.5284822, -204.0], abs=1e-6)
+
+
+def test_lead_charge_is_the_residue_of_alternating_pulses():
+    print("noise: DAC-cancelled pulses of alternating sign leave half the lead charges' difference, +-7 fC")
+    table = np.arange(-31, 32)
+    lsb = ICP / 16 * budget.MMD_PERIOD_S
+    codes = np.array([4, -4] * 8)
+    timing = codes / 16 * budget.MMD_PERIOD_S
+    lead = (10e-15, 1e-12, -4e-15, 1e-12)
+    residue, offset = budget.residue_charge(timing, codes, ICP, ICP, lead, table, table * lsb)
+    assert residue * 1e15 == pytest.approx([7.0, -7.0] * 8, abs=1e-9)
+    assert offset * 1e12 == pytest.approx(-12.0, abs=1e-9)
+    plain, _ = budget.residue_charge(timing, codes, ICP, ICP, budget.NO_LEAD, table, table * lsb)
+    assert plain * 1e15 == pytest.approx(np.zeros(16), abs=1e-9)
+
+
+def test_lead_from_the_fit_record():
+    record = {"up_lead_fc": 10.0, "up_lead_ps": 84.0, "down_lead_fc": -3.3, "down_lead_ps": 19.0}
+    up_c, up_s, down_c, down_s = budget.pump_lead(record)
+    assert (up_c * 1e15, up_s * 1e12, down_c * 1e15, down_s * 1e12) == pytest.approx((10.0, 84.0, -3.3, 19.0), abs=1e-12)
+    for key in record:
+        with pytest.raises(budget.BudgetError):
+            budget.pump_lead({k: v for k, v in record.items() if k != key})
+    for garbled in ({"up_lead_fc": "x"}, {"down_lead_fc": None}, {"up_lead_fc": float("nan")}, {"down_lead_ps": 0.0},
+                    {"up_lead_ps": -84.0}):
+        with pytest.raises(budget.BudgetError):
+            budget.pump_lead(record | garbled)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_lead(None)
 
 
 def test_pump_duties():

@@ -57,7 +57,7 @@ The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor s
 
 The logic starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`).
 
-The tracking row misses at every corner because the model now carries the pump's lead charge. A pulse whose up side leads carries about 10 fC more than its current times its width, and one whose down side leads 3.3 fC less (tt, pump fit with vctrl held), and the DAC cancels neither. The sign of each pulse follows the MASH's phase error, so the two charges put that sign pattern into the filter. The same model gives the 300 ps step within 7.7% of the transistors, against 21% without the lead charge and the divider's power-up strobe (`doc/failures/loop-model-agreement-rebuilt-pump.md`). Without the lead charge the tracking cases gave 74.6, 77.7 and 82.0 ppm (hand runs, 2026-12-22 02:00 UTC). The noise budget behind `jitter_rms` does not carry the lead charge, so its effect on the jitter has not been computed, and no transistor run with spreading checks the model's tracking figure (`doc/failures/model-spread-tracking-lead-charge.md`).
+The tracking row misses at every corner because the model now carries the pump's lead charge. A pulse whose up side leads carries about 10 fC more than its current times its width, and one whose down side leads 3.3 fC less (tt, pump fit with vctrl held), and the DAC cancels neither. The sign of each pulse follows the MASH's phase error, so the two charges put that sign pattern into the filter. The same model gives the 300 ps step within 7.7% of the transistors, against 21% without the lead charge and the divider's power-up strobe (`doc/failures/loop-model-agreement-rebuilt-pump.md`). Without the lead charge the tracking cases gave 74.6, 77.7 and 82.0 ppm (hand runs, 2026-12-22 02:00 UTC). The noise budget behind `jitter_rms` now carries the lead charge in every MASH residue and prints the matched residue's line without it, `rj_mash_lead_free_ps`, for comparison. No transistor run with spreading checks the model's tracking figure (`doc/failures/model-spread-tracking-lead-charge.md`).
 
 The settling runs start 300 ps late with the filter's three nodes preset to one voltage, taken from the loop filter bench at the corner so that the start excites no part of the slow mode near the zero. The ten-cycle transistor runs then start 300 ps either side of the settling run's balance point, with `clk_en` held open so the output buffer runs as in lock, and a fit of their cycles' charge against phase gives the transistors' zero-charge point. It lies within the plan's 50 ps at every corner, but 21 to 31 ps from the settling run's balance point, so the charge a cycle at that point misses the project's 3 fC row. The divider stand-in of the behavioural runs takes its edges from the `mmd` bench at the corner, and the behavioural loop carries the route loads. A preset of the three capacitors apart, which the averaged linear loop settles within 0.4 ps, overshot on the loop and is kept as a patch beside its failure note (`doc/failures/loop-settling-three-capacitor-preset.md`).
 

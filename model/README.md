@@ -54,7 +54,7 @@ Tracking is the largest deviation of the tank frequency from the commanded trian
 
 Bandwidth and margin come from `model.loop_gain`, and at the slow corner the random jitter from `model.noise_budget`. The bandwidth and margin rows cover every band's lock window at the corner's temperature and the control range that each case of the rows visited from lock to the end of its run, with the filter simulated at the case's temperature and Kvco taken from the curve the case ran on. Over a case's range Kvco is the slope of the model's own interpolated curve, so a flattening foot shows as it does in the loop. The foot case's range gives `foot_bw_min_mhz`, `foot_bw_max_mhz` and `foot_pm_min_deg` apart from the rows.
 
-The noise budget weights the pump's `.noise` in each state by that state's share of the reference period. The strobe state at code 0, 20 sink units against the fixed 20-unit source, less the idle state and less their bias shares, is the DAC's standing charge and has its own line (`rj_dac_ps`) beside the pump's. The up and down currents keep the mean of the held currents at the lock point but take their ratio from the short-pulse pump fit, because the detector's pulses in lock are under a nanosecond. `updown_mismatch_pct` is that ratio and `updown_mismatch_held_pct` the held one.
+The noise budget weights the pump's `.noise` in each state by that state's share of the reference period. The strobe state at code 0, 20 sink units against the fixed 20-unit source, less the idle state and less their bias shares, is the DAC's standing charge and has its own line (`rj_dac_ps`) beside the pump's. The up and down currents keep the mean of the held currents at the lock point but take their ratio from the short-pulse pump fit, because the detector's pulses in lock are under a nanosecond. `updown_mismatch_pct` is that ratio and `updown_mismatch_held_pct` the held one. Every MASH residue takes each pulse's charge as the pump delivers it, the current times the width plus the lead charge of the side that leads, from the fit's `up_lead_fc`, `up_lead_ps`, `down_lead_fc` and `down_lead_ps`. The budget prints the lead charges it used (`noise_up_lead_fc`, `noise_down_lead_fc`) and the matched residue's line without them (`rj_mash_lead_free_ps`). The ideal DAC line (`rj_ideal_dac_mash_ps`) keeps the pump's lead charge but has no standing charge at code 0.
 
 `model.bench.step_response` runs the model from the transistor settling run's start for the comparison in the `loop` bench. The band and the filter's three node voltages are preset (moved together to the fitted band's own lock voltage), N is 27.86 with spreading off, and the reference is placed from the first divider edge after the logic's reset so that this edge comes late by the given phase error. The divider stand-in holds its strobe high through its reset, as the transistor divider powers up, so the pump takes the pins' power-up word, code -20, until the power-up edge, which lifts the filter by about 0.35 pC as it does on transistors. The phase error less the MASH phase is measured with `benches.loop.cycles`, the transistor run's own code.
 

@@ -28,9 +28,9 @@ xdv2p clkd fdivb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 * up flip-flop, wide stack for sharp qbu edges
 * Node armu is dynamic while clkr is high and holds the reset until clkr falls.
 * 1u arm stack and 2u pull-down, enough to clear armu inside the reset pulse
-xuap armtop_u rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xuap armtop_u rstd dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xubp armu clkr armtop_u dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xucn armu rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xucn armu rstd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 4u evaluate stack, the widest devices, for a sharp qbu edge
 xuep qbu armu dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
 xufn qbu clkr stack_u vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -41,21 +41,39 @@ xukn qbu upi vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
 xukp qbu upi dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
 * down flip-flop, a copy of the up side so both edges see the same delay
-xdap armtop_d rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdap armtop_d rstd dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdbp armd clkd armtop_d dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdcn armd rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdcn armd rstd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdep qbd armd dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
 xdfn qbd clkd stack_d vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdgn stack_d armd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdkn qbd dni vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
 xdkp qbd dni dvdd dvdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 
-* reset, 175 ps minimum pulse
+* reset request, both flip-flops set
 * 3u series pull-ups, so the two-high stack does not slow the rising edge of rst
 xrsap rsta qbu dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xrsbp rst qbd rsta dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xrscn rst qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrsdn rst qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reset delay, 2 kohm of rppd into 30 fF and three inverters, for 490 ps pulses at tt
+* The pump's up switch needs about 300 ps at slow to turn fully on, so a shorter reset pulse ends before
+* it conducts and each side's pulse carries a lead charge of up to 20 fC. The pulses run 340 ps at fast
+* and 730 ps at slow. The pmos on the delay node releases the reset within three gate delays, so the
+* flip-flops re-arm at once.
+xrdan rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrdap rst_b rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrdr rst_b rst_rc vss rppd w=0.5u l=4u
+xrdc rst_rc vss cap_cmim w=4.5u l=4.5u
+xrdf rst_rc rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrd1n rst_d1 rst_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrd1p rst_d1 rst_rc dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrd2n rst_d2 rst_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrd2p rst_d2 rst_d1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 1u/2u into the four clear gates
+xrd3n rstd rst_d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrd3p rstd rst_d2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * up outputs, about 40 fF each
 * 1u/2u and 1u/3u stages into 2u/4u drivers, for the pump's lv level shifters and 150 um of route
@@ -87,12 +105,13 @@ xpsdn stack_p qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpbn pulseb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpbp pulseb pulse dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* window delay, 26 kohm into 62 fF
-* Size the window for 1.0 ns at the fast corner, so it reads near 1.3 ns at tt, because the RC alone falls 19 percent there.
+* window delay, 34 kohm into 62 fF
+* Size the window for 1.0 ns of phase at the fast corner, so it reads near 1.2 ns at tt, because the RC
+* alone falls 19 percent there. The window counts from the pulse's start, so it carries the reset pulse too.
 * 0.5u/2u driver, its resistance small against the 26 kohm window resistor
 xwdn drive pulseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwdp drive pulseb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-xwr drive window vss rppd w=0.5u l=50u
+xwr drive window vss rppd w=0.5u l=65u
 xwc window vss cap_cmim w=6.4u l=6.4u
 * threshold, long channel against crowbar
 xwtn lateb window vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -133,6 +152,8 @@ cw6 armd vss 1f
 cw7 qbu vss 3f
 cw8 qbd vss 3f
 cw10 rst vss 3f
+cw21 rst_rc vss 1f
+cw22 rstd vss 3f
 cw11 upa vss 1f
 cw12 upi vss 1f
 cw13 dna vss 1f

@@ -512,7 +512,8 @@ def run(context, parallel=1):
     """
     fit = fitting.measure(context)
     loop = Loop(context, fit)
-    figures = {}
+    figures = {f"pump_{side}_lead_fc": float(fit[f"{side}_lead_fc"]) for side in ("up", "down")}
+    figures["pump_lead_max_fc"] = max(abs(value) for value in figures.values())
     spans = []
     apart = []
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:

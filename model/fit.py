@@ -34,6 +34,9 @@ EDGE = 30e-12
 # pump run, one 4 ns slot a row: (up width, down width, DAC code), widths in ns
 PUMP_SLOT = 4e-9
 PUMP_START = 2e-9
+# Pulses start a quarter into their slot, so the widest pulse with the detector's slow-corner reset
+# still leaves the switches over 1 ns to settle before the next slot.
+PUMP_PULSE_AT = PUMP_SLOT / 4
 # The pulses from 0.5 ns on give the currents. The short ones give the time over which a pulse's
 # lead charge builds: a pulse of width w carries Icp w plus a lead charge beyond the reset's own,
 # which rises as 1 - exp(-w / lead time) and stays once the pulse ends.
@@ -183,7 +186,7 @@ def pump_pulses(reset_s, rows=PUMP_ROWS):
     pins = [f"dac{bit}" for bit in range(DAC_BITS)]
     pulses = {name: [] for name in ("up", "dn", "strobe", *pins)}
     for k, (up, down, code) in enumerate(rows):
-        begin = PUMP_START + k * PUMP_SLOT + PUMP_SLOT / 2
+        begin = PUMP_START + k * PUMP_SLOT + PUMP_PULSE_AT
         if up:
             pulses["up"].append((begin, up * 1e-9 + reset_s))
             pulses["dn"].append((begin + up * 1e-9, reset_s))
@@ -198,7 +201,7 @@ def pump_pulses(reset_s, rows=PUMP_ROWS):
             word = dac_word(code)
             for bit, name in enumerate(pins):
                 if (word >> bit) & 1 != pin_rest(name):
-                    pulses[name].append((begin - PUMP_SLOT / 4, PUMP_SLOT / 2 + INPUT_PERIOD))
+                    pulses[name].append((begin - PUMP_PULSE_AT, PUMP_SLOT / 2 + INPUT_PERIOD))
     return pulses
 
 

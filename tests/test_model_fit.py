@@ -74,11 +74,11 @@ def test_pump_pins_carry_the_unit_count():
         return sum((fit.pin_rest(f"dac{bit}") ^ int(square(np.array([instant]), pulses[f"dac{bit}"])[0])) << bit
                    for bit in range(6))
 
-    middle = {code: fit.PUMP_START + k * fit.PUMP_SLOT + fit.PUMP_SLOT / 2 + fit.INPUT_PERIOD / 2
+    middle = {code: fit.PUMP_START + k * fit.PUMP_SLOT + fit.PUMP_PULSE_AT + fit.INPUT_PERIOD / 2
               for k, (_, _, code) in enumerate(fit.PUMP_ROWS) if code in (16, -16)}
     assert word(middle[16]) == 36
     assert word(middle[-16]) == 4
-    assert word(fit.PUMP_START + fit.PUMP_SLOT / 2) == 20
+    assert word(fit.PUMP_START + fit.PUMP_PULSE_AT) == 20
     assert word(middle[16] + fit.PUMP_SLOT / 2) == 20
 
 

@@ -505,6 +505,18 @@ def row_figures(figures, cases=ROW_CASES):
             "track_filtered_ppm": max(filtered) if filtered else LOST_LOCK_PPM}
 
 
+def lead_figures(fit):
+    """Fitted lead charge of each side and the larger of the two, in fC."""
+    try:
+        figures = {f"pump_{side}_lead_fc": float(fit[f"{side}_lead_fc"]) for side in ("up", "down")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"fit has no pump lead charge: {error}") from None
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise measure.MeasureError(f"pump lead charges {figures} are not finite")
+    figures["pump_lead_max_fc"] = max(abs(value) for value in figures.values())
+    return figures
+
+
 def run(context, parallel=1):
     """Fit at the context's corner, every model case, and the loop-gain and noise rows.
 
@@ -512,8 +524,7 @@ def run(context, parallel=1):
     """
     fit = fitting.measure(context)
     loop = Loop(context, fit)
-    figures = {f"pump_{side}_lead_fc": float(fit[f"{side}_lead_fc"]) for side in ("up", "down")}
-    figures["pump_lead_max_fc"] = max(abs(value) for value in figures.values())
+    figures = lead_figures(fit)
     spans = []
     apart = []
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:

@@ -209,7 +209,7 @@ def test_raw_file_read_and_refused(tmp_path):
 
 def run_with_cases(monkeypatch, tmp_path, cold, edge, drifts, lost=(0, 0, 0, 0), recal=70.0, foot=118.0, foot_inside=False):
     """The bench's run at tt with every case replaced by the figures given."""
-    monkeypatch.setattr(bench.fitting, "measure", lambda context: {"temp": 27.0})
+    monkeypatch.setattr(bench.fitting, "measure", lambda context: {"temp": 27.0, "up_lead_fc": 1.2, "down_lead_fc": -0.3})
     monkeypatch.setattr(bench, "case_cold", lambda loop: ({
         "cold_locked": 1, "cold_band": 4, "lock_time_us": 8.01, "cold_depth_pct": 0.501, "cold_track_ppm": cold,
         "cold_track_4cycle_ppm": 150.0, "cold_track_filtered_ppm": 20.0, "cold_lost_lock": lost[0]}, []))
@@ -329,3 +329,19 @@ def test_frequency_windows_end_inside_the_run():
         assert starts[-1] + window < 57e-6
         assert starts[-1] + window > 57e-6 - 8.5e-9
         assert frequency == pytest.approx(np.full(frequency.size, TOP), rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(1.2, -3.0), (3.0, -1.2), (-3.0, 1.2)])
+def test_lead_figures_take_the_larger_side(up, down):
+    print("model: the larger lead charge of either side, whatever its sign")
+    found = bench.lead_figures({"up_lead_fc": up, "down_lead_fc": down})
+    assert found["pump_lead_max_fc"] == pytest.approx(3.0, abs=1e-9)
+    assert found["pump_up_lead_fc"] == pytest.approx(up, abs=1e-9)
+    assert found["pump_down_lead_fc"] == pytest.approx(down, abs=1e-9)
+
+
+@pytest.mark.parametrize("fit", [{"up_lead_fc": 1.0}, {"up_lead_fc": "x", "down_lead_fc": 1.0},
+                                 {"up_lead_fc": float("nan"), "down_lead_fc": 1.0}])
+def test_lead_figures_refuse_a_garbled_fit(fit):
+    with pytest.raises(measure.MeasureError):
+        bench.lead_figures(fit)

@@ -63,8 +63,8 @@ ROWS = {
     "tonal_sweep:jitter_rms_stretch": ("Random jitter, stretch goal", NOISE),
     "tonal_sweep:spread_depth": ("Down-spread depth", MODEL),
     "tonal_sweep:spread_tracking": ("Deviation from the commanded triangle", MODEL),
-    "tonal_sweep:bandwidth_low": ("Least loop bandwidth, every band", MODEL),
-    "tonal_sweep:bandwidth_high": ("Greatest loop bandwidth, every band", MODEL),
+    "tonal_sweep:bandwidth_low": ("Least loop bandwidth, open-loop unity-gain crossover, every band", MODEL),
+    "tonal_sweep:bandwidth_high": ("Greatest loop bandwidth, open-loop unity-gain crossover, every band", MODEL),
     "tonal_sweep:phase_margin": ("Least phase margin, every band", MODEL),
     "tonal_sweep:lock_time": ("Lock time from enable, band search included", MODEL),
     "tonal_sweep:logic_failures": ("Failed checks of the logic bench", RTL_VERILATOR),
@@ -424,8 +424,21 @@ def layout_section(name, report, run):
     return lines + [""]
 
 
-def open_section(configurations, run):
-    """Rows of every configuration that are not met, with the reason from the run's open list."""
+def read_open_list(path):
+    """{key: reason} of the open list, one 'KEY  reason' a line, comments and blank lines skipped."""
+    reasons = {}
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path} line {number}: {key} has no reason")
+        reasons[key] = reason.strip()
+    return reasons
+
+
+def open_section(configurations, run, reasons):
+    """Rows of every configuration that are not met, with their reasons from the open list."""
     lines = ["| Row | Status | Reason |", "|---|---|---|"]
     count = 0
     for name, rows, _, report in configurations:
@@ -433,11 +446,9 @@ def open_section(configurations, run):
         for row in rows:
             if row["stretch"] or not (row["missed"] or row["unmeasured"]):
                 continue
-            item = items.get(row["name"], {})
-            if item.get("pending"):
-                reason = item["pending"]
-            else:
-                reason = f"not on the open list ({item.get('text', 'the run gives no text')})"
+            reason = reasons.get(f"{name}:spec:{row['name']}")
+            if reason is None:
+                reason = f"not on the open list ({items.get(row['name'], {}).get('text', 'the run gives no text')})"
             reason = reason.replace("|", "\\|")
             lines.append(f"| {row['title']} (`{row['key']}`) | {status_text(row, row['corners'])} | {reason} |")
             count += 1
@@ -446,7 +457,7 @@ def open_section(configurations, run):
     return lines + [""]
 
 
-def render(template, output, configurations, run):
+def render(template, output, configurations, run, reasons):
     """Fill the template's placeholders and check that every picture it shows exists."""
     by_name = {name: (rows, corners, report) for name, rows, corners, report in configurations}
     placed = set()
@@ -466,7 +477,7 @@ def render(template, output, configurations, run):
                 else:
                     result += layout_section(argument, report, run)
             elif command == "open":
-                result += open_section(configurations, run)
+                result += open_section(configurations, run, reasons)
             else:
                 path, caption, sentence = (argument.split("|") + ["", ""])[:3]
                 path, caption, sentence = path.strip(), caption.strip(), sentence.strip()
@@ -489,7 +500,7 @@ def render(template, output, configurations, run):
     return result
 
 
-def make(run, date, commit, folders, template_path, output, root):
+def make(run, date, commit, folders, template_path, output, root, open_list=None):
     print(f"datasheet: run {run}, {len(folders)} configurations")
     label = f"{run} ({date}" + (f", commit {commit}" if commit else "") + ")"
     configurations = []
@@ -501,8 +512,10 @@ def make(run, date, commit, folders, template_path, output, root):
         open_rows = sum(1 for row in rows if row["unmeasured"] and len(row["unmeasured"]) == len(row["corners"]))
         print(f"datasheet: {name}: {len(rows)} rows, {open_rows} not measured, verdict {report['verdict']}")
         configurations.append((name, rows, corners, report))
+    # Reasons come from the open list as it stands, which quotes the figures of the run it names.
+    reasons = read_open_list(open_list or root / "signoff" / "pending")
     template = read_text(template_path)
-    body = render(template, output, configurations, run)
+    body = render(template, output, configurations, run, reasons)
     script = Path(__file__).resolve().relative_to(ROOT)
     try:
         template_name = template_path.resolve().relative_to(root.resolve())
@@ -525,13 +538,14 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT, help="project root, where signoff/ lies")
     parser.add_argument("--template", type=Path, help="default doc/datasheet.in.md")
     parser.add_argument("--output", type=Path, help="default doc/datasheet.md")
+    parser.add_argument("--open-list", type=Path, help="reasons of the open rows, default signoff/pending")
     arguments = parser.parse_args(argv)
     root = arguments.root
     folders = arguments.folders or [root / "build" / "signoff" / name for name in CONFIGURATIONS]
     template = arguments.template or root / "doc" / "datasheet.in.md"
     output = arguments.output or root / "doc" / "datasheet.md"
     try:
-        make(arguments.run, arguments.date, arguments.commit, folders, template, output, root)
+        make(arguments.run, arguments.date, arguments.commit, folders, template, output, root, arguments.open_list)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

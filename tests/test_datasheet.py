@@ -64,7 +64,7 @@ def test_met_row(sheet):
 
 def test_missed_row(sheet):
     print("datasheet: a lower limit missed at slow alone, in bold")
-    cells = row_cells(sheet, "Least loop bandwidth, every band", "Model figures")
+    cells = row_cells(sheet, "Least loop bandwidth, open-loop unity-gain crossover, every band", "Model figures")
     assert (cells["tt"], cells["slow"], cells["fast"]) == ("1.173", "**0.4675**", "1.184")
     assert cells["status"] == "missed at slow"
     assert cells["source"] == "fitted model"
@@ -285,3 +285,36 @@ def test_trimmed_project_is_accepted(project):
     code, output = generate(project)
     assert code == 0
     assert output.is_file()
+
+
+def test_open_reason_comes_from_the_open_list(project):
+    print("datasheet: an open row takes its reason from the open list as it stands, not from the run's copy")
+    pending = project / "signoff" / "pending"
+    pending.write_text(pending.read_text().replace("4.09 ps at slow (noise budget estimate)", "4.11 ps at slow in run CI-TEST"))
+    code, output = generate(project)
+    assert code == 0
+    open_rows = output.read_text().split("## Open rows", 1)[1]
+    assert "4.11 ps at slow in run CI-TEST" in open_rows
+    assert "4.09 ps" not in open_rows
+
+
+def test_open_row_missing_from_the_list(project):
+    pending = project / "signoff" / "pending"
+    pending.write_text("".join(line + "\n" for line in pending.read_text().splitlines() if "bandwidth_low" not in line))
+    code, output = generate(project)
+    assert code == 0
+    open_rows = output.read_text().split("## Open rows", 1)[1]
+    line = next(line for line in open_rows.splitlines() if "`tonal_sweep:bandwidth_low`" in line)
+    assert "not on the open list" in line
+
+
+@pytest.mark.parametrize("case", ["missing", "no reason"])
+def test_bad_open_list_fails(project, capsys, case):
+    pending = project / "signoff" / "pending"
+    if case == "missing":
+        pending.unlink()
+    else:
+        pending.write_text("tonal_sweep:spec:jitter_rms\n")
+    code, _ = generate(project)
+    assert code == 1
+    assert "pending" in capsys.readouterr().err

@@ -29,8 +29,8 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Lock time from enable (us) | at most 20 | 8.09 | 10.17 | 8.37 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.501 | 0.501 | model |
 | Spread tracking (ppm) | at most 100 | **274.5** | **402.5** | **321.3** | model with the pump's lead charge, worst of the cold, recalibration, edge and drift cases (foot case apart) |
-| Least bandwidth (MHz) | at least 0.825 | 1.312 | 0.836 | 1.481 | model, every band's lock window and every control voltage a case visits |
-| Greatest bandwidth (MHz) | at most 2.175 | 2.067 | 2.103 | 2.108 | model |
+| Least bandwidth, open-loop unity-gain crossover (MHz) | at least 0.825 | 1.312 | 0.836 | 1.481 | model, every band's lock window and every control voltage a case visits |
+| Greatest bandwidth, open-loop unity-gain crossover (MHz) | at most 2.175 | 2.067 | 2.103 | 2.108 | model |
 | Least phase margin (deg) | at least 50 | 63.2 | 61.1 | 64.4 | model |
 | Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 0.87 | | model and noise-budget estimate |
 | Settled phase error, last 32 cycles (ps) | at most 100 | 18.4 | 62.1 | 6.2 | tt whole transistor loop (420 ns), slow and fast behavioural (600 ns) |

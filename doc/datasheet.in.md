@@ -14,7 +14,7 @@ The IP is a fractional-N charge-pump loop. An HBT LC VCO runs at 3.5 GHz and an 
 | Divider modulus M | 13 + y, with the MASH output y from -1 to 2, so M runs from 12 to 15 and its mean from 13.93 to 14 |
 | Total ratio N | 2M, from 27.86 to 28 on average |
 | Spread | 0.50% downward, a triangle of 4000 reference cycles (2000 down, 2000 up), 31.25 kHz |
-| Loop bandwidth | 1.5 MHz nominal, 0.825 to 2.175 MHz in every band, phase margin at least 50 degrees |
+| Loop bandwidth, open-loop unity-gain crossover | 1.5 MHz nominal, 0.825 to 2.175 MHz in every band, phase margin at least 50 degrees |
 | Supplies | avdd 2.5 V (analog), dvdd 1.2 V (logic and dividers), each 5% either way |
 | Junction temperature | -40 to 125 C |
 
@@ -162,7 +162,7 @@ The routed logic rows come from the bench `flow`, which runs `benches/flow.py` o
 
 ## Open rows
 
-These binding rows were missed or not measured in {{run}}. The reason is the one that the run's open list gives.
+These binding rows were missed or not measured in {{run}}. Each reason is the open list's, which gives the figures of that run.
 
 {{open}}
 

@@ -66,9 +66,10 @@ xcalb_p cal_b cal dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input gates, up and down forced off during calibration
 * Each switch sees one two-input gate, the on side a NOR with a doubled pmos stack and the off side a NAND
-* with a doubled nmos stack. The down gates pull their turn-off edge slowly, 1 um in the NOR's pull-down
-* and 2 um in the NAND's pull-up, so the down switch stays on about 40 ps longer and the reset pulse's
-* charge sits near zero: the up switch's gate rises through its rppd load and turns off late.
+* with a doubled nmos stack. The down gates pull their turn-off edge slowly, 1.5 um in the NOR's pull-down
+* and 3 um in the NAND's pull-up, so the down switch stays on longer and makes up for the up switch, whose
+* gate rises through its rppd load and turns off late. The sizes centre the loop's zero-charge point at
+* slow, where the charge of a reset pulse runs 14 fC above tt's.
 xupon_n1 up_buf upb vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_n2 up_buf cal vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_p1 upon_mid upb dvdd dvdd sg13_lv_pmos w=20u l=0.13u ng=10
@@ -77,13 +78,13 @@ xupoff_n1 upb_buf up upoff_mid vss sg13_lv_nmos w=10u l=0.13u ng=10
 xupoff_n2 upoff_mid cal_b vss vss sg13_lv_nmos w=10u l=0.13u ng=10
 xupoff_p1 upb_buf up dvdd dvdd sg13_lv_pmos w=10u l=0.13u ng=5
 xupoff_p2 upb_buf cal_b dvdd dvdd sg13_lv_pmos w=10u l=0.13u ng=5
-xdnon_n1 dn_buf dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdnon_n1 dn_buf dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xdnon_n2 dn_buf cal vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xdnon_p1 dnon_mid dnb dvdd dvdd sg13_lv_pmos w=16u l=0.13u ng=8
 xdnon_p2 dn_buf cal dnon_mid dvdd sg13_lv_pmos w=16u l=0.13u ng=8
 xdnoff_n1 dnb_buf dn dnoff_mid vss sg13_lv_nmos w=8u l=0.13u ng=8
 xdnoff_n2 dnoff_mid cal_b vss vss sg13_lv_nmos w=8u l=0.13u ng=8
-xdnoff_p1 dnb_buf dn dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdnoff_p1 dnb_buf dn dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
 xdnoff_p2 dnb_buf cal_b dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * up level shifter, an nmos pair pulling rppd loads from avdd

@@ -172,7 +172,7 @@ A second reading of the plan, also without simulation, added the cases S1 to S3.
 
 The plan's lock time (12.2 us), power (33 mW), VCO coverage, the 6.0 ns ``fdiv`` timing and the HBT's collector-emitter voltage held on recomputation.
 
-A third review came once the drawn divider, the spur bench, the flow, the bring-up code and the datasheet had landed. It reran the pump bench at the corners and crossings with an ammeter at ``vctrl``, the ten-cycle loop from several start phases, the model at slow with the DAC gains forced to 1.0, and planted slips in the logic bench and in copies of the measurement code, which added M1 to M18. A second reading of the corrected plan, by hand calculation and a linear loop model, added M19 to M23, and a run of the offset-binary pump of commit 86f96c6 at the corners and crossings added M24. The last column says which of these are covered now and which are still open.
+A third review came once the drawn divider, the spur bench, the flow, the bring-up code and the datasheet had landed. It reran the pump bench at the corners and crossings with an ammeter at ``vctrl``, the ten-cycle loop from several start phases, the model at slow with the DAC gains forced to 1.0, and planted slips in the logic bench and in copies of the measurement code, which added M1 to M18. A second reading of the corrected plan, by hand calculation and a linear loop model, added M19 to M23, and a run of the offset-binary pump of commit 86f96c6 at the corners and crossings added M24. The noise budget with the pump's lead charge added N1, and a reading of the datasheet N2. The last column says which of these are covered now and which are still open.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,13 @@ A third review came once the drawn divider, the spur bench, the flow, the bring-
      - misses locked rows at a crossing
      - M3 and M4 on this base, gain over the lock window with 8% at the ends.
      - ``pump`` bench at three corners in CI and at four crossings by hand (``doc/crossings.md``): gain, splits, sign and ``pgate`` met everywhere; mismatch, reset charge, code 0 and idle current listed with their figures.
+   * - N1
+     - Jitter at slow 1.79 ps once the pump's lead charge, about 20 fC a pulse, enters the MASH residue.
+     - misses a binding row
+     - Detector reset 490 ps at tt, so both switches turn fully on.
+     - ``model`` row ``pump_lead_charge``; ``jitter_rms`` at slow.
+   * - N2
+     - The datasheet named no bandwidth definition, and its open-row reasons quoted older runs.
+     - a misread row
+     - Open-loop unity-gain crossover named; reasons from the open list as it stands.
+     - ``tests/test_datasheet.py``.

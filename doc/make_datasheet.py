@@ -48,6 +48,7 @@ ROWS = {
                                       {"tt": SETTLING, "slow": BEHAVIOURAL, "fast": BEHAVIOURAL}),
     "tonal_sweep:lock_balance_charge": ("Charge a cycle at the settling run's balance point", TEN_CYCLES),
     "tonal_sweep:lock_static_offset": ("Zero-charge point on transistors", TEN_CYCLES),
+    "tonal_sweep:pump_lead_charge": ("Pump lead charge of a leading pulse, larger side", MODEL),
     "tonal_sweep:pump_mismatch": ("Pump up against down current", PUMP),
     "tonal_sweep:pump_pgate_headroom": ("Pump balanced gate from the nearer rail", PUMP),
     "tonal_sweep:pump_leakage": ("Pump idle current into vctrl", PUMP),

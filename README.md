@@ -14,7 +14,7 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the one `signoff run` of `.ci/run` on a clean clone with an empty HOME started at 2026-12-22 03:35 (run CI-0335, commit 86f7f84), unless its row names another run. Every net between blocks carries its estimated route load (see Route loads below). The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the hand `signoff run signoff/tonal_sweep.toml` of commit 9afd4c2 in the working copy, started at 2026-12-22 21:51 UTC (run SO-2151), unless its row names another run. SO-2151 ended SIGNOFF FAIL only on two rows of the open list it ran with, `jitter_rms` and `spread_tracking`, which it met. They were then removed from `signoff/pending`, where every other miss of that run stands. Every net between blocks carries its estimated route load (see Route loads below). The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 `doc/datasheet.md` tables every row of the specification at each corner, grouped by source (model, transistor with the extracted `div2_cml`, behavioural, logic), with its limit and the run that made it, and `doc/make_datasheet.py` writes it from a whole sign-off run. `doc/crossings.md` records every block's shortest bench at the four corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and passives against transistors), run once by hand, and each block budget missed there stands in `signoff/pending`.
 
@@ -25,24 +25,25 @@ Every figure below comes from the one `signoff run` of `.ci/run` on a clean clon
 | Least band overlap (%) | at least 20 | 77.6 | 73.2 | 80.5 | as above |
 | Kvco over the bench's lock window (MHz/V) | design 165, within 20% | 152 to **203** | 145 to **211** | 153 to 191 | as above |
 | Edges added or dropped by the first divider | 0 | 0 | 0 | 0 | extracted `div2_cml`, bench `divider`, 24 cases a corner |
-| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -73.6 | -74.4 | -69.1 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
-| Lock time from enable (us) | at most 20 | 8.09 | 10.17 | 8.37 | model, cold start with band search |
+| Reference spur at `clk_out`, worst of 10 mismatch samples (dBc) | at most -42 | -72.5 | -72.3 | -70.9 | schematic, extracted `div2_cml` in the VCO gain run, bench `spur` |
+| Lock time from enable (us) | at most 20 | 8.09 | 10.17 | 8.42 | model, cold start with band search |
 | Spread depth (%) | 0.45 to 0.55 | 0.501 | 0.501 | 0.501 | model |
-| Spread tracking (ppm) | at most 100 | **274.5** | **402.5** | **321.3** | model with the pump's lead charge, worst of the cold, recalibration, edge and drift cases (foot case apart) |
-| Least bandwidth, open-loop unity-gain crossover (MHz) | at least 0.825 | 1.312 | 0.836 | 1.481 | model, every band's lock window and every control voltage a case visits |
-| Greatest bandwidth, open-loop unity-gain crossover (MHz) | at most 2.175 | 2.067 | 2.103 | 2.108 | model |
-| Least phase margin (deg) | at least 50 | 63.2 | 61.1 | 64.4 | model |
-| Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 0.87 | | model and noise-budget estimate |
-| Settled phase error, last 32 cycles (ps) | at most 100 | 18.4 | 62.1 | 6.2 | tt whole transistor loop (420 ns), slow and fast behavioural (600 ns) |
-| Drift between the halves of those cycles (ps) | at most 20 | 4.0 | 6.5 | 5.3 | as above |
-| Flatness, spread of the four 8-cycle means (ps) | at most 20 | 6.1 | 9.5 | 9.4 | as above |
-| Lock phase error, whole transistor run (ps) | at most 100 | 18.4 | | | schematic, extracted `div2_cml` |
+| Spread tracking (ppm) | at most 100 | 73.7 | 87.6 | 73.9 | model, worst of the cold, recalibration, edge and drift cases (foot case apart at tt and fast) |
+| Least bandwidth, open-loop unity-gain crossover (MHz) | at least 0.825 | 1.305 | 0.848 | 1.481 | model, every band's lock window and every control voltage a case visits |
+| Greatest bandwidth, open-loop unity-gain crossover (MHz) | at most 2.175 | 2.055 | 2.081 | 2.100 | model |
+| Least phase margin (deg) | at least 50 | 63.2 | 61.3 | 64.4 | model |
+| Random jitter, N = 27.86, spread off (ps) | at most 1.5 (1.25 stretch) | | 1.03 | | model and noise-budget estimate, the pump's lead charge included |
+| Lead charge of a leading pulse, larger side (fC, project row) | at most 4.5 | 0.37 | 1.23 | 0.40 | model's pump fit, vctrl held at vmid |
+| Settled phase error, last 32 cycles (ps) | at most 100 | 46.3 | 77.2 | 31.7 | tt whole transistor loop (420 ns), slow and fast behavioural (600 ns) |
+| Drift between the halves of those cycles (ps) | at most 20 | 9.0 | 10.5 | 8.4 | as above |
+| Flatness, spread of the four 8-cycle means (ps) | at most 20 | 13.7 | 15.8 | 12.9 | as above |
+| Lock phase error, whole transistor run (ps) | at most 100 | 46.3 | | | schematic, extracted `div2_cml` |
 | Count errors in the ten-cycle runs | 0 | 0 | 0 | 0 | schematic, extracted `div2_cml`, runs 300 ps either side of the balance point |
 | Ten-cycle runs with a wrong-signed correction | 0 | 0 | 0 | 0 | as above |
-| Charge a cycle at the balance point (fC, project row) | within 3 | **+7.34** | **+4.81** | **+9.86** | charge fit of those runs |
-| Zero-charge point on transistors (ps, plan's budget) | within 50 | -9.8 | +40.7 | -25.3 | as above |
-| Model against transistors on the 300 ps step (%) | at most 20 | 7.73 | | | model and the tt whole transistor run |
-| Analog power, both supplies (mW) | at most 90 with the logic | 24.22 | | | schematic, ten-cycle runs with `clk_en` open and the output driving 200 fF (23.11 mW gated in the settling run) |
+| Charge a cycle at the balance point (fC, project row) | within 3 | **+11.38** | **+8.59** | **+12.58** | charge fit of those runs |
+| Zero-charge point on transistors (ps, plan's budget) | within 50 | -1.0 | +32.7 | -11.1 | as above |
+| Model against transistors on the 300 ps step (%) | at most 20 | 7.17 | | | model and the tt whole transistor run |
+| Analog power, both supplies (mW) | at most 90 with the logic | 24.24 | | | schematic, ten-cycle runs with `clk_en` open and the output driving 200 fF (23.13 mW gated in the settling run) |
 | Logic power (mW) | at most 90 with the analog | 7.32 | | | routed logic, bench `flow` |
 | Setup and hold slack, slow (ns) | at least 0 | +0.351, +0.194 | | | routed logic, bench `flow` |
 | Setup and hold slack, fast (ns) | at least 0 | +0.763, +0.051 | | | as above |
@@ -57,9 +58,9 @@ The VCO's band step is now 1.6% instead of 2.4%, with a larger lowest varactor s
 
 The logic starts its MASH from the first counted divider edge after reset, so no interval runs with the modulus held at 14 and no DAC code (`doc/failures/logic-held-moduli.md`).
 
-The tracking row misses at every corner because the model now carries the pump's lead charge. A pulse whose up side leads carries about 10 fC more than its current times its width, and one whose down side leads 3.3 fC less (tt, pump fit with vctrl held), and the DAC cancels neither. The sign of each pulse follows the MASH's phase error, so the two charges put that sign pattern into the filter. The same model gives the 300 ps step within 7.7% of the transistors, against 21% without the lead charge and the divider's power-up strobe (`doc/failures/loop-model-agreement-rebuilt-pump.md`). Without the lead charge the tracking cases gave 74.6, 77.7 and 82.0 ppm (hand runs, 2026-12-22 02:00 UTC). The noise budget behind `jitter_rms` now carries the lead charge in every MASH residue and prints the matched residue's line without it, `rj_mash_lead_free_ps`, for comparison. No transistor run with spreading checks the model's tracking figure (`doc/failures/model-spread-tracking-lead-charge.md`).
+The detector's reset pulse lasts 490 ps at tt, 730 ps at slow and 350 ps at fast, longer than the plan's 150 ps. Every pulse then turns both of the pump's switches fully on, so a pulse's charge follows its width through zero phase. The pump fit gives a lead charge, the charge of a leading pulse beyond its current times width, of at most 1.2 fC on either side (project row `pump_lead_charge`, at most 4.5 fC). With a shorter reset the up switch, whose gate falls through the level shifter's hv nmos, had not conducted by the end of the reset pulse, and each leading pulse carried up to 20 fC more at slow. The MASH sets the sign of every cycle's pulse, so that charge was not noise shaped, the DAC did not cancel it, and it took the jitter at slow to 1.79 ps and the tracking to 402 ppm (`doc/failures/noise-budget-lead-charge.md`). The noise budget carries the fitted lead charge in every MASH residue and prints the matched residue's line without it, `rj_mash_lead_free_ps` (0.31 ps at slow against 0.32 ps with it). The longer pulse raises the pump and bias lines of the jitter to 0.66 and 0.44 ps at slow. The model gives the 300 ps step within 7.2% of the transistors. No transistor run with spreading checks the model's tracking figure (`doc/failures/model-spread-tracking-lead-charge.md`).
 
-The settling runs start 300 ps late with the filter's three nodes preset to one voltage, taken from the loop filter bench at the corner so that the start excites no part of the slow mode near the zero. The ten-cycle transistor runs then start 300 ps either side of the settling run's balance point, with `clk_en` held open so the output buffer runs as in lock, and a fit of their cycles' charge against phase gives the transistors' zero-charge point. It lies within the plan's 50 ps at every corner, but 21 to 31 ps from the settling run's balance point, so the charge a cycle at that point misses the project's 3 fC row. The divider stand-in of the behavioural runs takes its edges from the `mmd` bench at the corner, and the behavioural loop carries the route loads. A preset of the three capacitors apart, which the averaged linear loop settles within 0.4 ps, overshot on the loop and is kept as a patch beside its failure note (`doc/failures/loop-settling-three-capacitor-preset.md`).
+The settling runs start 300 ps late with the filter's three nodes preset to one voltage, taken from the loop filter bench at the corner so that the start excites no part of the slow mode near the zero. The ten-cycle transistor runs then start 300 ps either side of the settling run's balance point, with `clk_en` held open so the output buffer runs as in lock, and a fit of their cycles' charge against phase gives the transistors' zero-charge point. It lies within the plan's 50 ps at every corner, but 43 to 47 ps below the settling run's balance point, so the charge a cycle at that point misses the project's 3 fC row. The divider stand-in of the behavioural runs takes its edges from the `mmd` bench at the corner, and the behavioural loop carries the route loads. A preset of the three capacitors apart, which the averaged linear loop settles within 0.4 ps, overshot on the loop and is kept as a patch beside its failure note (`doc/failures/loop-settling-three-capacitor-preset.md`).
 
 The spur bench runs detector, pump, filter and bias in lock with the MASH and DAC acting, at N = 27.86 and at F = 1.0, started at the static phase offset that balances the charge per cycle, and takes the VCO gain from a tank run at the corner. It measures 24 reference cycles a run where the plan counted 40, to fit CI's budget. A pulse run gives the pump's up and down currents, its charge at zero phase and the DAC's gain for each sign, and from them the offset that balances the measured cycles. A first run at that offset covers the same cycles as the measured run. Where its net charge exceeds 1 fC a cycle, one step with the pump's current as the slope gives the offset of the measured run, and the bench prints that run's own net charge as `n27p86_residual_charge_fc` and `n28_residual_charge_fc`. In a hand run of bench `spur` at slow (started 2026-12-21 20:32 UTC, extracted `div2_cml`, the other blocks schematic) the residual at N = 27.86 stayed within 0.9 fC a cycle in 9 of the 10 samples and was 3.1 fC in sample 10. At F = 1.0 the charge near the balance rises 1.5 to 2.5 times as fast as the pump current, so the step overshoots and left 1.0 to 9.3 fC in each of the 8 samples that stepped. Their spurs lie 0.5 dB or more below the N = 27.86 spur of the same sample, which sets `spur_dbc` (see the failure note "Spur balance stepped from a short first run"). The divider bench counts 15 output cycles a case (32 in the hardest case, band 7 at 0.4 V), where the plan counted 200. The 200-cycle sweep, `make divider-long`, ran by hand on 2026-12-21 on the extracted netlist and gave no edge error in any of the 24 cases at tt, slow or fast (about 29, 27 and 28 CPU minutes).
 
@@ -69,36 +70,36 @@ The spur bench runs detector, pump, filter and bias in lock with the MASH and DA
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
-The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223 (the VCO has not changed since), the settling runs by `benches/plot_settle.py` from the three corners' settling runs of CI-0335 (the last 32 cycles shaded, their 8-cycle means in red), and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in CI-2312, with the DAC's standing charge as a source of its own; each plot names its run.
+The tuning curves are drawn by `benches/plot_tuning.py` from the tt run of bench `vco` in CI-1223 (the VCO has not changed since), the settling runs by `benches/plot_settle.py` from the three corners' settling runs of SO-2151 (the last 32 cycles shaded, their 8-cycle means in red), and the phase noise by `model/plot_noise.py` from the noise budget of the slow model bench in SO-2151, with the DAC's standing charge as a source of its own; each plot names its run.
 
 ### Cancellation DAC
 
 The pump's DAC is offset binary with K = 20. The logic drives its six pins `dac0` to `dac5` with the unit count u = code + 20, and in each strobe u units of one nmos kind sink from `vctrl` while the other 63 - u sink from the dummy node, so every unit switches in every cycle and no gate edge depends on the code. A 20-unit source, mirrored from a replica on the units' own gate line and switched from their own strobe lines, gives the 20 units back, with its off side on the dummy node. The MASH's codes stay within -17 to 17 at the largest trim, so u stays within 3 to 37. The down sink and the units have separate gate lines, the level shifters pull their on level to about 0.1 V against an rppd load and leave their off level at avdd, and a latch on the pins stays closed from the strobe's rise until at least 0.35 ns after its fall, so a code may change 0.4 ns after `fdiv`. The logic's default trim is 18, where the DAC's gain sits over the corners. The pump has 215 PSP instances, against 190 in the offset-binary design of commit 86f96c6 on which it is built.
 
-The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. Both splits are met at every corner and crossing. With the route loads the gain over the lock window misses at two settings with slow transistors, 3.85% from the trim at the slow corner and 5.10% with fast passives, while the reset charge and the code 0 offset move with `vctrl` by up to 17 fC across the range (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
+The `pump` bench (`benches/charge_pump.sp`, a deck at tt, slow and fast in CI) drives the pump from the bias block, the detector and a copy of the divider's strobe buffer, changes the code 0.4 ns after each `fdiv` edge, and integrates the charge at `vctrl` over whole cycles at 0.4, 0.8, 1.25, 1.7 and 2.1 V. Its rows are the project's own targets for the pump, and those still missed stand in `signoff/pending` with their figures. Both splits are met at every corner and crossing. With the route loads the gain over the lock window misses at two settings with slow transistors, 3.88% from the trim at the slow corner and 5.13% with fast passives. With the detector's 730 ps reset pulse at slow the reset pulse's charge rises with `vctrl` from 15 to 54 fC there, because the up switch turns off late where its source sits near avdd, while at tt and fast it stays within 6 fC. The down switch's turn-off is sized to centre the loop's zero-charge point at slow rather than this row (`doc/failures/charge_pump-dac-make-before-break.md`, and the ten attempts at the DAC in `doc/failures/charge_pump-dac-attempts.md`). A replica current-steering DAC (attempt 5) was never committed, so only its failure notes remain.
 
-| Pump target (pump bench, schematic, with the route loads, CI-0335) | Target | tt | slow | fast | Worst at the crossings (hand runs of 2026-12-22, `doc/crossings.md`) |
+| Pump target (pump bench, schematic, with the route loads, SO-2151) | Target | tt | slow | fast | Worst at the crossings (hand runs of 2026-12-22, `doc/crossings.md`) |
 |---|---|---|---|---|---|
-| Up/down mismatch, worst of five control voltages (%) | within 2 | 1.26 | **2.40** | 1.60 | **2.98** (slow transistors, fast passives, 2.1 V) |
+| Up/down mismatch, worst of five control voltages (%) | within 2 | 1.23 | **2.35** | 1.57 | **2.92** (slow transistors, fast passives, 2.1 V) |
 | `pgate` from the nearer rail (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.62 |
-| Idle current into vctrl (nA) | under 10 | 6.0 | **16.0** | 4.4 | **25.9** (slow transistors, fast passives); 7.0 fast and hot |
-| Reset charge (fC) | within 6 | **7.6** | **15.3** | **7.5** | **15.0** (fast and hot) |
-| Code 0 offset (LSB) | within 0.5 | 0.41 | **0.86** | **1.38** | **1.66** (fast transistors, slow passives) |
-| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 | **3.85** | 2.35 | **5.10** (slow transistors, fast passives) |
-| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 | 4.96 | 2.15 | 5.97 |
-| Positive against negative codes (%) | within 1 | 0.30 | 0.48 | 0.28 | 0.83 |
-| Small against large codes (%) | within 1 | 0.08 | 0.14 | 0.14 | 0.21 |
+| Idle current into vctrl (nA) | under 10 | 5.7 | **16.1** | 5.2 | **26.3** (slow transistors, fast passives); 6.7 fast and hot |
+| Reset charge (fC) | within 6 | 4.4 | **54.2** | 2.6 | **53.6** (slow transistors, fast passives) |
+| Code 0 offset (LSB) | within 0.5 | 0.41 | **0.86** | **1.39** | **1.67** (fast transistors, slow passives) |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.36 | **3.88** | 2.28 | **5.13** (slow transistors, fast passives) |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.04 | 4.99 | 2.16 | 5.99 |
+| Positive against negative codes (%) | within 1 | 0.28 | 0.49 | 0.25 | 0.83 |
+| Small against large codes (%) | within 1 | 0.08 | 0.16 | 0.14 | 0.24 |
 | Wrong-signed codes | 0 | 0 | 0 | 0 | 0 |
 
-The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (CI-0335, schematic pump, extracted `div2_cml`, runs 300 ps either side of the balance point):
+The ten-cycle runs also fit each cycle's net charge, taken from the charge stored in the filter's three capacitors just before each cycle's earlier edge, against its phase residual and its DAC code. The fit gives the pump current seen in those cycles and the charge left in each strobe as an offset plus a slope per code step, in LSB of that current (SO-2151, schematic pump, extracted `div2_cml`, runs 300 ps either side of the balance point):
 
 | Corner | Offset (LSB) | Slope (LSB per code step) | Pump current from the fit (uA) |
 |---|---|---|---|
-| tt | +0.27 | +0.092 | 261 |
-| slow | -1.13 | +0.175 | 224 |
-| fast | +0.71 | +0.092 | 313 |
+| tt | +0.03 | +0.035 | 240 |
+| slow | -0.91 | +0.067 | 193 |
+| fast | +0.31 | +0.044 | 294 |
 
-The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The offset gives the zero-charge point in the results table. The slope of about +0.1 LSB a code step at every corner is several times what the pump bench's gain error gives, and it was not traced in the time this run left.
+The filter capacitances are taken at the loop bench's design values (C1 85 pF, C2 1.05 pF, C3 1.56 pF with the varactor load), not at the kit's corner values, so the pump current carries the capacitors' corner spread, and the offset and slope, which are shares of it, do not. The offset gives the zero-charge point in the results table. The slope of +0.035 to +0.067 LSB a code step is 3.5 to 6.7% of gain, about twice the pump bench's gain error from trim 18, and it was not traced.
 
 
 ### Long settling run
@@ -120,17 +121,17 @@ The run settles about 20 ps below the 420 ns run of CI-2312 (23.7 ps) on the sam
 
 ### CPU time
 
-The benches run side by side, one core each. The tt loop bench runs its settling run and the model's step response beside each other, and then its two ten-cycle runs, which start about the settling run's balance point. CPU seconds are from CI-0335 on 8 cores, as the benches print them (the `pump` deck prints ngspice's analysis time).
+The benches run side by side, one core each. The tt loop bench runs its settling run and the model's step response beside each other, and then its two ten-cycle runs, which start about the settling run's balance point. CPU seconds are from SO-2151 on 8 cores, as the benches print them (the `pump` deck prints ngspice's analysis time), while three crossing runs of the pump and detector took cores beside it for its first 40 minutes.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `pump` | 550 | 478 | 394 |
-| `model` | 717 | 1,000 (noise budget included) | 642 |
-| `loop` | 1,963 (settling run 1,043 for 420 ns) | 1,411 (behavioural settling run 573 for 600 ns) | 1,687 |
+| `pump` | 487 | 402 | 351 |
+| `model` | 652 | 834 (noise budget included) | 566 |
+| `loop` | 1,594 (settling run 877 for 420 ns) | 1,200 (behavioural settling run 533 for 600 ns) | 1,319 |
 | `flow` (no corner) | 471 by `signoff sim`, 2026-12-22 01:40 UTC | | |
 | faults of the loop configuration (logic, converter, DAC bit 1) | 630 s of wall time | | |
 
-CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run, but the tt loop bench as a whole took 1,963 s, over 30 CPU minutes.
+CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run, but the tt loop bench as a whole took 1,963 s, over 30 CPU minutes. In SO-2151 the tt loop bench took 1,594 s, under 30 CPU minutes, and no whole clean-clone run has measured CI's time since CI-0335.
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
 
@@ -207,17 +208,16 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 
 ## Release view
 
-`signoff run signoff/tonal_sweep.toml --release` last ran on 2026-12-21 (clean clone of commit 9b3ba63, 08:56 to 10:28 UTC) and ended SIGNOFF FAIL, as a release view must while anything is open. It was not run again on the present design, because one whole run takes as long as CI-0335 and did not fit in the time left after it. By the rows of CI-0335, these stand between the IP and SIGNOFF PASS:
+`signoff run signoff/tonal_sweep.toml --release` last ran on 2026-12-21 (clean clone of commit 9b3ba63, 08:56 to 10:28 UTC) and ended SIGNOFF FAIL, as a release view must while anything is open. It was not run again on the present design, because one whole run takes about 50 minutes. By the rows of SO-2151, these stand between the IP and SIGNOFF PASS:
 
-| Row or item | CI-0335 | Why |
+| Row or item | SO-2151 | Why |
 |---|---|---|
-| `spread_tracking` | 274.5, 402.5 and 321.3 ppm against 100 | the pump's lead charge, which the DAC does not cancel |
-| `lock_balance_charge` (project row) | +7.34, +4.81 and +9.86 fC against 3 | the settling runs' balance points lie 21 to 31 ps from the transistors' zero-charge point |
-| `pump_mismatch`, `pump_leakage`, `pump_reset_charge`, `pump_dac_zero_offset`, `pump_dac_gain_window` (project rows) | 2.40%, 16.0 nA, 15.3 fC, 1.38 LSB, 3.85% at their worst corner | the pump's own targets, ten recorded attempts at the DAC |
+| `lock_balance_charge` (project row) | +11.38, +8.59 and +12.58 fC against 3 | the settling runs' balance points lie 43 to 47 ps above the transistors' zero-charge point |
+| `pump_mismatch`, `pump_leakage`, `pump_reset_charge`, `pump_dac_zero_offset`, `pump_dac_gain_window` (project rows) | 2.35%, 16.1 nA, 54.2 fC, 1.39 LSB, 3.88% at their worst corner | the pump's own targets, ten recorded attempts at the DAC, and the reset pulse's charge at slow with the longer reset |
 | open items without a row | `signoff/pending` | plan budgets (Kvco, drift window, swing, logic power), crossings, the tt foot case, CI's wall and CPU time |
 | every other row | met | |
 
-`signoff run signoff/div2_cml.toml` ended SIGNOFF PASS in CI-0335.
+`signoff run signoff/div2_cml.toml` ended SIGNOFF PASS in a hand run of the same commit that ended at 22:25 UTC.
 
 ## Getting started
 

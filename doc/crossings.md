@@ -67,49 +67,46 @@ Every crossing covers 3.42 to 3.58 GHz, and overlap never falls under 74%. Kvco 
 
 ### Charge pump
 
-These figures come from the schematic pump with the route loads of `circuits/wires.spice` and the detector's doubled output drivers, on 2026-12-22. The crossings are runs of `python3 benches/crossings.py --benches charge_pump`: `slow_cold` alone first with `--crossings slow_cold --jobs 1` (01:51 UTC, 392 CPU s), then the other three with `--crossings slow_cold,fast_hot,slow_fast_passives,fast_slow_passives --benches charge_pump,pfd,mmd --jobs 2 --keep` (01:59 to 02:20 UTC, the pump's runs until 02:12). The corners are `signoff sim signoff/tonal_sweep.toml pump --corner C` (tt 01:51, slow 02:20, fast 02:28 UTC). The Run row gives each run's UTC start.
-
-The figure in brackets is the one it replaces, from `benches/run_deck.sh` on 2026-12-21 (`build/runs/pump/v14-CROSSING`, corners included). Those runs had no route loads, the detector's earlier drivers, the 12 bit inverters that the pump has since dropped, and all 26 code slots at every level. The bench now runs the first 14 code slots (codes 0, ±1, ±17 and ±4) at levels other than 1.25 V, so the gain and split figures cover fewer codes than the earlier ones. Bold figures miss the plan's target.
+These figures come from the schematic pump with the route loads and the detector's 490 ps reset pulse (commit 9afd4c2), on 2026-12-22. The crossings are runs of `python3 benches/crossings.py --benches pfd,charge_pump --jobs 3` from 21:51 UTC, the pump's runs from 22:07. The corners come from the pump bench of the hand `signoff run` SO-2151, started at 21:51 UTC. The Run row gives each crossing run's UTC start. Bold figures miss the plan's target.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| vctrl levels without a transient | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| Up current at 1.25 V (uA) | 250 at tt | 252.1 (252.1) | 227.2 (227.3) | 280.6 (280.7) | 232.9 (233.0) | 272.4 (272.5) | 280.0 (280.2) | 229.1 (229.2) |
-| Down current at 1.25 V (uA) | 250 at tt | 251.2 (251.2) | 226.1 (226.2) | 279.2 (279.2) | 230.5 (230.6) | 272.0 (272.0) | 278.4 (278.4) | 228.2 (228.2) |
-| Up/down mismatch at 0.4 V (%) | within 2 | -0.61 (-0.6) | -0.45 (-0.4) | -1.20 (-1.2) | 0.34 (0.4) | -0.95 (-0.9) | -0.56 (-0.5) | -1.38 (-1.4) |
-| Up/down mismatch at 2.1 V (%) | within 2 | 1.26 (1.3) | **2.40** (2.4) | 1.60 (1.6) | **2.05** (2.1) | **2.34** (2.3) | **2.98** (3.0) | 1.47 (1.5) |
-| Greatest up/down mismatch (%) | within 2 | 1.26 (1.3) | **2.40** (2.4) | 1.60 (1.6) | **2.05** (2.1) | **2.34** (2.3) | **2.98** (3.0) | 1.47 (1.5) |
-| pgate from the nearer rail, least (V) | at least 0.2 | 0.77 (0.77) | 0.71 (0.71) | 0.78 (0.78) | 0.88 (0.88) | 0.62 (0.62) | 0.74 (0.74) | 0.76 (0.76) |
-| Greatest idle current into vctrl (nA) | under 10 | 6.0 (5.6) | **16.0** (15.8) | 4.4 (3.6) | **11.4** (10.8) | 7.0 (6.5) | **25.9** (25.2) | 2.4 (2.0) |
-| Greatest reset charge (fC) | within 6 | **7.6** (7.0) | **15.3** (11.8) | **7.5** (6.8) | **13.2** (13.8) | **15.0** (11.3) | **13.3** (9.5) | **8.2** (8.0) |
-| Greatest code 0 offset (LSB) | within 0.5 | 0.41 (0.37) | **0.86** (0.90) | **1.38** (1.40) | **1.18** (1.20) | **0.74** (0.72) | **0.77** (0.80) | **1.66** (1.69) |
-| Least DAC gain |  | 0.975 (0.981) | 0.936 (0.953) | 0.963 (0.968) | 0.953 (0.969) | 0.982 (0.982) | 0.926 (0.943) | 0.954 (0.956) |
-| Greatest DAC gain |  | 0.998 (1.004) | 0.956 (0.973) | 1.008 (1.009) | 0.980 (0.994) | 1.002 (1.003) | 0.948 (0.964) | 1.009 (1.012) |
-| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.39 (1.97) | **3.85** (2.12) | 2.35 (2.49) | 2.23 (0.96) | 1.78 (1.89) | **5.10** (3.39) | 2.49 (2.74) |
-| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.08 (1.66) | 4.96 (3.22) | 2.15 (2.17) | 3.19 (1.61) | 1.37 (1.53) | 5.97 (4.20) | 3.14 (2.93) |
-| DAC positive against negative codes (%) | within 1 | 0.30 (0.26) | 0.48 (0.36) | 0.28 (0.23) | 0.83 (0.63) | 0.51 (0.36) | 0.60 (0.45) | 0.36 (0.40) |
-| DAC small against large codes (%) | within 1 | 0.08 (0.05) | 0.14 (0.06) | 0.14 (0.04) | 0.14 (0.06) | 0.18 (0.17) | 0.21 (0.14) | 0.10 (0.04) |
-| Wrong-signed DAC codes | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| Icp after 16 strobes of code 17 (%) |  | -2.1 (-2.1) | -1.4 (-1.4) | -2.6 (-2.5) | -2.3 (-2.3) | -1.8 (-1.8) | -1.9 (-1.9) | -2.3 (-2.2) |
-| Latch opens after strobe falls (ps) | at least 350 | 800 (796) | 1125 (1119) | 565 (563) | 1159 (1152) | 663 (660) | 987 (982) | 669 (666) |
-| Run (UTC) | | 01:51 (21:13) | 02:20 (21:13) | 02:28 (21:13) | 01:51 (21:26) | 01:59 (21:13) | 01:59 (21:26) | 02:05 (21:26) |
+| vctrl levels without a transient | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Up current at 1.25 V (uA) | 250 at tt | 252.1 | 227.2 | 280.6 | 232.9 | 272.4 | 280.0 | 229.1 |
+| Down current at 1.25 V (uA) | 250 at tt | 251.3 | 226.3 | 279.2 | 230.7 | 272.0 | 278.5 | 228.2 |
+| Up/down mismatch at 0.4 V (%) | within 2 | -0.63 | -0.50 | -1.20 | 0.28 | -0.95 | -0.61 | -1.38 |
+| Up/down mismatch at 2.1 V (%) | within 2 | 1.23 | **2.35** | 1.57 | 1.99 | **2.32** | **2.92** | 1.45 |
+| Greatest up/down mismatch (%) | within 2 | 1.23 | **2.35** | 1.57 | 1.99 | **2.32** | **2.92** | 1.45 |
+| pgate from the nearer rail, least (V) | at least 0.2 | 0.77 | 0.71 | 0.78 | 0.88 | 0.62 | 0.74 | 0.76 |
+| Greatest idle current into vctrl (nA) | under 10 | 5.7 | **16.1** | 5.2 | **11.4** | 6.7 | **26.3** | 2.1 |
+| Reset charge at 0.4 V (fC) | within 6 | 0.1 | **15.3** | -2.6 | **17.1** | -3.8 | **17.9** | -1.9 |
+| Reset charge at 1.25 V (fC) | within 6 | 1.3 | **23.5** | -0.9 | **22.1** | -1.5 | **27.8** | -0.9 |
+| Reset charge at 2.1 V (fC) | within 6 | 4.4 | **54.2** | -0.2 | **46.9** | **7.3** | **53.6** | 0.5 |
+| Greatest code 0 offset (LSB) | within 0.5 | 0.41 | **0.86** | **1.39** | **1.18** | **0.75** | **0.77** | **1.67** |
+| Least DAC gain |  | 0.975 | 0.936 | 0.963 | 0.953 | 0.981 | 0.926 | 0.954 |
+| Greatest DAC gain |  | 0.998 | 0.956 | 1.007 | 0.980 | 1.002 | 0.947 | 1.009 |
+| DAC gain from trim 18, 0.8 to 1.7 V (%) | within 3 | 1.36 | **3.88** | 2.28 | 2.25 | 1.74 | **5.13** | 2.45 |
+| DAC gain from trim 18, 0.4 and 2.1 V (%) | within 8 | 1.04 | 4.99 | 2.16 | 3.22 | 1.55 | 5.99 | 3.16 |
+| DAC positive against negative codes (%) | within 1 | 0.28 | 0.49 | 0.25 | 0.83 | 0.61 | 0.60 | 0.36 |
+| DAC small against large codes (%) | within 1 | 0.08 | 0.16 | 0.14 | 0.15 | 0.21 | 0.24 | 0.10 |
+| Wrong-signed DAC codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Icp after 16 strobes of code 17 (%) |  | -2.1 | -1.4 | -2.6 | -2.3 | -1.8 | -1.9 | -2.3 |
+| Latch opens after strobe falls (ps) | at least 350 | 800 | 1125 | 565 | 1159 | 663 | 987 | 669 |
+| Run | | SO-2151 | SO-2151 | SO-2151 | 22:07 | 22:07 | 22:09 | 22:13 |
 
-Every level runs at every corner and crossing, with the bench's `rshunt` and gmin options. The currents, the up/down mismatch, `pgate`, the latch timing and the Icp shift moved by at most 0.2 uA, 0.1 points of mismatch and 7 ps, and the idle current rose by 0.2 to 0.8 nA. The reset charge and the DAC's gain moved further.
-
-- The reset charge rose by 0.2 to 3.8 fC everywhere but `slow_cold`, where it fell by 0.6 fC. The greatest now lies at vctrl 2.1 V at every setting, with 15.3 fC at slow and 15.0 fC at `fast_hot`.
-- The DAC's gain fell by 1.4 to 1.8% at the three settings with slow transistors and by 0.6% or less elsewhere. Over the lock window that takes the gain from 2.12 to 3.85% of trim 18 at slow, which is a new miss, and from 3.39 to 5.10% at `slow_fast_passives`. Both ends of the gain range fell together, which fewer code slots would not do, and the pump without its 12 inverters moved by 0.06% or less at slow in the runs this file recorded before. The route loads on the strobe and DAC pins and the new detector drivers are therefore the likely cause, but this was not traced.
+Every level runs at every corner and crossing. The currents, `pgate`, the mismatch, the DAC's gain and splits, the latch timing and the Icp shift moved by at most 0.2 uA, 0.1 points and 1 ps against the pump before the longer reset pulse. The reset charge moved. Each reset pulse now turns both switches fully on, and the up switch turns off later where its source sits near avdd, so the reset pulse's charge rises with vctrl at the settings with slow transistors, from 15 to 54 fC at slow. The down switch's turn-off is sized so that the loop's zero-charge point at slow lies within the plan's 50 ps. At tt, fast and `fast_slow_passives` the reset charge now lies within 6 fC over the whole range, and at `fast_hot` it reaches 7.3 fC at 2.1 V.
 
 | Setting | Budgets missed |
 |---|---|
-| tt | reset charge 7.6 fC |
-| slow | mismatch 2.40% at 2.1 V, idle current 16.0 nA, reset charge 15.3 fC, code 0 offset 0.86 LSB, DAC gain 3.85% from trim 18 over the lock window |
-| fast | reset charge 7.5 fC, code 0 offset 1.38 LSB |
-| `slow_cold` | mismatch 2.05% at 2.1 V, idle current 11.4 nA, reset charge 13.2 fC, code 0 offset 1.18 LSB |
-| `fast_hot` | mismatch 2.34% at 2.1 V, reset charge 15.0 fC, code 0 offset 0.74 LSB |
-| `slow_fast_passives` | mismatch 2.98% at 2.1 V, idle current 25.9 nA, reset charge 13.3 fC, code 0 offset 0.77 LSB, DAC gain 5.10% from trim 18 over the lock window |
-| `fast_slow_passives` | reset charge 8.2 fC, code 0 offset 1.66 LSB |
+| tt | none |
+| slow | mismatch 2.35% at 2.1 V, idle current 16.1 nA, reset charge 54.2 fC, code 0 offset 0.86 LSB, DAC gain 3.88% from trim 18 over the lock window |
+| fast | code 0 offset 1.39 LSB |
+| `slow_cold` | idle current 11.4 nA, reset charge 46.9 fC, code 0 offset 1.18 LSB |
+| `fast_hot` | mismatch 2.32% at 2.1 V, reset charge 7.3 fC, code 0 offset 0.75 LSB |
+| `slow_fast_passives` | mismatch 2.92% at 2.1 V, idle current 26.3 nA, reset charge 53.6 fC, code 0 offset 0.77 LSB, DAC gain 5.13% from trim 18 over the lock window |
+| `fast_slow_passives` | code 0 offset 1.67 LSB |
 
-The gain at the ends of the control range (within 8%), both splits and the signs of the codes are met everywhere. The idle current at the slow-transistor settings is 11.4 nA even at -40 C. In the earlier slow run it fell from cycle to cycle, so it looks like the pump still settling after its start more than leakage (`build/runs/pump/diag6-slow`), and it was not traced further. The earlier table, on the base pump, is in the git history of this file (commit 1d2924b).
+The gain at the ends of the control range (within 8%), both splits and the signs of the codes are met everywhere. The idle current at the slow-transistor settings is 11.4 nA even at -40 C. In an earlier slow run it fell from cycle to cycle, so it looks like the pump still settling after its start more than leakage (`build/runs/pump/diag6-slow`), and it was not traced further. The earlier tables are in the git history of this file.
 
 ### First divider
 
@@ -207,19 +204,19 @@ These are `ngspice -b mmd.sp` on the script's deck with the shunt taken out of i
 
 ### Phase-frequency detector
 
-The detector's output inverters were doubled for their routes (`doc/failures/pfd-output-drive-route.md`), and its bench now carries the route loads, so it was run again on 2026-12-22 with `python3 benches/crossings.py`, at the crossings in the run of 01:59 to 02:20 UTC named under Charge pump, and at the corners with `--crossings tt,slow,fast --benches pfd,mmd --jobs 1 --keep --no-mend` from 02:21 UTC. The figure in brackets is the one it replaces, from the runs of 2026-12-21 at the time in brackets.
+The detector's reset now runs through a delay of rppd, cap_cmim and three inverters, so that every pulse turns both of the pump's switches fully on, and its lock-window delay grew with it (`doc/failures/noise-budget-lead-charge.md`). It was run again on 2026-12-22 on commit 9afd4c2 with `python3 benches/crossings.py`, at the crossings in the run of 21:51 UTC named under Charge pump and at the corners with `--crossings tt,slow,fast --benches pfd --jobs 3 --no-mend` from 22:21 UTC.
 
 | Figure | Budget | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|---|
-| Net width for a 30 ps lead (ps) | at least 15 | 30.1 (29.9) | 46.7 (47.1) | 23.7 (22.4) | 40.7 (41.4) | 33.4 (31.8) | 46.7 (47.1) | 23.7 (22.4) |
-| Net width for a 30 ps lag (ps) | at most -15 | -42.1 (-38.8) | -26.7 (-22.4) | -47.5 (-45.2) | -30.6 (-26.5) | -41.7 (-38.5) | -26.7 (-22.4) | -47.5 (-45.2) |
-| Reset pulse, up (ps) |  | 179 (176) | 257 (255) | 124 (123) | 249 (245) | 157 (157) | 257 (255) | 124 (123) |
-| Largest offset not flagged (ns) | at least 0.6 | 1.3 (1.3) | 1.3 (1.3) | 1.0 (1.0) | 1.3 (1.3) | 1.0 (1.0) | 1.3 (1.3) | 1.3 (1.3) |
-| Least offset flagged (ns) |  | 2.0 (2.0) | 2.0 (2.0) | 1.3 (1.3) | 2.0 (2.0) | 1.3 (1.3) | 1.3 (1.3) | 2.0 (2.0) |
-| Power (mW) | 0.5 at tt | 0.089 (0.065) | 0.079 (0.058) | 0.100 (0.073) | 0.079 (0.058) | 0.082 (0.060) | 0.079 (0.058) | 0.100 (0.073) |
-| Run (UTC) | | 02:21 (10:17) | 02:23 (10:19) | 02:25 (10:19) | 02:06 (09:07) | 02:07 (10:07) | 02:09 (10:09) | 02:11 (10:09) |
+| Net width for a 30 ps lead (ps) | at least 15 | 24.3 | 37.6 | 19.2 | 34.1 | 26.1 | 37.6 | 19.2 |
+| Net width for a 30 ps lag (ps) | at most -15 | -37.7 | -24.0 | -43.1 | -27.9 | -36.1 | -24.1 | -43.1 |
+| Reset pulse, up (ps) |  | 506 | 744 | 354 | 732 | 444 | 697 | 384 |
+| Largest offset not flagged (ns) | at least 0.6 | 1.0 | 1.3 | 1.0 | 1.3 | 1.0 | 1.0 | 1.3 |
+| Least offset flagged (ns) |  | 1.3 | 2.0 | 1.3 | 2.0 | 1.3 | 1.3 | 2.0 |
+| Power (mW) | 0.5 at tt | 0.103 | 0.093 | 0.115 | 0.093 | 0.096 | 0.092 | 0.116 |
+| Run (UTC) | | 22:21 | 22:21 | 22:21 | 21:51 | 21:51 | 21:51 | 22:06 |
 
-The net width follows a 30 ps offset in both directions at every corner and crossing, so no dead zone opens. The lag side now reads 2 to 5 ps wider than before and the lead side moved by 1.6 ps or less, and the up reset pulse moved by 4 ps or less. The lock-window flag stays low up to at least 1.0 ns of offset everywhere, above the 571 ps that the MASH puts on the detector. The power at tt rose from 0.065 to 0.089 mW with the larger drivers, within its 0.5 mW budget. The detector meets every budget at every corner and crossing. Its results do not depend on the passives' corner, so the crossings that share the MOS corner and temperature of a corner give the same figures.
+The net width follows a 30 ps offset in both directions at every corner and crossing, so no dead zone opens. The reset pulse runs 350 to 745 ps, shortest with fast transistors and longest with slow ones, as the pump's switch times run. The lock-window flag stays low up to at least 1.0 ns of offset everywhere, above the 571 ps that the MASH puts on the detector, and the window grows with the reset pulse at the slow settings. The power at tt is 0.103 mW, within its 0.5 mW budget. The detector meets every budget at every corner and crossing.
 
 ### Bias
 
@@ -253,18 +250,17 @@ The filter's values follow only the passives' corner and the junction temperatur
 
 ## Misses and runs that failed
 
-The `charge_pump` and `mmd` rows come from the runs of 2026-12-22 named in their sections, and the detector misses nothing there. The other rows come from the runs of 2026-12-21, and their crashes were met with the decks as they were before the mends: `benches/mmd.sp` and `benches/charge_pump.sp` now carry `.options rshunt=1e12`, and `benches/divider_chain.sp` carries `.nodeset v(out)=0` with the same shunt. The `_rshunt` rows are the mended runs, made by the script. The pump's rows at tt, slow and fast come from `signoff sim` and name the bench's figures as the script does.
+The `charge_pump` rows come from the runs of 2026-12-22 on the pump with the 490 ps reset pulse, and the `mmd` rows from the runs of 2026-12-22 named in its section. The detector misses nothing there. The other rows come from the runs of 2026-12-21, and their crashes were met with the decks as they were before the mends: `benches/mmd.sp` and `benches/charge_pump.sp` now carry `.options rshunt=1e12`, and `benches/divider_chain.sp` carries `.nodeset v(out)=0` with the same shunt. The `_rshunt` rows are the mended runs, made by the script. The pump's rows at slow and fast come from the hand `signoff run` SO-2151 and name the bench's figures as the script does.
 
 | Block | Bench | Setting | Failed run, and figures that miss their budget |
 |---|---|---|---|
 | `vco` | `vco` | slow_cold | `kvco_lock_max_mhz_per_v` 201.4 (reworked VCO; the earlier one missed at fast_hot, 110.6, and fast_slow_passives, 198.9) |
-| `charge_pump` | `charge_pump` | tt (signoff sim) | `reset_charge_max_fc` 7.585 |
-| `charge_pump` | `charge_pump` | slow (signoff sim) | `mismatch_max_pct` 2.400, `mismatch_vc210_pct` 2.400, `leak_max_na` 16.00, `reset_charge_max_fc` 15.29, `dac_zero_offset_max_lsb` 0.8646, `dac_gain_error_window_pct` 3.850 |
-| `charge_pump` | `charge_pump` | fast (signoff sim) | `reset_charge_max_fc` 7.488, `dac_zero_offset_max_lsb` 1.378 |
-| `charge_pump` | `charge_pump` | slow_cold | `mismatch_max_pct` 2.046, `mismatch_vc210_pct` 2.046, `leak_max_na` 11.35, `reset_charge_max_fc` 13.17, `dac_zero_offset_max_lsb` 1.180 |
-| `charge_pump` | `charge_pump` | fast_hot | `mismatch_max_pct` 2.344, `mismatch_vc210_pct` 2.344, `reset_charge_max_fc` 15.00, `dac_zero_offset_max_lsb` 0.7378 |
-| `charge_pump` | `charge_pump` | slow_fast_passives | `mismatch_max_pct` 2.979, `mismatch_vc210_pct` 2.979, `leak_max_na` 25.91, `reset_charge_max_fc` 13.27, `dac_zero_offset_max_lsb` 0.7717, `dac_gain_error_window_pct` 5.099 |
-| `charge_pump` | `charge_pump` | fast_slow_passives | `reset_charge_max_fc` 8.178, `dac_zero_offset_max_lsb` 1.660 |
+| `charge_pump` | `charge_pump` | slow (signoff run SO-2151) | `mismatch_max_pct` 2.345, `mismatch_vc210_pct` 2.345, `leak_max_na` 16.14, `reset_charge_max_fc` 54.21, `dac_zero_offset_max_lsb` 0.8610, `dac_gain_error_window_pct` 3.876 |
+| `charge_pump` | `charge_pump` | fast (signoff run SO-2151) | `dac_zero_offset_max_lsb` 1.390 |
+| `charge_pump` | `charge_pump` | slow_cold | `leak_max_na` 11.37, `reset_charge_max_fc` 46.86, `dac_zero_offset_max_lsb` 1.177 |
+| `charge_pump` | `charge_pump` | fast_hot | `mismatch_max_pct` 2.318, `mismatch_vc210_pct` 2.318, `reset_charge_max_fc` 7.312, `dac_zero_offset_max_lsb` 0.7489 |
+| `charge_pump` | `charge_pump` | slow_fast_passives | `mismatch_max_pct` 2.920, `mismatch_vc210_pct` 2.920, `leak_max_na` 26.32, `reset_charge_max_fc` 53.64, `dac_zero_offset_max_lsb` 0.7673, `dac_gain_error_window_pct` 5.126 |
+| `charge_pump` | `charge_pump` | fast_slow_passives | `dac_zero_offset_max_lsb` 1.674 |
 | `div2_cml` | `divider` | slow_cold | `out_duty_max_pct` 55.49 (57.35 on the earlier VCO; 50.81 since the converter's rework, see Converter duty cycle) |
 | `div2_cml` | `div2` | slow_cold | `min_swing_mv` none up to 330 |
 | `cml2cmos` | `divider_chain` | tt | crash (Error: Transient op failed, timestep too small) |
@@ -287,13 +283,13 @@ CPU seconds of each bench's latest run on the shared 8-core machine, one thread 
 | Bench | tt | slow | fast | `slow_cold` | `fast_hot` | `slow_fast_passives` | `fast_slow_passives` |
 |---|---|---|---|---|---|---|---|
 | `vco` |  |  |  | 241 | 216 | 216 | 214 |
-| `charge_pump` | 368 | 506 | 395 | 392 | 374 | 384 | 437 |
+| `charge_pump` | 550 | 478 | 394 | 366 | 346 | 351 | 337 |
 | `divider` |  |  |  | 231 | 185 | 257 | 278 |
 | `div2` |  |  |  | 7 | 31 | 30 | 45 |
 | `divider_chain` | 349 |  |  | 327 | 395 | 446 | 440 |
 | `mmd` | 178 | 6 | 162 | 154 | 160 | 4 | 149 |
 | `out_buffer` | 7 | 5 | 7 | 8 | 6 | 6 | 6 |
-| `pfd` | 139 | 120 | 122 | 110 | 111 | 126 | 117 |
+| `pfd` | 108 | 114 | 108 | 141 | 133 | 138 | 111 |
 | `bias` | 8 | 10 | 8 | 8 | 8 | 8 | 10 |
 | `loop_filter` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `mmd_rshunt` |  |  |  |  |  | 4 |  |

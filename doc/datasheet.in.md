@@ -38,7 +38,7 @@ The logic drives the modulus `m`, the DAC code, `cal`, the band and `clk_en`, an
 
 | Block | Supply | Function |
 |---|---|---|
-| `pfd` | dvdd | 50 ohm reference receiver, tristate phase-frequency detector, lock-window flag `outside` |
+| `pfd` | dvdd | 50 ohm reference receiver, tristate phase-frequency detector with a 490 ps reset pulse at tt (350 to 745 ps over the corners), lock-window flag `outside` |
 | `charge_pump` | avdd | current-steering pump on sg13_hv with the cancellation DAC latched on `strobe`, and the calibration hold at vmid |
 | `loop_filter` | passive | third-order filter on rppd and cap_cmim |
 | `vco`, `coil_pi` | avdd | HBT cross-coupled LC oscillator, MOS varactors, 3-bit cap_cmim band bank, coil of Q 10 |
@@ -174,11 +174,11 @@ The tuning curves come from the tt run of bench `vco` in CI-1223 (extracted `div
 
 ![Settling runs at tt, slow and fast](plots/settling_corners.png)
 
-The settling runs are those of CI-0335: at tt the whole transistor loop (extracted `div2_cml`, other blocks schematic, 420 ns), at slow and fast the loop with the oscillator and dividers behavioural and fitted at the corner (600 ns). Each starts 300 ps late with the filter preset, and the grey span marks the last 32 cycles, whose four 8-cycle means the red lines show. The plot is drawn by `benches/plot_settle.py`.
+The settling runs are those of SO-2151: at tt the whole transistor loop (extracted `div2_cml`, other blocks schematic, 420 ns), at slow and fast the loop with the oscillator and dividers behavioural and fitted at the corner (600 ns). Each starts 300 ps late with the filter preset, and the grey span marks the last 32 cycles, whose four 8-cycle means the red lines show. The plot is drawn by `benches/plot_settle.py`.
 
 ![Phase noise by source at slow](plots/phase_noise_slow.png)
 
-The phase noise is a model estimate from the noise budget of the slow model bench in CI-2312, before the route loads (extracted `div2_cml`, other blocks schematic), drawn by `model/plot_noise.py`. The MASH residue dominates it.
+The phase noise is a model estimate from the noise budget of the slow model bench in SO-2151 (extracted `div2_cml`, other blocks schematic), drawn by `model/plot_noise.py`. The pump, the DAC's standing charge and the bias give most of it, and the MASH residue after cancellation, with the pump's lead charge, 0.32 ps.
 
 ![div2_cml layout](plots/div2_cml_layout.png)
 

@@ -1,6 +1,6 @@
 # Spread tracking and the pump's lead charge
 
-Once the model pump carries the lead charge that the transistor pump puts on every pulse (see "Model agreement over its limit with the rebuilt pump"), the model's spread tracking grows from about 120 to 180 ppm at tt and from 113 to 297 ppm at slow, against 100 ppm. Lock time, spread depth, bandwidth, margin and jitter stay as they were.
+Once the model pump carries the lead charge that the transistor pump puts on every pulse (see "Model agreement over its limit with the rebuilt pump"), the model's spread tracking grows from about 120 to 180 ppm at tt and from 113 to 297 ppm at slow, against 100 ppm. Lock time, spread depth, bandwidth and margin stay as they were.
 
 | Figure | tt before | tt after | slow before | slow after |
 |---|---|---|---|---|
@@ -19,4 +19,12 @@ With both lead charges set to zero in the tt fit of the run after, the cold case
 
 The cause is that the lead charge is not cancelled. The DAC takes away the MASH's part of each pulse, Icp times the commanded phase, but an up-leading pulse still brings about 10 fC more at tt and a down-leading one 3 fC less. The MASH sets the sign of each cycle's pulse, so the loop sees a charge of several fC a cycle that follows the MASH sequence and is not noise shaped. Through R1 each such charge moves the frequency for a cycle, and the 8-cycle average no longer follows the triangle within 100 ppm.
 
-This is not fixed. The lead charge is a property of the pump, measured with vctrl held at vmid, and where in the pump it arises was not located. A pump whose lead charge is the same on both sides, or much smaller than a DAC unit, would leave the MASH cancelled. A transistor loop run through one 32 us triangle, which would confirm the model here, would cost about 75,000 CPU s at the settling run's rate.
+The lead charge came from the detector's reset pulse, which ended before the pump's up switch had turned fully on ("Random jitter over 1.5 ps once the pump's lead charge is counted"). With the reset pulse stretched to 490 ps at tt, the fit gives at most 1.2 fC of lead charge on either side, and the tracking cases are back within 100 ppm at every corner (hand `signoff run` SO-2151 of commit 9afd4c2, 2026-12-22 21:51 UTC).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `track_error_ppm` | 73.7 | 87.6 | 73.9 |
+| cold, recal, edge cases (ppm) | 70.3, 73.7, 68.1 | 71.5, 87.6, 74.3 | 73.8, 73.9, 65.6 |
+| up and down lead charge, fitted (fC) | +0.37, +0.05 | +1.23, -0.08 | -0.40, +0.21 |
+
+No transistor run with spreading checks the model's tracking figure. One through a 32 us triangle would cost about 75,000 CPU s at the settling run's rate.

@@ -69,7 +69,7 @@ xcalb_p cal_b cal dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 * with a doubled nmos stack. The down gates pull their turn-off edge slowly, 1.5 um in the NOR's pull-down
 * and 3 um in the NAND's pull-up, so the down switch stays on longer and makes up for the up switch, whose
 * gate rises through its rppd load and turns off late. The sizes centre the loop's zero-charge point at
-* slow, where the charge of a reset pulse runs 14 fC above tt's.
+* slow, which leaves a lone reset pulse there 15 to 54 fC over the control range.
 xupon_n1 up_buf upb vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_n2 up_buf cal vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 xupon_p1 upon_mid upb dvdd dvdd sg13_lv_pmos w=20u l=0.13u ng=10

@@ -59,8 +59,8 @@ xrsdn rst qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reset delay, 2 kohm of rppd into 30 fF and three inverters, for 490 ps pulses at tt
 * The pump's up switch needs about 300 ps at slow to turn fully on, so a shorter reset pulse ends before
-* it conducts and each side's pulse carries a lead charge of up to 20 fC. The pulses run 340 ps at fast
-* and 730 ps at slow. The pmos on the delay node releases the reset within three gate delays, so the
+* it conducts and each side's pulse carries a lead charge of up to 20 fC. The pulses run about 350 ps at
+* fast and 740 ps at slow. The pmos on the delay node releases the reset within three gate delays, so the
 * flip-flops re-arm at once.
 xrdan rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrdap rst_b rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -106,9 +106,9 @@ xpbn pulseb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpbp pulseb pulse dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * window delay, 34 kohm into 62 fF
-* Size the window for 1.0 ns of phase at the fast corner, so it reads near 1.2 ns at tt, because the RC
+* Size the window for 1.0 ns of phase at the fast corner, so it reads near 1.3 ns at tt, because the RC
 * alone falls 19 percent there. The window counts from the pulse's start, so it carries the reset pulse too.
-* 0.5u/2u driver, its resistance small against the 26 kohm window resistor
+* 0.5u/2u driver, its resistance small against the 34 kohm window resistor
 xwdn drive pulseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwdp drive pulseb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xwr drive window vss rppd w=0.5u l=65u

@@ -14,7 +14,7 @@ tonal-sweep is a spread-spectrum clock generator IP on IHP SG13G2 for the fabric
 
 ## Results
 
-Every figure below comes from the hand `signoff run signoff/tonal_sweep.toml` of commit 9afd4c2 in the working copy, started at 2026-12-22 21:51 UTC (run SO-2151), unless its row names another run. SO-2151 ended SIGNOFF FAIL only on two rows of the open list it ran with, `jitter_rms` and `spread_tracking`, which it met. They were then removed from `signoff/pending`, where every other miss of that run stands. Every net between blocks carries its estimated route load (see Route loads below). The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
+Every figure below comes from the hand `signoff run signoff/tonal_sweep.toml` of commit 9afd4c2 in the working copy, started at 2026-12-22 21:51 UTC (run SO-2151), unless its row names another run. SO-2151 ended SIGNOFF FAIL only on two rows of the open list it ran with, `jitter_rms` and `spread_tracking`, which it met. They were then removed from `signoff/pending`, where every other miss of that run stands. The clean-clone run of `.ci/run` with an empty HOME that followed, CI-2234 (started 2026-12-22 22:34 UTC, commit ade4a52), gave the same figures and ended SIGNOFF OPEN with exit 0. Every net between blocks carries its estimated route load (see Route loads below). The drawn `div2_cml` is simulated from its extracted netlist (capacitance only) in every bench that holds it, which is every bench below except the logic's; the other blocks are the transistor schematics in `circuits/`. Figures marked model come from the fitted loop model, and behavioural from a settling run with the oscillator and dividers fitted at the corner around transistor detector, pump, filter and bias. Every row of the specification that is not met, and every part not built, stands in `signoff/pending` with its best figure and reason; CI prints that list, and `signoff run` ends SIGNOFF OPEN.
 
 `doc/datasheet.md` tables every row of the specification at each corner, grouped by source (model, transistor with the extracted `div2_cml`, behavioural, logic), with its limit and the run that made it, and `doc/make_datasheet.py` writes it from a whole sign-off run. `doc/crossings.md` records every block's shortest bench at the four corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and passives against transistors), run once by hand, and each block budget missed there stands in `signoff/pending`.
 
@@ -131,7 +131,9 @@ The benches run side by side, one core each. The tt loop bench runs its settling
 | `flow` (no corner) | 471 by `signoff sim`, 2026-12-22 01:40 UTC | | |
 | faults of the loop configuration (logic, converter, DAC bit 1) | 630 s of wall time | | |
 
-CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both are over CI's budgets of 45 minutes and 200 CPU minutes, and `signoff/pending` lists them. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run, but the tt loop bench as a whole took 1,963 s, over 30 CPU minutes. In SO-2151 the tt loop bench took 1,594 s, under 30 CPU minutes, and no whole clean-clone run has measured CI's time since CI-0335.
+CI-2234 (2026-12-22 22:34, commit ade4a52, clean clone, empty HOME) took 2,413 s (40 minutes) of wall time on 8 cores and 11,080 s (185 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it, within CI's budgets of 45 minutes and 200 CPU minutes. Its faults took 566 s of wall time after the benches.
+
+CI-0335 (2026-12-22 03:35, commit 86f7f84, clean clone, empty HOME) ended SIGNOFF OPEN with exit 0, but it took 3,133 s (52 minutes) of wall time on 8 cores and 14,613 s (244 minutes) of CPU in all, user and system time of the whole `.ci/run` as `/usr/bin/time` gives it. Both were over CI's budgets. The growth since CI-2312 (33 minutes, 141 CPU minutes) comes from the flow bench, the model's new cases and its lead charge (model 2,359 s against 997), and the loop bench (5,061 s against 3,392): the ten-cycle runs now run the output buffer and cost about 35% more, the behavioural runs are 600 ns and take the `mmd` bench first, and at tt the ten-cycle runs wait for the 25-minute settling run, which sets the wall time. The largest single simulation is the tt settling run, 1,043 s of CPU, under the 30-minute limit for one run, but the tt loop bench as a whole took 1,963 s, over 30 CPU minutes. In SO-2151 and CI-2234 the tt loop bench took 1,594 and 1,596 s, under 30 CPU minutes, with settling runs of 877 and 888 s. Why the run costs less than in CI-0335 was not traced.
 
 The clean-clone run before it, CI-1122 on commit 6d25837, ended SIGNOFF FAIL after 51 minutes. The spur bench stopped at slow, sample 5, on a floating-point edge in its balance (`doc/failures/spur-least-step-offset.md`), and the tt settling run, then 500 ns long, took 1,858 CPU seconds, over the 30-minute limit (`doc/failures/loop-settle-cost-reworked-vco.md`). The machine itself ran slower at that hour: a spur deck that took 5.4 s in CI-0620 at 06:20 took 9.9 s at 12:20 on an idle machine, so the CPU figures of the two runs are not directly comparable. Every other row of CI-1122 met its limit or stood on the open list.
 
@@ -214,7 +216,7 @@ The extraction adds 5.7 ps of delay, which the loop sees as a fixed phase offset
 |---|---|---|
 | `lock_balance_charge` (project row) | +11.38, +8.59 and +12.58 fC against 3 | the settling runs' balance points lie 43 to 47 ps above the transistors' zero-charge point |
 | `pump_mismatch`, `pump_leakage`, `pump_reset_charge`, `pump_dac_zero_offset`, `pump_dac_gain_window` (project rows) | 2.35%, 16.1 nA, 54.2 fC, 1.39 LSB, 3.88% at their worst corner | the pump's own targets, ten recorded attempts at the DAC, and the reset pulse's charge at slow with the longer reset |
-| open items without a row | `signoff/pending` | plan budgets (Kvco, drift window, swing, logic power), crossings, the tt foot case, CI's wall and CPU time |
+| open items without a row | `signoff/pending` | plan budgets (Kvco, drift window, swing, logic power), crossings, the tt foot case |
 | every other row | met | |
 
 `signoff run signoff/div2_cml.toml` ended SIGNOFF PASS in a hand run of the same commit that ended at 22:25 UTC.

@@ -26,7 +26,7 @@ Lead charge through the detector, the reference through 50 ohm and the pad, the 
 | tt | +12.4, +25.2, +50.9, +101.8, +177.7, +253.9 | -13.0, -25.5, -50.3, -100.4, -175.7, -251.2 | +0.3, +0.2 | +8.0, -11.3 |
 | fast | +14.0, +28.1, +56.7, +113.3, +198.1, +283.8 | -13.2, -26.8, -54.6, -110.7, -195.0, -279.6 | -0.6, +1.9 | +4.9, -9.2 |
 
-The down gates were sized twice. A first sizing (1 um NOR pull-down, 2 um NAND pull-up) gave the pump bench's reset pulse -9 to -2 fC at tt, but the loop then found its zero-charge point at +71 ps at slow and settled there at 118 ps, over the 100 ps of the settled row (hand `signoff run` of commit fa07aeb, 21:15 UTC). The loop at slow carries about 14 fC a cycle of sink charge that the pump bench's reset pulse does not show, which the lead charge had hidden by taking up any phase of 20 ps or more. The final sizing (1.5 um and 3 um) adds 14 fC to the reset pulse at slow, 7 fC at tt and 3 fC at fast.
+The down gates were sized twice. A first sizing (1 um NOR pull-down, 2 um NAND pull-up) gave the pump bench's reset pulse -9 to -2 fC at tt, but the loop then found its zero-charge point at +71 ps at slow and settled there at 118 ps, over the 100 ps of the settled row (hand `signoff run` of commit fa07aeb, 21:15 UTC). The loop at slow carries about 14 fC a cycle of sink charge that the pump bench's reset pulse does not show, which the lead charge had hidden by taking up any phase of 20 ps or more. The final sizing (1.5 um and 3 um) adds 14 fC to the reset pulse at slow, 7 fC at tt and 3 fC at fast. The first sizing is kept as `noise-budget-lead-charge-first-down-gates.patch` beside this note.
 
 With the fix, in the hand `signoff run` SO-2151 (commit 9afd4c2, 2026-12-22 21:51 UTC):
 

@@ -19,7 +19,7 @@ With both lead charges set to zero in the tt fit of the run after, the cold case
 
 The cause is that the lead charge is not cancelled. The DAC takes away the MASH's part of each pulse, Icp times the commanded phase, but an up-leading pulse still brings about 10 fC more at tt and a down-leading one 3 fC less. The MASH sets the sign of each cycle's pulse, so the loop sees a charge of several fC a cycle that follows the MASH sequence and is not noise shaped. Through R1 each such charge moves the frequency for a cycle, and the 8-cycle average no longer follows the triangle within 100 ppm.
 
-The lead charge came from the detector's reset pulse, which ended before the pump's up switch had turned fully on ("Random jitter over 1.5 ps once the pump's lead charge is counted"). With the reset pulse stretched to 490 ps at tt, the fit gives at most 1.2 fC of lead charge on either side, and the tracking cases are back within 100 ppm at every corner (hand `signoff run` SO-2151 of commit 9afd4c2, 2026-12-22 21:51 UTC).
+The lead charge came from the detector's reset pulse, which ended before the pump's up switch had turned fully on ("Random jitter over 1.5 ps once the pump's lead charge is counted"). With the reset pulse stretched to 490 ps at tt, the fit gives at most 1.2 fC of lead charge on either side, and the model's tracking cases are back within 100 ppm at every corner (hand `signoff run` SO-2151 of commit 9afd4c2, 2026-12-22 21:51 UTC, model figures on the schematic blocks with the extracted `div2_cml`).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -18,7 +18,7 @@ Cause. Through the detector at slow, the pump's up switch needs about 300 ps to 
 
 Fix. A delay in the detector's reset, 8 squares of rppd into 30 fF and three inverters, stretches every pulse to 730 ps at slow, 490 ps at tt and 350 ps at fast, so both switches turn fully on in every cycle. The lock window's delay grows with it and still reads 1.0 to 1.3 ns of phase at fast. The down switch's input gates now hold it on a little longer, against the up switch's late turn-off through its rppd load.
 
-Lead charge through the detector, the reference through 50 ohm and the pad, the route loads, vctrl held at vmid, DAC pins at code 0 (hand runs of commit c29276e, 2026-12-22 21:40 UTC, whose down gates differ from the final ones only in their turn-off, which the lead charge does not see). Each figure is the charge of a cycle beyond an aligned cycle's, and the lead is the intercept of the 0.4 to 1 ns widths.
+Lead charge through the schematic detector, pump and bias, the reference through 50 ohm and the pad, the route loads, vctrl held at vmid, DAC pins at code 0 (hand runs of commit c29276e, 2026-12-22 21:40 UTC, whose down gates differ from the final ones only in their turn-off, which the lead charge does not see). Each figure is the charge of a cycle beyond an aligned cycle's, and the lead is the intercept of the 0.4 to 1 ns widths.
 
 | Corner | Divider late by 50, 100, 200, 400, 700, 1000 ps (fC) | Early by the same (fC) | Lead up, down (fC) | Before the fix (fC) |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ Lead charge through the detector, the reference through 50 ohm and the pad, the 
 
 The down gates were sized twice. A first sizing (1 um NOR pull-down, 2 um NAND pull-up) gave the pump bench's reset pulse -9 to -2 fC at tt, but the loop then found its zero-charge point at +71 ps at slow and settled there at 118 ps, over the 100 ps of the settled row (hand `signoff run` of commit fa07aeb, 21:15 UTC). The loop at slow carries about 14 fC a cycle of sink charge that the pump bench's reset pulse does not show, which the lead charge had hidden by taking up any phase of 20 ps or more. The final sizing (1.5 um and 3 um) adds 14 fC to the reset pulse at slow, 7 fC at tt and 3 fC at fast. The first sizing is kept as `noise-budget-lead-charge-first-down-gates.patch` beside this note.
 
-With the fix, in the hand `signoff run` SO-2151 (commit 9afd4c2, 2026-12-22 21:51 UTC):
+With the fix, in the hand `signoff run` SO-2151 (commit 9afd4c2, 2026-12-22 21:51 UTC). The lead charge, jitter and tracking are model figures, the others schematic, all with the extracted `div2_cml`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
